@@ -1,0 +1,36 @@
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/azcomp.toml
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all build netlist layout signoff test clean handcalc
+
+all: signoff
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+build: layout
+
+netlist: $(VENV)/.installed
+	$(PYTHON) -m cavaz build --no-layout
+
+layout: $(VENV)/.installed
+	$(PYTHON) -m cavaz build
+
+signoff: build
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG)
+
+test: build
+	$(PYTHON) -m pytest -q
+
+handcalc: netlist
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' doc/stage1_handcalc.sp > build/spice/stage1_handcalc.sp
+	cd build/spice && ngspice -b stage1_handcalc.sp | grep -E '^[a-z_]+ += '
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+stage 1 of azcomp: gain at 1 kHz in the compare state
+* Bias mirrors copy the stage's own tail and bleeder devices (design/azcomp.toml, [stage1]).
+Vsup vdd 0 {vdd}
+Vgnd vss 0 0
+Vaz azb 0 {vdd}
+Ibn vdd vbn 24u
+XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
+XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
+Ibp vbp vss 9.6u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=4.0
+
+* INPUTS AT MID RANGE, DIFFERENTIAL AC
+Vinp inp 0 dc 1.65 ac 0.5
+Vinn inn 0 dc 1.65 ac -0.5
+
+* NEXT STAGE THROUGH ITS COUPLING CAPACITOR
+Cldp outp vss 70f
+Cldn outn vss 70f
+
+Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
+
+.control
+op
+let gate_gp_v = v(xdut.gp)
+let drain_gp_v = v(outn)
+let gate_gn_v = v(xdut.gn)
+let drain_gn_v = v(outp)
+let tail_v = v(xdut.tail)
+print gate_gp_v drain_gp_v gate_gn_v drain_gn_v tail_v
+ac lin 1 1k 1k
+let gain_db = db(v(outp) - v(outn))
+print gain_db
+.endc
+.end

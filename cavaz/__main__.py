@@ -1,0 +1,3 @@
+from cavaz.cli import main
+
+raise SystemExit(main())

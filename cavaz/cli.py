@@ -1,0 +1,46 @@
+import argparse
+import sys
+
+
+def build(args):
+    from cavaz import netlist
+    from cavaz.layout import stage
+
+    out = netlist.write_stage1(args.sizes, f"{args.out}/spice/azcomp_stage1.spice")
+    print(f"wrote {out}")
+    if not args.no_layout:
+        for path in stage.build(args.sizes, args.out):
+            print(f"wrote {path}")
+    return 0
+
+
+def ringcheck(args):
+    from cavaz import ringcheck as check
+
+    return check.main(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cavaz", description="azcomp sizing, netlist and layout")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("build", help="write netlists and layouts from the sizes")
+    step.add_argument("--sizes", default="design/azcomp.toml")
+    step.add_argument("--out", default="build")
+    step.add_argument("--no-layout", action="store_true", help="netlists only")
+    step.set_defaults(run=build)
+
+    step = commands.add_parser("ringcheck", help="prove the guard ring around the input pair")
+    step.add_argument("gds")
+    step.add_argument("cell")
+    step.add_argument("--kit", default="sky130")
+    step.add_argument("--pair-nets", default="gp,gn", help="labels of the pair's gate nets")
+    step.add_argument("--ground", default="vss", help="label of the net the ring must reach")
+    step.set_defaults(run=ringcheck)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except Exception as error:  # every failure ends non-zero with its message
+        print(f"cavaz {args.command}: error: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,385 @@
+from pathlib import Path
+
+from cavaz import sizes
+from cavaz.layout import magic
+from cavaz.layout.devices import Device, probe
+from cavaz.layout.tcl import Script, snap
+
+CELL = "azcomp_stage1"
+PORTS = ["inp", "inn", "outp", "outn", "azb", "vbn", "vbp", "vdd", "vss"]
+
+LINE_PITCH = 0.8                # met2 lines in the pair's channels
+M2 = 0.3                        # met2 line width
+M3 = 0.4                        # met3 line width
+M4 = 0.5
+RING = 0.6                      # P+ tap width of the pair's guard ring
+WELL_GAP = 2.6                  # n-well to n-well, any potential
+
+
+def device_set(stage):
+    pair = stage["input"]
+    common = {"full_metal": 1}
+    nfet = {"w": pair["finger_w_um"], "l": pair["l_um"], "nf": pair["fingers_per_unit"], "guard": 0}
+    tail = stage["tail"]
+    coupling = stage["coupling"]
+    return {
+        "pair_up": Device("nfet", {**nfet, **common, "topc": 1, "botc": 0}),
+        "pair_down": Device("nfet", {**nfet, **common, "topc": 0, "botc": 1}),
+        "tail": Device("nfet", {"w": tail["finger_w_um"], "l": tail["l_um"], "nf": tail["fingers"],
+                                "guard": 1, **common, "topc": 0, "botc": 1}),
+        "switch": Device("pfet", {"w": stage["switch"]["w_um"], "l": stage["switch"]["l_um"], "nf": 1,
+                                  "guard": 1, **common, "topc": 1, "botc": 0}),
+        "diode": Device("pfet", {"w": stage["diode"]["w_um"], "l": stage["diode"]["l_um"], "nf": 1,
+                                 "guard": 1, **common, "topc": 1, "botc": 0}),
+        "bleeder": Device("pfet", {"w": stage["bleeder"]["w_um"], "l": stage["bleeder"]["l_um"], "nf": 1,
+                                   "guard": 1, **common, "topc": 1, "botc": 0}),
+        "cap": Device("mim", {"w": coupling["unit_w_um"], "l": coupling["unit_l_um"],
+                              "nx": coupling["units_x"], "ny": coupling["units_y"],
+                              "bconnect": 0, "tconnect": 1}),
+    }
+
+
+class Stage1Layout:
+    def __init__(self, stage, devices):
+        self.stage = stage
+        self.devices = devices
+        self.tcl = Script()
+
+    def place(self, name, x, y):
+        self.placements.append(f"getcell dev_{name} child 0 0 parent {snap(x)}um {snap(y)}um")
+
+    # INPUT PAIR
+    def pair(self):
+        tcl = self.tcl
+        up, down = self.devices["pair_up"], self.devices["pair_down"]
+        half = self.stage["input"]["units_per_side"] // 2
+        row_top = self._abba(half)
+        units = len(row_top)
+        row_bottom = [{"A": "B", "B": "A", "D": "D"}[role] for role in row_top]
+        pitch = up.bbox.width + 0.8
+        xs = [(index - (units - 1) / 2) * pitch for index in range(units)]
+        self.pair_x = xs
+
+        # rows and channels
+        gate_top = max(pad.y2 for pad in up.gate_pads)
+        self.ga_top = gate_top + 0.6
+        self.gb_top = self.ga_top + LINE_PITCH
+        # Each row's drains have lines of their own, so that the two rows' drain columns,
+        # which share x, never run past each other. Sources meet on the shared tail line.
+        column_bottom = min(col.y1 for col in up.columns)
+        self.on_top = column_bottom - 0.6
+        self.op_top = self.on_top - LINE_PITCH
+        self.t_line = self.op_top - LINE_PITCH
+        self.on_bottom = self.t_line - LINE_PITCH
+        self.op_bottom = self.on_bottom - LINE_PITCH
+        down_column_top = max(col.y2 for col in down.columns)
+        y_down = self.op_bottom - 0.6 - down_column_top
+        gate_bottom = min(pad.y1 for pad in down.gate_pads) + y_down
+        self.ga_bottom = gate_bottom - 0.6
+        self.gb_bottom = self.ga_bottom - LINE_PITCH
+
+        gate_lines_top = {"A": self.ga_top, "B": self.gb_top}
+        gate_lines_bottom = {"A": self.ga_bottom, "B": self.gb_bottom}
+        drain = {"A": "ON", "B": "OP"}
+        spans = {key: [] for key in ("GA_top", "GB_top", "GA_bottom", "GB_bottom", "T",
+                                     "ON_top", "OP_top", "ON_bottom", "OP_bottom")}
+        line_y = {"T": self.t_line, "ON_top": self.on_top, "OP_top": self.op_top,
+                  "ON_bottom": self.on_bottom, "OP_bottom": self.op_bottom}
+
+        for row, device, y0, gate_lines, side in (
+                (row_top, up, 0.0, gate_lines_top, "top"),
+                (row_bottom, down, y_down, gate_lines_bottom, "bottom")):
+            for index, (role, x0) in enumerate(zip(row, xs)):
+                self.place("pair_up" if side == "top" else "pair_down", x0, y0)
+                columns = [col.moved(x0, y0) for col in device.columns]
+                pads = [pad.moved(x0, y0) for pad in device.gate_pads]
+                if role == "D":
+                    self._dummy(columns, pads, side, left=index == 0)
+                    continue
+                for pad in pads:
+                    target = gate_lines[role]
+                    edge = pad.y2 if side == "top" else pad.y1
+                    tcl.wire("metal1", pad.cx, edge - 0.1 if side == "top" else edge + 0.1, pad.cx, target, 0.3)
+                    tcl.via1(pad.cx, target)
+                    spans[f"G{role}_{side}"].append(pad.cx)
+                for number, col in enumerate(columns):
+                    net = f"{drain[role]}_{side}" if number % 2 else "T"
+                    target = line_y[net]
+                    start = col.y1 if side == "top" else col.y2
+                    tcl.rect("metal1", col.x1, target, col.x2, start)
+                    tcl.via1(col.cx, target)
+                    spans[net].append(col.cx)
+        self.y_down = y_down
+        self.spans = spans
+
+        # ring and exits
+        inner_left = xs[0] - up.bbox.width / 2 - 1.0
+        inner_right = xs[-1] + up.bbox.width / 2 + 1.0
+        inner_top = self.gb_top + 0.8
+        inner_bottom = self.gb_bottom - 0.8
+        self.ring_box = (inner_left, inner_bottom, inner_right, inner_top)
+        self.ring(inner_left, inner_bottom, inner_right, inner_top)
+        outer_left = inner_left - RING
+        outer_right = inner_right + RING
+        self.x_ga = outer_left - 1.0
+        self.x_on = self.x_ga - 1.0
+        self.x_t = self.x_on - 1.0
+        self.x_gb = outer_right + 1.0
+        self.x_op = self.x_gb + 1.0
+
+        for key, x_end in (("GA_top", self.x_ga), ("GA_bottom", self.x_ga), ("ON_top", self.x_on),
+                           ("ON_bottom", self.x_on), ("T", self.x_t)):
+            y = line_y.get(key) or {"GA_top": self.ga_top, "GA_bottom": self.ga_bottom}[key]
+            tcl.wire("metal2", x_end, y, max(spans[key]), y, M2)
+            tcl.via2(x_end, y)
+        for key, x_end in (("GB_top", self.x_gb), ("GB_bottom", self.x_gb), ("OP_top", self.x_op),
+                           ("OP_bottom", self.x_op)):
+            y = line_y.get(key) or {"GB_top": self.gb_top, "GB_bottom": self.gb_bottom}[key]
+            tcl.wire("metal2", min(spans[key]), y, x_end, y, M2)
+            tcl.via2(x_end, y)
+        tcl.label("gp", "metal2", (xs[0] + xs[1]) / 2, self.ga_top)
+        tcl.label("gn", "metal2", (xs[-1] + xs[-2]) / 2, self.gb_top)
+        tcl.label("tail", "metal2", xs[0], self.t_line)
+
+    @staticmethod
+    def _abba(half):
+        """One row of the common-centroid array: dummies at both ends, ABBA repeated."""
+        pattern = []
+        for index in range(half):
+            pattern.append("A" if index % 2 == 0 else "B")
+        return ["D"] + pattern + list(reversed(pattern)) + ["D"]
+
+    def _dummy(self, columns, pads, side, left):
+        tcl = self.tcl
+        ring_x = self.pair_x[0] - self.devices["pair_up"].bbox.width / 2 - 1.0 - RING / 2 if left else \
+            self.pair_x[-1] + self.devices["pair_up"].bbox.width / 2 + 1.0 + RING / 2
+        pad_low = min(pad.y1 for pad in pads)
+        pad_high = max(pad.y2 for pad in pads)
+        x_far = max(pad.x2 for pad in pads) if left else min(pad.x1 for pad in pads)
+        tcl.rect("metal1", ring_x, pad_low, x_far, pad_high)
+        if side == "top":
+            end = min(col.y1 for col in columns)
+            tcl.rect("metal1", ring_x, end - 0.3, columns[-1].x2 if left else columns[0].x1, end + 0.05)
+        else:
+            end = max(col.y2 for col in columns)
+            tcl.rect("metal1", ring_x, end - 0.05, columns[-1].x2 if left else columns[0].x1, end + 0.3)
+
+    def ring(self, left, bottom, right, top):
+        """P+ tap ring with licon, li, mcon and metal 1 all the way round."""
+        tcl = self.tcl
+        mid = RING / 2
+        frame = [(left - RING, bottom - RING, right + RING, bottom), (left - RING, top, right + RING, top + RING),
+                 (left - RING, bottom - RING, left, top + RING), (right, bottom - RING, right + RING, top + RING)]
+        for x1, y1, x2, y2 in frame:
+            tcl.rect("mvpsd", x1, y1, x2, y2)
+        centre = [(left - mid, bottom - mid, right + mid, bottom - mid), (left - mid, top + mid, right + mid, top + mid),
+                  (left - mid, bottom - mid, left - mid, top + mid), (right + mid, bottom - mid, right + mid, top + mid)]
+        for x1, y1, x2, y2 in centre:
+            tcl.wire("locali", x1, y1, x2, y2, 0.33)
+            tcl.wire("metal1", x1, y1, x2, y2, 0.5)
+        for x1, y1, x2, y2 in centre:
+            tcl.wire("mvpsc", x1, y1, x2, y2, 0.17)
+            tcl.wire("mcon", x1, y1, x2, y2, 0.17)
+        tcl.label("vss", "metal1", left - mid, (bottom + top) / 2, port=PORTS.index("vss") + 1)
+
+    # TAIL
+    def tail(self):
+        tcl = self.tcl
+        device = self.devices["tail"]
+        left, bottom, right, top = self.ring_box
+        x0 = 0.0
+        y0 = bottom - RING - 1.6 - device.bbox.y2
+        self.place("tail", x0, y0)
+        columns = [col.moved(x0, y0) for col in device.columns]
+        pads = [pad.moved(x0, y0) for pad in device.gate_pads]
+        ring_left, ring_right, ring_bottom, ring_top = [r.moved(x0, y0) for r in device.ring_strips]
+
+        # drain up to the tail rail
+        y_rail = y0 + device.bbox.y2 + 0.8
+        for number, col in enumerate(columns):
+            if number % 2:
+                tcl.rect("metal1", col.x1, col.y2 - 0.1, col.x2, y_rail)
+                tcl.via1(col.cx, y_rail)
+        drains = [col.cx for number, col in enumerate(columns) if number % 2]
+        tcl.wire("metal2", self.x_t, y_rail, max(drains), y_rail, M2)
+        tcl.via2(self.x_t, y_rail)
+        tcl.wire("metal3", self.x_t, y_rail, self.x_t, self.t_line, M3)
+
+        # sources to the ring
+        for number, col in enumerate(columns):
+            if number % 2 == 0:
+                strip = ring_left if col.cx < x0 else ring_right
+                y = col.cy
+                tcl.rect("metal1", min(strip.x1, col.x1), y - 0.25, max(strip.x2, col.x2), y + 0.25)
+                tcl.mcon(strip.cx, y)
+        # ring up to the pair's ring
+        tcl.mcon(ring_left.cx, ring_top.cy)
+        tcl.wire("metal1", ring_left.cx, ring_top.cy, ring_left.cx, bottom - RING / 2, 0.4)
+        tcl.mcon(ring_right.cx, ring_top.cy)
+        tcl.wire("metal1", ring_right.cx, ring_top.cy, ring_right.cx, bottom - RING / 2, 0.4)
+
+        # gates down to vbn
+        tcl.rect("metal1", pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2)
+        y_vbn = ring_bottom.y1 - 1.0
+        tcl.wire("metal1", pads[0].cx, pads[0].cy, pads[0].cx, y_vbn, 0.3)
+        tcl.via1(pads[0].cx, y_vbn)
+        self.x_left_edge = self.x_t - 1.0
+        tcl.wire("metal2", self.x_left_edge, y_vbn, pads[0].cx, y_vbn, M2)
+        tcl.label("vbn", "metal2", self.x_left_edge, y_vbn, port=PORTS.index("vbn") + 1)
+
+    # LOADS AND SWITCHES
+    def pmos_row(self):
+        tcl = self.tcl
+        left, bottom, right, top = self.ring_box
+        base = top + RING + 2.6                        # bottom of the n-wells
+        groups = {
+            "left": (["bleeder", "diode", "switch"], "ON", "GA", self.x_on, self.x_ga, -1),
+            "right": (["switch", "diode", "bleeder"], "OP", "GB", self.x_op, self.x_gb, +1),
+        }
+        y_gate_rail = base - 0.8
+        y_out_rail = base - 1.6
+        wells = {name: self.devices[name].shapes.bbox("nwell") for name in ("switch", "diode", "bleeder")}
+        height = max(well.height for well in wells.values())
+        y_top = base + height
+        self.y_azb = y_top + 0.8
+        self.y_vbp = y_top + 1.6
+        self.y_vdd = y_top + 2.4
+        ends = []
+        for side, (order, out_net, gate_net, x_out, x_gate, sense) in groups.items():
+            cursor = (x_out - 1.0) if sense < 0 else (x_out + 1.0)
+            placed = []
+            for name in (reversed(order) if sense < 0 else order):
+                well = wells[name]
+                x0 = cursor - well.x2 if sense < 0 else cursor - well.x1
+                y0 = base - well.y1
+                self.place(name, x0, y0)
+                placed.append((name, x0, y0))
+                cursor = (x0 + well.x1 - WELL_GAP) if sense < 0 else (x0 + well.x2 + WELL_GAP)
+            ends.append(cursor)
+            out_xs, gate_xs = [], []
+            for name, x0, y0 in placed:
+                device = self.devices[name]
+                columns = [col.moved(x0, y0) for col in device.columns]
+                pad = device.gate_pads[0].moved(x0, y0)
+                ring_left, ring_right, ring_bottom, ring_top = [r.moved(x0, y0) for r in device.ring_strips]
+                source, drain = columns
+                # drain to the output rail
+                tcl.rect("metal1", drain.x1, y_out_rail, drain.x2, drain.y1 + 0.1)
+                tcl.via1(drain.cx, y_out_rail)
+                out_xs.append(drain.cx)
+                if name == "switch":
+                    tcl.rect("metal1", source.x1, y_gate_rail, source.x2, source.y1 + 0.1)
+                    tcl.via1(source.cx, y_gate_rail)
+                    gate_xs.append(source.cx)
+                    y = drain.cy
+                    tcl.rect("metal1", drain.x1, y - 0.2, ring_right.x2, y + 0.2)
+                    tcl.mcon(ring_right.cx, y)
+                    tcl.wire("metal1", pad.cx, pad.cy, pad.cx, self.y_azb, 0.3)
+                    tcl.via1(pad.cx, self.y_azb)
+                    self.azb_xs.append(pad.cx)
+                    continue
+                # source and well to vdd
+                y = source.cy
+                tcl.rect("metal1", ring_left.x1, y - 0.2, source.x2, y + 0.2)
+                tcl.mcon(ring_left.cx, y)
+                tcl.wire("metal1", ring_left.cx, y, ring_left.cx, self.y_vdd, 0.3)
+                tcl.via1(ring_left.cx, self.y_vdd)
+                self.vdd_xs.append(ring_left.cx)
+                if name == "diode":
+                    tcl.rect("metal1", pad.x2 - 0.3, drain.y2 - 0.2, drain.x2, pad.y2)
+                else:
+                    tcl.wire("metal1", pad.cx, pad.cy, pad.cx, self.y_vbp, 0.3)
+                    tcl.via1(pad.cx, self.y_vbp)
+                    self.vbp_xs.append(pad.cx)
+            tcl.wire("metal2", x_out, y_out_rail, min(out_xs) if sense < 0 else max(out_xs), y_out_rail, M2)
+            tcl.via2(x_out, y_out_rail)
+            tcl.wire("metal3", x_out, y_out_rail, x_out, self.on_bottom if out_net == "ON" else self.op_bottom, M3)
+            tcl.wire("metal2", x_gate, y_gate_rail, min(gate_xs) if sense < 0 else max(gate_xs), y_gate_rail, M2)
+            tcl.via2(x_gate, y_gate_rail)
+            label = "outn" if out_net == "ON" else "outp"
+            tcl.label(label, "metal2", out_xs[0], y_out_rail, port=PORTS.index(label) + 1)
+        self.pmos_left, self.pmos_right = ends
+        self.y_pmos_top = y_top
+
+    def rails(self):
+        tcl = self.tcl
+        x_left = min(self.pmos_left, self.x_left_edge)
+        x_right = self.pmos_right
+        self.x_left_edge, self.x_right_edge = x_left, x_right
+        for name, y, xs in (("azb", self.y_azb, self.azb_xs), ("vbp", self.y_vbp, self.vbp_xs),
+                            ("vdd", self.y_vdd, self.vdd_xs)):
+            tcl.wire("metal2", x_left, y, max(xs), y, M2)
+            tcl.label(name, "metal2", x_left, y, port=PORTS.index(name) + 1)
+
+    # COUPLING CAPACITORS
+    def caps(self):
+        tcl = self.tcl
+        device = self.devices["cap"]
+        plates = device.shapes.bbox("metal3")
+        stubs = [r for r in device.shapes.get("metal4") if r.y1 <= device.bbox.y1 + 1e-6]
+        y0 = self.y_vdd + 2.5 - device.bbox.y1
+        gap = 2.0
+        for name, net, x_gate, sense in (("C1p", "inp", self.x_ga, -1), ("C1n", "inn", self.x_gb, +1)):
+            x0 = sense * (gap / 2 + plates.x2)
+            self.place("cap", x0, y0)
+            self._join_bottoms(device, x0, y0)
+            # top plates to the gate line
+            xs = [stub.cx + x0 for stub in stubs] + [x_gate]
+            # the via down to metal 3 must stay 1.34 um from the MIM plate
+            y_bar = y0 + device.bbox.y1 - 1.2
+            for stub in stubs:
+                tcl.rect("metal4", x0 + stub.x1, y_bar, x0 + stub.x2, y0 + stub.y2)
+            tcl.wire("metal4", min(xs), y_bar, max(xs), y_bar, M4)
+            tcl.via3(x_gate, y_bar)
+            low = self.ga_bottom if sense < 0 else self.gb_bottom
+            tcl.wire("metal3", x_gate, low, x_gate, y_bar, M3)
+            tcl.label(net, "metal3", x0, y0 + plates.y2 - 1.0, port=PORTS.index(net) + 1)
+        self.y_cap_top = y0 + device.bbox.y2
+
+    def _join_bottoms(self, device, x0, y0):
+        """Fill metal 3 between the unit plates, which the procedure leaves apart."""
+        plates = [r for r in device.shapes.get("metal3")]
+        box = device.shapes.bbox("metal3")
+        xs = sorted({round(r.x1, 3) for r in plates} | {round(r.x2, 3) for r in plates})
+        ys = sorted({round(r.y1, 3) for r in plates} | {round(r.y2, 3) for r in plates})
+        gaps_x = [(a, b) for a, b in zip(xs, xs[1:]) if not any(r.x1 < b and r.x2 > a for r in plates)]
+        gaps_y = [(a, b) for a, b in zip(ys, ys[1:]) if not any(r.y1 < b and r.y2 > a for r in plates)]
+        for a, b in gaps_x:
+            self.tcl.rect("metal3", x0 + a, y0 + box.y1, x0 + b, y0 + box.y2)
+        for a, b in gaps_y:
+            self.tcl.rect("metal3", x0 + box.x1, y0 + a, x0 + box.x2, y0 + b)
+
+    def script(self, gds_path, mag_dir):
+        self.azb_xs, self.vbp_xs, self.vdd_xs = [], [], []
+        self.placements = []
+        self.pair()
+        self.tail()
+        self.pmos_row()
+        self.rails()
+        self.caps()
+
+        # Devices are drawn once each in their own cell, placed, and the whole flattened,
+        # because the kit's procedures always draw at the origin of the edit cell.
+        head = []
+        for name, device in self.devices.items():
+            head += [f"load dev_{name} -silent", "box 0 0 0 0",
+                     f"set params [dict merge [sky130::{device.procedure}_defaults] {{{device.tcl_params()}}}]",
+                     f"sky130::{device.procedure}_draw $params", f"save dev_{name}"]
+        head += [f"load {CELL}_parts -silent"] + self.placements
+        head += [f"flatten {CELL}", f"load {CELL}", "drc off"]
+        tail = ["select top cell", f"save {CELL}", f"gds write {gds_path}"]
+        return "\n".join(head) + "\n" + self.tcl.text() + "\n".join(tail) + "\n"
+
+
+def build(sizes_path, out):
+    stage = sizes.load(sizes_path, "stage1").values
+    out = Path(out)
+    workdir = (out / "mag").resolve()
+    devices = probe(device_set(stage), workdir / "probe")
+    layout = Stage1Layout(stage, devices)
+    gds = (out / "gds" / f"{CELL}.gds").resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    script = layout.script(gds, workdir)
+    (workdir / f"{CELL}.tcl").write_text(script)
+    magic.run(script, workdir, f"{CELL}.log")
+    return [workdir / f"{CELL}.tcl", gds]

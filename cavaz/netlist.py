@@ -1,0 +1,32 @@
+from pathlib import Path
+
+import jinja2
+
+from cavaz import sizes
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def stage1(sizes_path, cell="azcomp_stage1"):
+    stage = sizes.load(sizes_path, "stage1")
+    table = stage.values
+    fingers = table["input"]["fingers_per_unit"] * table["input"]["units_per_side"]
+    cap_units = table["coupling"]["units_x"] * table["coupling"]["units_y"]
+    template = environment().get_template("azcomp_stage1.spice.j2")
+    return template.render(cell=cell, source=Path(sizes_path).as_posix(), s=table,
+                           fingers=fingers, cap_units=cap_units)
+
+
+def write_stage1(sizes_path, out_path, cell="azcomp_stage1"):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(stage1(sizes_path, cell))
+    return out_path

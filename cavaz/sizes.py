@@ -1,0 +1,70 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SizesError(Exception):
+    pass
+
+
+# KEYS EACH STAGE MUST CARRY
+REQUIRED = {
+    "": ("tail_current_ua", "bleed_fraction", "load_ff"),
+    "input": ("finger_w_um", "l_um", "fingers_per_unit", "units_per_side"),
+    "diode": ("w_um", "l_um"),
+    "bleeder": ("w_um", "l_um"),
+    "tail": ("finger_w_um", "l_um", "fingers"),
+    "switch": ("w_um", "l_um"),
+    "coupling": ("unit_w_um", "unit_l_um", "units_x", "units_y"),
+}
+
+# 5 V device and MIM limits of the kit
+MIN_L = {"input": 0.5, "diode": 0.5, "bleeder": 0.5, "tail": 0.5, "switch": 0.5}
+MIN_W = 0.42
+MIM_MIN, MIM_MAX = 2.0, 30.0
+
+
+@dataclass
+class Stage:
+    name: str
+    values: dict
+
+    def __getitem__(self, key):
+        return self.values[key]
+
+
+def load(path, stage="stage1"):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"sizes file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
+    if stage not in data:
+        raise SizesError(f"sizes file {path} has no [{stage}] table")
+    table = data[stage]
+    for group, keys in REQUIRED.items():
+        part = table if group == "" else table.get(group)
+        where = f"[{stage}{'.' + group if group else ''}]"
+        if not isinstance(part, dict):
+            raise SizesError(f"sizes file {path} has no {where} table")
+        for key in keys:
+            value = part.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                raise SizesError(f"{where} {key} must be a positive number, not {value!r}")
+    for group, minimum in MIN_L.items():
+        if table[group]["l_um"] < minimum:
+            raise SizesError(f"[{stage}.{group}] l_um {table[group]['l_um']} is below the kit's {minimum} um")
+    for group, key in (("input", "finger_w_um"), ("diode", "w_um"), ("bleeder", "w_um"),
+                       ("tail", "finger_w_um"), ("switch", "w_um")):
+        if table[group][key] < MIN_W:
+            raise SizesError(f"[{stage}.{group}] {key} {table[group][key]} is below the kit's {MIN_W} um")
+    for key in ("unit_w_um", "unit_l_um"):
+        if not MIM_MIN <= table["coupling"][key] <= MIM_MAX:
+            raise SizesError(f"[{stage}.coupling] {key} must lie within {MIM_MIN} to {MIM_MAX} um")
+    if table["input"]["units_per_side"] % 2:
+        raise SizesError(f"[{stage}.input] units_per_side must be even for an ABBA/BAAB array")
+    if not 0 < table["bleed_fraction"] < 1:
+        raise SizesError(f"[{stage}] bleed_fraction must lie between 0 and 1")
+    return Stage(stage, table)

@@ -1,0 +1,32 @@
+* {{ cell }}: stage 1 of the azcomp preamplifier, written by `cavaz build` from {{ source }}
+.subckt {{ cell }} inp inn outp outn azb vbn vbp vdd vss
+
+* INPUT PAIR, one line per finger
+{% for index in range(fingers) -%}
+XMA{{ index }} outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.input.finger_w_um }} L={{ s.input.l_um }}
+{% endfor -%}
+{% for index in range(fingers) -%}
+XMB{{ index }} outp gn tail vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.input.finger_w_um }} L={{ s.input.l_um }}
+{% endfor %}
+* TAIL
+{% for index in range(s.tail.fingers) -%}
+XMT{{ index }} tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.tail.finger_w_um }} L={{ s.tail.l_um }}
+{% endfor %}
+* LOADS
+XMDN outn outn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }}
+XMDP outp outp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }}
+XMBN outn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }}
+XMBP outp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }}
+
+* AUTO-ZERO SWITCHES, each n-well on the output it closes onto
+XSA gp azb outn outn sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }}
+XSB gn azb outp outp sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }}
+
+* COUPLING CAPACITORS, top plate on the gate
+{% for index in range(cap_units) -%}
+XC1P{{ index }} gp inp sky130_fd_pr__cap_mim_m3_1 W={{ s.coupling.unit_w_um }} L={{ s.coupling.unit_l_um }}
+{% endfor -%}
+{% for index in range(cap_units) -%}
+XC1N{{ index }} gn inn sky130_fd_pr__cap_mim_m3_1 W={{ s.coupling.unit_w_um }} L={{ s.coupling.unit_l_um }}
+{% endfor -%}
+.ends {{ cell }}

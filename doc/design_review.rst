@@ -1,0 +1,229 @@
+Design review of azcomp
+=======================
+
+Before any cell was drawn, three reviewers read the plan against the
+specification and worked its cases by hand. Their findings stand as R1 to R8 in
+"Design review of the azcomp plan". We keep our own record of them here, with
+the fix the plan now carries and the test or run that covers each one. Where
+that test does not exist yet, the row names the step of the work order in
+"azcomp and cavaz: architecture" (section "Work order") that brings it.
+
+Step 1 has given us the following parts, and nothing else is built yet:
+
+- the stage 1 cell ``azcomp_stage1``, its netlist written from a jinja2
+  template and its layout from a Magic Tcl generator, with DRC, LVS and
+  extraction run by ``signoff``
+- the gain bench ``stage1_ac`` and its row ``stage1_gain``, run on the extracted
+  cell at all 45 points of the lock (five process corners, three temperatures,
+  three supplies)
+- the gate check ``gatecheck.py``, run after every ``stage1_ac`` run, with its
+  row ``stage1_gate_dc`` (at most 10 mV) and its pytest
+- auto-zero switches of stage 1, each in its own n-well tied to the stage output
+  it closes onto
+- the guard-ring check ``cavaz ringcheck`` with its planted fault
+  ``guard_ring_deleted``
+- the CI time budget table in the README
+
+The later steps are device tables and mismatch (2), design equations and
+optimiser (3), the whole ``azcomp`` schematic and its benches (4), the whole
+layout (5), stimulus and system bench (6), and views and prediction (7).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 22 18 25
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+     - status
+   * - R1
+     - Stage 2's switches open 2 ns after stage 1's, but stage 2 would need
+       15 to 35 ns to store stage 1's release. It stores about 11%, so stage 1's sampled noise and
+       injection reach the input at full weight. A noise bench that samples C2
+       after ``az1`` never sees them.
+     - serious
+     - We take no credit for a later stage storing an earlier one's error. C1
+       is 2 pF per side and stage 1's sample is budgeted at full weight
+       (81 uVrms). cavaz carries the capture fraction of every release gap,
+       and the sampled noise is measured across C1 in the auto-zero state.
+     - ``ac.vn_uvrms`` at every corner. One ``.tran`` at ``tt`` with trrandom
+       sources at the real release edges, compared with the ``.noise``
+       figure.
+     - Partly built. C1 is drawn in ``azcomp_stage1`` as four MIM units of
+       15.6 um by 15.6 um per side, about 2 pF. The capture fraction comes
+       with the design equations in step 3. The ``ac`` bench and the trrandom
+       run come with step 4.
+   * - R2
+     - The compare-state ``.op`` left each coupled gate with no DC path but
+       the switch junction's gmin to a well on ``vdd``. The gates sat within
+       0.2 V of ``vdd`` and the input pair near triode, so every small-signal
+       figure judged a bias the circuit never has. A ``.tran`` started in
+       compare needed about 350 ns to recover.
+     - serious
+     - Each auto-zero switch sits in its own n-well tied to the stage output,
+       so gmin ties the gate to its drain. A run fails when a gate's ``.op``
+       is more than 10 mV from its drain. Every ``.tran`` starts with ``clk``
+       high and prints the gate voltages after the first phase.
+     - ``stage1_ac`` prints the gate and drain of both pairs, and
+       ``gatecheck.py`` fails the run above 10 mV under the row
+       ``stage1_gate_dc`` at all 45 points. Its pytest must fail a gate 15 mV
+       off its drain, and tries 9.9 mV and 10.1 mV.
+     - Built for stage 1. The same check on the whole ``ac`` bench and the
+       gate print in every ``.tran`` come with the benches of step 4.
+   * - R3
+     - The offset bench divided a saturated output by a saturated gain.
+       Stage 3's diode cuts off about 27 mV into its input, so +1 mV at the
+       input overloads the chain. The gain reads 1.7 to 3 times high and a
+       true 3 mV offset reads about 1 mV.
+     - serious
+     - ``offset`` finds the trip point of ``out`` by bisection on ``inp``, or
+       by a linear method that holds below 50 uV. The sample's mismatch is
+       kept across ``alterparam`` and ``reset``.
+     - A bench case with a series source of +3 mV and of -3 mV at one input,
+       which must read +3 mV and -3 mV within 10%.
+     - Not built yet. The ``offset`` bench and its known-offset case come with
+       step 4.
+   * - R4
+     - The gain budget left out C2 and C3 against their gates (Cgs plus Cgd
+       with Miller) and took stage 1's Cgs as 20 fF where it is about 70 fF.
+       With 0.25 pF capacitors the chain gives 52 to 53 dB at ``tt``, and a
+       common bleed error of 4 to 5% brings it down to 50 dB.
+     - serious
+     - C2 and C3 are 0.5 pF. cavaz takes every coupling factor from the
+       device tables and sizes for at least 55 dB at the worst crossing
+       before extraction. The optimiser holds the bleed error explicitly.
+     - ``ac.gain_db`` at every corner. The prediction check of gain within
+       the specification's tolerance.
+     - Partly built. The row ``stage1_gain`` measures stage 1's share (at
+       least 19.1 dB, coupling capacitor included) on the extracted cell at
+       all 45 points. The tables come with step 2, the equations and
+       optimiser with step 3, ``ac.gain_db`` with step 4 and the prediction
+       check with step 7.
+   * - R5
+     - At ``ss`` and ``sf``, -40 C and 3.0 V the stage outputs sit near 1.5 V.
+       An auto-zero PMOS with its well on ``vdd`` has about -0.05 V of
+       overdrive there and removes about 11% of the error a period. The input
+       transmission gate has no overdrive near 1.5 V either. Mismatch runs
+       only at ``tt`` and ``offset_nominal`` has none, so no row sees it.
+     - serious
+     - Local n-wells, the auto-zero switch's on its stage output and the
+       input PMOS's on its input side. The input range is 1.2 V to 2.1 V.
+       cavaz checks at least 0.3 V of overdrive and auto-zero settling within
+       a fifth of the window at that crossing.
+     - The crossing run outside CI with the gates started 10 mV from their
+       auto-zero point (``.ic``), which must settle within one phase. A cavaz
+       test on the overdrive check just past 0.3 V.
+     - Partly built. The stage 1 auto-zero switches sit in their own n-wells
+       on ``outp`` and ``outn``. The overdrive and settling checks and their
+       test come with step 3, the input switch wells with step 4 and the
+       crossing run with step 7.
+   * - R6
+     - CI time was never budgeted. The first lock's 45 points on five benches,
+       the Monte Carlo, the fault runs and the system bench came to about
+       83 CPU minutes, or 42 minutes on two fully loaded cores before DRC, LVS
+       and extraction.
+     - serious
+     - ``ac`` prints gain, PSRR and noise, and ``decide`` prints the decision
+       and the supply current. Transient rows run at both supply ends
+       (30 points). ``decide`` runs at most 6 periods and the short system
+       form at most 100. The cost of a period is measured on the first
+       extracted netlist and the budget kept in the README.
+     - The CI log's time on a clean clone. The README's budget table.
+     - Partly built. The README holds the budget table. The merged benches
+       come with step 4 and the short system form with step 6, and the whole
+       block's CI time can be measured only once they exist.
+   * - R7
+     - With ``out`` high when ``inp > inn``, the ``ref0`` comparator is high
+       in Vtr and V1. The OR of the two ``out`` pins then rises on a move from
+       V0 into Vtr, and moves from Vtr into V0 or V1 give no edge.
+     - moderate
+     - The bit clock is the OR of ``outb`` of the ``ref0`` instance and
+       ``out`` of the ``ref1`` instance, as the thesis swaps comp0's inputs.
+       The Python reference uses the same mapping.
+     - A bit-sense case with the state parked in Vtr, which must give no
+       clock edge.
+     - Not built yet. The bit references and the system bench come with
+       step 6.
+   * - R8
+     - A 20,000-bit stimulus as a PWL source holds hundreds of thousands of
+       points, and ngspice searches the table from its start at every time
+       point. The run would take hours.
+     - moderate
+     - The long stimulus enters through an XSPICE ``filesource``. The cores
+       are the Verilog-A view, and the run stops once it has its bits.
+     - The system bench's measured run time in the README.
+     - Not built yet. The stimulus and system bench come with step 6 and the
+       Verilog-A view with step 7. The 20,000-bit run needs that view, so it
+       cannot close before step 7 unless the view moves forward.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan against the specification, again with no
+simulation, gave three more cases. Each is to be tried with the shortest
+simulation that shows it, and its status entered below. Two of them bear on the
+switch wells that R2 and R5 brought in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 24 10 14
+
+   * - case
+     - where in the plan
+     - failing case
+     - suggested fix
+     - bears on
+     - status
+   * - 1
+     - "azcomp and cavaz: architecture", The block, Signal path (input switch
+       pair)
+     - In compare with ``inp`` at 2.1 V and ``inn`` at 1.2 V, the gate from
+       ``inn`` to the plate of C1p is off. Its PMOS well sits at 1.2 V while
+       its plate-side P+ follows ``inp`` near 2.1 V. That junction is forward
+       biased by 0.9 V and passes about 70 uA from ``inp`` into ``inn`` and
+       the substrate, more when hot. The off ``inp`` gate does the same in
+       auto-zero with the inputs swapped. Ideal bench sources hide this, but a
+       real oscillator and reference would be loaded and shifted.
+     - Switch each input PMOS well to its input while that gate is on and to
+       ``vdd`` while it is off. Check the input currents at both full-scale
+       extremes.
+     - R5
+     - status to be entered
+   * - 2
+     - "azcomp and cavaz: architecture", The block, Signal path (auto-zero
+       switch wells), and Figures and how the benches measure them
+       (``decide``)
+     - In compare with ``inp`` 0.9 V above ``inn``, stage 1's coupled gate
+       heads for 2.8 V while its drain falls to about 1.6 V. The switch's
+       gate-side junction conducts and C1p loses at least 0.3 V. With an
+       auto-zero time constant near 9.4 ns, the 47 ns window leaves at least
+       2 mV, more with slewing, and a following +1 mV input is decided low.
+       ``decide`` only tries the opposite sign after full scale, which this
+       error helps, and ``offset`` never overloads, so no row sees it.
+     - Tie each auto-zero switch well to its stage output only during
+       auto-zero and to ``vdd`` in compare. Give the ``.ac`` bench its own DC
+       path. Add same-sign and within-phase cases to ``decide``.
+     - R2. The suggested well switching removes the gmin path that sets the
+       compare-state operating point, which ``stage1_ac`` and its gate check
+       rely on.
+     - status to be entered
+   * - 3
+     - "azcomp and cavaz: architecture", The system bench, Bench (bit clock)
+     - With one oscillation over five periods and 0.4 V of amplitude, the
+       state can move 0.47 V between two samples and skip Vtr. On a jump from V0 to V1,
+       ``outb`` of ``ref0`` falls and ``out`` of ``ref1`` rises after the same
+       ``clk`` edge. If ``outb`` falls first, the OR dips and the DFF clocks
+       an extra 1. If ``out`` rises first, there is no edge. The Python region
+       tracking gives no bit, so instance mismatch or the Verilog-A view's
+       edges decide, and one extra bit shifts the Von Neumann pairing of every
+       later bit.
+     - Register the OR on the falling edge of ``clk`` and use that register's
+       output as the bit clock. Add direct jumps from V0 to V1 and from V1 to
+       V0 to the bit-sense test.
+     - R7
+     - status to be entered

@@ -1,0 +1,38 @@
+stage 1 of azcomp: operating point for the hand calculation of its gain
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/azcomp_stage1.spice
+.temp 27
+Vsup vdd 0 3.3
+Vgnd vss 0 0
+Vaz azb 0 3.3
+Ibn vdd vbn 24u
+XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
+XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
+Ibp vbp vss 9.6u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=4.0
+Vinp inp 0 dc 1.65 ac 0.5
+Vinn inn 0 dc 1.65 ac -0.5
+Cldp outp vss 70f
+Cldn outn vss 70f
+Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
+
+.control
+op
+* one finger of the pair, the diode and the bleeder of the outn side
+let gm_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gds_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let cgs_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgs]
+let cgd_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgd]
+let cgb_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgb]
+let gm_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gds_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let gds_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let id_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let id_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[id]
+print gm_in gds_in cgs_in cgd_in cgb_in gm_diode gds_diode gds_bleed id_in id_diode
+ac lin 1 1k 1k
+let gain_db = db(v(outp) - v(outn))
+let coupling = mag(v(xdut.gp) - v(xdut.gn))
+print gain_db coupling
+.endc
+.end

@@ -1,0 +1,85 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cavaz import netlist, sizes
+
+DESIGN = Path("design/azcomp.toml")
+
+
+def write(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+def design_with(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert old in text
+    return write(tmp_path, text.replace(old, new, 1))
+
+
+# LOADER
+def test_design_file_loads():
+    stage = sizes.load(DESIGN)
+    assert stage["input"]["units_per_side"] == 4
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="not found"):
+        sizes.load(tmp_path / "none.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="not valid TOML"):
+        sizes.load(write(tmp_path, "[stage1\ntail_current_ua = "))
+
+
+def test_missing_key_fails(tmp_path):
+    path = design_with(tmp_path, "bleed_fraction = 0.8\n", "")
+    with pytest.raises(sizes.SizesError, match="bleed_fraction"):
+        sizes.load(path)
+
+
+def test_length_at_kit_minimum_passes(tmp_path):
+    sizes.load(design_with(tmp_path, "l_um = 0.5", "l_um = 0.5"))
+
+
+def test_length_just_below_kit_minimum_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="below the kit"):
+        sizes.load(design_with(tmp_path, "l_um = 0.5", "l_um = 0.495"))
+
+
+def test_mim_side_just_past_limit_fails(tmp_path):
+    sizes.load(design_with(tmp_path, "unit_w_um = 15.6", "unit_w_um = 30.0"))
+    with pytest.raises(sizes.SizesError, match="unit_w_um"):
+        sizes.load(design_with(tmp_path, "unit_w_um = 15.6", "unit_w_um = 30.005"))
+
+
+def test_odd_unit_count_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="even"):
+        sizes.load(design_with(tmp_path, "units_per_side = 4", "units_per_side = 3"))
+
+
+# NETLIST
+def test_netlist_devices_follow_sizes():
+    text = netlist.stage1(DESIGN)
+    assert len(re.findall(r"^XMA\d+ outn gp tail vss ", text, re.M)) == 8
+    assert len(re.findall(r"^XMB\d+ outp gn tail vss ", text, re.M)) == 8
+    assert len(re.findall(r"^XC1P\d+ gp inp sky130_fd_pr__cap_mim_m3_1", text, re.M)) == 4
+    assert "m=" not in text.lower()
+
+
+def test_bench_bias_copies_stage_devices():
+    stage = tomllib.loads(DESIGN.read_text())["stage1"]
+    bench = Path("benches/stage1_ac.sp").read_text()
+    tail = re.findall(r"^XNB\d+ vbn vbn vss vss \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
+    assert len(tail) == stage["tail"]["fingers"]
+    assert all(float(w) == stage["tail"]["finger_w_um"] and float(l) == stage["tail"]["l_um"] for w, l in tail)
+    bleeder = re.search(r"^XPB vbp vbp vdd vdd \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
+    assert (float(bleeder[1]), float(bleeder[2])) == (stage["bleeder"]["w_um"], stage["bleeder"]["l_um"])
+    current = re.search(r"^Ibp vbp vss ([\d.]+)u", bench, re.M)
+    half_tail = stage["tail_current_ua"] / 2
+    assert float(current[1]) == pytest.approx(stage["bleed_fraction"] * half_tail)
