@@ -1,0 +1,142 @@
+# cavaz and azcomp
+
+`azcomp` is an auto-zeroed preamplifier-comparator for the bit-extraction front
+end of a chaos-based entropy source. It is drawn on SKY130 with the 5 V devices
+`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V and
+uses `sky130_fd_pr__cap_mim_m3_1` auto-zero capacitors. Three auto-zeroed
+differential stages with input offset storage drive a regenerative latch, and
+the offset left after auto-zero is the figure that matters most, because it
+moves the thresholds that split the oscillator's state into bits.
+
+`cavaz` is the Python tool that sizes the block and writes its netlists and
+layouts. Every step reads files and writes files (`python -m cavaz STEP` or
+`cavaz STEP`).
+
+## Set-up
+
+On a fresh machine with the tools below on `PATH` and the kit under `PDK_ROOT`
+(default `/opt/pdk`):
+
+```
+make         # builds every netlist and layout from source and runs signoff run signoff/azcomp.toml
+make test    # the test command; CI calls it
+```
+
+`make` creates `.venv` and installs the Python packages into it on first use.
+`.ci/run` installs the distribution packages it needs (make, patch), calls
+`make build` and `make test`, runs `signoff run signoff/azcomp.toml` whole,
+prints `signoff/pending` and fails when sign-off fails.
+
+### Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every bench |
+| Magic 8.3 | layout generation in batch, extraction |
+| Netgen | LVS, through `signoff` |
+| KLayout (and its Python module) | the kit's DRC deck, `cavaz ringcheck` |
+| xschem | schematic and symbol views (later step) |
+| OpenVAF | the Verilog-A view (later step) |
+| Icarus Verilog | the de-skewer reference (later step) |
+| `signoff` | the project's sign-off; a design is signed off only when its last line reads `SIGNOFF PASS` |
+
+Python packages: numpy, scipy, optuna, spicelib, jinja2 and pytest, and the
+`klayout` module from PyPI for the ring check. All are served by PyPI here.
+
+## Stage 1
+
+`azcomp_stage1` is the first of the three gain stages. The NMOS input pair is
+drawn as an ABBA over BAAB array of two-finger units with a dummy at each row
+end, inside a P+ guard ring tied to `vss`. Each side has a PMOS diode load and
+a PMOS bleeder that takes 80% of the half-tail current. Each PMOS auto-zero
+switch sits in its own n-well tied to the output it closes onto, so that the
+coupled gate has a DC path to its drain in the compare state. The 2 pF coupling
+capacitors are 2 by 2 arrays of MIM units, bottom plate on the driven side.
+
+| port | function |
+|---|---|
+| `inp`, `inn` | driven plates of the coupling capacitors |
+| `outp`, `outn` | stage outputs |
+| `azb` | auto-zero switches, closed when low |
+| `vbn`, `vbp` | tail and bleeder bias gates |
+| `vdd`, `vss` | supplies; `vss` is the guard ring and substrate tap |
+
+The sizes are in `design/azcomp.toml`. They follow the stage 1 column of the
+plan's budget, except the diode load, which is W/L = 2/2 so that the stage
+holds its share of the gain budget at 125 C.
+
+### Results
+
+From `signoff run signoff/azcomp.toml` on the extracted cell, 45 points (five
+process corners, -40/27/125 C, 3.0/3.3/3.6 V):
+
+| row | limit | worst | where | range |
+|---|---|---|---|---|
+| `stage1_gain` | at least 19.1 dB | 21.34 dB | ff, 125 C, 3.0 V | 21.34 to 23.88 dB |
+| `stage1_gate_dc` | at most 10 mV | 0.0041 mV | fs, 125 C, 3.0 V | 0.00007 to 0.0041 mV |
+
+The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
+times a coupling factor of 0.90. DRC (the kit's KLayout deck and Magic's full
+rules), LVS and extraction pass, and the cell covers 5,747 um2.
+
+The gain at tt, 27 C, 3.3 V was compared with a hand calculation from the
+operating point printed by `make handcalc` (schematic netlist):
+
+| quantity | value |
+|---|---|
+| gm of the input side (8 fingers) | 217.8 uS |
+| gm of the diode | 12.49 uS |
+| gds of input side, diode and bleeder | 0.449, 0.098, 0.189 uS |
+| stage gain gm / (gm_diode + gds) | 16.47 (24.33 dB) |
+| coupling C1 / (C1 + Cgs + Cgb + Cgd (1 + A)) | 0.868 (-1.23 dB) |
+| hand result | 23.10 dB |
+| `.ac`, schematic netlist | 23.08 dB |
+| `.ac`, extracted netlist (`stage1_ac`) | 22.79 dB |
+
+C1 is 1.994 pF from the kit's MIM area and perimeter figures, Cgs plus Cgb is
+74 fF from the operating point, and Cgd is the plan's 13 fF, because the
+model's operating point carries no overlap capacitance. The extracted cell
+reads 0.3 dB lower, mostly from wiring capacitance on the coupled gates.
+
+## CI budget
+
+Measured on this machine (8 cores, one thread a run) with the deck that
+`signoff` wrote for `stage1_ac` at tt, 27 C, 3.3 V, rerun by hand three times
+with `time ngspice -b run.sp`, once whole and once with its `.control` block
+emptied:
+
+| item | time |
+|---|---|
+| model load (`sky130.lib.spice` sections, one corner) | 0.30 s |
+| `.op` and `.ac` of the extracted stage 1 | 0.05 s |
+| one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
+| whole `signoff run signoff/azcomp.toml` of this issue | 8 s |
+| whole `.ci/run` on a clean clone | see below |
+
+For the whole block we assume eight times stage 1's devices and 3 s per
+period once the latch and phase generator are in. With the lock's point
+counts:
+
+| item | runs | CPU time |
+|---|---|---|
+| `ac` (gain, PSRR, two `.noise` runs) | 45 | 60 s |
+| `decide`, 6 periods | 30 | 550 s |
+| `offset_nominal`, bisection of 12 decisions of 2 periods | 30 | 2,160 s |
+| `offset`, 40 mismatch samples, same bisection | 40 | 2,880 s |
+| fault `az_caps_small` (offset and noise rows again) | 85 | 2,940 s |
+| short system bench, 2 instances, 100 periods | 1 | 600 s |
+| DRC, LVS, extraction, tests | | 300 s |
+| total | | 9,490 s |
+
+On 2 cores that is about 79 minutes, so the plan does not close within
+60 minutes with a 12-step bisection. It closes (about 35 minutes) if the offset
+bench finds the trip point in at most 4 decisions, with a two-point linear
+interpolation near the trip (the plan allows a linear method that holds below
+50 uV). The offset bench of step 4 must be built that way, and the budget is to
+be measured again on the first extracted whole block.
+
+## Open items
+
+`signoff/pending` lists every row, cell and fault of the specification that is
+not built or not met, with its reason. CI prints it. No release is cut while it
+holds a row.
