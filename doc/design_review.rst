@@ -22,6 +22,8 @@ Step 1 has given us the following parts, and nothing else is built yet:
   it closes onto
 - the guard-ring check ``cavaz ringcheck`` with its planted fault
   ``guard_ring_deleted``
+- the overload bench ``stage1_overload`` and its row, for case 2 of the
+  second review below
 - the CI time budget table in the README
 
 The later steps are device tables and mismatch (2), design equations and
@@ -165,9 +167,9 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan against the specification, again with no
-simulation, gave three more cases. Each is to be tried with the shortest
-simulation that shows it, and its status entered below. Two of them bear on the
-switch wells that R2 and R5 brought in.
+simulation, gave three more cases. Each is tried with the shortest simulation
+that shows it once its part exists. Two of them bear on the switch wells that R2
+and R5 brought in.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +195,10 @@ switch wells that R2 and R5 brought in.
        ``vdd`` while it is off. Check the input currents at both full-scale
        extremes.
      - R5
-     - status to be entered
+     - Not built yet, listed in the open items. The input gates are not
+       drawn. Their cell must switch each PMOS well to its input while the
+       gate is on and to ``vdd`` while it is off, and its bench must check
+       the input currents at both full-scale extremes in both phases.
    * - 2
      - "azcomp and cavaz: architecture", The block, Signal path (auto-zero
        switch wells), and Figures and how the benches measure them
@@ -211,7 +216,16 @@ switch wells that R2 and R5 brought in.
      - R2. The suggested well switching removes the gmin path that sets the
        compare-state operating point, which ``stage1_ac`` and its gate check
        rely on.
-     - status to be entered
+     - Still open and listed. The case holds on the extracted stage 1. The
+       bench ``stage1_overload`` runs zero input, a 0.9 V input, zero input
+       and +1 mV in four periods, and its row ``stage1_overload`` (within
+       0.1 mV) fails at all 30 points: the stored error is -1.5 to -39 mV at
+       the input, worst at ss, 125 C, 3.0 V, and -13.5 mV at tt, 27 C,
+       3.0 V. The gate loses 0.14 to 0.25 V through the junction during the
+       overload. A second auto-zero phase brings the error below 0.4 mV, so
+       only the decision right after a large input is hit. The fix (well to
+       ``vdd`` in compare, the ``ac`` benches given their own DC path) is
+       not built.
    * - 3
      - "azcomp and cavaz: architecture", The system bench, Bench (bit clock)
      - With one oscillation over five periods and 0.4 V of amplitude, the
@@ -226,4 +240,6 @@ switch wells that R2 and R5 brought in.
        output as the bit clock. Add direct jumps from V0 to V1 and from V1 to
        V0 to the bit-sense test.
      - R7
-     - status to be entered
+     - Not built yet, listed in the open items. The bit clock will be the OR
+       registered on the falling edge of ``clk``, and the bit-sense test will
+       hold direct jumps from V0 to V1 and from V1 to V0.

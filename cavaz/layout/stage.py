@@ -84,7 +84,9 @@ class Stage1Layout:
         spans = {key: [] for key in ("GA_top", "GB_top", "GA_bottom", "GB_bottom", "T",
                                      "ON_top", "OP_top", "ON_bottom", "OP_bottom")}
         line_y = {"T": self.t_line, "ON_top": self.on_top, "OP_top": self.op_top,
-                  "ON_bottom": self.on_bottom, "OP_bottom": self.op_bottom}
+                  "ON_bottom": self.on_bottom, "OP_bottom": self.op_bottom,
+                  "GA_top": self.ga_top, "GB_top": self.gb_top,
+                  "GA_bottom": self.ga_bottom, "GB_bottom": self.gb_bottom}
 
         for row, device, y0, gate_lines, side in (
                 (row_top, up, 0.0, gate_lines_top, "top"),
@@ -109,8 +111,6 @@ class Stage1Layout:
                     tcl.rect("metal1", col.x1, target, col.x2, start)
                     tcl.via1(col.cx, target)
                     spans[net].append(col.cx)
-        self.y_down = y_down
-        self.spans = spans
 
         # ring and exits
         inner_left = xs[0] - up.bbox.width / 2 - 1.0
@@ -129,12 +129,12 @@ class Stage1Layout:
 
         for key, x_end in (("GA_top", self.x_ga), ("GA_bottom", self.x_ga), ("ON_top", self.x_on),
                            ("ON_bottom", self.x_on), ("T", self.x_t)):
-            y = line_y.get(key) or {"GA_top": self.ga_top, "GA_bottom": self.ga_bottom}[key]
+            y = line_y[key]
             tcl.wire("metal2", x_end, y, max(spans[key]), y, M2)
             tcl.via2(x_end, y)
         for key, x_end in (("GB_top", self.x_gb), ("GB_bottom", self.x_gb), ("OP_top", self.x_op),
                            ("OP_bottom", self.x_op)):
-            y = line_y.get(key) or {"GB_top": self.gb_top, "GB_bottom": self.gb_bottom}[key]
+            y = line_y[key]
             tcl.wire("metal2", min(spans[key]), y, x_end, y, M2)
             tcl.via2(x_end, y)
         tcl.label("gp", "metal2", (xs[0] + xs[1]) / 2, self.ga_top)
@@ -143,7 +143,7 @@ class Stage1Layout:
 
     @staticmethod
     def _abba(half):
-        """One row of the common-centroid array: dummies at both ends, ABBA repeated."""
+        """One row of the common-centroid array, mirrored about its centre, with a dummy at each end."""
         pattern = []
         for index in range(half):
             pattern.append("A" if index % 2 == 0 else "B")

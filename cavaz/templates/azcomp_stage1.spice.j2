@@ -1,26 +1,27 @@
 * {{ cell }}: stage 1 of the azcomp preamplifier, written by `cavaz build` from {{ source }}
+{% macro junctions(w) %}AD={{ '%.4g' % (w * 0.29) }} AS={{ '%.4g' % (w * 0.29) }} PD={{ '%.4g' % (2 * (w + 0.29)) }} PS={{ '%.4g' % (2 * (w + 0.29)) }}{% endmacro -%}
 .subckt {{ cell }} inp inn outp outn azb vbn vbp vdd vss
 
 * INPUT PAIR, one line per finger
 {% for index in range(fingers) -%}
-XMA{{ index }} outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.input.finger_w_um }} L={{ s.input.l_um }}
+XMA{{ index }} outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.input.finger_w_um }} L={{ s.input.l_um }} {{ junctions(s.input.finger_w_um) }}
 {% endfor -%}
 {% for index in range(fingers) -%}
-XMB{{ index }} outp gn tail vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.input.finger_w_um }} L={{ s.input.l_um }}
+XMB{{ index }} outp gn tail vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.input.finger_w_um }} L={{ s.input.l_um }} {{ junctions(s.input.finger_w_um) }}
 {% endfor %}
 * TAIL
 {% for index in range(s.tail.fingers) -%}
-XMT{{ index }} tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.tail.finger_w_um }} L={{ s.tail.l_um }}
+XMT{{ index }} tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.tail.finger_w_um }} L={{ s.tail.l_um }} {{ junctions(s.tail.finger_w_um) }}
 {% endfor %}
 * LOADS
-XMDN outn outn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }}
-XMDP outp outp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }}
-XMBN outn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }}
-XMBP outp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }}
+XMDN outn outn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }} {{ junctions(s.diode.w_um) }}
+XMDP outp outp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }} {{ junctions(s.diode.w_um) }}
+XMBN outn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
+XMBP outp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
 
 * AUTO-ZERO SWITCHES, each n-well on the output it closes onto
-XSA gp azb outn outn sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }}
-XSB gn azb outp outp sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }}
+XSA gp azb outn outn sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}
+XSB gn azb outp outp sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}
 
 * COUPLING CAPACITORS, top plate on the gate
 {% for index in range(cap_units) -%}

@@ -27,9 +27,9 @@ class Drawing:
         number, drawing = LAYERS[name]
         return self.layout.layer(number, drawing if datatype is None else datatype)
 
-    def box(self, name, x0, y0, x1, y1, cell=None):
+    def box(self, name, x0, y0, x1, y1, cell=None, datatype=None):
         cell = cell or self.top
-        cell.shapes(self.layer(name)).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+        cell.shapes(self.layer(name, datatype)).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
 
     def region(self, name, region):
         self.top.shapes(self.layer(name)).insert(region)
@@ -167,8 +167,7 @@ def write_case(path, ring=True, tap_gap=False, met1_gap=False, licon_gap_um=None
 
     stub = (17.0, 0.0, 19.0, 0.6) if ground_on_ring else (18.0, 0.0, 20.0, 0.6)
     drawing.box("met1", *stub)
-    drawing.top.shapes(drawing.layer("met1", 16)).insert(
-        db.Box(um(stub[0]), um(stub[1]), um(stub[2]), um(stub[3])))
+    drawing.box("met1", *stub, datatype=16)
     drawing.label("met1", "vss", stub[2] - 0.3, 0.3, datatype=16)
 
     if pair_labels:

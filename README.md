@@ -74,6 +74,13 @@ process corners, -40/27/125 C, 3.0/3.3/3.6 V):
 |---|---|---|---|---|
 | `stage1_gain` | at least 19.1 dB | 21.34 dB | ff, 125 C, 3.0 V | 21.34 to 23.88 dB |
 | `stage1_gate_dc` | at most 10 mV | 0.0041 mV | fs, 125 C, 3.0 V | 0.00007 to 0.0041 mV |
+| `stage1_overload` (30 points) | within 0.1 mV | -39.2 mV | ss, 125 C, 3.0 V | -39.2 to -1.5 mV, missed |
+
+`stage1_overload` is a row of our own, for a case of the second review of the
+plan. A 0.9 V input lifts the coupled gate 0.7 V above its drain, the switch's
+gate-side junction to its well on the output conducts, and the next auto-zero
+phase does not restore the lost charge. The row stays open until the wells are
+switched to `vdd` in compare.
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
 times a coupling factor of 0.90. DRC (the kit's KLayout deck and Magic's full
@@ -90,7 +97,7 @@ operating point printed by `make handcalc` (schematic netlist):
 | stage gain gm / (gm_diode + gds) | 16.47 (24.33 dB) |
 | coupling C1 / (C1 + Cgs + Cgb + Cgd (1 + A)) | 0.868 (-1.23 dB) |
 | hand result | 23.10 dB |
-| `.ac`, schematic netlist | 23.08 dB |
+| `.ac`, schematic netlist | 23.06 dB |
 | `.ac`, extracted netlist (`stage1_ac`) | 22.79 dB |
 
 C1 is 1.994 pF from the kit's MIM area and perimeter figures, Cgs plus Cgb is
