@@ -223,9 +223,19 @@ and R5 brought in.
        the input, worst at ss, 125 C, 3.0 V, and -13.5 mV at tt, 27 C,
        3.0 V. The gate loses 0.14 to 0.25 V through the junction during the
        overload. A second auto-zero phase brings the error below 0.4 mV, so
-       only the decision right after a large input is hit. The fix (well to
-       ``vdd`` in compare, the ``ac`` benches given their own DC path) is
-       not built.
+       only the decision right after a large input is hit. A trial on a
+       hand-edited copy of the schematic netlist (not committed) added two
+       PMOS a side that hold each switch well on its output in auto-zero and
+       on ``vdd`` in compare. It cut the error to -1.3 mV at tt, 27 C, 3.3 V
+       and -4.4 mV at ss, 125 C, 3.0 V. The rest comes from the switches
+       closing on outputs that are still overloaded: the coupled gate shares
+       charge with its output node, which leaves about 65 mV of differential
+       error 7 ns into auto-zero, and the loop settles with a time constant
+       of about 10 ns (C1 over the input device's gm) in a 47 ns window.
+       Closing the switches 10 ns later gave -1.2 mV, so a delay alone does
+       not close it. The fix needs the well switching together with a faster
+       auto-zero loop or a reset of the outputs before the switches close,
+       which moves the plan's timing and current budget.
    * - 3
      - "azcomp and cavaz: architecture", The system bench, Bench (bit clock)
      - With one oscillation over five periods and 0.4 V of amplitude, the

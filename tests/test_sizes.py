@@ -72,9 +72,10 @@ def test_netlist_devices_follow_sizes():
     assert "m=" not in text.lower()
 
 
-def test_bench_bias_copies_stage_devices():
+@pytest.mark.parametrize("deck", ["benches/stage1_ac.sp", "benches/stage1_overload.sp"])
+def test_bench_bias_copies_stage_devices(deck):
     stage = tomllib.loads(DESIGN.read_text())["stage1"]
-    bench = Path("benches/stage1_ac.sp").read_text()
+    bench = Path(deck).read_text()
     tail = re.findall(r"^XNB\d+ vbn vbn vss vss \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
     assert len(tail) == stage["tail"]["fingers"]
     assert all(float(w) == stage["tail"]["finger_w_um"] and float(l) == stage["tail"]["l_um"] for w, l in tail)

@@ -230,11 +230,11 @@ class Stage1Layout:
     # LOADS AND SWITCHES
     def pmos_row(self):
         tcl = self.tcl
-        left, bottom, right, top = self.ring_box
+        top = self.ring_box[3]
         base = top + RING + 2.6                        # bottom of the n-wells
         groups = {
-            "left": (["bleeder", "diode", "switch"], "ON", "GA", self.x_on, self.x_ga, -1),
-            "right": (["switch", "diode", "bleeder"], "OP", "GB", self.x_op, self.x_gb, +1),
+            "left": (["bleeder", "diode", "switch"], "ON", self.x_on, self.x_ga, -1),
+            "right": (["switch", "diode", "bleeder"], "OP", self.x_op, self.x_gb, +1),
         }
         y_gate_rail = base - 0.8
         y_out_rail = base - 1.6
@@ -245,7 +245,7 @@ class Stage1Layout:
         self.y_vbp = y_top + 1.6
         self.y_vdd = y_top + 2.4
         ends = []
-        for side, (order, out_net, gate_net, x_out, x_gate, sense) in groups.items():
+        for order, out_net, x_out, x_gate, sense in groups.values():
             cursor = (x_out - 1.0) if sense < 0 else (x_out + 1.0)
             placed = []
             for name in (reversed(order) if sense < 0 else order):
@@ -298,14 +298,11 @@ class Stage1Layout:
             tcl.via2(x_gate, y_gate_rail)
             label = "outn" if out_net == "ON" else "outp"
             tcl.label(label, "metal2", out_xs[0], y_out_rail, port=PORTS.index(label) + 1)
-        self.pmos_left, self.pmos_right = ends
-        self.y_pmos_top = y_top
+        self.pmos_left = ends[0]
 
     def rails(self):
         tcl = self.tcl
         x_left = min(self.pmos_left, self.x_left_edge)
-        x_right = self.pmos_right
-        self.x_left_edge, self.x_right_edge = x_left, x_right
         for name, y, xs in (("azb", self.y_azb, self.azb_xs), ("vbp", self.y_vbp, self.vbp_xs),
                             ("vdd", self.y_vdd, self.vdd_xs)):
             tcl.wire("metal2", x_left, y, max(xs), y, M2)
@@ -319,7 +316,7 @@ class Stage1Layout:
         stubs = [r for r in device.shapes.get("metal4") if r.y1 <= device.bbox.y1 + 1e-6]
         y0 = self.y_vdd + 2.5 - device.bbox.y1
         gap = 2.0
-        for name, net, x_gate, sense in (("C1p", "inp", self.x_ga, -1), ("C1n", "inn", self.x_gb, +1)):
+        for net, x_gate, sense in (("inp", self.x_ga, -1), ("inn", self.x_gb, +1)):
             x0 = sense * (gap / 2 + plates.x2)
             self.place("cap", x0, y0)
             self._join_bottoms(device, x0, y0)
@@ -334,7 +331,6 @@ class Stage1Layout:
             low = self.ga_bottom if sense < 0 else self.gb_bottom
             tcl.wire("metal3", x_gate, low, x_gate, y_bar, M3)
             tcl.label(net, "metal3", x0, y0 + plates.y2 - 1.0, port=PORTS.index(net) + 1)
-        self.y_cap_top = y0 + device.bbox.y2
 
     def _join_bottoms(self, device, x0, y0):
         """Fill metal 3 between the unit plates, which the procedure leaves apart."""

@@ -79,8 +79,10 @@ process corners, -40/27/125 C, 3.0/3.3/3.6 V):
 `stage1_overload` is a row of our own, for a case of the second review of the
 plan. A 0.9 V input lifts the coupled gate 0.7 V above its drain, the switch's
 gate-side junction to its well on the output conducts, and the next auto-zero
-phase does not restore the lost charge. The row stays open until the wells are
-switched to `vdd` in compare.
+phase does not restore the lost charge. The row stays open. Switching the
+wells to `vdd` in compare removes most of the error, and the rest needs a
+faster auto-zero loop or an output reset before the switches close
+(`doc/design_review.rst`, second review, case 2).
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
 times a coupling factor of 0.90. DRC (the kit's KLayout deck and Magic's full
@@ -117,8 +119,9 @@ emptied:
 | model load (`sky130.lib.spice` sections, one corner) | 0.30 s |
 | `.op` and `.ac` of the extracted stage 1 | 0.05 s |
 | one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
-| whole `signoff run signoff/azcomp.toml` of this issue | 8 s |
-| whole `.ci/run` on a clean clone | see below |
+| `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
+| whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 10 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv and pip install included | 31 s |
 
 For the whole block we assume eight times stage 1's devices and 3 s per
 period once the latch and phase generator are in. With the lock's point
