@@ -121,7 +121,7 @@ emptied:
 | one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 10 s |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv and pip install included | 31 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv and pip install included | 42 s |
 
 For the whole block we assume eight times stage 1's devices and 3 s per
 period once the latch and phase generator are in. With the lock's point
