@@ -3,13 +3,23 @@ import sys
 
 
 def build(args):
-    from cavaz import netlist
-    from cavaz.layout import stage
+    from pathlib import Path
+
+    from cavaz import netlist, sizes
+    from cavaz.layout import pair, stage
 
     out = netlist.write_stage1(args.sizes, f"{args.out}/spice/azcomp_stage1.spice")
     print(f"wrote {out}")
+    pairs, drawn = sizes.load_pairs(args.sizes)
+    for index, table in enumerate(pairs):
+        path = Path(args.out) / "spice" / f"{netlist.pair_name(index)}.spice"
+        path.write_text(netlist.pair(netlist.pair_name(index), table))
+        print(f"wrote {path}")
+    path = Path(args.out) / "spice" / "azcomp_pair.spice"
+    path.write_text(netlist.pair("azcomp_pair", pairs[drawn]))
+    print(f"wrote {path}")
     if not args.no_layout:
-        for path in stage.build(args.sizes, args.out):
+        for path in stage.build(args.sizes, args.out) + pair.build("azcomp_pair", pairs[drawn], args.out):
             print(f"wrote {path}")
     return 0
 

@@ -30,3 +30,12 @@ def write_stage1(sizes_path, out_path, cell="azcomp_stage1"):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(stage1(sizes_path, cell))
     return out_path
+
+
+def pair(cell, sizes_table):
+    fingers = sizes_table["fingers_per_unit"] * sizes_table["units_per_side"]
+    return environment().get_template("azcomp_pair.spice.j2").render(cell=cell, pair=sizes_table, fingers=fingers)
+
+
+def pair_name(index):
+    return f"azcomp_pair{index}"

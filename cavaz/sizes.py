@@ -68,3 +68,41 @@ def load(path, stage="stage1"):
     if not 0 < table["bleed_fraction"] < 1:
         raise SizesError(f"[{stage}] bleed_fraction must lie between 0 and 1")
     return Stage(stage, table)
+
+
+def load_pairs(path):
+    """Pair sizes of the mismatch fit, as stage-1-like input tables, and the index of the drawn one."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"sizes file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
+    table = data.get("mismatch")
+    if not isinstance(table, dict):
+        raise SizesError(f"sizes file {path} has no [mismatch] table")
+    widths, lengths = table.get("finger_w_um"), table.get("l_um")
+    if not isinstance(widths, list) or not isinstance(lengths, list) or len(widths) != len(lengths):
+        raise SizesError("[mismatch] finger_w_um and l_um must be lists of equal length")
+    if len(widths) < 5:
+        raise SizesError(f"[mismatch] needs at least 5 sizes, not {len(widths)}")
+    pairs = []
+    for width, length in zip(widths, lengths):
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (width, length)):
+            raise SizesError(f"[mismatch] size {width!r} x {length!r} is not numeric")
+        if width < MIN_W or length < MIN_L["input"]:
+            raise SizesError(f"[mismatch] size {width} x {length} um is below the kit's minimum")
+        pairs.append({"finger_w_um": width, "l_um": length,
+                      "fingers_per_unit": table.get("fingers_per_unit"),
+                      "units_per_side": table.get("units_per_side")})
+    for key in ("fingers_per_unit", "units_per_side"):
+        value = table.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value <= 0:
+            raise SizesError(f"[mismatch] {key} must be a positive integer")
+    if table["units_per_side"] % 2:
+        raise SizesError("[mismatch] units_per_side must be even for a common-centroid array")
+    drawn = table.get("drawn")
+    if not isinstance(drawn, int) or isinstance(drawn, bool) or not 0 <= drawn < len(pairs):
+        raise SizesError(f"[mismatch] drawn must index one of the {len(pairs)} sizes")
+    return pairs, drawn

@@ -84,3 +84,30 @@ def test_bench_bias_copies_stage_devices(deck):
     current = re.search(r"^Ibp vbp vss ([\d.]+)u", bench, re.M)
     half_tail = stage["tail_current_ua"] / 2
     assert float(current[1]) == pytest.approx(stage["bleed_fraction"] * half_tail)
+
+
+# MISMATCH PAIRS
+def test_pairs_load():
+    pairs, drawn = sizes.load_pairs(DESIGN)
+    assert len(pairs) >= 5 and 0 <= drawn < len(pairs)
+
+
+def test_four_pair_sizes_fail(tmp_path):
+    path = design_with(tmp_path, "finger_w_um = [1.0, 2.0, 4.0, 5.0, 10.0, 10.0]\nl_um = [0.5, 1.0, 1.0, 2.0, 2.0, 4.0]",
+                       "finger_w_um = [1.0, 2.0, 4.0, 5.0]\nl_um = [0.5, 1.0, 1.0, 2.0]")
+    with pytest.raises(sizes.SizesError, match="at least 5"):
+        sizes.load_pairs(path)
+
+
+def test_drawn_index_just_past_the_list_fails(tmp_path):
+    sizes.load_pairs(design_with(tmp_path, "drawn = 3", "drawn = 5"))
+    with pytest.raises(sizes.SizesError, match="drawn"):
+        sizes.load_pairs(design_with(tmp_path, "drawn = 3", "drawn = 6"))
+
+
+def test_pair_netlist_follows_sizes():
+    pairs, _ = sizes.load_pairs(DESIGN)
+    text = netlist.pair("azcomp_pair0", pairs[0])
+    fingers = pairs[0]["fingers_per_unit"] * pairs[0]["units_per_side"]
+    assert len(re.findall(r"^XMA\d+ da ga s vss ", text, re.M)) == fingers
+    assert len(re.findall(r"^XMB\d+ db gb s vss ", text, re.M)) == fingers

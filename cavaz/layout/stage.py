@@ -40,10 +40,17 @@ def device_set(stage):
 
 
 class Stage1Layout:
+    cell = CELL
+    ports = PORTS
+
     def __init__(self, stage, devices):
         self.stage = stage
         self.devices = devices
         self.tcl = Script()
+
+    @property
+    def used(self):
+        return {line.split()[1][len("dev_"):] for line in self.placements}
 
     def place(self, name, x, y):
         self.placements.append(f"getcell dev_{name} child 0 0 parent {snap(x)}um {snap(y)}um")
@@ -137,17 +144,16 @@ class Stage1Layout:
             y = line_y[key]
             tcl.wire("metal2", min(spans[key]), y, x_end, y, M2)
             tcl.via2(x_end, y)
-        tcl.label("gp", "metal2", (xs[0] + xs[1]) / 2, self.ga_top)
-        tcl.label("gn", "metal2", (xs[-1] + xs[-2]) / 2, self.gb_top)
-        tcl.label("tail", "metal2", xs[0], self.t_line)
 
     @staticmethod
     def _abba(half):
-        """One row of the common-centroid array, mirrored about its centre, with a dummy at each end."""
-        pattern = []
-        for index in range(half):
-            pattern.append("A" if index % 2 == 0 else "B")
-        return ["D"] + pattern + list(reversed(pattern)) + ["D"]
+        """One row of the common-centroid array with a dummy at each end: ABBA for an even half,
+        AB with the second half swapped for an odd one, so that each side has half the units."""
+        pattern = ["A" if index % 2 == 0 else "B" for index in range(half)]
+        mirror = list(reversed(pattern))
+        if half % 2:
+            mirror = [{"A": "B", "B": "A"}[role] for role in mirror]
+        return ["D"] + pattern + mirror + ["D"]
 
     def _dummy(self, columns, pads, side, left):
         tcl = self.tcl
@@ -180,7 +186,7 @@ class Stage1Layout:
         for x1, y1, x2, y2 in centre:
             tcl.wire("mvpsc", x1, y1, x2, y2, 0.17)
             tcl.wire("mcon", x1, y1, x2, y2, 0.17)
-        tcl.label("vss", "metal1", left - mid, (bottom + top) / 2, port=PORTS.index("vss") + 1)
+        tcl.label("vss", "metal1", left - mid, (bottom + top) / 2, port=self.ports.index("vss") + 1)
 
     # TAIL
     def tail(self):
@@ -345,37 +351,50 @@ class Stage1Layout:
         for a, b in gaps_y:
             self.tcl.rect("metal3", x0 + box.x1, y0 + a, x0 + box.x2, y0 + b)
 
-    def script(self, gds_path, mag_dir):
+    def draw(self):
         self.azb_xs, self.vbp_xs, self.vdd_xs = [], [], []
-        self.placements = []
         self.pair()
+        xs = self.pair_x
+        self.tcl.label("gp", "metal2", (xs[0] + xs[1]) / 2, self.ga_top)
+        self.tcl.label("gn", "metal2", (xs[-1] + xs[-2]) / 2, self.gb_top)
+        self.tcl.label("tail", "metal2", xs[0], self.t_line)
         self.tail()
         self.pmos_row()
         self.rails()
         self.caps()
 
+    def script(self, gds_path):
+        self.placements = []
+        self.draw()
+
         # Devices are drawn once each in their own cell, placed, and the whole flattened,
         # because the kit's procedures always draw at the origin of the edit cell.
         head = []
         for name, device in self.devices.items():
+            if name not in self.used:
+                continue
             head += [f"load dev_{name} -silent", "box 0 0 0 0",
                      f"set params [dict merge [sky130::{device.procedure}_defaults] {{{device.tcl_params()}}}]",
                      f"sky130::{device.procedure}_draw $params", f"save dev_{name}"]
-        head += [f"load {CELL}_parts -silent"] + self.placements
-        head += [f"flatten {CELL}", f"load {CELL}", "drc off"]
-        tail = ["select top cell", f"save {CELL}", f"gds write {gds_path}"]
+        head += [f"load {self.cell}_parts -silent"] + self.placements
+        head += [f"flatten {self.cell}", f"load {self.cell}", "drc off"]
+        tail = ["select top cell", f"save {self.cell}", f"gds write {gds_path}"]
         return "\n".join(head) + "\n" + self.tcl.text() + "\n".join(tail) + "\n"
+
+
+def run(layout, out):
+    """Probe the devices, write the cell's Tcl and run it; returns the Tcl and GDS paths."""
+    out = Path(out)
+    workdir = (out / "mag" / layout.cell).resolve()
+    probe(layout.devices, workdir / "probe")
+    gds = (out / "gds" / f"{layout.cell}.gds").resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    script = layout.script(gds)
+    (workdir / f"{layout.cell}.tcl").write_text(script)
+    magic.run(script, workdir, f"{layout.cell}.log")
+    return [workdir / f"{layout.cell}.tcl", gds]
 
 
 def build(sizes_path, out):
     stage = sizes.load(sizes_path, "stage1").values
-    out = Path(out)
-    workdir = (out / "mag").resolve()
-    devices = probe(device_set(stage), workdir / "probe")
-    layout = Stage1Layout(stage, devices)
-    gds = (out / "gds" / f"{CELL}.gds").resolve()
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    script = layout.script(gds, workdir)
-    (workdir / f"{CELL}.tcl").write_text(script)
-    magic.run(script, workdir, f"{CELL}.log")
-    return [workdir / f"{CELL}.tcl", gds]
+    return run(Stage1Layout(stage, device_set(stage)), out)

@@ -1,5 +1,5 @@
 * {{ cell }}: stage 1 of the azcomp preamplifier, written by `cavaz build` from {{ source }}
-{% macro junctions(w) %}AD={{ '%.4g' % (w * 0.29) }} AS={{ '%.4g' % (w * 0.29) }} PD={{ '%.4g' % (2 * (w + 0.29)) }} PS={{ '%.4g' % (2 * (w + 0.29)) }}{% endmacro -%}
+{% from "junctions.j2" import junctions -%}
 .subckt {{ cell }} inp inn outp outn azb vbn vbp vdd vss
 
 * INPUT PAIR, one line per finger
