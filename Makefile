@@ -5,7 +5,7 @@ CONFIG := signoff/azcomp.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build netlist layout signoff test clean handcalc
+.PHONY: all build netlist layout signoff test clean handcalc tables pelgrom
 
 all: signoff
 
@@ -34,3 +34,10 @@ handcalc: netlist
 
 clean:
 	rm -rf build
+
+pelgrom: layout
+	$(SIGNOFF) extract $(CONFIG) azcomp_pair
+	$(PYTHON) -m cavaz pelgrom --jobs 4
+
+tables: $(VENV)/.installed
+	$(PYTHON) -m cavaz tables

@@ -24,10 +24,22 @@ def build(args):
     return 0
 
 
+def pelgrom(args):
+    from cavaz import pelgrom as mismatch
+
+    return mismatch.main(args)
+
+
 def ringcheck(args):
     from cavaz import ringcheck as check
 
     return check.main(args)
+
+
+def tables(args):
+    from cavaz import tables as device_tables
+
+    return device_tables.main(args)
 
 
 def main(argv=None):
@@ -40,6 +52,17 @@ def main(argv=None):
     step.add_argument("--no-layout", action="store_true", help="netlists only")
     step.set_defaults(run=build)
 
+    step = commands.add_parser("pelgrom", help="fit the kit's pair mismatch by Monte Carlo")
+    step.add_argument("--sizes", default="design/azcomp.toml")
+    step.add_argument("--out", default="design/pelgrom.toml")
+    step.add_argument("--work", default="build/pelgrom", help="one run folder a size under it")
+    step.add_argument("--samples", type=int, default=200)
+    step.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, 1 to 4")
+    step.add_argument("--kit", default="sky130")
+    step.add_argument("--schematic", default="build/spice/azcomp_pair.spice", help="drawn pair, schematic")
+    step.add_argument("--extracted", default="build/extracted/azcomp_pair.spice", help="drawn pair, extracted")
+    step.set_defaults(run=pelgrom)
+
     step = commands.add_parser("ringcheck", help="prove the guard ring around the input pair")
     step.add_argument("gds")
     step.add_argument("cell")
@@ -47,6 +70,19 @@ def main(argv=None):
     step.add_argument("--pair-nets", default="gp,gn", help="labels of the pair's gate nets")
     step.add_argument("--ground", default="vss", help="label of the net the ring must reach")
     step.set_defaults(run=ringcheck)
+
+    step = commands.add_parser("tables", help="gm/ID tables of the 5 V devices from ngspice sweeps")
+    step.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    step.add_argument("--out", default="design/gmid")
+    step.add_argument("--work", default="build/gmid", help="run folders, one a corner")
+    step.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    step.add_argument("--kit", default="sky130")
+    step.add_argument("--fixture", metavar="DIR", help="also write the fixed test subset to DIR")
+    step.add_argument("--plots", action="store_true", help="also draw the plots (needs matplotlib)")
+    step.add_argument("--plot-dir", default="doc/gmid")
+    step.add_argument("--time-loads", action="store_true",
+                      help="time one model load for all L against one load per L, first corner only")
+    step.set_defaults(run=tables)
 
     args = parser.parse_args(argv)
     try:

@@ -32,9 +32,22 @@ def write_stage1(sizes_path, out_path, cell="azcomp_stage1"):
     return out_path
 
 
-def pair(cell, sizes_table):
+# PAIR DEVICE KINDS
+PAIR_KINDS = {
+    "nfet": ("sky130_fd_pr__nfet_g5v0d10v5", "vss",
+             "common-centroid input pair as the stage generator draws it"),
+    "pfet": ("sky130_fd_pr__pfet_g5v0d10v5", "vdd",
+             "PMOS pair with the input pair's fingers, for the mismatch fit and not drawn"),
+}
+
+
+def pair(cell, sizes_table, kind="nfet", generator="cavaz build"):
+    if kind not in PAIR_KINDS:
+        raise ValueError(f"unknown pair device kind '{kind}' (known: {', '.join(PAIR_KINDS)})")
+    device, body, about = PAIR_KINDS[kind]
     fingers = sizes_table["fingers_per_unit"] * sizes_table["units_per_side"]
-    return environment().get_template("azcomp_pair.spice.j2").render(cell=cell, pair=sizes_table, fingers=fingers)
+    return environment().get_template("azcomp_pair.spice.j2").render(
+        cell=cell, pair=sizes_table, fingers=fingers, device=device, body=body, about=about, generator=generator)
 
 
 def pair_name(index):

@@ -24,12 +24,14 @@ let gds_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let cgs_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgs]
 let cgd_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgd]
 let cgb_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgb]
+let cgso_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgso]
+let cgdo_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgdo]
 let gm_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gds_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let id_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[id]
 let id_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[id]
-print gm_in gds_in cgs_in cgd_in cgb_in gm_diode gds_diode gds_bleed id_in id_diode
+print gm_in gds_in cgs_in cgd_in cgb_in cgso_in cgdo_in gm_diode gds_diode gds_bleed id_in id_diode
 ac lin 1 1k 1k
 let gain_db = db(v(outp) - v(outn))
 let coupling = mag(v(xdut.gp) - v(xdut.gn))

@@ -97,15 +97,56 @@ operating point printed by `make handcalc` (schematic netlist):
 | gm of the diode | 12.49 uS |
 | gds of input side, diode and bleeder | 0.449, 0.098, 0.189 uS |
 | stage gain gm / (gm_diode + gds) | 16.47 (24.33 dB) |
-| coupling C1 / (C1 + Cgs + Cgb + Cgd (1 + A)) | 0.868 (-1.23 dB) |
-| hand result | 23.10 dB |
+| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.866 (-1.25 dB) |
+| hand result | 23.09 dB |
 | `.ac`, schematic netlist | 23.06 dB |
 | `.ac`, extracted netlist (`stage1_ac`) | 22.79 dB |
 
-C1 is 1.994 pF from the kit's MIM area and perimeter figures, Cgs plus Cgb is
-74 fF from the operating point, and Cgd is the plan's 13 fF, because the
-model's operating point carries no overlap capacitance. The extracted cell
-reads 0.3 dB lower, mostly from wiring capacitance on the coupled gates.
+C1 is 1.994 pF from the kit's MIM area and perimeter figures. The operating
+point gives Cgs + Cgb = 74 fF and the overlap capacitances separately
+(Cgso = 12.8 fF, Cgdo = 12.6 fF for the eight fingers), so the gate carries
+87 fF plus 12.6 fF times 17.5. The extracted cell reads 0.3 dB lower, mostly
+from wiring capacitance on the coupled gates.
+
+## Device tables and mismatch
+
+`cavaz tables` (`make tables`) sweeps both 5 V devices at the five process
+corners, one ngspice process and one model load per corner, and writes gm/ID
+tables to `design/gmid/`. They hold 63 MB and are rebuilt on demand; a subset
+(L = 1 um, VDS 1.5 V, VSB 0, every corner and temperature) is committed under
+`tests/cases/gmid/`. `cavaz/gmid.py` answers the lookups. The grid, the checks
+and the plots under `doc/gmid/` are described in `doc/tables.md`.
+
+One model load per corner against one per length, for the tt corner, measured
+by `.venv/bin/python -m cavaz tables --time-loads --corners tt` (two runs, one
+thread each):
+
+| run | one load, all ten lengths | one load per length | ratio |
+|---|---|---|---|
+| 1 | 11.2 s | 50.8 s | 4.5 |
+| 2 | 10.6 s | 46.1 s | 4.3 |
+
+The tables hold one instance per length rather than looping over L with
+`alterparam`, because ngspice bins a parameter-valued L differently at the
+kit's bin edges (1 um among them), which put gds/ID of the pfet 11% off at ss.
+
+`cavaz pelgrom` (`make pelgrom`) runs a fixed-seed Monte Carlo of 200 samples
+of the drawn common-centroid pair at six sizes for each device, fits
+sigma(dVth) = A_VT / sqrt(WL), and writes `design/pelgrom.toml`:
+
+| device | A_VT | 95% interval |
+|---|---|---|
+| `nfet_g5v0d10v5` | 11.44 mV um | 11.00 to 11.91 mV um |
+| `pfet_g5v0d10v5` | 16.72 mV um | 16.07 to 17.42 mV um |
+
+The kit's own constants give 11.6 and 17.0 mV um for a pair. The kit draws
+no current-factor mismatch for these devices (its `deltox` and `mulu0` lines
+are commented out), so the fitted A_beta is only a residue of the threshold
+draw, and every Monte Carlo of ours, the offset bench's included, sees
+threshold mismatch alone. The drawn pair `azcomp_pair` (per side 20/2 um,
+W*L = 40 um2, like stage 1) reads 1.87 mV extracted against 1.79 mV from its
+schematic. `doc/pelgrom.md` has the method, the per-size sigmas and the hand
+calculation.
 
 ## CI budget
 
@@ -116,12 +157,15 @@ emptied:
 
 | item | time |
 |---|---|
-| model load (`sky130.lib.spice` sections, one corner) | 0.30 s |
+| model load as signoff writes it (the corner's model files included directly) | 0.30 s |
 | `.op` and `.ac` of the extracted stage 1 | 0.05 s |
 | one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 10 s |
 | whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv and pip install included | 42 s |
+
+A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
+so our own decks load the models once per corner.
 
 For the whole block we assume eight times stage 1's devices and 3 s per
 period once the latch and phase generator are in. With the lock's point
