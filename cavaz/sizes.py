@@ -33,14 +33,18 @@ class Stage:
         return self.values[key]
 
 
-def load(path, stage="stage1"):
-    path = Path(path)
+def read(path):
     if not path.is_file():
         raise SizesError(f"sizes file {path} not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
+
+
+def load(path, stage="stage1"):
+    path = Path(path)
+    data = read(path)
     if stage not in data:
         raise SizesError(f"sizes file {path} has no [{stage}] table")
     table = data[stage]
@@ -73,12 +77,7 @@ def load(path, stage="stage1"):
 def load_pairs(path):
     """Pair sizes of the mismatch fit, as stage-1-like input tables, and the index of the drawn one."""
     path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"sizes file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"sizes file {path} is not valid TOML: {error}") from None
+    data = read(path)
     table = data.get("mismatch")
     if not isinstance(table, dict):
         raise SizesError(f"sizes file {path} has no [mismatch] table")
