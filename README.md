@@ -23,6 +23,10 @@ make test    # the test command; CI calls it
 ```
 
 `make` creates `.venv` and installs the Python packages into it on first use.
+The design-time runs are apart and their results are committed or rebuilt on
+demand: `make tables` (device tables, 41 s with two runs at a time) and
+`make pelgrom` (mismatch Monte Carlo, 120 s with four). `make handcalc` prints
+the operating point behind the stage 1 hand calculation.
 `.ci/run` installs the distribution packages it needs (make, patch), calls
 `make build` and `make test`, runs `signoff run signoff/azcomp.toml` whole,
 prints `signoff/pending` and fails when sign-off fails.
@@ -40,8 +44,9 @@ prints `signoff/pending` and fails when sign-off fails.
 | Icarus Verilog | the de-skewer reference (later step) |
 | `signoff` | the project's sign-off; a design is signed off only when its last line reads `SIGNOFF PASS` |
 
-Python packages: numpy, scipy, optuna, spicelib, jinja2 and pytest, and the
-`klayout` module from PyPI for the ring check. All are served by PyPI here.
+Python packages: numpy, scipy, optuna, spicelib, jinja2 and pytest, the
+`klayout` module from PyPI for the ring check, and matplotlib for the table
+plots (the `plot` extra). All are served by PyPI here.
 
 ## Stage 1
 
