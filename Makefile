@@ -25,7 +25,7 @@ layout: $(VENV)/.installed
 signoff: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG)
 
-test: build
+test: build design/gmid/.complete
 	$(PYTHON) -m pytest -q
 
 handcalc: netlist
@@ -41,3 +41,8 @@ pelgrom: layout
 
 tables: $(VENV)/.installed
 	$(PYTHON) -m cavaz tables
+	touch design/gmid/.complete
+
+design/gmid/.complete: $(VENV)/.installed cavaz/tables.py cavaz/templates/gmid_sweep.sp.j2
+	$(PYTHON) -m cavaz tables
+	touch $@

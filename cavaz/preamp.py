@@ -1,0 +1,539 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq
+
+from cavaz import gmid, sizes
+
+BOLTZMANN = 1.380649e-23
+
+# CROSSINGS
+CORNERS = gmid.CORNERS
+TEMPS = (-40.0, 27.0, 125.0)
+SUPPLIES = (3.0, 3.3, 3.6)
+SLOWEST = {"corners": ("ss", "sf"), "temp": -40.0, "vdd": 3.0}
+
+# TIMING AND BAND
+COMPARE_WINDOW_S = 40e-9
+AUTOZERO_WINDOW_S = 47e-9       # switches close at 3 ns, az1 opens at 50 ns
+SETTLE_PARTS = 5                # the loop time constant may be at most a fifth of the window
+RELEASE_GAP_S = 2e-9
+CLOCK_HZ = 10e6
+BAND_HZ = (1e3, 10e6)
+INPUT_RANGE_V = (1.2, 2.1)
+MIN_OVERDRIVE_V = 0.3
+
+# MIM, sky130_fd_pr__cap_mim_m3_1
+# Area and perimeter capacitance of the kit's rescap corners, picked per process corner as
+# the corner list of signoff/azcomp.limits.toml does (ss with cap high, ff with cap low).
+MIM = {"typical": (2.00e-15, 0.19e-15), "high": (2.231e-15, 0.35e-15), "low": (1.778e-15, 0.03e-15)}
+MIM_CORNER = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
+MIM_PITCH_EXTRA_UM = 2.46       # the kit's 2 x 2 array of 15.6 um units spans 36.12 um (build/mag/dev_cap.mag)
+
+# SUPPLY AND AREA
+IBIAS_UA = 5.0
+DEVICE_AREA_FACTOR = 24.0       # cell area over gate area, one-point fit to the 5,747 um2 stage 1 cell
+
+# SWITCH BIAS IN TABLE TERMS
+SWITCH_VDS = 0.05               # lowest VDS of the tables, stands for a closed switch
+NOISE_VSB_TOP = 1.0             # top of the tables' noise grid
+
+
+class PreampError(Exception):
+    pass
+
+
+# SIZES
+
+@dataclass(frozen=True)
+class Stage:
+    tail_current_ua: float
+    bleed_fraction: float
+    load_ff: float
+    input_w_um: float           # per side, all fingers
+    input_l_um: float
+    diode_w_um: float
+    diode_l_um: float
+    bleeder_w_um: float
+    bleeder_l_um: float
+    tail_w_um: float            # all fingers
+    tail_l_um: float
+    switch_w_um: float
+    switch_l_um: float
+    cap_unit_w_um: float
+    cap_unit_l_um: float
+    cap_units: int              # per side
+
+    def __post_init__(self):
+        for name, value in self.__dict__.items():
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise PreampError(f"stage size {name} must be a positive number, not {value!r}")
+        if not self.bleed_fraction < 1:
+            raise PreampError(f"bleed_fraction {self.bleed_fraction} must lie below 1")
+
+    def coupling_f(self, corner):
+        area, perimeter = MIM[MIM_CORNER[corner]]
+        w, l = self.cap_unit_w_um, self.cap_unit_l_um
+        return self.cap_units * (area * w * l + perimeter * 2 * (w + l))
+
+
+def stage_from_sizes(path, name="stage1"):
+    try:
+        table = sizes.load(path, name)
+    except sizes.SizesError as error:
+        raise PreampError(f"cannot read stage sizes: {error}") from None
+    pair, tail, coupling = table["input"], table["tail"], table["coupling"]
+    return Stage(
+        tail_current_ua=table["tail_current_ua"], bleed_fraction=table["bleed_fraction"], load_ff=table["load_ff"],
+        input_w_um=pair["finger_w_um"] * pair["fingers_per_unit"] * pair["units_per_side"], input_l_um=pair["l_um"],
+        diode_w_um=table["diode"]["w_um"], diode_l_um=table["diode"]["l_um"],
+        bleeder_w_um=table["bleeder"]["w_um"], bleeder_l_um=table["bleeder"]["l_um"],
+        tail_w_um=tail["finger_w_um"] * tail["fingers"], tail_l_um=tail["l_um"],
+        switch_w_um=table["switch"]["w_um"], switch_l_um=table["switch"]["l_um"],
+        cap_unit_w_um=coupling["unit_w_um"], cap_unit_l_um=coupling["unit_l_um"],
+        cap_units=coupling["units_x"] * coupling["units_y"])
+
+
+# TABLES AND MISMATCH
+
+@dataclass
+class Tables:
+    nfet: dict
+    pfet: dict
+
+
+def load_tables(folder="design/gmid", corners=CORNERS):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise PreampError(f"device tables {folder} not found, run `make tables`")
+    try:
+        return Tables(gmid.load_corners(folder, "nfet", corners), gmid.load_corners(folder, "pfet", corners))
+    except gmid.TableError as error:
+        raise PreampError(f"{error}, run `make tables` to rebuild the device tables") from None
+
+
+def load_pelgrom(path="design/pelgrom.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise PreampError(f"mismatch file {path} not found, run `make pelgrom`")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PreampError(f"mismatch file {path} is not valid TOML: {error}") from None
+    coefficients = {}
+    for device in ("nfet", "pfet"):
+        value = data.get(device, {}).get("a_vt_mv_um") if isinstance(data.get(device), dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+            raise PreampError(f"mismatch file {path} has no positive [{device}] a_vt_mv_um")
+        coefficients[device] = float(value)
+    return coefficients
+
+
+def sigma_vt(a_vt_mv_um, w_um, l_um):
+    return a_vt_mv_um * 1e-3 / math.sqrt(w_um * l_um)
+
+
+# WORST CASE
+
+@dataclass(frozen=True)
+class Worst:
+    value: float
+    corner: str
+    temp: float
+    vdd: float
+    bleed_error: float
+
+
+def pick_worst(values, pick):
+    try:
+        key, value = gmid.worst(values, pick)
+    except gmid.TableError as error:
+        raise PreampError(str(error)) from None
+    return Worst(value, *key)
+
+
+# OPERATING POINT
+
+@dataclass(frozen=True)
+class Bias:
+    output_v: float
+    tail_v: float
+    input_vgs: float
+    diode_vsg: float
+    bleeder_vsg: float
+    tail_headroom_v: float
+    gm_in: float
+    gds_in: float
+    gm_diode: float
+    gds_diode: float
+    gm_bleeder: float
+    gds_bleeder: float
+    gain: float
+    cgg_in: float
+    cgd_in: float
+    coupling_f: float
+    coupling: float
+    output_f: float
+    output_tau: float
+    switch_g: float
+    switch_cgg: float
+    switch_overdrive: float
+    white: float                # drain current noise of one side, A^2/Hz
+    flicker: float              # the same, integrated over the band, A^2
+    noise_moved: bool
+
+    @property
+    def gate_f(self):           # gate capacitance behind the coupling cap with the switch open
+        return self.cgg_in - self.cgd_in + self.cgd_in * (1 + self.gain)
+
+    @property
+    def autozero_gate_f(self):  # the closed switch shorts Cgd
+        return self.cgg_in - self.cgd_in
+
+    @property
+    def output_g(self):
+        return self.gm_diode + self.gds_in + self.gds_diode + self.gds_bleeder
+
+
+def solve(function, low, high, what):
+    try:
+        a, b = function(low), function(high)
+    except gmid.TableError as error:
+        raise PreampError(f"{what}: {error}") from None
+    if a * b > 0:
+        raise PreampError(f"{what}: no solution between {low:.3g} and {high:.3g} V")
+    try:
+        return brentq(function, low, high, xtol=1e-6)
+    except gmid.TableError as error:
+        raise PreampError(f"{what}: {error}") from None
+
+
+def noise_at(table, quantity, l, vgs, vds, vsb, temp):
+    try:
+        if vsb <= NOISE_VSB_TOP:
+            return table.value(quantity, l, vgs, vds, vsb, temp), False
+    except gmid.TableError:
+        pass
+
+    # The noise grid is coarse (VDS 0.6, 1.5, 3.3 V, VSB up to 1 V), and a cell with one corner
+    # out of saturation reads nothing. We then read the noise per gm (per gm squared for flicker)
+    # at the nearest grid VDS above and VSB at most 1 V, and scale it with gm at the true bias.
+    power = gmid.GM_POWER[quantity]
+    vsb_read = min(vsb, NOISE_VSB_TOP)
+    for vds_read in [vds] + [float(v) for v in table.axes["noise_vds"] if v > vds]:
+        try:
+            value = table.value(quantity, l, vgs, vds_read, vsb_read, temp)
+        except gmid.TableError:
+            continue
+        if power:
+            gm_true = table.value("gm_id", l, vgs, vds, vsb, temp) * table.value("id_w", l, vgs, vds, vsb, temp)
+            gm_read = (table.value("gm_id", l, vgs, vds_read, vsb_read, temp)
+                       * table.value("id_w", l, vgs, vds_read, vsb_read, temp))
+            value *= (gm_true / gm_read) ** power
+        return value, True
+    raise PreampError(f"{table.label()}: no {quantity} in saturation at L {l} um, VGS {vgs:.3f} V, "
+                      f"VDS {vds:.3f} V or above, VSB {vsb:.3f} V, {temp:g} C")
+
+
+def band_flicker(table, l, vgs, vds, vsb, temp, width):
+    density, clamped = noise_at(table, "sid_flicker_w", l, vgs, vds, vsb, temp)
+    exponent, _ = noise_at(table, "flicker_exponent", l, vgs, vds, vsb, temp)
+    low, high = BAND_HZ
+    if abs(exponent - 1) < 1e-6:
+        integral = math.log(high / low)
+    else:
+        integral = (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+    return density * width * integral, clamped
+
+
+def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
+    nfet, pfet = tables.nfet[corner], tables.pfet[corner]
+    where = f"{corner}, {temp:g} C, {vdd:g} V, bleed error {bleed_error:+g}"
+    half = stage.tail_current_ua * 1e-6 / 2
+    bleed = stage.bleed_fraction * (1 + bleed_error) * half
+    diode = half - bleed
+    if diode <= 0:
+        raise PreampError(f"{where}: the bleeder takes the whole half-tail current, the diode is off")
+    top = min(vdd, 3.3)
+
+    # loads
+    length, width = stage.diode_l_um, stage.diode_w_um
+    vsg = solve(lambda v: pfet.value("id_w", length, v, v, 0.0, temp) * width - diode, 0.05, top,
+                f"diode VSG at {where}")
+    output = vdd - vsg
+    bleed_vsg = solve(lambda v: pfet.value("id_w", stage.bleeder_l_um, v, vsg, 0.0, temp) * stage.bleeder_w_um - bleed,
+                      0.05, top, f"bleeder VSG at {where}")
+
+    # input pair, gate on its drain through the auto-zero switch
+    length, width = stage.input_l_um, stage.input_w_um
+    tail = solve(lambda t: nfet.value("id_w", length, output - t, output - t, t, temp) * width - half,
+                 0.0, min(output - 0.05, 2.0), f"tail node at {where}")
+    vgs = output - tail
+
+    # tail device
+    current = 2 * half
+    tail_vgs = solve(lambda v: nfet.value("id_w", stage.tail_l_um, v, tail, 0.0, temp) * stage.tail_w_um - current,
+                     0.05, 3.3, f"tail VGS at {where}")
+    headroom = tail - nfet.value("vdsat", stage.tail_l_um, tail_vgs, tail, 0.0, temp)
+
+    # small signal
+    gm_in = nfet.value("gm_id", length, vgs, vgs, tail, temp) * half
+    gds_in = nfet.value("gds_id", length, vgs, vgs, tail, temp) * half
+    gm_diode = pfet.value("gm_id", stage.diode_l_um, vsg, vsg, 0.0, temp) * diode
+    gds_diode = pfet.value("gds_id", stage.diode_l_um, vsg, vsg, 0.0, temp) * diode
+    gm_bleeder = pfet.value("gm_id", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * bleed
+    gds_bleeder = pfet.value("gds_id", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * bleed
+    gain = gm_in / (gm_diode + gds_in + gds_diode + gds_bleeder)
+
+    # capacitances, overlap included by the tables
+    cgg_in = nfet.value("cgg_w", length, vgs, vgs, tail, temp) * width
+    cgd_in = nfet.value("cgd_w", length, vgs, vgs, tail, temp) * width
+    coupling_f = stage.coupling_f(corner)
+    coupling = coupling_f / (coupling_f + cgg_in - cgd_in + cgd_in * (1 + gain))
+    diode_cgg = pfet.value("cgg_w", stage.diode_l_um, vsg, vsg, 0.0, temp) * stage.diode_w_um
+    diode_cgd = pfet.value("cgd_w", stage.diode_l_um, vsg, vsg, 0.0, temp) * stage.diode_w_um
+    bleeder_cgd = pfet.value("cgd_w", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * stage.bleeder_w_um
+
+    # Junction capacitances are not in the tables and are left out of the output node.
+    output_f = stage.load_ff * 1e-15 + diode_cgg - diode_cgd + bleeder_cgd + cgd_in * (1 + 1 / gain)
+    output_g = gm_diode + gds_in + gds_diode + gds_bleeder
+
+    # auto-zero switch, gate at vss, well on the output
+    switch_l, switch_w = stage.switch_l_um, stage.switch_w_um
+    switch_g = (pfet.value("gds_id", switch_l, output, SWITCH_VDS, 0.0, temp)
+                * pfet.value("id_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w)
+    switch_cgg = pfet.value("cgg_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w
+    switch_overdrive = output - pfet.value("vth", switch_l, output, SWITCH_VDS, 0.0, temp)
+
+    # drain current noise of one side
+    devices = ((nfet, length, vgs, vgs, tail, width),
+               (pfet, stage.diode_l_um, vsg, vsg, 0.0, stage.diode_w_um),
+               (pfet, stage.bleeder_l_um, bleed_vsg, vsg, 0.0, stage.bleeder_w_um))
+    white = flicker = 0.0
+    moved = False
+    for table, l, gate, drain, body, w in devices:
+        density, shifted = noise_at(table, "sid_white_w", l, gate, drain, body, temp)
+        part, shifted_flicker = band_flicker(table, l, gate, drain, body, temp, w)
+        white += density * w
+        flicker += part
+        moved = moved or shifted or shifted_flicker
+
+    return Bias(output, tail, vgs, vsg, bleed_vsg, headroom, gm_in, gds_in, gm_diode, gds_diode,
+                gm_bleeder, gds_bleeder, gain, cgg_in, cgd_in, coupling_f, coupling, output_f,
+                output_f / output_g, switch_g, switch_cgg, switch_overdrive, white, flicker, moved)
+
+
+# SETTLING
+
+def settled_fraction(taus, window=COMPARE_WINDOW_S):
+    # Step response of cascaded real poles, as a chain of first-order states, so that equal
+    # time constants need no special case.
+    count = len(taus)
+    system = np.zeros((count + 1, count + 1))
+    for index, tau in enumerate(taus):
+        if not tau > 0:
+            raise PreampError(f"time constant {tau!r} must be positive")
+        system[index, index] = -1 / tau
+        if index:
+            system[index, index - 1] = 1 / tau
+    system[0, count] = 1 / taus[0]
+    state = expm(system * window) @ np.concatenate([np.zeros(count), [1.0]])
+    return float(state[count - 1])
+
+
+def autozero_tau(stage_bias):
+    # Closed loop of one side: the gate node (coupling cap, gate) reaches the output through the
+    # switch, and the input device pulls the output with gm. The slowest mode is the one to settle.
+    b = stage_bias
+    gate = b.coupling_f + b.cgg_in - b.cgd_in
+    capacitance = np.array([[gate + b.cgd_in, -b.cgd_in], [-b.cgd_in, b.output_f + b.cgd_in]])
+    conductance = np.array([[b.switch_g, -b.switch_g], [b.gm_in - b.switch_g, b.output_g + b.switch_g]])
+    rates = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
+    if np.any(rates.real >= 0):
+        raise PreampError("auto-zero loop is not stable")
+    return float(1 / np.min(-rates.real))
+
+
+def check_overdrive(value, where=""):
+    if not value >= MIN_OVERDRIVE_V:
+        raise PreampError(f"switch overdrive {value:.3f} V is below {MIN_OVERDRIVE_V} V{where}")
+    return value
+
+
+def check_autozero(tau, window=AUTOZERO_WINDOW_S, where=""):
+    if not tau <= window / SETTLE_PARTS:
+        raise PreampError(f"auto-zero time constant {tau * 1e9:.2f} ns exceeds a fifth of the "
+                          f"{window * 1e9:g} ns window{where}")
+    return tau
+
+
+def input_switch_overdrive(tables, corner, temp, vdd, l_um, levels=INPUT_RANGE_V, steps=19):
+    # The PMOS well sits on its input side (VSB 0), the NMOS body on vss (VSB = input level).
+    nfet, pfet = tables.nfet[corner], tables.pfet[corner]
+    least = math.inf
+    for level in np.linspace(levels[0], levels[1], steps):
+        p_side = level - pfet.value("vth", l_um, level, SWITCH_VDS, 0.0, temp)
+        gate = vdd - level
+        n_side = gate - nfet.value("vth", l_um, max(gate, 0.0), SWITCH_VDS, min(level, 2.0), temp)
+        least = min(least, max(p_side, n_side))
+    return float(least)
+
+
+# WHOLE CHAIN
+
+@dataclass(frozen=True)
+class Options:
+    switch_ohm: float = 3e3             # one input transmission gate in compare
+    input_switch_l_um: float = 0.5
+    release_gap_s: float = RELEASE_GAP_S
+    clock_hz: float = CLOCK_HZ
+    reference_ua: float = 5.0           # bleeder reference branch
+    latch_ua: float = 0.0               # latch, SR latch and output, static
+    logic_ff: float = 0.0               # switched capacitance of the phase generator and latch
+
+
+def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=Options()):
+    kt = BOLTZMANN * (temp + 273.15)
+    biases = [bias(stage, tables, corner, temp, vdd, bleed_error) for stage in stages]
+
+    # gain in front of each stage's gate, coupling included
+    front, total = [], 1.0
+    for b in biases:
+        total *= b.coupling
+        front.append(total)
+        total *= b.gain
+    gain_db = 20 * math.log10(total)
+
+    # settling, input switch pole first
+    first = biases[0]
+    series = first.coupling_f * first.gate_f / (first.coupling_f + first.gate_f)
+    taus = [options.switch_ohm * series] + [b.output_tau for b in biases]
+    settled = settled_fraction(taus)
+
+    # noise at the input
+    low, high = BAND_HZ
+    noise = {"switches": 2 * 4 * kt * options.switch_ohm * (high - low)}
+    noise_stages, sample_stages = [], []
+    for b, weight in zip(biases, front):
+        excess = b.white / (4 * kt * b.gm_in)
+        sample = 2 * excess * kt / (b.coupling_f + b.autozero_gate_f)
+        thermal = 2 * b.white / b.gm_in ** 2 * (high - low)
+        flicker = 2 * b.flicker / b.gm_in ** 2
+        noise_stages.append((thermal / weight ** 2, flicker / weight ** 2, sample / weight ** 2, excess))
+        sample_stages.append(sample)
+    noise["white1"], noise["flicker1"], noise["sample1"], _ = noise_stages[0]
+    noise["later"] = sum(sum(parts[:3]) for parts in noise_stages[1:])
+    vn = math.sqrt(sum(noise.values()))
+
+    # residual offset at the input, sigma
+    offset_parts = {"finite_gain": 0.0, "injection": 0.0, "sample": 0.0}
+    for stage, b, weight in zip(stages, biases, front):
+        own = math.sqrt(sigma_vt(pelgrom["nfet"], stage.input_w_um, stage.input_l_um) ** 2
+                        + (b.gm_diode / b.gm_in * sigma_vt(pelgrom["pfet"], stage.diode_w_um, stage.diode_l_um)) ** 2
+                        + (b.gm_bleeder / b.gm_in * sigma_vt(pelgrom["pfet"], stage.bleeder_w_um, stage.bleeder_l_um)) ** 2)
+        node = b.coupling_f + b.autozero_gate_f
+
+        # Channel charge moves with the switch threshold by Cgg, half of it to each side. The
+        # mismatch of the two switches alone is counted, the common part cancels.
+        injection = b.switch_cgg * sigma_vt(pelgrom["pfet"], stage.switch_w_um, stage.switch_l_um) / 2 / node
+        offset_parts["finite_gain"] += (own / (1 + b.gain) / weight) ** 2
+        offset_parts["injection"] += (injection / weight) ** 2
+    offset_parts["sample"] = sum(sample / weight ** 2 for sample, weight in zip(sample_stages, front))
+    offset_mismatch = math.sqrt(offset_parts["finite_gain"] + offset_parts["injection"])
+    offset = math.sqrt(sum(offset_parts.values()))
+
+    # Capture of each release by the next stage, still closed for one gap. It is reported and
+    # not credited, so every release error counts at full weight.
+    captures = []
+    for b, after in zip(biases, biases[1:]):
+        tau = after.coupling_f * (1 / b.output_g + 1 / (after.gm_in + after.gm_diode))
+        captures.append(1 - math.exp(-options.release_gap_s / tau))
+
+    # supply
+    static = IBIAS_UA + options.reference_ua + options.latch_ua + sum(s.tail_current_ua for s in stages)
+    switched = options.logic_ff * 1e-15 + 2 * sum(b.switch_cgg for b in biases)
+    current_ua = static + switched * vdd * options.clock_hz * 1e6
+
+    return {
+        "gain_db": gain_db,
+        "stage_gain_db": [20 * math.log10(b.gain) for b in biases],
+        "coupling": [b.coupling for b in biases],
+        "output_tau_s": [b.output_tau for b in biases],
+        "settled": settled,
+        "vn_uvrms": vn * 1e6,
+        "noise_uvrms": {name: math.sqrt(value) * 1e6 for name, value in noise.items()},
+        "excess": [parts[3] for parts in noise_stages],
+        "offset_sigma_mv": offset * 1e3,
+        "offset_mismatch_sigma_mv": offset_mismatch * 1e3,
+        "offset_mv": {name: math.sqrt(value) * 1e3 for name, value in offset_parts.items()},
+        "capture": captures,
+        "current_ua": current_ua,
+        "switch_overdrive_v": min(b.switch_overdrive for b in biases),
+        "autozero_tau_s": max(autozero_tau(b) for b in biases),
+        "tail_headroom_v": min(b.tail_headroom_v for b in biases),
+        "noise_moved": any(b.noise_moved for b in biases),
+        "biases": biases,
+    }
+
+
+# WORST OVER THE CROSSINGS
+# Each figure with the direction in which it gets worse.
+PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
+         "offset_mismatch_sigma_mv": "greatest", "current_ua": "greatest", "tail_headroom_v": "least",
+         "autozero_tau_s": "greatest"}
+SLOWEST_PICKS = {"switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "autozero_tau_s": "greatest"}
+
+
+def worst_figures(stages, tables, pelgrom, bleed_error=0.0, options=Options(),
+                  corners=CORNERS, temps=TEMPS, supplies=SUPPLIES):
+    errors = [-abs(bleed_error), abs(bleed_error)] if bleed_error else [0.0]
+    results = {}
+    for corner in corners:
+        for temp in temps:
+            for vdd in supplies:
+                for error in errors:
+                    results[(corner, temp, vdd, error)] = chain(stages, tables, pelgrom, corner, temp, vdd,
+                                                                error, options)
+    worst = {name: pick_worst({key: figures[name] for key, figures in results.items()}, pick)
+             for name, pick in PICKS.items()}
+
+    slow = {key: figures for key, figures in results.items()
+            if key[0] in SLOWEST["corners"] and key[1] == SLOWEST["temp"] and key[2] == SLOWEST["vdd"]}
+    if not slow:
+        raise PreampError("the slowest crossing (ss and sf, -40 C, 3.0 V) is not among the crossings evaluated")
+    for key, figures in slow.items():
+        figures["input_switch_overdrive_v"] = input_switch_overdrive(tables, key[0], key[1], key[2],
+                                                                     options.input_switch_l_um)
+    for name, pick in SLOWEST_PICKS.items():
+        worst["slowest_" + name] = pick_worst({key: figures[name] for key, figures in slow.items()}, pick)
+    return worst, results
+
+
+def check_limits(worst):
+    for name in ("slowest_switch_overdrive_v", "slowest_input_switch_overdrive_v"):
+        found = worst[name]
+        check_overdrive(found.value, f" ({name} at {found.corner}, {found.temp:g} C, {found.vdd:g} V)")
+
+    # The loop is checked at every crossing, not only the slowest. Its time constant is set by
+    # the input pair's gm, so it is longest hot, where the switches have the most overdrive.
+    for name in ("slowest_autozero_tau_s", "autozero_tau_s"):
+        found = worst[name]
+        check_autozero(found.value, where=f" (at {found.corner}, {found.temp:g} C, {found.vdd:g} V)")
+
+
+# AREA
+
+def area_um2(stages, other_um2=0.0):
+    total = other_um2
+    for stage in stages:
+        pitch = (stage.cap_unit_w_um + MIM_PITCH_EXTRA_UM) * (stage.cap_unit_l_um + MIM_PITCH_EXTRA_UM)
+        gates = (2 * stage.input_w_um * stage.input_l_um + 2 * stage.diode_w_um * stage.diode_l_um
+                 + 2 * stage.bleeder_w_um * stage.bleeder_l_um + stage.tail_w_um * stage.tail_l_um
+                 + 2 * stage.switch_w_um * stage.switch_l_um)
+        total += 2 * stage.cap_units * pitch + DEVICE_AREA_FACTOR * gates
+    return total
+

@@ -1,0 +1,388 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cavaz import preamp
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "azcomp.toml"
+TABLES = ROOT / "design" / "gmid"
+PELGROM = ROOT / "design" / "pelgrom.toml"
+HANDCALC = ROOT / "doc" / "stage1_handcalc.sp"
+NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KT = preamp.BOLTZMANN * 300.15
+
+# README hand calculation, tt, 27 C, 3.3 V (make handcalc)
+HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.189e-6),
+        "c1": 1.994e-12, "cgs_cgb_cgso": 74e-15 + 12.8e-15, "cgd": 12.6e-15, "db": 23.09}
+EXTRACTED_DB = 22.79
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return preamp.load_tables(TABLES)
+
+
+@pytest.fixture(scope="module")
+def stage1():
+    return preamp.stage_from_sizes(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def pelgrom():
+    return preamp.load_pelgrom(PELGROM)
+
+
+@pytest.fixture(scope="module")
+def nominal(stage1, tables, pelgrom):
+    return preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3)
+
+
+@pytest.fixture(scope="module")
+def worst(stage1, tables, pelgrom):
+    return preamp.worst_figures([stage1], tables, pelgrom)
+
+
+def later_stage(load_ff):
+    return preamp.Stage(tail_current_ua=10, bleed_fraction=0.8, load_ff=load_ff, input_w_um=6, input_l_um=1,
+                        diode_w_um=1, diode_l_um=2, bleeder_w_um=1.5, bleeder_l_um=4, tail_w_um=4, tail_l_um=2,
+                        switch_w_um=1, switch_l_um=0.5, cap_unit_w_um=15.6, cap_unit_l_um=15.6, cap_units=1)
+
+
+# GAIN AND COUPLING
+
+def test_hand_calculation_reproduces_readme():
+    gain = HAND["gm_in"] / (HAND["gm_diode"] + sum(HAND["gds"]))
+    gate = HAND["cgs_cgb_cgso"] + HAND["cgd"] * (1 + gain)
+    coupling = HAND["c1"] / (HAND["c1"] + gate)
+    assert 20 * math.log10(gain * coupling) == pytest.approx(HAND["db"], abs=0.01)
+
+
+def test_stage1_gain_against_hand_calculation(nominal):
+    bias = nominal["biases"][0]
+    assert 22.8 <= nominal["gain_db"] <= 23.1
+    assert nominal["gain_db"] == pytest.approx(HAND["db"], abs=0.5)
+    assert nominal["gain_db"] == pytest.approx(EXTRACTED_DB, abs=1.0)
+    assert bias.gm_in == pytest.approx(HAND["gm_in"], rel=0.06)
+    assert bias.gm_diode == pytest.approx(HAND["gm_diode"], rel=0.06)
+    assert bias.coupling_f == pytest.approx(HAND["c1"], rel=0.002)
+    assert bias.coupling == pytest.approx(0.866, abs=0.01)
+
+
+def test_bias_comes_from_the_tables(nominal):
+    bias = nominal["biases"][0]
+    assert bias.output_v == pytest.approx(3.3 - bias.diode_vsg)
+    assert bias.input_vgs == pytest.approx(bias.output_v - bias.tail_v)
+    assert 0.5 < bias.tail_v < 1.2
+    assert bias.tail_headroom_v > 0
+
+
+def test_stage1_gain_against_ngspice(nominal, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} not found, run `make build`")
+    deck = HANDCALC.read_text().replace("@PDK_ROOT@", PDK_ROOT).replace("../spice/azcomp_stage1.spice", str(NETLIST))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "handcalc.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "handcalc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    for name in ("gain_db", "gm_in", "gm_diode"):
+        assert name in values, done.stdout
+
+    # within the study's 25% prediction tolerance, and in fact within 0.5 dB
+    ratio = 10 ** ((nominal["gain_db"] - values["gain_db"]) / 20)
+    assert abs(ratio - 1) < 0.25
+    assert nominal["gain_db"] == pytest.approx(values["gain_db"], abs=0.5)
+    assert nominal["biases"][0].gm_in == pytest.approx(values["gm_in"], rel=0.06)
+
+
+def test_bleed_error_moves_gain_both_ways(stage1, tables, pelgrom):
+    gains = {error: preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, error)["stage_gain_db"][0]
+             for error in (-0.05, 0.0, 0.05)}
+    assert gains[-0.05] < gains[0.0] < gains[0.05]
+    assert 0.5 < gains[0.0] - gains[-0.05] < 2.0
+
+
+def test_whole_bleed_fails(stage1, tables):
+    with pytest.raises(preamp.PreampError, match="diode is off"):
+        preamp.bias(stage1, tables, "tt", 27.0, 3.3, bleed_error=0.25)
+
+
+def test_later_stages_raise_gain(stage1, tables, pelgrom, nominal):
+    whole = preamp.chain([stage1, later_stage(70), later_stage(30)], tables, pelgrom, "tt", 27.0, 3.3)
+    stages = whole["stage_gain_db"]
+    couplings = [20 * math.log10(value) for value in whole["coupling"]]
+    assert whole["gain_db"] == pytest.approx(sum(stages) + sum(couplings))
+    assert whole["gain_db"] > nominal["gain_db"] + 30
+    assert whole["noise_uvrms"]["later"] < 0.2 * whole["vn_uvrms"]
+
+
+# SETTLING
+
+def test_settled_fraction_single_and_equal_poles():
+    tau = 10e-9
+    assert preamp.settled_fraction([tau], 40e-9) == pytest.approx(1 - math.exp(-4), rel=1e-9)
+    assert preamp.settled_fraction([tau, tau], 40e-9) == pytest.approx(1 - math.exp(-4) * 5, rel=1e-9)
+
+
+def test_settled_fraction_rejects_zero_tau():
+    with pytest.raises(preamp.PreampError, match="positive"):
+        preamp.settled_fraction([1e-9, 0.0])
+
+
+def test_output_tau_from_node(nominal):
+    bias = nominal["biases"][0]
+    assert bias.output_tau == pytest.approx(bias.output_f / bias.output_g)
+    assert 70e-15 < bias.output_f < 120e-15
+
+
+# NOISE
+
+def test_stage1_noise_against_hand_calculation(nominal):
+    coupling = nominal["coupling"][0]
+    band = preamp.BAND_HZ[1] - preamp.BAND_HZ[0]
+
+    # plan: gamma 1 and load factor 1.36, README operating point
+    white = math.sqrt(2 * 4 * KT * 1.36 / HAND["gm_in"] * band) / coupling
+    sample = math.sqrt(2 * 1.36 * KT / (HAND["c1"] + HAND["cgs_cgb_cgso"])) / coupling
+    switches = math.sqrt(2 * 4 * KT * 3e3 * band)
+    parts = nominal["noise_uvrms"]
+    assert parts["switches"] == pytest.approx(switches * 1e6, rel=1e-6)
+    assert parts["white1"] == pytest.approx(white * 1e6, rel=0.25)
+    assert parts["sample1"] == pytest.approx(sample * 1e6, rel=0.25)
+    assert 0.8 < nominal["excess"][0] < 1.6
+    assert 10 < parts["flicker1"] < 80
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    assert nominal["vn_uvrms"] == pytest.approx(total)
+
+
+def test_noise_rises_with_temperature(stage1, tables, pelgrom, nominal):
+    hot = preamp.chain([stage1], tables, pelgrom, "tt", 125.0, 3.3)
+    assert hot["vn_uvrms"] > nominal["vn_uvrms"]
+
+
+# OFFSET
+
+def test_stage1_offset_against_hand_calculation(nominal, pelgrom):
+    coupling = nominal["coupling"][0]
+    gain = 10 ** (nominal["stage_gain_db"][0] / 20)
+    pair = pelgrom["nfet"] * 1e-3 / math.sqrt(40.0)
+    finite_gain = pair / (1 + gain) / coupling
+
+    # pair alone, the loads add up to about a fifth
+    ratio = nominal["offset_mv"]["finite_gain"] * 1e-3 / finite_gain
+    assert 1.0 <= ratio <= 1.2
+
+    # switch Cgg near Cox W L, 2.98 fF/um2, half the charge to each side
+    switch = 2.98e-15 * 0.5
+    injection = switch * pelgrom["pfet"] * 1e-3 / math.sqrt(0.5) / 2 / (HAND["c1"] + HAND["cgs_cgb_cgso"]) / coupling
+    assert nominal["offset_mv"]["injection"] * 1e-3 == pytest.approx(injection, rel=0.5)
+    assert nominal["offset_mv"]["sample"] * 1e3 == pytest.approx(nominal["noise_uvrms"]["sample1"], rel=1e-9)
+    assert nominal["offset_mismatch_sigma_mv"] < nominal["offset_sigma_mv"]
+
+
+def test_capture_fraction_is_small(stage1, tables, pelgrom):
+    whole = preamp.chain([stage1, later_stage(70), later_stage(30)], tables, pelgrom, "tt", 27.0, 3.3)
+    assert len(whole["capture"]) == 2
+    assert all(0 < value < 0.15 for value in whole["capture"])
+
+
+# SUPPLY CURRENT AND AREA
+
+def test_current_is_sum_of_bias_currents(stage1, tables, pelgrom):
+    options = preamp.Options(latch_ua=3.0, clock_hz=0.0)
+    stages = [stage1, later_stage(70), later_stage(30)]
+    figures = preamp.chain(stages, tables, pelgrom, "tt", 27.0, 3.3, options=options)
+    assert figures["current_ua"] == pytest.approx(5.0 + 5.0 + 3.0 + 24.0 + 10.0 + 10.0)
+
+
+def test_switched_current_is_cvf(stage1, tables, pelgrom):
+    quiet = preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, options=preamp.Options(clock_hz=0.0))
+    busy = preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, options=preamp.Options(logic_ff=212.0))
+    switches = 2 * busy["biases"][0].switch_cgg
+    expected = (212e-15 + switches) * 3.3 * 10e6 * 1e6
+    assert busy["current_ua"] - quiet["current_ua"] == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(7.0, abs=0.1)
+
+
+def test_area_of_stage1(stage1):
+    assert preamp.area_um2([stage1]) == pytest.approx(5747, rel=0.05)
+
+
+# WORST OVER THE CROSSINGS
+
+@pytest.mark.parametrize("pick, expected", [("least", 1.0), ("greatest", 2.0)])
+def test_worst_pick_both_orders(pick, expected):
+    low, high = ("ss", -40.0, 3.0, 0.0), ("ff", 125.0, 3.6, 0.05)
+    for values in ({low: 1.0, high: 2.0}, {high: 2.0, low: 1.0}):
+        found = preamp.pick_worst(values, pick)
+        assert found.value == expected
+        assert (found.corner, found.temp, found.vdd, found.bleed_error) == (low if expected == 1.0 else high)
+
+
+def test_worst_pick_rejects_nan():
+    with pytest.raises(preamp.PreampError, match="non-finite"):
+        preamp.pick_worst({("tt", 27.0, 3.3, 0.0): float("nan")}, "least")
+
+
+def test_worst_figures_match_results(worst):
+    found, results = worst
+    assert len(results) == 45
+    gains = {key: figures["gain_db"] for key, figures in results.items()}
+    assert found["gain_db"].value == min(gains.values())
+    assert gains[(found["gain_db"].corner, found["gain_db"].temp, found["gain_db"].vdd, 0.0)] == found["gain_db"].value
+    assert found["vn_uvrms"].value == max(figures["vn_uvrms"] for figures in results.values())
+    assert found["gain_db"].value < results[("tt", 27.0, 3.3, 0.0)]["gain_db"]
+    slowest = found["slowest_switch_overdrive_v"]
+    assert slowest.corner in ("ss", "sf") and slowest.temp == -40.0 and slowest.vdd == 3.0
+    assert found["autozero_tau_s"].value >= found["slowest_autozero_tau_s"].value
+
+
+def test_worst_gain_near_signed_off_worst(worst):
+    found, _ = worst
+    assert found["gain_db"].corner == "ff" and found["gain_db"].temp == 125.0
+    assert found["gain_db"].value == pytest.approx(21.34, abs=1.0)
+
+
+def test_bleed_error_is_taken_both_ways(stage1, tables, pelgrom):
+    found, results = preamp.worst_figures([stage1], tables, pelgrom, bleed_error=0.05, corners=("tt", "ss", "sf"),
+                                          temps=(-40.0, 27.0), supplies=(3.0,))
+    assert {key[3] for key in results} == {-0.05, 0.05}
+    assert found["gain_db"].bleed_error == -0.05
+
+
+def test_slowest_crossing_must_be_evaluated(stage1, tables, pelgrom):
+    with pytest.raises(preamp.PreampError, match="slowest crossing"):
+        preamp.worst_figures([stage1], tables, pelgrom, corners=("tt",), temps=(27.0,), supplies=(3.3,))
+
+
+# LIMITS AT THE SLOWEST CROSSING
+
+def test_overdrive_just_inside_passes():
+    assert preamp.check_overdrive(0.3) == 0.3
+    assert preamp.check_overdrive(0.301) == 0.301
+
+
+def test_overdrive_just_past_fails():
+    with pytest.raises(preamp.PreampError, match="below 0.3 V"):
+        preamp.check_overdrive(0.299)
+
+
+def test_autozero_just_inside_passes():
+    limit = preamp.AUTOZERO_WINDOW_S / 5
+    assert preamp.check_autozero(limit) == limit
+    assert preamp.check_autozero(limit * 0.999) == limit * 0.999
+
+
+def test_autozero_just_past_fails():
+    with pytest.raises(preamp.PreampError, match="fifth of the 47 ns"):
+        preamp.check_autozero(preamp.AUTOZERO_WINDOW_S / 5 * 1.001)
+
+
+def limits(overdrive=0.31, tau=9e-9, slowest_tau=9e-9):
+    return {"slowest_switch_overdrive_v": preamp.Worst(overdrive, "sf", -40.0, 3.0, 0.0),
+            "slowest_input_switch_overdrive_v": preamp.Worst(0.31, "ss", -40.0, 3.0, 0.0),
+            "slowest_autozero_tau_s": preamp.Worst(slowest_tau, "ss", -40.0, 3.0, 0.0),
+            "autozero_tau_s": preamp.Worst(tau, "ff", 125.0, 3.0, 0.0)}
+
+
+def test_check_limits_inside_passes():
+    preamp.check_limits(limits())
+    preamp.check_limits(limits(overdrive=0.3, tau=9.4e-9, slowest_tau=9.4e-9))
+
+
+def test_check_limits_names_the_crossing():
+    with pytest.raises(preamp.PreampError, match="sf, -40 C, 3 V"):
+        preamp.check_limits(limits(overdrive=0.299))
+    with pytest.raises(preamp.PreampError, match="9.41 ns.*ss, -40 C"):
+        preamp.check_limits(limits(slowest_tau=9.41e-9))
+    with pytest.raises(preamp.PreampError, match="9.41 ns.*ff, 125 C"):
+        preamp.check_limits(limits(tau=9.41e-9))
+
+
+def test_stage1_misses_switch_and_autozero_limits(worst):
+    found, _ = worst
+    with pytest.raises(preamp.PreampError, match=r"switch overdrive 0\.29\d V.*sf, -40 C"):
+        preamp.check_limits(found)
+    with pytest.raises(preamp.PreampError, match="auto-zero time constant"):
+        preamp.check_autozero(found["autozero_tau_s"].value)
+    assert found["autozero_tau_s"].temp == 125.0
+
+
+def test_autozero_tau_against_gate_node(nominal):
+    bias = nominal["biases"][0]
+    tau = preamp.autozero_tau(bias)
+    node = bias.coupling_f + bias.autozero_gate_f
+
+    # gate node through the switch in series with the diode-connected pair
+    series = 1 / (1 / bias.switch_g + 1 / (bias.gm_in + bias.output_g))
+    assert node / (bias.gm_in + bias.switch_g) < tau < node / series
+
+
+def test_switch_overdrive_against_threshold(stage1, tables):
+    bias = preamp.bias(stage1, tables, "ss", -40.0, 3.0)
+    threshold = tables.pfet["ss"].value("vth", 0.5, bias.output_v, 0.05, 0.0, -40.0)
+    assert bias.switch_overdrive == pytest.approx(bias.output_v - threshold)
+
+
+# INPUTS
+
+def test_missing_sizes_fails(tmp_path):
+    with pytest.raises(preamp.PreampError, match="not found"):
+        preamp.stage_from_sizes(tmp_path / "none.toml")
+
+
+def test_garbled_sizes_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[stage1\ntail_current_ua = ")
+    with pytest.raises(preamp.PreampError, match="not valid TOML"):
+        preamp.stage_from_sizes(path)
+
+
+def test_bad_stage_size_fails():
+    with pytest.raises(preamp.PreampError, match="input_w_um"):
+        preamp.Stage(**{**later_stage(70).__dict__, "input_w_um": 0.0})
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(preamp.PreampError, match="make tables"):
+        preamp.load_tables(tmp_path / "none")
+    with pytest.raises(preamp.PreampError, match="not found.*make tables"):
+        preamp.load_tables(tmp_path, corners=("tt",))
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "nfet_g5v0d10v5_tt.npz").write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(preamp.PreampError, match="garbled.*make tables"):
+        preamp.load_tables(tmp_path, corners=("tt",))
+
+
+def test_missing_pelgrom_fails(tmp_path):
+    with pytest.raises(preamp.PreampError, match="not found"):
+        preamp.load_pelgrom(tmp_path / "none.toml")
+
+
+def test_garbled_pelgrom_fails(tmp_path):
+    path = tmp_path / "pelgrom.toml"
+    path.write_text("[nfet\na_vt_mv_um = 11.44")
+    with pytest.raises(preamp.PreampError, match="not valid TOML"):
+        preamp.load_pelgrom(path)
+
+
+def test_pelgrom_without_coefficient_fails(tmp_path):
+    path = tmp_path / "pelgrom.toml"
+    path.write_text(PELGROM.read_text().replace("a_vt_mv_um = 16.72", "a_vt_mv_um = \"16.72\""))
+    with pytest.raises(preamp.PreampError, match=r"\[pfet\] a_vt_mv_um"):
+        preamp.load_pelgrom(path)
+
+
+def test_pelgrom_reads_pair_coefficients(pelgrom):
+    assert pelgrom == {"nfet": 11.44, "pfet": 16.72}

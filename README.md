@@ -153,6 +153,17 @@ W*L = 40 um2, like stage 1) reads 1.87 mV extracted against 1.79 mV from its
 schematic. `doc/pelgrom.md` has the method, the per-size sigmas and the hand
 calculation.
 
+## Design equations
+
+`cavaz/preamp.py` holds the three-stage model as plain functions of the sizes,
+the tables and the Pelgrom fit, evaluated at the worst of 45 crossings with the
+bleed error held explicitly. On stage 1 it gives 23.09 dB at tt against
+23.06 dB from the schematic `.ac`, and 21.66 dB at its worst crossing against
+21.34 dB from the extracted cell. It finds two of the plan's own rules missed
+by stage 1 as sized now, the auto-zero settling and the switch overdrive; both
+stand in `signoff/pending`. `doc/preamp.md` gives the figures and what the
+model leaves out. The optimiser and the schematic writers are not built yet.
+
 ## CI budget
 
 Measured on this machine (8 cores, one thread a run) with the deck that
