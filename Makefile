@@ -5,7 +5,7 @@ CONFIG := signoff/azcomp.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build netlist layout signoff test clean handcalc tables pelgrom
+.PHONY: all build netlist layout signoff test clean handcalc tables pelgrom views
 
 all: signoff
 
@@ -34,6 +34,9 @@ handcalc: netlist
 
 clean:
 	rm -rf build
+
+views: netlist
+	cp build/xschem/azcomp_stage1.sch build/xschem/azcomp_stage1.sym xschem/
 
 pelgrom: layout
 	$(SIGNOFF) extract $(CONFIG) azcomp_pair

@@ -5,11 +5,13 @@ import sys
 def build(args):
     from pathlib import Path
 
-    from cavaz import netlist, sizes
+    from cavaz import netlist, schematic, sizes
     from cavaz.layout import pair, stage
 
     out = netlist.write_stage1(args.sizes, f"{args.out}/spice/azcomp_stage1.spice")
     print(f"wrote {out}")
+    for path in schematic.write_stage1(args.sizes, f"{args.out}/xschem"):
+        print(f"wrote {path}")
     pairs, drawn = sizes.load_pairs(args.sizes)
     for index, table in enumerate(pairs):
         path = Path(args.out) / "spice" / f"{netlist.pair_name(index)}.spice"
@@ -34,6 +36,12 @@ def ringcheck(args):
     from cavaz import ringcheck as check
 
     return check.main(args)
+
+
+def size(args):
+    from cavaz import size as sizing
+
+    return sizing.main(args)
 
 
 def tables(args):
@@ -70,6 +78,17 @@ def main(argv=None):
     step.add_argument("--pair-nets", default="gp,gn", help="labels of the pair's gate nets")
     step.add_argument("--ground", default="vss", help="label of the net the ring must reach")
     step.set_defaults(run=ringcheck)
+
+    step = commands.add_parser("size", help="size the three stages with optuna over the model's worst crossings")
+    step.add_argument("--sizes", default="design/azcomp.toml", help="[mismatch] table and the first trial's stages")
+    step.add_argument("--out", default="design/azcomp.toml")
+    step.add_argument("--tables", default="design/gmid")
+    step.add_argument("--pelgrom", default="design/pelgrom.toml")
+    step.add_argument("--limits", default="signoff/azcomp.limits.toml")
+    step.add_argument("--seed", type=int, help="sampler seed, 1 if not given")
+    step.add_argument("--trials", type=int, help="number of trials, 400 if not given")
+    step.add_argument("--jobs", type=int, help="processes evaluating the crossings of a trial, 4 if not given")
+    step.set_defaults(run=size)
 
     step = commands.add_parser("tables", help="gm/ID tables of the 5 V devices from ngspice sweeps")
     step.add_argument("--corners", default="tt,ss,ff,sf,fs")

@@ -162,7 +162,17 @@ bleed error held explicitly. On stage 1 it gives 23.09 dB at tt against
 21.34 dB from the extracted cell. It finds two of the plan's own rules missed
 by stage 1 as sized now, the auto-zero settling and the switch overdrive; both
 stand in `signoff/pending`. `doc/preamp.md` gives the figures and what the
-model leaves out. The optimiser and the schematic writers are not built yet.
+model leaves out.
+
+`cavaz size` searches the three stages with optuna (TPE, seed 1, 400 trials by
+default) against the locked rows with named margins (`doc/size.md`). From the
+committed stage 1 with the plan's stages 2 and 3 it finds no feasible design
+in 400 trials, and from the hand-set start in `tests/cases/size/start.toml` it
+returns that start, so `design/azcomp.toml` is still set by hand. `cavaz build`
+also writes the xschem schematic and symbol of stage 1 to `build/xschem/`;
+the committed copies in `xschem/` are held equal by signoff's `rebuilt` check
+(`make views` refreshes them), and a test netlists the schematic back with
+xschem and compares it with the written SPICE netlist device by device.
 
 ## CI budget
 
