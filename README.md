@@ -187,8 +187,9 @@ emptied:
 | `.op` and `.ac` of the extracted stage 1 | 0.05 s |
 | one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
-| whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 10 s |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv and pip install included | 42 s |
+| whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 11 s (33 s on 2 cores) |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv, pip install and device tables included | 2 min 19 s |
+| the same, held to 2 cores with `taskset -c 0,1` | 2 min 50 s |
 
 A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
 so our own decks load the models once per corner.
