@@ -81,11 +81,7 @@ class Stage:
         return self.cap_units * (area * w * l + perimeter * 2 * (w + l))
 
 
-def stage_from_sizes(path, name="stage1"):
-    try:
-        table = sizes.load(path, name)
-    except sizes.SizesError as error:
-        raise PreampError(f"cannot read stage sizes: {error}") from None
+def stage_from_table(table):
     pair, tail, coupling = table["input"], table["tail"], table["coupling"]
     return Stage(
         tail_current_ua=table["tail_current_ua"], bleed_fraction=table["bleed_fraction"], load_ff=table["load_ff"],
@@ -96,6 +92,14 @@ def stage_from_sizes(path, name="stage1"):
         switch_w_um=table["switch"]["w_um"], switch_l_um=table["switch"]["l_um"],
         cap_unit_w_um=coupling["unit_w_um"], cap_unit_l_um=coupling["unit_l_um"],
         cap_units=coupling["units_x"] * coupling["units_y"])
+
+
+def stage_from_sizes(path, name="stage1"):
+    try:
+        table = sizes.load(path, name)
+    except sizes.SizesError as error:
+        raise PreampError(f"cannot read stage sizes: {error}") from None
+    return stage_from_table(table)
 
 
 # TABLES AND MISMATCH

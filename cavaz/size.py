@@ -135,19 +135,6 @@ def load_targets(path):
 
 # SIZES TABLES AND STAGES
 
-def stage_from_table(table):
-    pair, tail, coupling = table["input"], table["tail"], table["coupling"]
-    return preamp.Stage(
-        tail_current_ua=table["tail_current_ua"], bleed_fraction=table["bleed_fraction"], load_ff=table["load_ff"],
-        input_w_um=pair["finger_w_um"] * pair["fingers_per_unit"] * pair["units_per_side"], input_l_um=pair["l_um"],
-        diode_w_um=table["diode"]["w_um"], diode_l_um=table["diode"]["l_um"],
-        bleeder_w_um=table["bleeder"]["w_um"], bleeder_l_um=table["bleeder"]["l_um"],
-        tail_w_um=tail["finger_w_um"] * tail["fingers"], tail_l_um=tail["l_um"],
-        switch_w_um=table["switch"]["w_um"], switch_l_um=table["switch"]["l_um"],
-        cap_unit_w_um=coupling["unit_w_um"], cap_unit_l_um=coupling["unit_l_um"],
-        cap_units=coupling["units_x"] * coupling["units_y"])
-
-
 def suggest_stage(trial, name):
     def number(key, low, high, step):
         return round(trial.suggest_float(f"{name}.{key}", low, high, step=step), 3)
@@ -230,7 +217,7 @@ def crossing_loads(task):
     loads = [LATCH_LOAD_FF]
     try:
         for table in stage_tables[:0:-1]:
-            later = stage_from_table({**table, "load_ff": loads[0]})
+            later = preamp.stage_from_table({**table, "load_ff": loads[0]})
             bias = preamp.bias(later, WORKER["tables"], corner, temp, vdd, error)
             loads.insert(0, series_ff(later.coupling_f(corner), bias.gate_f) + WIRING_FF)
     except preamp.PreampError as failure:
@@ -267,7 +254,7 @@ class Evaluator:
             return None, failed
         loads = [float(math.ceil(max(value[index] for value in found.values()))) for index in range(2)]
         stage_tables = [{**table, "load_ff": load} for table, load in zip(stage_tables, loads + [LATCH_LOAD_FF])]
-        stages = [stage_from_table(table) for table in stage_tables]
+        stages = [preamp.stage_from_table(table) for table in stage_tables]
         return stage_tables, self.map(crossing_figures, [(stages, key) for key in keys])
 
     def close(self):
@@ -341,7 +328,7 @@ class Found:
 
     @property
     def stages(self):
-        return [stage_from_table(table) for table in self.tables]
+        return [preamp.stage_from_table(table) for table in self.tables]
 
 
 def search(evaluator, targets, seed, trials, start_tables, crossings=SEARCH_CROSSINGS):
@@ -349,7 +336,7 @@ def search(evaluator, targets, seed, trials, start_tables, crossings=SEARCH_CROS
 
     def run_trial(trial):
         drawn = [suggest_stage(trial, name) for name in STAGES]
-        stages = [stage_from_table({**table, "load_ff": LATCH_LOAD_FF}) for table in drawn]
+        stages = [preamp.stage_from_table({**table, "load_ff": LATCH_LOAD_FF}) for table in drawn]
         area = preamp.area_um2(stages, OTHER_AREA_UM2)
         current = static_current_ua(stages)
         constraints = dict.fromkeys(CONSTRAINTS, 0.0) | {"operating_point": PENALTY}
