@@ -48,12 +48,25 @@ class Device:
     def ring_strips(self):
         """Contact strips of the device's own guard ring: left, right, bottom, top."""
         layer = "mvnsubdiffcont" if self.kind == "pfet" else "mvpsubdiffcont"
-        strips = self.shapes.get(layer)
-        if len(strips) != 4:
-            raise LayoutError(f"{self.procedure}: expected 4 ring strips, found {len(strips)}")
-        tall = sorted((r for r in strips if r.height > r.width), key=lambda r: r.x1)
-        wide = sorted((r for r in strips if r.width >= r.height), key=lambda r: r.y1)
-        return tall[0], tall[1], wide[0], wide[1]
+        pieces = self.shapes.get(layer)
+        if not pieces:
+            raise LayoutError(f"{self.procedure}: no guard ring contacts drawn")
+        # Magic may store one strip as several tiles, so each side is the bounding box of
+        # the tiles that touch that side of the ring.
+        outline = self.shapes.bbox(layer)
+        sides = (
+            [r for r in pieces if abs(r.x1 - outline.x1) < 1e-6],
+            [r for r in pieces if abs(r.x2 - outline.x2) < 1e-6],
+            [r for r in pieces if abs(r.y1 - outline.y1) < 1e-6],
+            [r for r in pieces if abs(r.y2 - outline.y2) < 1e-6],
+        )
+        strips = []
+        for side in sides:
+            if not side:
+                raise LayoutError(f"{self.procedure}: guard ring contacts missing on one side")
+            strips.append(Rect(min(r.x1 for r in side), min(r.y1 for r in side),
+                               max(r.x2 for r in side), max(r.y2 for r in side)))
+        return tuple(strips)
 
     @property
     def bbox(self):
