@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 from cavaz import sizes
@@ -319,19 +320,23 @@ class Stage1Layout:
         tcl = self.tcl
         device = self.devices["cap"]
         plates = device.shapes.bbox("metal3")
-        stubs = [r for r in device.shapes.get("metal4") if r.y1 <= device.bbox.y1 + 1e-6]
-        y0 = self.y_vdd + 2.5 - device.bbox.y1
+        # lowest unit of each column, whose top plate is tied down to the gate bar
+        lowest = {}
+        for contact in device.shapes.get("mimcapcontact"):
+            column = round(contact.cx, 2)
+            if column not in lowest or contact.y1 < lowest[column].y1:
+                lowest[column] = contact
+        y0 = self.y_vdd + 3.1 - plates.y1
         gap = 2.0
         for net, x_gate, sense in (("inp", self.x_ga, -1), ("inn", self.x_gb, +1)):
             x0 = sense * (gap / 2 + plates.x2)
             self.place("cap", x0, y0)
             self._join_bottoms(device, x0, y0)
-            # top plates to the gate line
-            xs = [stub.cx + x0 for stub in stubs] + [x_gate]
             # the via down to metal 3 must stay 1.34 um from the MIM plate
-            y_bar = y0 + device.bbox.y1 - 1.2
-            for stub in stubs:
-                tcl.rect("metal4", x0 + stub.x1, y_bar, x0 + stub.x2, y0 + stub.y2)
+            y_bar = y0 + plates.y1 - 1.8
+            xs = [contact.cx + x0 for contact in lowest.values()] + [x_gate]
+            for contact in lowest.values():
+                tcl.wire("metal4", x0 + contact.cx, y_bar, x0 + contact.cx, y0 + contact.y1 + 0.3, M4)
             tcl.wire("metal4", min(xs), y_bar, max(xs), y_bar, M4)
             tcl.via3(x_gate, y_bar)
             low = self.ga_bottom if sense < 0 else self.gb_bottom
@@ -386,6 +391,10 @@ def run(layout, out):
     """Probe the devices, write the cell's Tcl and run it; returns the Tcl and GDS paths."""
     out = Path(out)
     workdir = (out / "mag" / layout.cell).resolve()
+    # Magic's load reads a cell already on disk, and the device procedures draw over it,
+    # so every build starts from an empty folder.
+    if workdir.exists():
+        shutil.rmtree(workdir)
     probe(layout.devices, workdir / "probe")
     gds = (out / "gds" / f"{layout.cell}.gds").resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
