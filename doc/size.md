@@ -81,6 +81,22 @@ sampled noise. The search in 51 dimensions rarely lands in the narrow region whe
 
 `design/azcomp.toml` was not rewritten. The built stage 1 cell depends on it.
 
+We tried the stage 1 of this design through the generator and sign-off in a copy of the tree,
+with `design/azcomp.toml` replaced by the output above and the bench bias currents set to 34 uA
+and 14.62 uA. `signoff run signoff/azcomp.toml` passed DRC, LVS and extraction (6,674 um2), and
+on the extracted cell gave:
+
+| row | limit | worst | where | range |
+|---|---|---|---|---|
+| `stage1_gain` | at least 19.1 dB | 19.75 dB | fs, 125 C, 3.0 V | 19.75 to 23.42 dB |
+| `stage1_gate_dc` | at most 10 mV | 0.017 mV | fs, 125 C, 3.6 V | |
+| `stage1_overload` | within 0.1 mV | -7.51 mV | ss, 125 C, 3.0 V | -7.51 to -0.014 mV, 24 of 30 outside |
+
+The switch is three times wider and C1 a quarter smaller, so the auto-zero loop recovers the
+charge lost in an overload faster, and the overload error drops by a factor of five. Switching the
+design in means rerunning the hand calculation, the model's stage 1 comparison and the figures
+that quote the present stage 1.
+
 ## Tests
 
 `tests/test_size.py` runs in about 22 s. It covers two runs with the same seed giving the same
