@@ -437,7 +437,7 @@ def load(path):
         raise PelgromError(f"mismatch file {path} not found")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise PelgromError(f"mismatch file {path} is not valid TOML: {error}") from None
     if data.get("generator") != "cavaz pelgrom":
         raise PelgromError(f"mismatch file {path} does not name cavaz pelgrom as its generator")

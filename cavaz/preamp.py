@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,6 +7,7 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from cavaz import gmid, sizes
+from cavaz import pelgrom as mismatch
 
 BOLTZMANN = 1.380649e-23
 
@@ -121,20 +121,12 @@ def load_tables(folder="design/gmid", corners=CORNERS):
 
 
 def load_pelgrom(path="design/pelgrom.toml"):
-    path = Path(path)
-    if not path.is_file():
-        raise PreampError(f"mismatch file {path} not found, run `make pelgrom`")
+    """Pair A_VT of each device from the file `cavaz pelgrom` writes, in mV um."""
     try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PreampError(f"mismatch file {path} is not valid TOML: {error}") from None
-    coefficients = {}
-    for device in ("nfet", "pfet"):
-        value = data.get(device, {}).get("a_vt_mv_um") if isinstance(data.get(device), dict) else None
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
-            raise PreampError(f"mismatch file {path} has no positive [{device}] a_vt_mv_um")
-        coefficients[device] = float(value)
-    return coefficients
+        data = mismatch.load(path)
+    except mismatch.PelgromError as error:
+        raise PreampError(f"{error}, run `make pelgrom`") from None
+    return {device: float(data[device]["a_vt_mv_um"]) for device in ("nfet", "pfet")}
 
 
 def sigma_vt(a_vt_mv_um, w_um, l_um):
