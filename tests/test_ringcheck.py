@@ -1,3 +1,4 @@
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from cavaz import cli
-from cavaz.ringcheck import CONTACT_GAP_UM
+from cavaz.ringcheck import CONTACT_GAP_UM, main as check_main
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT_STAGE = "build/gds/azcomp_stage1.gds"
@@ -92,6 +93,14 @@ def test_licon_gap_limit(capsys, tmp_path, gap_um, code):
         assert_fails(result, "licon1 on the P+ ring leaves a gap")
 
 
+# The limit is written out here, not read from the module, so that a changed limit
+# fails a test instead of moving with it.
+def test_licon_gap_of_1_5_um_passes(capsys, tmp_path):
+    gds = ringcases.write_case(tmp_path / "sparse.gds", licon_gap_um=1.5)
+    code, line = ringcheck(capsys, gds)
+    assert code == 0, line
+
+
 # CHECKS THAT CANNOT RUN
 
 def test_missing_gds_fails(capsys, tmp_path):
@@ -118,6 +127,11 @@ def test_missing_pair_labels_fail(capsys, tmp_path):
     assert_fails(ringcheck(capsys, gds), "no label 'gp'")
 
 
+def test_pair_label_off_every_shape_fails(capsys, tmp_path):
+    gds = ringcases.write_case(tmp_path / "stray.gds", gp_on_met2=False)
+    assert_fails(ringcheck(capsys, gds), "label 'gp' sits on no shape of its layer")
+
+
 def test_missing_ground_label_fails(capsys, good):
     assert_fails(ringcheck(capsys, good, ringcases.CELL, "--ground", "gnd"), "no label 'gnd'")
 
@@ -125,3 +139,20 @@ def test_missing_ground_label_fails(capsys, good):
 def test_net_without_gates_fails(capsys, good):
     assert_fails(ringcheck(capsys, good, ringcases.CELL, "--pair-nets", "gp,vss"),
                  "pair not found: no NMOS gate on net 'vss'")
+
+
+# Call the check's own main, not the cli, since the cli also turns any stray exception
+# into exit status 1.
+@pytest.mark.parametrize("error", [RuntimeError, OSError])
+def test_unexpected_error_fails(capsys, good, monkeypatch, error):
+    def broken(*args):
+        raise error("extraction stopped")
+
+    monkeypatch.setattr("cavaz.ringcheck.Connectivity", broken)
+    args = argparse.Namespace(gds=str(good), cell=ringcases.CELL, kit="sky130", pair_nets="gp,gn",
+                              ground="vss")
+    code = check_main(args)
+    output = capsys.readouterr()
+    assert code == 1
+    assert output.out == f"ringcheck: FAIL: {error.__name__}: extraction stopped\n"
+    assert output.err == ""

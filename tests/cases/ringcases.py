@@ -158,7 +158,7 @@ def draw_ring(drawing, tap_gap=False, met1_gap=False, licon_gap_um=None):
 # CASES
 
 def write_case(path, ring=True, tap_gap=False, met1_gap=False, licon_gap_um=None,
-               ground_on_ring=True, pair_labels=True):
+               ground_on_ring=True, pair_labels=True, gp_on_met2=True):
     drawing = Drawing()
     draw_pair(drawing)
     draw_outside(drawing)
@@ -171,6 +171,7 @@ def write_case(path, ring=True, tap_gap=False, met1_gap=False, licon_gap_um=None
     drawing.label("met1", "vss", stub[2] - 0.3, 0.3, datatype=16)
 
     if pair_labels:
-        drawing.label("met2", "gp", 6.9, 10.0)
+        gp = (6.9, 10.0) if gp_on_met2 else (-6.0, 10.0)
+        drawing.label("met2", "gp", *gp)
         drawing.label("li1", "gn", 6.9, -1.25)
     return drawing.write(path)
