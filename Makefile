@@ -46,6 +46,6 @@ tables: $(VENV)/.installed
 	$(PYTHON) -m cavaz tables
 	touch design/gmid/.complete
 
-design/gmid/.complete: $(VENV)/.installed cavaz/tables.py cavaz/templates/gmid_sweep.sp.j2
+design/gmid/.complete: $(VENV)/.installed cavaz/tables.py cavaz/gmid.py cavaz/templates/gmid_sweep.sp.j2
 	$(PYTHON) -m cavaz tables
 	touch $@

@@ -8,9 +8,12 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-FORMAT = "cavaz-gmid-1"
+FORMAT = "cavaz-gmid-2"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+
+# Finger widths the tables hold, and so the only widths the generator may draw
+WIDTHS = (1.0, 2.0, 3.0, 4.0, 5.0)
 
 # TABLE CONTENTS
 AXES = ("l_um", "temp_c", "vds", "vsb", "vgs")
@@ -37,10 +40,10 @@ LOGARITHMIC = {"id_w", "gds_id", "sid_white_w", "sid_flicker_w"}     # interpola
 # back with gm at the query. Sid itself moves with the drain current between grid points.
 GM_POWER = {"sid_white_w": 1, "sid_flicker_w": 2, "flicker_exponent": 0}
 TEXT = ("format", "device", "corner", "generator")
-NUMBERS = ("width_um", "saturation_margin_v")
-UNITS = {"l_um": "um", "temp_c": "C", "vds": "V", "vsb": "V", "vgs": "V",
+NUMBERS = ("saturation_margin_v",)
+UNITS = {"w_um": "um", "l_um": "um", "temp_c": "C", "vds": "V", "vsb": "V", "vgs": "V",
          "noise_vds": "V", "noise_vsb": "V", "noise_vgs": "V"}
-NAMES = {"l_um": "L", "temp_c": "temperature", "vds": "VDS", "vsb": "VSB", "vgs": "VGS",
+NAMES = {"w_um": "W", "l_um": "L", "temp_c": "temperature", "vds": "VDS", "vsb": "VSB", "vgs": "VGS",
          "noise_vds": "VDS", "noise_vsb": "VSB", "noise_vgs": "VGS"}
 
 
@@ -81,7 +84,7 @@ class Table:
         return tuple(float(t) for t in self.axes["temp_c"])
 
     def label(self):
-        return f"{self.device} {self.corner} ({self.source})"
+        return f"{self.device} {self.corner} W {self.width_um:g} um ({self.source})"
 
     # LOOKUP BY BIAS
 
@@ -251,20 +254,76 @@ def multilinear(axes, data, point):
 
 
 # FILES
+# A file holds one device at one corner at every width of the grid, as arrays with a leading W
+# axis. Lookups go through one width at a time, so a width that was not swept is refused.
+
+@dataclass
+class TableSet:
+    widths: tuple
+    tables: dict
+    info: dict
+    source: str = "memory"
+
+    @property
+    def device(self):
+        return self.info["device"]
+
+    @property
+    def corner(self):
+        return self.info["corner"]
+
+    @property
+    def generator(self):
+        return self.info["generator"]
+
+    @property
+    def temps(self):
+        return next(iter(self.tables.values())).temps
+
+    def label(self):
+        return f"{self.device} {self.corner} ({self.source})"
+
+    def width(self, w):
+        if not (isinstance(w, (int, float, np.floating, np.integer)) and math.isfinite(w)):
+            raise TableError(f"{self.label()}: W {w!r} is not a number")
+        for value in self.widths:
+            if abs(value - w) < 1e-6:
+                return self.tables[value]
+        raise TableError(f"{self.label()}: W {w:g} um is not one of the table's widths "
+                         f"({', '.join(f'{value:g}' for value in self.widths)} um); the kit bins in W, "
+                         f"so the tables are neither interpolated nor extrapolated in W")
+
+
+def split(axes, arrays, info, source):
+    widths = tuple(float(value) for value in axes["w_um"])
+    kept = {name: values for name, values in axes.items() if name != "w_um"}
+    tables = {w: Table(kept, {name: values[index] for name, values in arrays.items()},
+                       {**info, "width_um": w}, source)
+              for index, w in enumerate(widths)}
+    return TableSet(widths, tables, dict(info), source)
+
+
+def joined(table_set):
+    first = next(iter(table_set.tables.values()))
+    axes = {"w_um": np.array(table_set.widths), **first.axes}
+    arrays = {name: np.stack([table_set.tables[w].arrays[name] for w in table_set.widths])
+              for name in first.arrays}
+    return axes, arrays
+
 
 def make(axes, arrays, info):
-    table = Table({name: np.asarray(values, dtype=float) for name, values in axes.items()},
-                  {name: np.asarray(values, dtype=float) for name, values in arrays.items()},
-                  {"format": FORMAT, **info})
-    check(table)
-    return table
+    axes = {name: np.asarray(values, dtype=float) for name, values in axes.items()}
+    arrays = {name: np.asarray(values, dtype=float) for name, values in arrays.items()}
+    info = {"format": FORMAT, **info}
+    check(axes, arrays, info)
+    return split(axes, arrays, info, "memory")
 
 
-def save(table, path):
-    content = {**{name: values for name, values in table.axes.items()},
-               **{name: values for name, values in table.arrays.items()},
-               **{name: np.str_(table.info[name]) for name in TEXT},
-               **{name: np.float64(table.info[name]) for name in NUMBERS}}
+def save(table_set, path):
+    axes, arrays = joined(table_set)
+    content = {**axes, **arrays,
+               **{name: np.str_(table_set.info[name]) for name in TEXT},
+               **{name: np.float64(table_set.info[name]) for name in NUMBERS}}
     with open(path, "wb") as handle:
         np.savez_compressed(handle, **content)
 
@@ -278,39 +337,39 @@ def load(path):
             content = {name: archive[name] for name in archive.files}
     except (zipfile.BadZipFile, zlib.error, OSError, ValueError, EOFError, KeyError) as error:
         raise TableError(f"table {path} is garbled or truncated ({error.__class__.__name__}: {error})") from None
-    missing = [name for name in (*AXES, *NOISE_AXES[2:], *QUANTITIES, *NOISE, *TEXT, *NUMBERS) if name not in content]
+    missing = [name for name in ("w_um", *AXES, *NOISE_AXES[2:], *QUANTITIES, *NOISE, *TEXT, *NUMBERS)
+               if name not in content]
     if missing:
         raise TableError(f"table {path} lacks {', '.join(missing)}")
     if str(content["format"]) != FORMAT:
-        raise TableError(f"table {path} has format {content['format']}, {FORMAT} expected")
+        raise TableError(f"table {path} has format {content['format']}, {FORMAT} expected; run `make tables`")
     try:
-        table = Table({name: content[name].astype(float) for name in {*AXES, *NOISE_AXES}},
-                      {name: content[name].astype(float) for name in {*QUANTITIES, *NOISE}},
-                      {**{name: str(content[name]) for name in TEXT},
-                       **{name: float(content[name]) for name in NUMBERS}},
-                      source=str(path))
+        axes = {name: content[name].astype(float) for name in ("w_um", *AXES, *NOISE_AXES[2:])}
+        arrays = {name: content[name].astype(float) for name in {*QUANTITIES, *NOISE}}
+        info = {**{name: str(content[name]) for name in TEXT}, **{name: float(content[name]) for name in NUMBERS}}
     except (TypeError, ValueError) as error:
         raise TableError(f"table {path} holds a value that is not a number ({error})") from None
-    check(table, str(path))
-    return table
+    check(axes, arrays, info, str(path))
+    return split(axes, arrays, info, str(path))
 
 
-def check(table, where="table"):
-    for name in {*AXES, *NOISE_AXES}:
-        axis = table.axes[name]
+def check(axes, arrays, info, where="table"):
+    for name in {"w_um", *AXES, *NOISE_AXES}:
+        axis = axes[name]
         if axis.ndim != 1 or len(axis) == 0 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
             raise TableError(f"{where}: axis {name} must be a rising, finite list")
-    if np.any(table.axes["l_um"] <= 0):
-        raise TableError(f"{where}: lengths must be positive")
+    for name in ("w_um", "l_um"):
+        if np.any(axes[name] <= 0):
+            raise TableError(f"{where}: {NAMES[name]} values must be positive")
     for main, noise in zip(AXES[2:], NOISE_AXES[2:]):
         try:
-            noise_positions(table.axes[main], table.axes[noise])
+            noise_positions(axes[main], axes[noise])
         except TableError as error:
             raise TableError(f"{where}: {noise} {error}") from None
-    for names, axes in ((QUANTITIES, AXES), (NOISE, NOISE_AXES)):
-        shape = tuple(len(table.axes[name]) for name in axes)
+    for names, order in ((QUANTITIES, AXES), (NOISE, NOISE_AXES)):
+        shape = tuple(len(axes[name]) for name in ("w_um", *order))
         for name in names:
-            values = table.arrays[name]
+            values = arrays[name]
             if values.shape != shape:
                 raise TableError(f"{where}: {name} has shape {values.shape}, {shape} expected from its axes")
             if names is QUANTITIES and not np.all(np.isfinite(values)):
@@ -318,41 +377,40 @@ def check(table, where="table"):
             if names is NOISE and np.any(np.isinf(values)):
                 raise TableError(f"{where}: {name} holds infinite values")
     for name in sorted(LOGARITHMIC):
-        values = table.arrays[name]
+        values = arrays[name]
         if np.any(values[np.isfinite(values)] <= 0):
             raise TableError(f"{where}: {name} must be positive")
-    if not np.any(np.isfinite(table.arrays["sid_white_w"])):
+    if not np.any(np.isfinite(arrays["sid_white_w"])):
         raise TableError(f"{where}: no noise point in saturation")
-    if table.info["device"] not in DEVICES.values():
-        raise TableError(f"{where}: unknown device {table.info['device']}")
-    if table.info["corner"] not in CORNERS:
-        raise TableError(f"{where}: unknown corner {table.info['corner']}")
-    if not table.info["generator"]:
+    if info["device"] not in DEVICES.values():
+        raise TableError(f"{where}: unknown device {info['device']}")
+    if info["corner"] not in CORNERS:
+        raise TableError(f"{where}: unknown corner {info['corner']}")
+    if not info["generator"]:
         raise TableError(f"{where}: no generator named")
 
 
-def subset(table, **keep):
-    axes = dict(table.axes)
+def subset(table_set, **keep):
+    axes, arrays = joined(table_set)
     index = {}
     for name, values in keep.items():
         chosen = []
         for value in values:
-            found = np.flatnonzero(np.abs(table.axes[name] - value) < 1e-9)
+            found = np.flatnonzero(np.abs(axes[name] - value) < 1e-9)
             if len(found) != 1:
-                raise TableError(f"{table.label()}: {NAMES[name]} {value} is not on the table's grid")
+                raise TableError(f"{table_set.label()}: {NAMES[name]} {value} is not on the table's grid")
             chosen.append(int(found[0]))
         index[name] = chosen
-        axes[name] = table.axes[name][chosen]
-    arrays = {}
+        axes[name] = axes[name][chosen]
     for names, order in ((QUANTITIES, AXES), (NOISE, NOISE_AXES)):
         for quantity in names:
-            values = table.arrays[quantity]
-            for position, name in enumerate(order):
+            values = arrays[quantity]
+            for position, name in enumerate(("w_um", *order)):
                 if name in index:
                     values = np.take(values, index[name], axis=position)
             arrays[quantity] = values
     picked = ", ".join(f"{name} {list(values)}" for name, values in keep.items())
-    info = {**table.info, "generator": f"cavaz tables --fixture, subset ({picked}) of: {table.generator}"}
+    info = {**table_set.info, "generator": f"cavaz tables --fixture, subset ({picked}) of: {table_set.generator}"}
     return make(axes, arrays, {key: value for key, value in info.items() if key != "format"})
 
 
@@ -384,11 +442,12 @@ def worst(values, pick):
     return key, values[key]
 
 
-def worst_over(tables, quantity, pick, l, vds, vsb, vgs=None, gm_id=None, temps=None):
+def worst_over(tables, quantity, pick, w, l, vds, vsb, vgs=None, gm_id=None, temps=None):
     if (vgs is None) == (gm_id is None):
         raise TableError("give exactly one of vgs and gm_id")
     values = {}
-    for corner, table in tables.items():
+    for corner, table_set in tables.items():
+        table = table_set.width(w)
         for temp in temps if temps is not None else table.temps:
             if gm_id is None:
                 values[(corner, temp)] = table.value(quantity, l, vgs, vds, vsb, temp)

@@ -34,6 +34,13 @@ MIM = {"typical": (2.00e-15, 0.19e-15), "high": (2.231e-15, 0.35e-15), "low": (1
 MIM_CORNER = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
 MIM_PITCH_EXTRA_UM = 2.46       # the kit's 2 x 2 array of 15.6 um units spans 36.12 um (build/mag/dev_cap.mag)
 
+# WIRING OF A COUPLED GATE
+# Per side, fitted to two extracted stages of the generator (8 fingers a side with four 15.6 um
+# MIM units, and 2 fingers with one 11 um unit), mean of the two gates.
+WIRE_FIXED_F = (3.45e-15, 1.94e-15)     # base and per finger: vss, tail, supplies, bias, the other gate twice
+WIRE_DRAIN_F = (1.90e-15, 0.303e-15)    # base and per finger: own drain, so seen times (1 + A)
+WIRE_PLATE_F_UM2 = 0.0956e-15           # own driven plate per um2 of MIM, parallel to the coupling cap
+
 # SUPPLY AND AREA
 IBIAS_UA = 5.0
 DEVICE_AREA_FACTOR = 24.0       # cell area over gate area, one-point fit to the 5,747 um2 stage 1 cell
@@ -54,12 +61,14 @@ class Stage:
     tail_current_ua: float
     bleed_fraction: float
     load_ff: float
+    input_finger_w_um: float
     input_w_um: float           # per side, all fingers
     input_l_um: float
     diode_w_um: float
     diode_l_um: float
     bleeder_w_um: float
     bleeder_l_um: float
+    tail_finger_w_um: float
     tail_w_um: float            # all fingers
     tail_l_um: float
     switch_w_um: float
@@ -75,20 +84,32 @@ class Stage:
         if not self.bleed_fraction < 1:
             raise PreampError(f"bleed_fraction {self.bleed_fraction} must lie below 1")
 
-    def coupling_f(self, corner):
+    def mim_f(self, corner):
         area, perimeter = MIM[MIM_CORNER[corner]]
         w, l = self.cap_unit_w_um, self.cap_unit_l_um
         return self.cap_units * (area * w * l + perimeter * 2 * (w + l))
+
+    def coupling_f(self, corner):
+        return self.mim_f(corner) + WIRE_PLATE_F_UM2 * self.cap_units * self.cap_unit_w_um * self.cap_unit_l_um
+
+    @property
+    def input_fingers(self):
+        return round(self.input_w_um / self.input_finger_w_um)
+
+    def gate_wiring_f(self):
+        fingers = self.input_fingers
+        return WIRE_FIXED_F[0] + WIRE_FIXED_F[1] * fingers, WIRE_DRAIN_F[0] + WIRE_DRAIN_F[1] * fingers
 
 
 def stage_from_table(table):
     pair, tail, coupling = table["input"], table["tail"], table["coupling"]
     return Stage(
         tail_current_ua=table["tail_current_ua"], bleed_fraction=table["bleed_fraction"], load_ff=table["load_ff"],
+        input_finger_w_um=pair["finger_w_um"],
         input_w_um=pair["finger_w_um"] * pair["fingers_per_unit"] * pair["units_per_side"], input_l_um=pair["l_um"],
         diode_w_um=table["diode"]["w_um"], diode_l_um=table["diode"]["l_um"],
         bleeder_w_um=table["bleeder"]["w_um"], bleeder_l_um=table["bleeder"]["l_um"],
-        tail_w_um=tail["finger_w_um"] * tail["fingers"], tail_l_um=tail["l_um"],
+        tail_finger_w_um=tail["finger_w_um"], tail_w_um=tail["finger_w_um"] * tail["fingers"], tail_l_um=tail["l_um"],
         switch_w_um=table["switch"]["w_um"], switch_l_um=table["switch"]["l_um"],
         cap_unit_w_um=coupling["unit_w_um"], cap_unit_l_um=coupling["unit_l_um"],
         cap_units=coupling["units_x"] * coupling["units_y"])
@@ -169,9 +190,9 @@ class Bias:
     gm_bleeder: float
     gds_bleeder: float
     gain: float
-    cgg_in: float
-    cgd_in: float
-    coupling_f: float
+    cgg_in: float               # input gate to every net, wiring included
+    cgd_in: float               # input gate to its drain, wiring included
+    coupling_f: float           # MIM and the wiring to its driven plate
     coupling: float
     output_f: float
     output_tau: float
@@ -246,9 +267,21 @@ def band_flicker(table, l, vgs, vds, vsb, temp, width):
     return density * width * integral, clamped
 
 
+def at_width(table_set, w, what, where):
+    try:
+        return table_set.width(w)
+    except gmid.TableError as error:
+        raise PreampError(f"{what} at {where}: {error}") from None
+
+
 def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
-    nfet, pfet = tables.nfet[corner], tables.pfet[corner]
     where = f"{corner}, {temp:g} C, {vdd:g} V, bleed error {bleed_error:+g}"
+    nfet, pfet = tables.nfet[corner], tables.pfet[corner]
+    pair = at_width(nfet, stage.input_finger_w_um, "input pair", where)
+    tail_device = at_width(nfet, stage.tail_finger_w_um, "tail", where)
+    diode_device = at_width(pfet, stage.diode_w_um, "diode", where)
+    bleeder = at_width(pfet, stage.bleeder_w_um, "bleeder", where)
+    switch = at_width(pfet, stage.switch_w_um, "auto-zero switch", where)
     half = stage.tail_current_ua * 1e-6 / 2
     bleed = stage.bleed_fraction * (1 + bleed_error) * half
     diode = half - bleed
@@ -258,41 +291,42 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
 
     # loads
     length, width = stage.diode_l_um, stage.diode_w_um
-    vsg = solve(lambda v: pfet.value("id_w", length, v, v, 0.0, temp) * width - diode, 0.05, top,
+    vsg = solve(lambda v: diode_device.value("id_w", length, v, v, 0.0, temp) * width - diode, 0.05, top,
                 f"diode VSG at {where}")
     output = vdd - vsg
-    bleed_vsg = solve(lambda v: pfet.value("id_w", stage.bleeder_l_um, v, vsg, 0.0, temp) * stage.bleeder_w_um - bleed,
-                      0.05, top, f"bleeder VSG at {where}")
+    bleed_vsg = solve(lambda v: bleeder.value("id_w", stage.bleeder_l_um, v, vsg, 0.0, temp) * stage.bleeder_w_um
+                      - bleed, 0.05, top, f"bleeder VSG at {where}")
 
     # input pair, gate on its drain through the auto-zero switch
     length, width = stage.input_l_um, stage.input_w_um
-    tail = solve(lambda t: nfet.value("id_w", length, output - t, output - t, t, temp) * width - half,
+    tail = solve(lambda t: pair.value("id_w", length, output - t, output - t, t, temp) * width - half,
                  0.0, min(output - 0.05, 2.0), f"tail node at {where}")
     vgs = output - tail
 
     # tail device
     current = 2 * half
-    tail_vgs = solve(lambda v: nfet.value("id_w", stage.tail_l_um, v, tail, 0.0, temp) * stage.tail_w_um - current,
-                     0.05, 3.3, f"tail VGS at {where}")
-    headroom = tail - nfet.value("vdsat", stage.tail_l_um, tail_vgs, tail, 0.0, temp)
+    tail_vgs = solve(lambda v: tail_device.value("id_w", stage.tail_l_um, v, tail, 0.0, temp) * stage.tail_w_um
+                     - current, 0.05, 3.3, f"tail VGS at {where}")
+    headroom = tail - tail_device.value("vdsat", stage.tail_l_um, tail_vgs, tail, 0.0, temp)
 
     # small signal
-    gm_in = nfet.value("gm_id", length, vgs, vgs, tail, temp) * half
-    gds_in = nfet.value("gds_id", length, vgs, vgs, tail, temp) * half
-    gm_diode = pfet.value("gm_id", stage.diode_l_um, vsg, vsg, 0.0, temp) * diode
-    gds_diode = pfet.value("gds_id", stage.diode_l_um, vsg, vsg, 0.0, temp) * diode
-    gm_bleeder = pfet.value("gm_id", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * bleed
-    gds_bleeder = pfet.value("gds_id", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * bleed
+    gm_in = pair.value("gm_id", length, vgs, vgs, tail, temp) * half
+    gds_in = pair.value("gds_id", length, vgs, vgs, tail, temp) * half
+    gm_diode = diode_device.value("gm_id", stage.diode_l_um, vsg, vsg, 0.0, temp) * diode
+    gds_diode = diode_device.value("gds_id", stage.diode_l_um, vsg, vsg, 0.0, temp) * diode
+    gm_bleeder = bleeder.value("gm_id", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * bleed
+    gds_bleeder = bleeder.value("gds_id", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * bleed
     gain = gm_in / (gm_diode + gds_in + gds_diode + gds_bleeder)
 
-    # capacitances, overlap included by the tables
-    cgg_in = nfet.value("cgg_w", length, vgs, vgs, tail, temp) * width
-    cgd_in = nfet.value("cgd_w", length, vgs, vgs, tail, temp) * width
+    # capacitances, overlap included by the tables and the gate's wiring added
+    wire_fixed, wire_drain = stage.gate_wiring_f()
+    cgd_in = pair.value("cgd_w", length, vgs, vgs, tail, temp) * width + wire_drain
+    cgg_in = pair.value("cgg_w", length, vgs, vgs, tail, temp) * width + wire_drain + wire_fixed
     coupling_f = stage.coupling_f(corner)
     coupling = coupling_f / (coupling_f + cgg_in - cgd_in + cgd_in * (1 + gain))
-    diode_cgg = pfet.value("cgg_w", stage.diode_l_um, vsg, vsg, 0.0, temp) * stage.diode_w_um
-    diode_cgd = pfet.value("cgd_w", stage.diode_l_um, vsg, vsg, 0.0, temp) * stage.diode_w_um
-    bleeder_cgd = pfet.value("cgd_w", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * stage.bleeder_w_um
+    diode_cgg = diode_device.value("cgg_w", stage.diode_l_um, vsg, vsg, 0.0, temp) * stage.diode_w_um
+    diode_cgd = diode_device.value("cgd_w", stage.diode_l_um, vsg, vsg, 0.0, temp) * stage.diode_w_um
+    bleeder_cgd = bleeder.value("cgd_w", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * stage.bleeder_w_um
 
     # Junction capacitances are not in the tables and are left out of the output node.
     output_f = stage.load_ff * 1e-15 + diode_cgg - diode_cgd + bleeder_cgd + cgd_in * (1 + 1 / gain)
@@ -300,15 +334,15 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
 
     # auto-zero switch, gate at vss, well on the output
     switch_l, switch_w = stage.switch_l_um, stage.switch_w_um
-    switch_g = (pfet.value("gds_id", switch_l, output, SWITCH_VDS, 0.0, temp)
-                * pfet.value("id_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w)
-    switch_cgg = pfet.value("cgg_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w
-    switch_overdrive = output - pfet.value("vth", switch_l, output, SWITCH_VDS, 0.0, temp)
+    switch_g = (switch.value("gds_id", switch_l, output, SWITCH_VDS, 0.0, temp)
+                * switch.value("id_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w)
+    switch_cgg = switch.value("cgg_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w
+    switch_overdrive = output - switch.value("vth", switch_l, output, SWITCH_VDS, 0.0, temp)
 
     # drain current noise of one side
-    devices = ((nfet, length, vgs, vgs, tail, width),
-               (pfet, stage.diode_l_um, vsg, vsg, 0.0, stage.diode_w_um),
-               (pfet, stage.bleeder_l_um, bleed_vsg, vsg, 0.0, stage.bleeder_w_um))
+    devices = ((pair, length, vgs, vgs, tail, width),
+               (diode_device, stage.diode_l_um, vsg, vsg, 0.0, stage.diode_w_um),
+               (bleeder, stage.bleeder_l_um, bleed_vsg, vsg, 0.0, stage.bleeder_w_um))
     white = flicker = 0.0
     moved = False
     for table, l, gate, drain, body, w in devices:
@@ -367,9 +401,11 @@ def check_autozero(tau, window=AUTOZERO_WINDOW_S, where=""):
     return tau
 
 
-def input_switch_overdrive(tables, corner, temp, vdd, l_um, levels=INPUT_RANGE_V, steps=19):
+def input_switch_overdrive(tables, corner, temp, vdd, l_um, w_um, levels=INPUT_RANGE_V, steps=19):
     # The PMOS well sits on its input side (VSB 0), the NMOS body on vss (VSB = input level).
-    nfet, pfet = tables.nfet[corner], tables.pfet[corner]
+    where = f"{corner}, {temp:g} C, {vdd:g} V"
+    nfet = at_width(tables.nfet[corner], w_um, "input gate", where)
+    pfet = at_width(tables.pfet[corner], w_um, "input gate", where)
     least = math.inf
     for level in np.linspace(levels[0], levels[1], steps):
         p_side = level - pfet.value("vth", l_um, level, SWITCH_VDS, 0.0, temp)
@@ -385,6 +421,7 @@ def input_switch_overdrive(tables, corner, temp, vdd, l_um, levels=INPUT_RANGE_V
 class Options:
     switch_ohm: float = 3e3             # one input transmission gate in compare
     input_switch_l_um: float = 0.5
+    input_switch_w_um: float = 5.0      # finger width; the input gates are not sized yet
     release_gap_s: float = RELEASE_GAP_S
     clock_hz: float = CLOCK_HZ
     reference_ua: float = 5.0           # bleeder reference branch
@@ -503,7 +540,8 @@ def worst_figures(stages, tables, pelgrom, bleed_error=0.0, options=Options(),
         raise PreampError("the slowest crossing (ss and sf, -40 C, 3.0 V) is not among the crossings evaluated")
     for key, figures in slow.items():
         figures["input_switch_overdrive_v"] = input_switch_overdrive(tables, key[0], key[1], key[2],
-                                                                     options.input_switch_l_um)
+                                                                     options.input_switch_l_um,
+                                                                     options.input_switch_w_um)
     for name, pick in SLOWEST_PICKS.items():
         worst["slowest_" + name] = pick_worst({key: figures[name] for key, figures in slow.items()}, pick)
     return worst, results

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import optuna
 
-from cavaz import preamp, sizes
+from cavaz import gmid, preamp, sizes
 
 # RUN DEFAULTS
 SEED = 1
@@ -18,8 +18,8 @@ JOBS = 4
 BLEED_ERROR = 0.05              # bleeder mirror against the tail mirror, taken both ways at every crossing
 
 # MARGINS OVER THE LOCKED ROWS
-# Gain is held 5 dB over its row before extraction. Extraction took 0.3 dB off stage 1, and the
-# tables' 10 um single-finger device reads gds of the 5 um fingers 57% high.
+# Gain is held 5 dB over its row before extraction. The model carries the gate wiring of the
+# extracted stage 1 but not the wiring and junctions at the outputs.
 GAIN_MARGIN_DB = 5.0
 
 # The study accepts the model within 25% of ngspice, so noise is held at 200 / 1.25 uVrms.
@@ -43,7 +43,8 @@ SETTLED_MIN = 0.8
 # A 10% tail mirror error, left out of the model, moves each output by about 12 mV.
 OVERDRIVE_MARGIN_V = 0.02
 
-# The model's auto-zero time constant read up to 15% away from ngspice on stage 1.
+# The model's auto-zero time constant read up to 15% away from ngspice on stage 1 before the gate
+# wiring was carried, and reads above the schematic now.
 AUTOZERO_FRACTION = 1 / 1.15
 
 HEADROOM_MIN_V = 0.05           # tail device in saturation
@@ -67,10 +68,11 @@ SEARCH_CROSSINGS = (("ff", 125.0, 3.3), ("ff", 125.0, 3.6), ("ss", 125.0, 3.0), 
                     ("ss", -40.0, 3.0), ("sf", -40.0, 3.0))
 
 # SEARCH SPACE
-# Lengths are taken on the tables' L grid. The auto-zero switch stays at the kit's 0.5 um,
-# because a longer one only adds resistance and channel charge.
-INPUT_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0)
-LOAD_LENGTHS = (0.5, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+# Widths and lengths are taken on the tables' grid. The auto-zero switch stays at the kit's
+# 0.5 um, because a longer one only adds resistance and channel charge.
+WIDTHS = gmid.WIDTHS
+INPUT_LENGTHS = (0.5, 0.6, 0.8, 1.0, 2.0)
+LOAD_LENGTHS = (0.5, 0.8, 1.0, 2.0, 4.0, 8.0)
 SWITCH_L_UM = 0.5
 TAIL_RANGE_UA = {"stage1": (5.0, 60.0), "stage2": (2.0, 30.0), "stage3": (2.0, 30.0)}
 STAGES = ("stage1", "stage2", "stage3")
@@ -144,18 +146,18 @@ def suggest_stage(trial, name):
     return {
         "tail_current_ua": number("tail_current_ua", low, high, 0.5),
         "bleed_fraction": number("bleed_fraction", 0.5, 0.9, 0.01),
-        "input": {"finger_w_um": number("input.finger_w_um", 1.0, 10.0, 0.25),
+        "input": {"finger_w_um": trial.suggest_categorical(f"{name}.input.finger_w_um", WIDTHS),
                   "l_um": trial.suggest_categorical(f"{name}.input.l_um", INPUT_LENGTHS),
                   "fingers_per_unit": trial.suggest_int(f"{name}.input.fingers_per_unit", 1, 4),
                   "units_per_side": 2 * trial.suggest_int(f"{name}.input.unit_pairs", 1, 2)},
-        "diode": {"w_um": number("diode.w_um", 0.5, 10.0, 0.1),
+        "diode": {"w_um": trial.suggest_categorical(f"{name}.diode.w_um", WIDTHS),
                   "l_um": trial.suggest_categorical(f"{name}.diode.l_um", LOAD_LENGTHS)},
-        "bleeder": {"w_um": number("bleeder.w_um", 0.5, 10.0, 0.1),
+        "bleeder": {"w_um": trial.suggest_categorical(f"{name}.bleeder.w_um", WIDTHS),
                     "l_um": trial.suggest_categorical(f"{name}.bleeder.l_um", LOAD_LENGTHS)},
-        "tail": {"finger_w_um": number("tail.finger_w_um", 1.0, 10.0, 0.5),
+        "tail": {"finger_w_um": trial.suggest_categorical(f"{name}.tail.finger_w_um", WIDTHS),
                  "l_um": trial.suggest_categorical(f"{name}.tail.l_um", LOAD_LENGTHS),
                  "fingers": trial.suggest_int(f"{name}.tail.fingers", 1, 4)},
-        "switch": {"w_um": number("switch.w_um", 0.5, 4.0, 0.1), "l_um": SWITCH_L_UM},
+        "switch": {"w_um": trial.suggest_categorical(f"{name}.switch.w_um", WIDTHS), "l_um": SWITCH_L_UM},
         "coupling": {"unit_w_um": side, "unit_l_um": side,
                      "units_x": trial.suggest_int(f"{name}.coupling.units_x", 1, 4),
                      "units_y": trial.suggest_int(f"{name}.coupling.units_y", 1, 4)},
@@ -176,12 +178,12 @@ def start_params(table, name):
         flat["coupling.unit_um"] = coupling["unit_w_um"]
     flat["coupling.units_x"], flat["coupling.units_y"] = coupling["units_x"], coupling["units_y"]
     space = {"tail_current_ua": (*TAIL_RANGE_UA[name], 0.5), "bleed_fraction": (0.5, 0.9, 0.01),
-             "input.finger_w_um": (1.0, 10.0, 0.25), "input.fingers_per_unit": (1, 4, 1), "input.unit_pairs": (1, 2, 1),
-             "diode.w_um": (0.5, 10.0, 0.1), "bleeder.w_um": (0.5, 10.0, 0.1), "tail.finger_w_um": (1.0, 10.0, 0.5),
-             "tail.fingers": (1, 4, 1), "switch.w_um": (0.5, 4.0, 0.1), "coupling.unit_um": (4.0, 30.0, 0.2),
+             "input.fingers_per_unit": (1, 4, 1), "input.unit_pairs": (1, 2, 1),
+             "tail.fingers": (1, 4, 1), "coupling.unit_um": (4.0, 30.0, 0.2),
              "coupling.units_x": (1, 4, 1), "coupling.units_y": (1, 4, 1)}
     lists = {"input.l_um": INPUT_LENGTHS, "diode.l_um": LOAD_LENGTHS, "bleeder.l_um": LOAD_LENGTHS,
-             "tail.l_um": LOAD_LENGTHS}
+             "tail.l_um": LOAD_LENGTHS, "input.finger_w_um": WIDTHS, "diode.w_um": WIDTHS, "bleeder.w_um": WIDTHS,
+             "tail.finger_w_um": WIDTHS, "switch.w_um": WIDTHS}
     params = {}
     for key, value in flat.items():
         if key in lists:
@@ -502,7 +504,8 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, seed=SEED, tri
         raise SizeError(f"trial {found.number} misses at the full {len(final_crossings)} crossings ({text}); "
                         "add the crossing to the search set; nothing written")
     slow_keys = [key for key in results if is_slowest(key)]
-    gates = {key: preamp.input_switch_overdrive(model_tables, *key[:3], OPTIONS.input_switch_l_um) for key in slow_keys}
+    gates = {key: preamp.input_switch_overdrive(model_tables, *key[:3], OPTIONS.input_switch_l_um,
+                                                OPTIONS.input_switch_w_um) for key in slow_keys}
     slow = {key: results[key] for key in slow_keys}
     try:
         preamp.check_limits({

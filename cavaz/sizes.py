@@ -2,6 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from cavaz.gmid import WIDTHS
+
 
 class SizesError(Exception):
     pass
@@ -60,10 +62,12 @@ def load(path, stage="stage1"):
     for group, minimum in MIN_L.items():
         if table[group]["l_um"] < minimum:
             raise SizesError(f"[{stage}.{group}] l_um {table[group]['l_um']} is below the kit's {minimum} um")
+    # The model reads each device at its own finger width, and the tables hold only these.
     for group, key in (("input", "finger_w_um"), ("diode", "w_um"), ("bleeder", "w_um"),
                        ("tail", "finger_w_um"), ("switch", "w_um")):
-        if table[group][key] < MIN_W:
-            raise SizesError(f"[{stage}.{group}] {key} {table[group][key]} is below the kit's {MIN_W} um")
+        if not any(abs(table[group][key] - width) < 1e-6 for width in WIDTHS):
+            raise SizesError(f"[{stage}.{group}] {key} {table[group][key]:g} is not one of the device tables' "
+                             f"widths ({', '.join(f'{width:g}' for width in WIDTHS)} um)")
     for key in ("unit_w_um", "unit_l_um"):
         if not MIM_MIN <= table["coupling"][key] <= MIM_MAX:
             raise SizesError(f"[{stage}.coupling] {key} must lie within {MIM_MIN} to {MIM_MAX} um")

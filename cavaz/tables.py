@@ -17,7 +17,7 @@ TEMPLATES = Path(__file__).parent / "templates"
 CORNERS = gmid.CORNERS
 LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 MODELS = gmid.DEVICES
-PARAMETERS = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "l")
+PARAMETERS = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "l", "w")
 
 # The kit's own ngspice settings, plus one thread a run.
 SPICEINIT = "* written by cavaz tables\nset ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -35,26 +35,32 @@ def grid_steps(start, stop, step):
     return tuple(round(start + index * step, 6) for index in range(count + 1))
 
 
+# The kit bins in W as well as in L, so every finger width the generator may draw is swept as
+# its own instance and a lookup names one of them.
 @dataclass(frozen=True)
 class Grid:
-    lengths: tuple = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+    widths: tuple = gmid.WIDTHS
+    lengths: tuple = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0)      # the kit's L bin edges
     temps: tuple = (-40, 27, 125)
-    vds: tuple = (0.05, 0.15, 0.3, 0.6, 1.0, 1.5, 2.2, 3.3)
-    vsb: tuple = (0.0, 0.25, 0.5, 1.0, 1.5, 2.0)
+    vds: tuple = (0.05, 0.15, 0.3, 0.6, 0.8, 1.0, 1.25, 1.5, 1.8, 2.2, 3.3)
+    vsb: tuple = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0)
     vgs_start: float = 0.0
     vgs_stop: float = 3.3
     vgs_step: float = 0.05
-    noise_vds: tuple = (0.6, 1.5, 3.3)
-    noise_vsb: tuple = (0.0, 0.25, 0.5, 1.0)
+    noise_vds: tuple = (0.6, 1.0, 1.5, 3.3)
+    noise_vsb: tuple = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5)
     noise_vgs: tuple = grid_steps(0.1, 2.5, 0.1)
-    width: float = 10.0
 
     @property
     def vgs(self):
         return grid_steps(self.vgs_start, self.vgs_stop, self.vgs_step)
 
+    @property
+    def devices(self):
+        return tuple((width, length) for width in self.widths for length in self.lengths)
+
     def check(self):
-        for name in ("lengths", "temps", "vds", "vsb", "noise_vds", "noise_vsb", "noise_vgs"):
+        for name in ("widths", "lengths", "temps", "vds", "vsb", "noise_vds", "noise_vsb", "noise_vgs"):
             values = getattr(self, name)
             if not values or list(values) != sorted(set(values)):
                 raise TablesError(f"grid {name} must be a non-empty rising list, not {values}")
@@ -114,10 +120,8 @@ def ngspice_version():
 def render_deck(corner, grid, kit_file, dc_raw, noise_raw):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    width = grid.width
-    junctions = f"AD={width * 0.29:.4g} AS={width * 0.29:.4g} PD={2 * (width + 0.29):.4g} PS={2 * (width + 0.29):.4g}"
     return environment.get_template("gmid_sweep.sp.j2").render(
-        corner=corner, grid=grid, kit_file=kit_file, models=MODELS, junctions=junctions,
+        corner=corner, grid=grid, kit_file=kit_file, models=MODELS,
         parameters=PARAMETERS, dc_raw=dc_raw, noise_raw=noise_raw)
 
 
@@ -207,29 +211,73 @@ def instance(device, index):
     return f"m.x{device[0]}{index}.m{MODELS[device]}"
 
 
+@dataclass
+class Plot:
+    name: str
+    index: dict                 # vector name, lower case and without v() or i(), to its column
+    values: np.ndarray          # one row a point
+
+    def wave(self, name):
+        key = name.lower().removeprefix("v(").removeprefix("i(").removesuffix(")")
+        if key not in self.index:
+            raise TablesError(f"no vector {name} in plot {self.name}")
+        return self.values[:, self.index[key]]
+
+
 def wave(plot, name):
-    try:
-        return np.asarray(plot.get_wave(name), dtype=float)
-    except Exception:
-        raise TablesError(f"no vector {name} in plot {plot.get_plot_name()}") from None
+    return plot.wave(name)
 
 
-def parameter(plot, names, device, index, name):
-    wanted = f"@{instance(device, index)}[{name}]"
-    for trace_name in names:
-        if trace_name.lower().removeprefix("v(").removeprefix("i(").removesuffix(")") == wanted:
-            return wave(plot, trace_name)
-    raise TablesError(f"no {name} of {device} at L index {index} in plot {plot.get_plot_name()}")
+def parameter(plot, device, index, name):
+    wanted = f"@{instance(device, index)}[{name}]" if name != "drain" else f"vsense{device[0]}{index}"
+    return plot.wave(wanted)
 
 
+# ngspice's binary raw format: an ASCII header a plot, then its points as float64, point by
+# point. spicelib's RawRead parses headers a byte at a time, which took 100 s on one corner's
+# noise file (1,800 plots of about 1,000 vectors), so the sweeps are read here.
 def read_plots(path, expected):
-    from spicelib import RawRead
-
     try:
-        raw = RawRead(str(path), traces_to_read="*", verbose=False)
-    except Exception as error:
+        data = Path(path).read_bytes()
+    except OSError as error:
         raise TablesError(f"cannot read {path}: {error}") from None
-    plots = raw.plots
+    plots, position = [], 0
+    while position < len(data):
+        where = f"{path}, plot {len(plots) + 1}"
+        end = data.find(b"Binary:\n", position)
+        if end < 0:
+            raise TablesError(f"{where}: no binary section, the file is truncated or not binary")
+        header = data[position:end].decode("ascii", errors="replace").splitlines()
+        fields = {}
+        for number, line in enumerate(header):
+            key, _, value = line.partition(":")
+            if key == "Variables":
+                names = header[number + 1:]
+                break
+            fields[key] = value.strip()
+        else:
+            raise TablesError(f"{where}: header has no variable list")
+        try:
+            count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise TablesError(f"{where}: header lacks its variable or point count") from None
+        if fields.get("Flags") != "real":
+            raise TablesError(f"{where}: flags {fields.get('Flags')!r}, only real plots are read")
+        if len(names) != count:
+            raise TablesError(f"{where}: {len(names)} variables listed, {count} announced")
+        index = {}
+        for column, line in enumerate(names):
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(column):
+                raise TablesError(f"{where}: cannot read variable line {line.strip()!r}")
+            index[parts[1].lower().removeprefix("v(").removeprefix("i(").removesuffix(")")] = column
+        start = end + len(b"Binary:\n")
+        size = 8 * count * points
+        if start + size > len(data):
+            raise TablesError(f"{where}: {points} points announced, the file is truncated")
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start).reshape(points, count)
+        plots.append(Plot(fields.get("Plotname", "?"), index, values))
+        position = start + size
     if len(plots) != expected:
         raise TablesError(f"{path} holds {len(plots)} plots, {expected} expected")
     return plots
@@ -241,14 +289,13 @@ def close(a, b):
 
 def read_dc(run, grid):
     vgs = np.array(grid.vgs)
-    shape = (len(grid.lengths), len(grid.temps), len(grid.vds), len(grid.vsb), len(vgs))
-    plots = iter(read_plots(run.dc_raw, math.prod(shape[1:4])))
+    shape = (len(grid.widths), len(grid.lengths), len(grid.temps), len(grid.vds), len(grid.vsb), len(vgs))
+    plots = iter(read_plots(run.dc_raw, math.prod(shape[2:5])))
     columns = {device: {name: np.empty(shape) for name in PARAMETERS + ("drain",)} for device in MODELS}
     for j, temp in enumerate(grid.temps):
         for m, vsb in enumerate(grid.vsb):
             for k, vds in enumerate(grid.vds):
                 plot = next(plots)
-                names = plot.get_trace_names()
                 where = f"{run.dc_raw} at {temp} C, VDS {vds} V, VSB {vsb} V"
                 sweep = wave(plot, "v(v-sweep)")
                 if len(sweep) != len(vgs) or not np.allclose(sweep, vgs, atol=1e-9):
@@ -256,17 +303,21 @@ def read_dc(run, grid):
                 marks = (wave(plot, "temp_point")[0], wave(plot, "v(dn)")[0], -wave(plot, "v(bn)")[0])
                 if not all(close(a, b) for a, b in zip(marks, (temp, vds, vsb))):
                     raise TablesError(f"{where}: plot is out of order ({marks})")
-                for i in range(len(grid.lengths)):
+                for index, (w, i) in enumerate(instances(grid)):
                     for device in MODELS:
-                        for name in PARAMETERS:
-                            columns[device][name][i, j, k, m] = parameter(plot, names, device, i, name)
-                        columns[device]["drain"][i, j, k, m] = wave(plot, f"i(vsense{device[0]}{i})")
+                        for name in PARAMETERS + ("drain",):
+                            columns[device][name][w, i, j, k, m] = parameter(plot, device, index, name)
     return columns
 
 
+def instances(grid):
+    return [(w, i) for w in range(len(grid.widths)) for i in range(len(grid.lengths))]
+
+
 def read_noise(run, grid):
-    shape = (len(grid.lengths), len(grid.temps), len(grid.noise_vds), len(grid.noise_vsb), len(grid.noise_vgs))
-    plots = iter(read_plots(run.noise_raw, math.prod(shape[1:])))
+    shape = (len(grid.widths), len(grid.lengths), len(grid.temps), len(grid.noise_vds), len(grid.noise_vsb),
+             len(grid.noise_vgs))
+    plots = iter(read_plots(run.noise_raw, math.prod(shape[2:])))
     result = {device: {name: np.empty(shape) for name in ("white", "flicker", "exponent")} for device in MODELS}
     for j, temp in enumerate(grid.temps):
         for m, vsb in enumerate(grid.noise_vsb):
@@ -280,12 +331,13 @@ def read_noise(run, grid):
                     frequency = wave(plot, "frequency")
                     if len(frequency) != 2 or not (close(frequency[0], 1) and close(frequency[1], 1e6)):
                         raise TablesError(f"{where}: noise frequencies {frequency} are not 1 Hz and 1 MHz")
-                    for i in range(len(grid.lengths)):
+                    for index, (w, i) in enumerate(instances(grid)):
                         for device in MODELS:
-                            white, flicker = noise_parts(plot, instance(device, i))
-                            result[device]["white"][i, j, k, m, n] = white
-                            result[device]["flicker"][i, j, k, m, n] = flicker[0]
-                            result[device]["exponent"][i, j, k, m, n] = math.log10(flicker[0] / flicker[1]) / 6 \
+                            white, flicker = noise_parts(plot, instance(device, index))
+                            at = (w, i, j, k, m, n)
+                            result[device]["white"][at] = white
+                            result[device]["flicker"][at] = flicker[0]
+                            result[device]["exponent"][at] = math.log10(flicker[0] / flicker[1]) / 6 \
                                 if flicker[0] > 0 and flicker[1] > 0 else math.nan
     return result
 
@@ -316,25 +368,29 @@ def make_tables(run, grid, generator):
             raise TablesError(f"{where}: non-finite values in {', '.join(bad)}")
         if np.any(drain <= 0):
             raise TablesError(f"{where}: drain current not positive at {np.count_nonzero(drain <= 0)} points")
-        lengths = column["l"][:, :, :, :, 0].reshape(len(grid.lengths), -1) * 1e6
-        if not np.allclose(lengths, np.array(grid.lengths)[:, None], rtol=1e-6):
-            raise TablesError(f"{where}: device lengths {lengths} do not follow the grid")
+        for name, axis in (("l", grid.lengths), ("w", grid.widths)):
+            drawn = column[name][..., 0] * 1e6
+            wanted = np.array(axis)[:, None, None, None, None] if name == "w" else np.array(axis)[None, :, None, None, None]
+            if not np.allclose(drawn, np.broadcast_to(wanted, drawn.shape), rtol=1e-6):
+                raise TablesError(f"{where}: device {name.upper()} values do not follow the grid")
+        width = np.array(grid.widths)[:, None, None, None, None, None]
         arrays = {
-            "id_w": drain / grid.width,
+            "id_w": drain / width,
             "gm_id": column["gm"] / drain,
             "gds_id": column["gds"] / drain,
             "gmb_id": column["gmbs"] / drain,
-            "cgg_w": (column["cgg"] + column["cgso"] + column["cgdo"]) / grid.width,
-            "cgd_w": (column["cgdo"] - column["cgd"]) / grid.width,
-            "cgs_w": (column["cgso"] - column["cgs"]) / grid.width,
+            "cgg_w": (column["cgg"] + column["cgso"] + column["cgdo"]) / width,
+            "cgd_w": (column["cgdo"] - column["cgd"]) / width,
+            "cgs_w": (column["cgso"] - column["cgs"]) / width,
             "vth": column["vth"],
             "vdsat": column["vdsat"],
         }
         arrays.update(noise_tables(noise[device], column["vdsat"], grid, where))
-        axes = {"l_um": grid.lengths, "temp_c": grid.temps, "vds": grid.vds, "vsb": grid.vsb, "vgs": grid.vgs,
-                "noise_vds": grid.noise_vds, "noise_vsb": grid.noise_vsb, "noise_vgs": grid.noise_vgs}
+        axes = {"w_um": grid.widths, "l_um": grid.lengths, "temp_c": grid.temps, "vds": grid.vds, "vsb": grid.vsb,
+                "vgs": grid.vgs, "noise_vds": grid.noise_vds, "noise_vsb": grid.noise_vsb,
+                "noise_vgs": grid.noise_vgs}
         info = {"device": MODELS[device], "corner": run.corner, "generator": generator,
-                "width_um": grid.width, "saturation_margin_v": SATURATION_MARGIN}
+                "saturation_margin_v": SATURATION_MARGIN}
         made[device] = gmid.make(axes, arrays, info)
     return made
 
@@ -347,11 +403,12 @@ def noise_tables(noise, vdsat, grid, where):
     k = positions(grid.vds, grid.noise_vds)
     m = positions(grid.vsb, grid.noise_vsb)
     n = positions(grid.vgs, grid.noise_vgs)
-    limit = vdsat[:, :, k][:, :, :, m][:, :, :, :, n]
-    vds = np.array(grid.noise_vds)[None, None, :, None, None]
+    limit = vdsat[:, :, :, k][:, :, :, :, m][:, :, :, :, :, n]
+    vds = np.array(grid.noise_vds)[None, None, None, :, None, None]
     saturated = vds >= limit + SATURATION_MARGIN
-    white = noise["white"] / grid.width
-    flicker = noise["flicker"] / grid.width
+    width = np.array(grid.widths)[:, None, None, None, None, None]
+    white = noise["white"] / width
+    flicker = noise["flicker"] / width
     exponent = noise["exponent"]
     for name, values in (("white", white), ("flicker", flicker), ("flicker exponent", exponent)):
         bad = saturated & ~(np.isfinite(values) & (values > 0))
@@ -377,9 +434,12 @@ def build(corners=CORNERS, out="design/gmid", work="build/gmid", jobs=2, kit="sk
     runs = [prepare(corner, grid, kit_file, work) for corner in corners]
     made = {}
 
+    # A corner's raw files take about half a gigabyte and are removed once its tables are made.
     def finished(run):
         for device, table in make_tables(run, grid, generator).items():
             made[gmid.file_name(device, run.corner)] = table
+        run.dc_raw.unlink()
+        run.noise_raw.unlink()
 
     run_all(runs, jobs, finished)
     ordered = {gmid.file_name(device, corner): made[gmid.file_name(device, corner)]
@@ -407,7 +467,8 @@ def write_all(tables, out):
 
 # FIXTURE SUBSET
 
-FIXTURE = {"l_um": (1.0,), "vds": (1.5,), "vsb": (0.0,), "noise_vds": (1.5,), "noise_vsb": (0.0,)}
+FIXTURE = {"w_um": (1.0, 5.0), "l_um": (1.0,), "vds": (1.5,), "vsb": (0.0,), "noise_vds": (1.5,),
+           "noise_vsb": (0.0,)}
 
 
 def write_fixture(paths, folder):
@@ -444,7 +505,7 @@ def time_model_loads(corner, work, kit="sky130", grid=None, pdk_root=None):
 
 # PLOTS
 
-def plot(folder, doc, corner="tt", temp=27, vds=1.5, vsb=0.0, lengths=(0.5, 1.0, 2.0, 4.0, 8.0)):
+def plot(folder, doc, corner="tt", temp=27, vds=1.5, vsb=0.0, lengths=(0.5, 1.0, 2.0, 4.0, 8.0), width=5.0):
     try:
         import matplotlib
     except ImportError:
@@ -454,8 +515,7 @@ def plot(folder, doc, corner="tt", temp=27, vds=1.5, vsb=0.0, lengths=(0.5, 1.0,
 
     doc = Path(doc)
     doc.mkdir(parents=True, exist_ok=True)
-    tables = {device: gmid.load(Path(folder) / gmid.file_name(device, corner)) for device in MODELS}
-    width = next(iter(tables.values())).width_um
+    tables = {device: gmid.load(Path(folder) / gmid.file_name(device, corner)).width(width) for device in MODELS}
     caption = f"cavaz tables --plots: {corner}, {temp} C, VDS {vds} V, VSB {vsb} V, W {width:g} um"
 
     def curves(table, length):

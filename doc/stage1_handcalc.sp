@@ -29,9 +29,14 @@ let cgdo_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgdo]
 let gm_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gds_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let gm_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let id_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[id]
+let v_out = v(outn)
+let v_tail = v(xdut.tail)
 let id_in = 8 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[id]
 let id_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[id]
-print gm_in gds_in cgs_in cgd_in cgb_in cgso_in cgdo_in gm_diode gds_diode gds_bleed id_in id_diode
+print gm_in gds_in cgs_in cgd_in cgb_in cgso_in cgdo_in gm_diode gds_diode gm_bleed gds_bleed id_in id_diode id_bleed
+print v_out v_tail
 ac lin 1 1k 1k
 let gain_db = db(v(outp) - v(outn))
 let coupling = mag(v(xdut.gp) - v(xdut.gn))

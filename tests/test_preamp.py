@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,10 @@ HANDCALC = ROOT / "doc" / "stage1_handcalc.sp"
 NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KT = preamp.BOLTZMANN * 300.15
+
+EXTRACTED = ROOT / "tests" / "cases" / "preamp" / "stage1_extracted_gain.toml"
+GATE_WIRING = ROOT / "tests" / "cases" / "preamp" / "gate_wiring.toml"
+WIRING_STAGE = ROOT / "tests" / "cases" / "preamp" / "wiring_stage.toml"
 
 # README hand calculation, tt, 27 C, 3.3 V (make handcalc)
 HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.189e-6),
@@ -50,8 +55,9 @@ def worst(stage1, tables, pelgrom):
 
 
 def later_stage(load_ff):
-    return preamp.Stage(tail_current_ua=10, bleed_fraction=0.8, load_ff=load_ff, input_w_um=6, input_l_um=1,
-                        diode_w_um=1, diode_l_um=2, bleeder_w_um=1.5, bleeder_l_um=4, tail_w_um=4, tail_l_um=2,
+    return preamp.Stage(tail_current_ua=10, bleed_fraction=0.8, load_ff=load_ff, input_finger_w_um=3, input_w_um=6,
+                        input_l_um=1, diode_w_um=1, diode_l_um=2, bleeder_w_um=2, bleeder_l_um=4, tail_finger_w_um=2,
+                        tail_w_um=4, tail_l_um=2,
                         switch_w_um=1, switch_l_um=0.5, cap_unit_w_um=15.6, cap_unit_l_um=15.6, cap_units=1)
 
 
@@ -64,15 +70,46 @@ def test_hand_calculation_reproduces_readme():
     assert 20 * math.log10(gain * coupling) == pytest.approx(HAND["db"], abs=0.01)
 
 
-def test_stage1_gain_against_hand_calculation(nominal):
+def test_stage1_gain_against_hand_calculation(stage1, nominal):
     bias = nominal["biases"][0]
-    assert 22.8 <= nominal["gain_db"] <= 23.1
+    assert 22.6 <= nominal["gain_db"] <= 23.1
     assert nominal["gain_db"] == pytest.approx(HAND["db"], abs=0.5)
-    assert nominal["gain_db"] == pytest.approx(EXTRACTED_DB, abs=1.0)
-    assert bias.gm_in == pytest.approx(HAND["gm_in"], rel=0.06)
-    assert bias.gm_diode == pytest.approx(HAND["gm_diode"], rel=0.06)
-    assert bias.coupling_f == pytest.approx(HAND["c1"], rel=0.002)
-    assert bias.coupling == pytest.approx(0.866, abs=0.01)
+    assert nominal["gain_db"] == pytest.approx(EXTRACTED_DB, abs=0.5)
+    assert bias.gm_in == pytest.approx(HAND["gm_in"], rel=0.05)
+    assert bias.gm_diode == pytest.approx(HAND["gm_diode"], rel=0.05)
+    assert stage1.mim_f("tt") == pytest.approx(HAND["c1"], rel=0.002)
+
+    # the hand coupling factor with the extracted gate wiring added
+    wiring = tomllib.loads(GATE_WIRING.read_text())["stage1"]
+    gain = HAND["gm_in"] / (HAND["gm_diode"] + sum(HAND["gds"]))
+    c1 = HAND["c1"] + wiring["plate"][0] * 1e-15
+    gate = (HAND["cgs_cgb_cgso"] + sum(wiring["fixed"]) / 2 * 1e-15
+            + (HAND["cgd"] + sum(wiring["drain"]) / 2 * 1e-15) * (1 + gain))
+    assert bias.coupling_f == pytest.approx(c1, rel=0.002)
+    assert bias.coupling == pytest.approx(c1 / (c1 + gate), abs=0.005)
+
+
+@pytest.mark.parametrize("name, sizes", [("stage1", DESIGN), ("later", WIRING_STAGE)])
+def test_wiring_terms_match_extraction(name, sizes):
+    stage = preamp.stage_from_sizes(sizes)
+    extracted = tomllib.loads(GATE_WIRING.read_text())[name]
+    assert stage.input_fingers == extracted["fingers_per_side"]
+    assert stage.cap_units * stage.cap_unit_w_um * stage.cap_unit_l_um == pytest.approx(extracted["mim_um2"])
+    fixed, drain = stage.gate_wiring_f()
+    assert fixed * 1e15 == pytest.approx(sum(extracted["fixed"]) / 2, rel=0.01)
+    assert drain * 1e15 == pytest.approx(sum(extracted["drain"]) / 2, rel=0.01)
+    plate = stage.coupling_f("tt") - stage.mim_f("tt")
+    assert plate * 1e15 == pytest.approx(sum(extracted["plate"]) / 2, rel=0.02)
+
+
+def extracted_points():
+    return tomllib.loads(EXTRACTED.read_text())["point"]
+
+
+@pytest.mark.parametrize("point", extracted_points(), ids=lambda point: point["corner"])
+def test_stage1_gain_against_extracted(stage1, tables, pelgrom, point):
+    figures = preamp.chain([stage1], tables, pelgrom, point["corner"], point["temp"], point["vdd"])
+    assert figures["gain_db"] == pytest.approx(point["gain_db"], abs=0.5)
 
 
 def test_bias_comes_from_the_tables(nominal):
@@ -83,25 +120,52 @@ def test_bias_comes_from_the_tables(nominal):
     assert bias.tail_headroom_v > 0
 
 
-def test_stage1_gain_against_ngspice(nominal, tmp_path):
+def run_handcalc(folder, corner="tt", temp=27, vdd=3.3, switches_on=False):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} not found, run `make build`")
     deck = HANDCALC.read_text().replace("@PDK_ROOT@", PDK_ROOT).replace("../spice/azcomp_stage1.spice", str(NETLIST))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (tmp_path / "handcalc.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "handcalc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    changes = {"sky130.lib.spice tt\n": f"sky130.lib.spice {corner}\n", ".temp 27\n": f".temp {temp}\n",
+               "Vsup vdd 0 3.3\n": f"Vsup vdd 0 {vdd}\n"}
+    if switches_on:
+        changes["Vaz azb 0 3.3\n"] = "Vaz azb 0 0\n"
+        changes["print v_out v_tail\n"] = ("let vth_switch = @m.xdut.xsa.msky130_fd_pr__pfet_g5v0d10v5[vth]\n"
+                                           "print v_out v_tail vth_switch\n")
+    for old, new in changes.items():
+        assert deck.count(old) == 1, old
+        deck = deck.replace(old, new)
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "handcalc.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "handcalc.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    for name in ("gain_db", "gm_in", "gm_diode"):
-        assert name in values, done.stdout
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    return run_handcalc(tmp_path_factory.mktemp("handcalc"))
+
+
+def test_stage1_gain_against_ngspice(nominal, operating_point):
+    values = operating_point
+    assert "gain_db" in values
 
     # within the study's 25% prediction tolerance, and in fact within 0.5 dB
     ratio = 10 ** ((nominal["gain_db"] - values["gain_db"]) / 20)
     assert abs(ratio - 1) < 0.25
     assert nominal["gain_db"] == pytest.approx(values["gain_db"], abs=0.5)
-    assert nominal["biases"][0].gm_in == pytest.approx(values["gm_in"], rel=0.06)
+
+
+# Each device is read at its own finger width; the 10 um tables read the input gds 1.5 times high.
+@pytest.mark.parametrize("model, printed", [
+    ("gm_in", "gm_in"), ("gds_in", "gds_in"), ("gm_diode", "gm_diode"), ("gds_diode", "gds_diode"),
+    ("gm_bleeder", "gm_bleed"), ("gds_bleeder", "gds_bleed"), ("output_v", "v_out"), ("tail_v", "v_tail"),
+])
+def test_stage1_operating_point_against_ngspice(nominal, operating_point, model, printed):
+    assert printed in operating_point
+    assert getattr(nominal["biases"][0], model) == pytest.approx(operating_point[printed], rel=0.05)
 
 
 def test_bleed_error_moves_gain_both_ways(stage1, tables, pelgrom):
@@ -308,9 +372,11 @@ def test_check_limits_names_the_crossing():
         preamp.check_limits(limits(tau=9.41e-9))
 
 
-def test_stage1_misses_switch_and_autozero_limits(worst):
+def test_stage1_misses_autozero_limit(worst):
     found, _ = worst
-    with pytest.raises(preamp.PreampError, match=r"switch overdrive 0\.29\d V.*sf, -40 C"):
+    preamp.check_overdrive(found["slowest_switch_overdrive_v"].value)
+    preamp.check_overdrive(found["slowest_input_switch_overdrive_v"].value)
+    with pytest.raises(preamp.PreampError, match=r"auto-zero time constant 10\.\d\d ns .*ss, -40 C"):
         preamp.check_limits(found)
     with pytest.raises(preamp.PreampError, match="auto-zero time constant"):
         preamp.check_autozero(found["autozero_tau_s"].value)
@@ -329,8 +395,23 @@ def test_autozero_tau_against_gate_node(nominal):
 
 def test_switch_overdrive_against_threshold(stage1, tables):
     bias = preamp.bias(stage1, tables, "ss", -40.0, 3.0)
-    threshold = tables.pfet["ss"].value("vth", 0.5, bias.output_v, 0.05, 0.0, -40.0)
+    threshold = tables.pfet["ss"].width(stage1.switch_w_um).value("vth", 0.5, bias.output_v, 0.05, 0.0, -40.0)
     assert bias.switch_overdrive == pytest.approx(bias.output_v - threshold)
+
+
+# The worst overdrive crossing, against the switch's own threshold in ngspice with the switch closed.
+def test_switch_overdrive_against_ngspice(stage1, tables, tmp_path):
+    values = run_handcalc(tmp_path / "sf", "sf", -40, 3.0, switches_on=True)
+    measured = values["v_out"] - abs(values["vth_switch"])
+    bias = preamp.bias(stage1, tables, "sf", -40.0, 3.0)
+    assert bias.switch_overdrive == pytest.approx(measured, abs=0.03)
+    assert measured > preamp.MIN_OVERDRIVE_V
+
+
+def test_unswept_width_fails(stage1, tables):
+    narrow = preamp.Stage(**{**stage1.__dict__, "switch_w_um": 1.5})
+    with pytest.raises(preamp.PreampError, match="auto-zero switch at tt.*W 1.5 um is not one of the table's widths"):
+        preamp.bias(narrow, tables, "tt", 27.0, 3.3)
 
 
 # INPUTS

@@ -41,12 +41,12 @@ def test_schematic_netlists_back_to_the_written_netlist(written):
 
 
 def test_other_sizes_reach_the_schematic(tmp_path):
-    text = DESIGN.read_text().replace("finger_w_um = 5.0", "finger_w_um = 6.0", 1).replace("units_x = 2", "units_x = 3", 1)
+    text = DESIGN.read_text().replace("finger_w_um = 5.0", "finger_w_um = 4.0", 1).replace("units_x = 2", "units_x = 3", 1)
     sizes_path = tmp_path / "sizes.toml"
     sizes_path.write_text(text)
     assert schematic.check_stage1(sizes_path, tmp_path / "work") == []
     back = schematic.parse(tmp_path / "work" / "netlisted" / f"{CELL}.spice")
-    assert back.devices["XMA0"].parameters["w"] == 6.0
+    assert back.devices["XMA0"].parameters["w"] == 4.0
     assert "XC1N5" in back.devices and "XC1N6" not in back.devices
 
 

@@ -74,6 +74,8 @@ def worst_at(targets, **changes):
 def test_targets_carry_the_margins(targets):
     assert targets.gain_db == 55.0
     assert targets.vn_uvrms == pytest.approx(160.0)
+    assert targets.current_ua == pytest.approx(90.0)
+    assert targets.area_um2 == pytest.approx(16000.0)
     assert 3 * targets.offset_3sigma_mv / 3 == pytest.approx(1.5)
     assert targets.overdrive_v == pytest.approx(0.32)
     assert targets.autozero_tau_s == pytest.approx(47e-9 / 5 / 1.15)
@@ -216,6 +218,13 @@ def test_current_too_low_for_the_gain_fails(tmp_path):
     limits = limits_with(tmp_path, "max = 100\n", "max = 45\n")
     with pytest.raises(size.SizeError, match="no design met every constraint in 3 trials.*current_ua"):
         run(tmp_path, limits=limits, trials=3)
+    assert not (tmp_path / "out.toml").exists()
+
+
+def test_no_operating_point_at_a_final_crossing_fails(tmp_path):
+    # At 1.0 V the input pair finds no tail node, and the search never sees that crossing.
+    with pytest.raises(size.SizeError, match=r"trial \d+ has no operating point at \('tt', 27.0, 1.0, "):
+        run(tmp_path, final=CHECK + (("tt", 27.0, 1.0),))
     assert not (tmp_path / "out.toml").exists()
 
 

@@ -52,6 +52,18 @@ def test_length_just_below_kit_minimum_fails(tmp_path):
         sizes.load(design_with(tmp_path, "l_um = 0.5", "l_um = 0.495"))
 
 
+@pytest.mark.parametrize("width", [1.0, 2.0, 3.0, 4.0, 5.0])
+def test_table_width_passes(tmp_path, width):
+    assert sizes.load(design_with(tmp_path, "finger_w_um = 5.0", f"finger_w_um = {width}"))["input"]["finger_w_um"] == width
+
+
+@pytest.mark.parametrize("group, old, width", [("input", "finger_w_um = 5.0", 5.5), ("switch", "w_um = 1.0", 0.42),
+                                               ("diode", "w_um = 2.0", 2.01), ("tail", "finger_w_um = 4.0", 10.0)])
+def test_width_off_the_tables_fails(tmp_path, group, old, width):
+    with pytest.raises(sizes.SizesError, match=rf"\[stage1.{group}\] .*{width:g} is not one of the device tables' widths"):
+        sizes.load(design_with(tmp_path, old, old.replace(old.split(" = ")[1], str(width))))
+
+
 def test_mim_side_just_past_limit_fails(tmp_path):
     sizes.load(design_with(tmp_path, "unit_w_um = 15.6", "unit_w_um = 30.0"))
     with pytest.raises(sizes.SizesError, match="unit_w_um"):

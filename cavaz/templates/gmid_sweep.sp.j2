@@ -15,14 +15,15 @@ Vnoisep dpcommon dp 0
 Hnoisep noisep 0 Vnoisep 1
 Vbp bp 0 0
 
-* ONE DEVICE A LENGTH
-* Each length is a literal on its own instance, as in our netlists, because ngspice bins a
+* ONE DEVICE A WIDTH AND LENGTH
+* Each size is a literal on its own instance, as in our netlists, because ngspice bins a
 * parameter-valued L at a bin edge into the lower bin and a literal L into the upper one.
-{% for length in grid.lengths -%}
+{% for width, length in grid.devices -%}
+{% set junctions = "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" | format(width * 0.29, width * 0.29, 2 * (width + 0.29), 2 * (width + 0.29)) -%}
 Vsensen{{ loop.index0 }} dncommon dn{{ loop.index0 }} 0
-XN{{ loop.index0 }} dn{{ loop.index0 }} gn 0 bn {{ models.nfet }} W={{ grid.width }} L={{ length }} nf=1 {{ junctions }}
+XN{{ loop.index0 }} dn{{ loop.index0 }} gn 0 bn {{ models.nfet }} W={{ width }} L={{ length }} nf=1 {{ junctions }}
 Vsensep{{ loop.index0 }} dp{{ loop.index0 }} dpcommon 0
-XP{{ loop.index0 }} dp{{ loop.index0 }} gp 0 bp {{ models.pfet }} W={{ grid.width }} L={{ length }} nf=1 {{ junctions }}
+XP{{ loop.index0 }} dp{{ loop.index0 }} gp 0 bp {{ models.pfet }} W={{ width }} L={{ length }} nf=1 {{ junctions }}
 {% endfor %}
 .control
 set num_threads=1
@@ -33,7 +34,7 @@ foreach celsius {{ grid.temps | join(' ') }}
 
   * DC SWEEPS
   save v(dn) v(bn)
-{%- for index in range(grid.lengths | length) %}
+{%- for index in range(grid.devices | length) %}
   save i(vsensen{{ index }}) i(vsensep{{ index }}){% for name in parameters %} @m.xn{{ index }}.m{{ models.nfet }}[{{ name }}] @m.xp{{ index }}.m{{ models.pfet }}[{{ name }}]{% endfor %}
 {%- endfor %}
   foreach vsb {{ grid.vsb | join(' ') }}
@@ -65,7 +66,8 @@ foreach celsius {{ grid.temps | join(' ') }}
         let vsb_point = $vsb
         let vds_point = $vds
         let vgs_point = $vgs
-        write {{ noise_raw }} frequency temp_point vsb_point vds_point vgs_point{% for index in range(grid.lengths | length) %} onoise.m.xn{{ index }}.m{{ models.nfet }} onoise.m.xn{{ index }}.m{{ models.nfet }}.1overf onoise.m.xp{{ index }}.m{{ models.pfet }} onoise.m.xp{{ index }}.m{{ models.pfet }}.1overf{% endfor %}
+        * The whole plot is written: naming the vectors makes the write take longer than the run.
+        write {{ noise_raw }}
         destroy all
       end
     end

@@ -1,11 +1,15 @@
-# Hand-set stages for the first trial of `cavaz size` in tests/test_size.py. They hold every
-# target at the search crossings. Stage 1 is design/azcomp.toml with a 3 um auto-zero switch,
-# a 3.5 um diode, 34 uA, k_b 0.86 and three MIM units. load_ff is recomputed by `cavaz size`.
+# Stages for the first trial of `cavaz size` in tests/test_size.py. Written by
+#   size.size(START, OUT, "design/gmid", "design/pelgrom.toml", "signoff/azcomp.limits.toml", seed=1,
+#             trials=400, jobs=6, search_crossings=THREE, final_crossings=THREE)
+# (trial 394 chosen), where THREE are the tests' crossings (ss and sf at -40 C and 3.0 V, ff at 125 C
+# and 3.3 V) and START is the earlier hand-set version of this file with its diodes and bleeders moved
+# onto the device tables' widths (3.5 to 4 um, 1.5 to 1 um). They hold every target at those three
+# crossings, with 55.2 dB of gain at the hot one and 61.3 dB at the cold ones, and not at all 45.
 
 [stage1]
-tail_current_ua = 34
-bleed_fraction = 0.86
-load_ff = 70.0
+tail_current_ua = 39.0
+bleed_fraction = 0.83
+load_ff = 97.0
 
 [stage1.input]
 finger_w_um = 5.0
@@ -14,20 +18,20 @@ fingers_per_unit = 2
 units_per_side = 4
 
 [stage1.diode]
-w_um = 3.5
+w_um = 4.0
 l_um = 2.0
 
 [stage1.bleeder]
-w_um = 3.0
+w_um = 4.0
 l_um = 4.0
 
 [stage1.tail]
 finger_w_um = 4.0
-l_um = 2.0
+l_um = 0.5
 fingers = 2
 
 [stage1.switch]
-w_um = 3.0
+w_um = 1.0
 l_um = 0.5
 
 [stage1.coupling]
@@ -37,56 +41,56 @@ units_x = 3
 units_y = 1
 
 [stage2]
-tail_current_ua = 10.0
-bleed_fraction = 0.85
-load_ff = 30.0
+tail_current_ua = 12.0
+bleed_fraction = 0.87
+load_ff = 71.0
 
 [stage2.input]
 finger_w_um = 3.0
-l_um = 1.0
+l_um = 0.6
 fingers_per_unit = 1
 units_per_side = 2
 
 [stage2.diode]
-w_um = 1.5
+w_um = 1.0
 l_um = 2.0
 
 [stage2.bleeder]
-w_um = 1.5
-l_um = 4.0
+w_um = 2.0
+l_um = 1.0
 
 [stage2.tail]
 finger_w_um = 2.0
-l_um = 2.0
-fingers = 2
+l_um = 4.0
+fingers = 3
 
 [stage2.switch]
 w_um = 3.0
 l_um = 0.5
 
 [stage2.coupling]
-unit_w_um = 11.0
-unit_l_um = 11.0
+unit_w_um = 11.8
+unit_l_um = 11.8
 units_x = 1
-units_y = 1
+units_y = 2
 
 [stage3]
-tail_current_ua = 10.0
-bleed_fraction = 0.85
+tail_current_ua = 10.5
+bleed_fraction = 0.84
 load_ff = 30.0
 
 [stage3.input]
-finger_w_um = 3.0
-l_um = 1.0
+finger_w_um = 2.0
+l_um = 0.8
 fingers_per_unit = 1
 units_per_side = 2
 
 [stage3.diode]
-w_um = 1.5
+w_um = 1.0
 l_um = 2.0
 
 [stage3.bleeder]
-w_um = 1.5
+w_um = 4.0
 l_um = 4.0
 
 [stage3.tail]
@@ -99,8 +103,8 @@ w_um = 3.0
 l_um = 0.5
 
 [stage3.coupling]
-unit_w_um = 11.0
-unit_l_um = 11.0
+unit_w_um = 9.6
+unit_l_um = 9.6
 units_x = 1
 units_y = 1
 

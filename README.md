@@ -24,7 +24,7 @@ make test    # the test command; CI calls it
 
 `make` creates `.venv` and installs the Python packages into it on first use.
 The design-time runs are apart and their results are committed or rebuilt on
-demand: `make tables` (device tables, 41 s with two runs at a time) and
+demand: `make tables` (device tables, about 4 minutes with two runs at a time) and
 `make pelgrom` (mismatch Monte Carlo, 120 s with four). `make handcalc` prints
 the operating point behind the stage 1 hand calculation.
 `.ci/run` installs the distribution packages it needs (make, patch), calls
@@ -117,14 +117,17 @@ from wiring capacitance on the coupled gates.
 
 `cavaz tables` (`make tables`) sweeps both 5 V devices at the five process
 corners, one ngspice process and one model load per corner, and writes gm/ID
-tables to `design/gmid/`. They hold 63 MB and are rebuilt on demand; a subset
-(L = 1 um, VDS 1.5 V, VSB 0, every corner and temperature) is committed under
-`tests/cases/gmid/`. `cavaz/gmid.py` answers the lookups. The grid, the checks
-and the plots under `doc/gmid/` are described in `doc/tables.md`.
+tables to `design/gmid/`. The kit bins in W, so the tables hold every finger
+width the generator may draw (1 to 5 um in 1 um steps), the model reads each
+device at its own finger width, and the sizes loader refuses any other width.
+They hold 350 MB and are rebuilt on demand (CI builds them); a subset (W = 1 and
+5 um, L = 1 um, VDS 1.5 V, VSB 0, every corner and temperature) is committed
+under `tests/cases/gmid/`. `cavaz/gmid.py` answers the lookups. The grid, the
+checks and the plots under `doc/gmid/` are described in `doc/tables.md`.
 
 One model load per corner against one per length, for the tt corner, measured
-by `.venv/bin/python -m cavaz tables --time-loads --corners tt` (two runs, one
-thread each):
+on the earlier 10 um tables by `.venv/bin/python -m cavaz tables --time-loads
+--corners tt` (two runs, one thread each):
 
 | run | one load, all ten lengths | one load per length | ratio |
 |---|---|---|---|
@@ -157,18 +160,23 @@ calculation.
 
 `cavaz/preamp.py` holds the three-stage model as plain functions of the sizes,
 the tables and the Pelgrom fit, evaluated at the worst of 45 crossings with the
-bleed error held explicitly. On stage 1 it gives 23.09 dB at tt against
-23.06 dB from the schematic `.ac`, and 21.66 dB at its worst crossing against
-21.34 dB from the extracted cell. It finds two of the plan's own rules missed
-by stage 1 as sized now, the auto-zero settling and the switch overdrive; both
-stand in `signoff/pending`. `doc/preamp.md` gives the figures and what the
-model leaves out.
+bleed error held explicitly. It reads each device at its own finger width and
+carries the coupled gates' wiring from the extracted stage 1. On stage 1 it
+gives 22.89 dB at tt against 22.79 dB from the extracted cell, and 21.51 dB
+at the cell's worst crossing (ff, 125 C, 3.0 V) against 21.34 dB, and every gm,
+gds and the output level within 1.1% of the `make handcalc` operating point.
+Stage 1 as sized now misses one of the plan's own rules, the auto-zero
+settling, which stands in `signoff/pending`. `doc/preamp.md` gives the
+figures, the same figures from the earlier 10 um tables, and what the model
+leaves out.
 
 `cavaz size` searches the three stages with optuna (TPE, seed 1, 400 trials by
-default) against the locked rows with named margins (`doc/size.md`). From the
-committed stage 1 with the plan's stages 2 and 3 it finds no feasible design
-in 400 trials, and from the hand-set start in `tests/cases/size/start.toml` it
-returns that start, so `design/azcomp.toml` is still set by hand. `cavaz build`
+default) against the locked rows with named margins (`doc/size.md`), taking
+every width and length from the tables' grid. With each device read at its
+own width and the gate wiring carried, it finds no feasible design in 400
+trials from the hand-set three-stage start, which misses gain, settling and
+the auto-zero time constant at the 45 crossings, so `design/azcomp.toml` is
+still set by hand. `cavaz build`
 also writes the xschem schematic and symbol of stage 1 to `build/xschem/`;
 the committed copies in `xschem/` are held equal by signoff's `rebuilt` check
 (`make views` refreshes them), and a test netlists the schematic back with

@@ -4,7 +4,8 @@
 seed, fixed number of trials, both written into the output) on the model of `cavaz/preamp.py`. For
 each stage it draws the tail current, `k_b`, the input pair (finger width, L, fingers per unit, units
 per side), the diode, the bleeder, the tail device, the auto-zero switch width and the MIM unit array.
-The switch stays at the kit's 0.5 um length and every L is taken on the tables' grid.
+The switch stays at the kit's 0.5 um length, and every width and L is taken on the tables' grid,
+because the model reads each device at its own finger width and refuses any other.
 
 The objective is the supply current plus the area, each as a fraction of its target below. Every
 row is a constraint (`Trial.set_constraint`). A trial that misses one is infeasible and is never
@@ -22,14 +23,14 @@ The targets are the locked rows of `signoff/azcomp.limits.toml` with the margins
 
 | figure | row | target | reason for the margin |
 |---|---|---|---|
-| gain before extraction | 50 dB | 55 dB | extraction took 0.3 dB off stage 1, and the tables read gds of the 5 um fingers 57% high |
+| gain before extraction | 50 dB | 55 dB | the model carries the gate wiring of the extracted stage 1 but not the output wiring and junctions |
 | noise, 1 kHz to 10 MHz | 200 uVrms | 160 uVrms | the study accepts the model within 25% of ngspice |
 | residual offset, 3 sigma | 2 mV | 1.5 mV | a 40-sample sigma reads up to 22% high, and the mean offset is not modelled |
 | supply current | 100 uA | 90 uA | mirror errors other than the bleed, and crowbar current in the latch |
 | area | 20,000 um2 | 16,000 um2 | routing between stages, and the area is a one-point fit to the stage 1 cell |
 | settled at the end of the 40 ns window | | 0.8 | 0.45 V at the latch for 1 mV at 55 dB, with room for unmodelled capacitance |
 | auto-zero switch overdrive, slowest crossing | 0.3 V | 0.32 V | a 10% tail mirror error moves each output by about 12 mV |
-| auto-zero time constant, every crossing | 9.4 ns | 8.17 ns | the model was within 15% of ngspice on stage 1 |
+| auto-zero time constant, every crossing | 9.4 ns | 8.17 ns | the model read up to 15% away from ngspice on stage 1 before the gate wiring was carried |
 | tail headroom | | 0.05 V | tail device in saturation |
 
 The current includes budgets for parts that are not drawn yet: 3 uA for the latch and 212 fF of
@@ -42,38 +43,26 @@ missing 0.3 V in `preamp.check_limits`, fails the run and nothing is written.
 
 ## Result
 
-The default seed (1) and trial count (400) were run as
+The first trial is the hand-set design of `tests/cases/size/start.toml` with its widths moved onto
+the tables' grid (stage 1 diode 4 um, stages 2 and 3 diode and bleeder 1 um). On the model as it
+stands, which reads every device at its own width and carries the gate wiring, that start misses
+three targets at the 45 crossings: 53.8 dB of gain against 55 dB (ff, 125 C, 3.0 V, bleed -5%),
+0.62 settled against 0.8 (sf, 125 C, 3.6 V, bleed +5%) and an auto-zero time constant of 8.54 ns
+against 8.17 ns (ss, 125 C, 3.0 V, bleed -5%). Stage 2 is the slow pole, 21 ns with its 10 uA
+tail into 90 fF. The default seed (1) and trial count (400) were run from it as
 
 ```
-cavaz size --sizes tests/cases/size/start.toml --out build/size/azcomp.toml --jobs 6
+cavaz size --sizes START --out OUT --trials 400 --jobs 6
 ```
 
-on 8 cores, in 423 s. The first trial is the hand-set design of `tests/cases/size/start.toml`
-(stage 1 of `design/azcomp.toml` with a 3 um switch, a 3.5 um diode, 34 uA, `k_b` 0.86 and three
-MIM units). Of the 400 trials, 4 were feasible and the start remained the best, so this design is
-not yet an optimum of the search. From `--sizes design/azcomp.toml` (stage 1 as committed and
-stages 2 and 3 from the budget) no trial was feasible in 400 (409 s), mostly for gain (350 trials),
-the auto-zero time constant (307) and the switch overdrive (203).
+on 8 cores, in 8 min 19 s, and no trial was feasible. The misses were gain in 301 trials, the
+auto-zero time constant in 225, settling in 198, noise in 148, no operating point in 88, offset in
+54, switch overdrive in 51, tail headroom in 48, current in 12 and area in 8.
 
-| stage | tail | `k_b` | input per side, W/L | diode | bleeder | tail device | switch | C per side | `load_ff` |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 34 uA | 0.86 | 8 x 5 / 1 um | 3.5 / 2 | 3 / 4 | 2 x 4 / 2 | 3 / 0.5 | 3 units of 15.6 um, 1.50 pF | 53 fF |
-| 2 | 10 uA | 0.85 | 2 x 3 / 1 um | 1.5 / 2 | 1.5 / 4 | 2 x 2 / 2 | 3 / 0.5 | 1 unit of 11 um, 0.25 pF | 53 fF |
-| 3 | 10 uA | 0.85 | 2 x 3 / 1 um | 1.5 / 2 | 1.5 / 4 | 2 x 2 / 2 | 3 / 0.5 | 1 unit of 11 um, 0.25 pF | 30 fF |
-
-The worst of the model over the 45 crossings of that run, before extraction:
-
-| figure | worst | target | where |
-|---|---|---|---|
-| gain | 55.26 dB | 55 dB | ff, 125 C, 3.3 V, bleed -5% |
-| settled at 40 ns | 0.833 | 0.8 | sf, 125 C, 3.6 V, bleed +5% |
-| noise | 155.2 uVrms | 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
-| offset, 3 sigma | 0.68 mV | 1.5 mV | ff, 125 C, 3.3 V, bleed -5% |
-| supply current | 75.7 uA | 90 uA | ff, -40 C, 3.6 V, bleed +5% |
-| switch overdrive, slowest | 0.342 V | 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
-| auto-zero time constant | 7.99 ns | 8.17 ns | ss, 125 C, 3.0 V, bleed -5% |
-| tail headroom | 0.197 V | 0.05 V | ss, -40 C, 3.0 V, bleed -5% |
-| area | 10,938 um2 | 16,000 um2 | |
+On the earlier model (10 um tables, no gate wiring) the original start held every target at the
+45 crossings with 55.26 dB, 0.833 settled and 7.99 ns, and 4 of 400 trials were feasible. Those
+margins came from the errors the model has since lost, so `design/azcomp.toml` is still set by
+hand and `cavaz size` has no design to write yet.
 
 Gain, noise and the auto-zero time constant bind together. A wider diode or switch raises the
 overdrive and speeds the loop but costs gain, and a smaller C1 speeds the loop but raises the

@@ -2,8 +2,8 @@
 
 `cavaz tables` sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` in
 batch ngspice 45 and writes one table per device and process corner, for example
-`design/gmid/nfet_g5v0d10v5_tt.npz`. `cavaz/gmid.py` loads the tables and answers the lookups
-of the design equations.
+`design/gmid/nfet_g5v0d10v5_tt.npz`. Each table holds every finger width the generator may draw,
+and `cavaz/gmid.py` answers the lookups of the design equations at one of those widths.
 
 ```
 make tables                                   # all five corners, two ngspice runs at a time
@@ -19,11 +19,16 @@ Each corner is one ngspice process in its own folder under `--work` (`build/gmid
 on), and at most `--jobs` of them run side by side. A `.spiceinit` in the folder sets one
 thread (`set num_threads=1`) and the kit's own `ngbehavior=hsa` and `ng_nomodcheck`. The deck
 (`cavaz/templates/gmid_sweep.sp.j2`) loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
-once with `.lib ... <corner>`. It holds one nfet and one pfet for every length, each
-W = 10 um, nf = 1, AD = AS = 0.29 W and PD = PS = 2 (W + 0.29), as our netlist writer draws
-them. The `.control` block loops over temperature (`option temp`), VSB and VDS with `alter`,
-and each `dc` sweep of VGS records all twenty devices at once. At every point of the noise grid
-one `.noise` run gives the drain-current noise of all devices, one generator at a time.
+once with `.lib ... <corner>`. It holds one nfet and one pfet for every width and length, each
+nf = 1, AD = AS = 0.29 W and PD = PS = 2 (W + 0.29), as our netlist writer draws them. The
+`.control` block loops over temperature (`option temp`), VSB and VDS with `alter`, and each `dc`
+sweep of VGS records all 70 devices of each type at once. At every point of the noise grid one
+`.noise` run gives the drain-current noise of all devices, one generator at a time.
+
+A corner's raw files come to about half a gigabyte and are removed as soon as its tables are
+made. The noise run writes its whole plot: naming the 280 vectors we keep added about 0.03 s to
+each of the 1,800 writes, against 0.05 s for the noise run itself (119 s against 61 s of ngspice
+for the tt corner).
 
 The build fails and writes no table at all when a run returns an error, prints an `Error` line,
 stops before the end of its control block, leaves a raw file missing or with the wrong number of
@@ -31,15 +36,36 @@ plots, or gives a non-finite or non-positive value where the table needs one. Ta
 written under temporary names and renamed only after every one of them is complete. An unknown
 kit name (`nokit`) or a missing model library stops the build before any run.
 
-We use three parts of spicelib 1.6.4:
+We use two parts of spicelib 1.6.4:
 
 - `NGspiceSimulator`, subclassed so that it passes `-D ngbehavior=hsa`, the kit's mode, in place
   of spicelib's default `kiltpsa`.
 - `RunTask`, one thread a corner, which starts ngspice in the run folder.
-- `RawRead`, which reads the raw files that the deck writes with `write`.
 
 RunTask looks for the `-r` raw file, which ngspice removes after a `.control` run. Its log
 message about the missing file is muted, and our own checks above stand in for it.
+
+The raw files are read by `tables.read_plots`, not by spicelib's `RawRead`. `RawRead` parses each
+plot header a byte at a time, and on one corner's noise file (1,800 plots of about 1,000 vectors)
+it took 100 s of the 130 s that reading took. `read_plots` reads ngspice's binary format (an ASCII
+header a plot, then float64 values point by point) and refuses a truncated file, a missing binary
+section, a complex plot, a header without its counts and a variable line it cannot read. A test
+compares it with `RawRead` on the same file, vector by vector.
+
+#### Widths
+
+The kit bins the 5 V devices in W as well as in L. A review of the first tables, which held
+W = 10 um only, found that at the same bias a 5, 2 and 1 um finger differs from a 10 um one by up to 4, 17 and 27% in ID/W, 5, 25 and 49% in gm/ID and 28, 64 and
+66% in gds/ID, so a table at one width misreads every narrower finger. The tables therefore
+sweep each finger width the generator may draw (`gmid.WIDTHS`, 1 to 5 um in 1 um steps), and a
+lookup first picks one of them with `TableSet.width(w)`. A width that was not swept fails with a
+`TableError`; nothing is interpolated or extrapolated in W. The sizes loader refuses a stage whose
+finger widths are not in the list, and `cavaz size` draws its widths from it. The pairs of the
+mismatch fit keep their own widths, since their figures come from their own Monte Carlo.
+
+The lengths are the kit's L bin edges. Each width doubles the sweep's device count, so the
+lengths in the middle of a bin (1.5, 3 and 6 um) were dropped when the widths were added, and
+`cavaz size` takes its lengths from the same grid.
 
 #### A change from the plan
 
@@ -56,13 +82,20 @@ library is still loaded once per corner.
 
 | axis | values |
 |---|---|
-| L | 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8 um |
+| W (finger) | 1, 2, 3, 4, 5 um |
+| L | 0.5, 0.6, 0.8, 1, 2, 4, 8 um |
 | temperature | -40, 27, 125 C |
-| VDS | 0.05, 0.15, 0.3, 0.6, 1, 1.5, 2.2, 3.3 V |
-| VSB | 0, 0.25, 0.5, 1, 1.5, 2 V |
+| VDS | 0.05, 0.15, 0.3, 0.6, 0.8, 1, 1.25, 1.5, 1.8, 2.2, 3.3 V |
+| VSB | 0, 0.25, 0.5, 0.75, 1, 1.5, 2 V |
 | VGS | 0 to 3.3 V in 50 mV steps |
-| noise VDS, VSB | 0.6, 1.5, 3.3 V and 0, 0.25, 0.5, 1 V |
+| noise VDS, VSB | 0.6, 1, 1.5, 3.3 V and 0, 0.25, 0.5, 0.75, 1, 1.5 V |
 | noise VGS | 0.1 to 2.5 V in 100 mV steps |
+
+The stage 1 pair sits at VSB 0.47 to 1.06 V and the bleeder at VDS 1.0 to 1.5 V when hot, so
+0.75 V of VSB and 1.25 V of VDS were added there, with 0.8 and 1.8 V of VDS for the tail and the
+diode.
+
+Each array carries W as its first axis, per um of the finger's own width.
 
 | array | unit | source |
 |---|---|---|
@@ -76,8 +109,9 @@ library is still loaded once per corner.
 | `flicker_exponent` | | slope of the flicker part between 1 Hz and 1 MHz |
 
 PMOS voltages and currents are magnitudes (VGS = VS - VG and so on). Each file also holds the
-device, corner, width and a `generator` string that names `cavaz tables`, the model library path
-and the ngspice version.
+device, corner and a `generator` string that names `cavaz tables`, the model library path and
+the ngspice version. The file format is `cavaz-gmid-2`; a table of the earlier format, which held
+W = 10 um only, fails to load and asks for `make tables`.
 
 Noise is kept only where VDS is at least vdsat + 50 mV and reads NaN elsewhere, because the kit
 gives a fully-on nfet negative thermal noise. A negative or missing noise value inside
@@ -90,11 +124,13 @@ and gmin, so gm/ID there says little about the channel.
 from cavaz import gmid
 
 nfet = gmid.load_corners("design/gmid", "nfet")
-nfet["tt"].value("gm_id", l=1.0, vgs=0.9, vds=1.5, vsb=0.5, temp=27)
-nfet["tt"].at_gm_id("id_w", 12.0, l=1.0, vds=1.5, vsb=0.5, temp=27)     # or "vgs"
-gmid.worst_over(nfet, "id_w", "least", l=1.0, vds=1.5, vsb=0.5, gm_id=12.0)
+pair = nfet["tt"].width(5.0)
+pair.value("gm_id", l=1.0, vgs=0.9, vds=1.5, vsb=0.5, temp=27)
+pair.at_gm_id("id_w", 12.0, l=1.0, vds=1.5, vsb=0.5, temp=27)     # or "vgs"
+gmid.worst_over(nfet, "id_w", "least", w=5.0, l=1.0, vds=1.5, vsb=0.5, gm_id=12.0)
 ```
 
+- A width is one of the swept ones, picked exactly.
 - Values between grid points are piecewise cubic Hermite (PCHIP) along each axis, in log L,
   with ID/W and gds/ID taken as logarithms. Temperature is not interpolated, and a lookup names
   one of the table's three temperatures.
@@ -111,15 +147,21 @@ gmid.worst_over(nfet, "id_w", "least", l=1.0, vds=1.5, vsb=0.5, gm_id=12.0)
 
 #### Build
 
-The whole set (five corners, both devices) takes 41 s with `--jobs 2` on this machine
-(8 cores), of which each corner's ngspice run takes 10.5 to 11.6 s. The ten tables come to
-63 MB, about 6.3 MB each.
+The whole set (five corners, both devices) took 3 min 54 s with `--jobs 2` on this machine
+(8 cores, with a sign-off run beside it), each corner's ngspice run 64 to 76 s, and reading one
+corner's raw files about 9 s. The ten tables come to 350 MB, about 35 MB each.
+
+Before the raw files were read by our own reader and the noise plot was written whole, one corner
+with eight widths and ten lengths took 435 s in ngspice and 90 s to read. Cutting the widths to
+the five drawn ones and the lengths to the bin edges, writing the noise plot whole and reading
+the raw files ourselves brought a corner to 79 s (`cavaz tables --corners tt --jobs 1`).
 
 #### Model loads
 
-`.venv/bin/python -m cavaz tables --time-loads --corners tt` builds the tt deck once with all
-ten lengths and then once per length (ten decks), one run at a time on one thread each, and
-prints both wall times. Two runs on this machine, otherwise idle (load average below 1.2):
+Measured on the earlier grid (W = 10 um only, ten lengths) with
+`.venv/bin/python -m cavaz tables --time-loads --corners tt`, which builds the tt deck once with
+all lengths and then once per length, one run at a time on one thread each. Two runs on this
+machine, otherwise idle (load average below 1.2):
 
 | run | one load, all lengths | one load per length, ten runs | ratio |
 |---|---|---|---|
@@ -131,22 +173,20 @@ one `.op`: 3.9 to 4.7 s in three runs).
 
 #### Accuracy
 
-The tests compare one point of each device at each corner (L = 1 um, VGS 0.9 and 1.2 V,
-VDS 1.5 V, VSB 0, 27 C) with a direct `.op`, and gm/ID, ID/W and gds/ID agree within 1% (in
-fact within 1e-6, since the points lie on the grid). Between grid points we checked 30 random
-nfet points at tt, 27 C (L 0.5 to 8 um, VDS 0.3 to 3 V, VSB 0 to 1.5 V, VGS 0.9 to 2.45 V)
-against one direct `.op` deck, with a one-off script that is not in the repository:
+The tests compare the committed subset (L = 1 um, VDS 1.5 V, VSB 0, W 1 and 5 um) with a direct
+`.op` at every corner, two values of VGS each, and ID/W, gm/ID and gds/ID agree within 1% (in
+fact within 1e-6, since the points lie on the grid). A second test runs a direct `.op` at eight
+points between grid points at tt, at the drawn widths and the biases where stage 1 sits (pair at
+W 5 um and VSB 0.62 to 0.95 V, bleeder at W 3 um, L 4 um and VDS 1.12 and 1.35 V at 125 C,
+diode, tail and closed switch), and asks for 1% in ID/W and gm/ID and 2% in gds/ID. The largest
+differences were 0.30% in ID/W, 0.51% in gm/ID and 0.55% in gds/ID.
 
-| quantity | median error | largest error |
-|---|---|---|
-| ID/W at a given VGS | 0.10% | 1.6% |
-| gm/ID at a given VGS | 0.07% | 2.2% |
-| gds/ID at a given VGS | 1.3% | 6.1% |
-| ID/W at a given gm/ID | 0.13% | 3.8% |
-| gds/ID at a given gm/ID | 1.4% | 6.1% |
+The same eight points at W = 10 um against the earlier tables (built again from the commit before
+this change) read up to 1.58% off in ID/W and 1.62% in gm/ID at VSB 0.85 V, and 0.54% in the
+bleeder's gds/ID at VDS 1.35 V, 125 C. The new grid reads them within 0.02% and 0.51%.
 
-The white and flicker noise at four points between noise grid points (L = 1 um, VDS 1.5 V,
-VSB 0 to 0.75 V) were within 9% and 8% of a direct `.noise`.
+The grid was the smaller error. Reading narrow fingers from a 10 um table is what misled the stage
+model, and `doc/preamp.md` gives the stage 1 figures before and after.
 
 #### Gate capacitance
 
@@ -167,34 +207,34 @@ of both devices at two points each, within 1%.
 
 #### gm/ID ceiling
 
-The largest gm/ID on the falling branch at L = 1 um, VDS 1.5 V, at tt and the least over the
-five corners:
+The largest gm/ID on the falling branch at W = 5 um, L = 1 um, VDS 1.5 V, at tt and the least
+over the five corners:
 
 | device | VSB | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| nfet | 0 | 24.0 (23.9) | 18.7 (18.7) | 14.1 (14.1) |
-| nfet | 0.5 V | 25.5 (25.5) | 19.8 (19.8) | 15.1 (15.0) |
-| pfet | 0 | 28.3 (28.2) | 22.0 (22.0) | 16.5 (16.5) |
-| pfet | 0.5 V | 30.9 (30.9) | 24.1 (24.0) | 18.1 (18.1) |
+| nfet | 0 | 23.6 (23.4) | 18.4 (18.3) | 13.9 (13.9) |
+| nfet | 0.5 V | 25.2 (25.0) | 19.6 (19.6) | 14.8 (14.8) |
+| pfet | 0 | 27.8 (27.8) | 21.7 (21.6) | 16.3 (16.2) |
+| pfet | 0.5 V | 30.5 (30.4) | 23.7 (23.7) | 17.9 (17.8) |
 
 The nfet's subthreshold gm/ID is a plateau near 17.5 /V at 27 C with a small hump before it
-falls, so at tt, 27 C, VSB 0 it stays between 17.4 and 18.7 /V from VGS 0.25 to 0.8 V, over
+falls, so at tt, 27 C, VSB 0 it stays between 16.8 and 18.4 /V from VGS 0.25 to 0.8 V, over
 more than four decades of current. A gm/ID of 18 /V is thus at the top of weak inversion at 27 C,
 cannot be reached at 125 C, and fixes the current only loosely. Lookups by gm/ID are better
 conditioned below about 14 /V, where the curve falls steeply with VGS.
 
 Other things a designer will meet in the tables:
 
-- The nfet's intrinsic gain is not monotonic in L across bins. At tt, 27 C, VDS 1.5 V it is
-  about the same at L = 2 and 4 um and lower at 3 um.
-- White noise at gm/ID 10 /V, L = 1 um, tt, 27 C corresponds to gamma = 1.4 for the nfet and
-  0.6 for the pfet (Sid / 4kT gm). The flicker exponent is 0.89 (nfet) and 0.88 (pfet).
+- The nfet's intrinsic gain is not monotonic in L across bins. On the earlier 10 um tables at
+  tt, 27 C, VDS 1.5 V it was about the same at L = 2 and 4 um and lower at 3 um.
+- White noise at gm/ID 10 /V, W = 5 um, L = 1 um, tt, 27 C corresponds to gamma = 1.35 for the
+  nfet and 0.60 for the pfet (Sid / 4kT gm). The flicker exponent is 0.89 (nfet) and 0.88 (pfet).
 
 #### Plots
 
-Made by `.venv/bin/python -m cavaz tables --fixture tests/cases/gmid --plots` from the tables
-described here, tt, 27 C, VDS 1.5 V, VSB 0, W 10 um. Each PNG names its run in the caption and
-in its metadata.
+Drawn by `tables.plot`, the function behind `cavaz tables --plots`, from the tables described
+here, tt, 27 C, VDS 1.5 V, VSB 0, W 5 um. Each PNG names its source in the caption and in its
+metadata.
 
 - `doc/gmid/gmid_idw.png`, gm/ID against ID/W for L = 0.5, 1, 2, 4 and 8 um.
 - `doc/gmid/gmid_gain.png`, intrinsic gain gm/gds against gm/ID on the falling branch.
@@ -203,19 +243,25 @@ in its metadata.
 ### What is committed
 
 The tables are far above the size of a committed view, so `design/gmid/` is rebuilt on demand
-with `make tables` and is not committed. A fixed subset, L = 1 um, VDS 1.5 V, VSB 0, all
-three temperatures, all corners and both devices, is committed in `tests/cases/gmid/` (207 kB)
-as our own test input. It is written by `cavaz tables --fixture tests/cases/gmid`, and its
-`generator` string names the subset and the build it came from.
+with `make tables` and is not committed. A fixed subset, W = 1 and 5 um, L = 1 um, VDS 1.5 V,
+VSB 0, all three temperatures, all corners and both devices, is committed in `tests/cases/gmid/`
+(364 kB) as our own test input. `cavaz tables --fixture tests/cases/gmid` writes it after a
+build; the committed files were written by the same function (`tables.write_fixture`) from the
+tables of the build above, and their `generator` string names the subset and that build.
 
 ### Tests
 
-`tests/test_tables.py` takes 23 s on two cores (`taskset -c 0,1`). It builds a small table in a
-temporary folder (one length, one temperature, VGS 0.8 to 1.2 V in 5 mV steps) and runs one
+`tests/test_tables.py` takes about 35 s on this machine. It builds a small table in a temporary
+folder (two widths, one length, one temperature, VGS 0.8 to 1.2 V in 5 mV steps) and runs one
 direct `.op` deck per corner, two at a time. It covers:
 
-- the committed subset and the small build against a direct `.op` at every corner, and the
-  tables' Cgg against the `.ac` gate current
+- the committed subset and the small build against a direct `.op` at every corner at both
+  widths, and the tables' Cgg against the `.ac` gate current
+- the full tables at eight points between grid points against a direct `.op` (needs
+  `make tables`)
+- a 1 um and a 5 um finger differ in gm/ID, and a width that was not swept fails
+- our raw reader against spicelib's `RawRead`, and a truncated, binary-less, complex, countless
+  or unreadable raw file, a missing one and an unknown vector fail
 - gm from a central difference of ID (5 mV) against the table's gm, within 1%
 - a lookup at each table edge passes, and just past each edge, at a temperature not in the
   table, or outside the gm/ID branch it fails
@@ -223,5 +269,7 @@ direct `.op` deck per corner, two at a time. It covers:
 - missing, garbled, truncated, misshapen and non-numeric tables fail
 - the worst pick in both orders of unequal values, and over corners and temperatures
 - the kit name `nokit`, a missing model library, an unknown corner, `--jobs 0` and a noise
-  grid off the main grid fail
+  grid off the main grid fail, and so do a stored table whose noise axis is off its main grid
+  and one of the earlier format
+- the build removes its raw files
 - a corrupt deck at one corner fails the build, and no table is left for either corner
