@@ -55,14 +55,7 @@ def file_name(device, corner):
     return f"{device}_g5v0d10v5_{corner}.npz"
 
 
-@dataclass
-class Table:
-    axes: dict
-    arrays: dict
-    info: dict
-    source: str = "memory"
-    cache: dict = field(default_factory=dict, repr=False)
-
+class Described:
     @property
     def device(self):
         return self.info["device"]
@@ -74,6 +67,15 @@ class Table:
     @property
     def generator(self):
         return self.info["generator"]
+
+
+@dataclass
+class Table(Described):
+    axes: dict
+    arrays: dict
+    info: dict
+    source: str = "memory"
+    cache: dict = field(default_factory=dict, repr=False)
 
     @property
     def width_um(self):
@@ -258,23 +260,11 @@ def multilinear(axes, data, point):
 # axis. Lookups go through one width at a time, so a width that was not swept is refused.
 
 @dataclass
-class TableSet:
+class TableSet(Described):
     widths: tuple
     tables: dict
     info: dict
     source: str = "memory"
-
-    @property
-    def device(self):
-        return self.info["device"]
-
-    @property
-    def corner(self):
-        return self.info["corner"]
-
-    @property
-    def generator(self):
-        return self.info["generator"]
 
     @property
     def temps(self):

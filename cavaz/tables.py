@@ -224,10 +224,6 @@ class Plot:
         return self.values[:, self.index[key]]
 
 
-def wave(plot, name):
-    return plot.wave(name)
-
-
 def parameter(plot, device, index, name):
     wanted = f"@{instance(device, index)}[{name}]" if name != "drain" else f"vsense{device[0]}{index}"
     return plot.wave(wanted)
@@ -297,10 +293,10 @@ def read_dc(run, grid):
             for k, vds in enumerate(grid.vds):
                 plot = next(plots)
                 where = f"{run.dc_raw} at {temp} C, VDS {vds} V, VSB {vsb} V"
-                sweep = wave(plot, "v(v-sweep)")
+                sweep = plot.wave("v(v-sweep)")
                 if len(sweep) != len(vgs) or not np.allclose(sweep, vgs, atol=1e-9):
                     raise TablesError(f"{where}: VGS sweep does not match the grid")
-                marks = (wave(plot, "temp_point")[0], wave(plot, "v(dn)")[0], -wave(plot, "v(bn)")[0])
+                marks = (plot.wave("temp_point")[0], plot.wave("v(dn)")[0], -plot.wave("v(bn)")[0])
                 if not all(close(a, b) for a, b in zip(marks, (temp, vds, vsb))):
                     raise TablesError(f"{where}: plot is out of order ({marks})")
                 for index, (w, i) in enumerate(instances(grid)):
@@ -325,10 +321,10 @@ def read_noise(run, grid):
                 for n, vgs in enumerate(grid.noise_vgs):
                     plot = next(plots)
                     where = f"{run.noise_raw} at {temp} C, VDS {vds} V, VSB {vsb} V, VGS {vgs} V"
-                    marks = [wave(plot, name)[0] for name in ("temp_point", "vds_point", "vsb_point", "vgs_point")]
+                    marks = [plot.wave(name)[0] for name in ("temp_point", "vds_point", "vsb_point", "vgs_point")]
                     if not all(close(a, b) for a, b in zip(marks, (temp, vds, vsb, vgs))):
                         raise TablesError(f"{where}: plot is out of order ({marks})")
-                    frequency = wave(plot, "frequency")
+                    frequency = plot.wave("frequency")
                     if len(frequency) != 2 or not (close(frequency[0], 1) and close(frequency[1], 1e6)):
                         raise TablesError(f"{where}: noise frequencies {frequency} are not 1 Hz and 1 MHz")
                     for index, (w, i) in enumerate(instances(grid)):
@@ -343,8 +339,8 @@ def read_noise(run, grid):
 
 
 def noise_parts(plot, name):
-    total = wave(plot, f"onoise.{name}") ** 2
-    flicker = wave(plot, f"onoise.{name}.1overf") ** 2
+    total = plot.wave(f"onoise.{name}") ** 2
+    flicker = plot.wave(f"onoise.{name}.1overf") ** 2
 
     # White noise is what is left of the device's total at 1 MHz. Where flicker still holds
     # nearly all of it there, the difference is not resolved and the point reads NaN.
@@ -370,7 +366,7 @@ def make_tables(run, grid, generator):
             raise TablesError(f"{where}: drain current not positive at {np.count_nonzero(drain <= 0)} points")
         for name, axis in (("l", grid.lengths), ("w", grid.widths)):
             drawn = column[name][..., 0] * 1e6
-            wanted = np.array(axis)[:, None, None, None, None] if name == "w" else np.array(axis)[None, :, None, None, None]
+            wanted = np.array(axis).reshape((-1, 1, 1, 1, 1) if name == "w" else (1, -1, 1, 1, 1))
             if not np.allclose(drawn, np.broadcast_to(wanted, drawn.shape), rtol=1e-6):
                 raise TablesError(f"{where}: device {name.upper()} values do not follow the grid")
         width = np.array(grid.widths)[:, None, None, None, None, None]

@@ -66,7 +66,7 @@ foreach celsius {{ grid.temps | join(' ') }}
         let vsb_point = $vsb
         let vds_point = $vds
         let vgs_point = $vgs
-        * The whole plot is written: naming the vectors makes the write take longer than the run.
+        * The whole plot is written: naming the 280 vectors kept costs a minute a corner.
         write {{ noise_raw }}
         destroy all
       end
