@@ -196,8 +196,9 @@ emptied:
 | one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 11 s (33 s on 2 cores) |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME), venv, pip install and device tables included | 2 min 19 s |
-| the same, held to 2 cores with `taskset -c 0,1` | 2 min 50 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit 885b048 | 6 min 5 s |
+| of which `make tables` alone, five corners, both devices, five widths, on the same 2 cores | 3 min 54 s |
+| of which `signoff run signoff/azcomp.toml` | 31 s |
 
 A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
 so our own decks load the models once per corner.
@@ -214,11 +215,12 @@ counts:
 | `offset`, 40 mismatch samples, same bisection | 40 | 2,880 s |
 | fault `az_caps_small` (offset and noise rows again) | 85 | 2,940 s |
 | short system bench, 2 instances, 100 periods | 1 | 600 s |
-| DRC, LVS, extraction, tests | | 300 s |
-| total | | 9,490 s |
+| DRC, LVS, extraction, device tables, tests | | 600 s |
+| total | | 9,790 s |
 
-On 2 cores that is about 79 minutes, so the plan does not close within
-60 minutes with a 12-step bisection. It closes (about 35 minutes) if the offset
+The device tables cost about 300 s of CPU more than before, since they hold
+five widths. On 2 cores that is about 82 minutes, so the plan does not close within
+60 minutes with a 12-step bisection. It closes (about 38 minutes) if the offset
 bench finds the trip point in at most 4 decisions, with a two-point linear
 interpolation near the trip (the plan allows a linear method that holds below
 50 uV). The offset bench of step 4 must be built that way, and the budget is to
