@@ -72,7 +72,7 @@ def test_hand_calculation_reproduces_readme():
 
 def test_stage1_gain_against_hand_calculation(stage1, nominal):
     bias = nominal["biases"][0]
-    assert 22.6 <= nominal["gain_db"] <= 23.1
+    assert 22.8 <= nominal["gain_db"] <= 23.1
     assert nominal["gain_db"] == pytest.approx(HAND["db"], abs=0.5)
     assert nominal["gain_db"] == pytest.approx(EXTRACTED_DB, abs=0.5)
     assert bias.gm_in == pytest.approx(HAND["gm_in"], rel=0.05)
