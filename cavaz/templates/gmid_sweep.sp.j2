@@ -1,4 +1,5 @@
 gm/ID sweep of the 5 V devices at corner {{ corner }}, written by cavaz tables
+{% from "junctions.j2" import junctions -%}
 .lib {{ kit_file }} {{ corner }}
 
 * GATE, PMOS GATE MIRRORED BELOW GROUND
@@ -19,11 +20,10 @@ Vbp bp 0 0
 * Each size is a literal on its own instance, as in our netlists, because ngspice bins a
 * parameter-valued L at a bin edge into the lower bin and a literal L into the upper one.
 {% for width, length in grid.devices -%}
-{% set junctions = "AD=%.4g AS=%.4g PD=%.4g PS=%.4g" | format(width * 0.29, width * 0.29, 2 * (width + 0.29), 2 * (width + 0.29)) -%}
 Vsensen{{ loop.index0 }} dncommon dn{{ loop.index0 }} 0
-XN{{ loop.index0 }} dn{{ loop.index0 }} gn 0 bn {{ models.nfet }} W={{ width }} L={{ length }} nf=1 {{ junctions }}
+XN{{ loop.index0 }} dn{{ loop.index0 }} gn 0 bn {{ models.nfet }} W={{ width }} L={{ length }} nf=1 {{ junctions(width) }}
 Vsensep{{ loop.index0 }} dp{{ loop.index0 }} dpcommon 0
-XP{{ loop.index0 }} dp{{ loop.index0 }} gp 0 bp {{ models.pfet }} W={{ width }} L={{ length }} nf=1 {{ junctions }}
+XP{{ loop.index0 }} dp{{ loop.index0 }} gp 0 bp {{ models.pfet }} W={{ width }} L={{ length }} nf=1 {{ junctions(width) }}
 {% endfor %}
 .control
 set num_threads=1
@@ -66,7 +66,7 @@ foreach celsius {{ grid.temps | join(' ') }}
         let vsb_point = $vsb
         let vds_point = $vds
         let vgs_point = $vgs
-        * The whole plot is written: naming the 280 vectors kept costs a minute a corner.
+        * The whole plot is written: naming the 140 vectors kept costs a minute a corner.
         write {{ noise_raw }}
         destroy all
       end

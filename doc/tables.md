@@ -22,11 +22,11 @@ thread (`set num_threads=1`) and the kit's own `ngbehavior=hsa` and `ng_nomodche
 once with `.lib ... <corner>`. It holds one nfet and one pfet for every width and length, each
 nf = 1, AD = AS = 0.29 W and PD = PS = 2 (W + 0.29), as our netlist writer draws them. The
 `.control` block loops over temperature (`option temp`), VSB and VDS with `alter`, and each `dc`
-sweep of VGS records all 70 devices of each type at once. At every point of the noise grid one
+sweep of VGS records all 35 devices of each type at once. At every point of the noise grid one
 `.noise` run gives the drain-current noise of all devices, one generator at a time.
 
 A corner's raw files come to about half a gigabyte and are removed as soon as its tables are
-made. The noise run writes its whole plot: naming the 280 vectors we keep added about 0.03 s to
+made. The noise run writes its whole plot: naming the 140 vectors we keep added about 0.03 s to
 each of the 1,800 writes, against 0.05 s for the noise run itself (119 s against 61 s of ngspice
 for the tt corner).
 
