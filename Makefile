@@ -5,7 +5,7 @@ CONFIG := signoff/azcomp.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build netlist layout signoff test clean handcalc tables pelgrom views
+.PHONY: all build netlist layout signoff test clean handcalc tables pelgrom views delays size
 
 all: signoff
 
@@ -36,7 +36,13 @@ clean:
 	rm -rf build
 
 views: netlist
-	cp build/xschem/azcomp_stage1.sch build/xschem/azcomp_stage1.sym xschem/
+	cp build/xschem/azcomp_stage*.sch build/xschem/azcomp_stage*.sym xschem/
+
+delays: $(VENV)/.installed
+	$(PYTHON) -m cavaz delays --jobs 2
+
+size: $(VENV)/.installed design/gmid/.complete
+	$(PYTHON) -m cavaz size --jobs 6
 
 pelgrom: layout
 	$(SIGNOFF) extract $(CONFIG) azcomp_pair

@@ -3,19 +3,21 @@ stage 1 of azcomp: gain at 1 kHz in the compare state
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 Vaz azb 0 {vdd}
-Ibn vdd vbn 24u
+Ibn vdd vbn 23.5u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 9.6u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=4.0
+XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
+XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
+Ibp vbp vss 10.34u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
 
 * INPUTS AT MID RANGE, DIFFERENTIAL AC
 Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 70f
-Cldn outn vss 70f
+Cldp outp vss 72f
+Cldn outn vss 72f
 
 Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 

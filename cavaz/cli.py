@@ -8,10 +8,11 @@ def build(args):
     from cavaz import netlist, schematic, sizes
     from cavaz.layout import pair, stage
 
-    out = netlist.write_stage1(args.sizes, f"{args.out}/spice/azcomp_stage1.spice")
-    print(f"wrote {out}")
-    for path in schematic.write_stage1(args.sizes, f"{args.out}/xschem"):
+    for name in netlist.stage_names(args.sizes):
+        path = netlist.write_stage(args.sizes, name, Path(args.out) / "spice" / f"{netlist.cell_name(name)}.spice")
         print(f"wrote {path}")
+        for path in schematic.write_stage(args.sizes, name, Path(args.out) / "xschem"):
+            print(f"wrote {path}")
     pairs, drawn = sizes.load_pairs(args.sizes)
     for index, table in enumerate(pairs):
         path = Path(args.out) / "spice" / f"{netlist.pair_name(index)}.spice"
@@ -24,6 +25,12 @@ def build(args):
         for path in stage.build(args.sizes, args.out) + pair.build("azcomp_pair", pairs[drawn], args.out):
             print(f"wrote {path}")
     return 0
+
+
+def delays(args):
+    from cavaz import delays as gate_delays
+
+    return gate_delays.main(args)
 
 
 def pelgrom(args):
@@ -60,6 +67,13 @@ def main(argv=None):
     step.add_argument("--no-layout", action="store_true", help="netlists only")
     step.set_defaults(run=build)
 
+    step = commands.add_parser("delays", help="inverter chain delay at every crossing, against tt")
+    step.add_argument("--out", default="design/delays.toml")
+    step.add_argument("--work", default="build/delays", help="run folders, one a crossing")
+    step.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    step.add_argument("--kit", default="sky130")
+    step.set_defaults(run=delays)
+
     step = commands.add_parser("pelgrom", help="fit the kit's pair mismatch by Monte Carlo")
     step.add_argument("--sizes", default="design/azcomp.toml")
     step.add_argument("--out", default="design/pelgrom.toml")
@@ -85,6 +99,7 @@ def main(argv=None):
     step.add_argument("--tables", default="design/gmid")
     step.add_argument("--pelgrom", default="design/pelgrom.toml")
     step.add_argument("--limits", default="signoff/azcomp.limits.toml")
+    step.add_argument("--delays", default="design/delays.toml")
     step.add_argument("--seed", type=int, help="sampler seed, 1 if not given")
     step.add_argument("--trials", type=int, help="number of trials, 400 if not given")
     step.add_argument("--jobs", type=int, help="processes evaluating the crossings of a trial, 4 if not given")

@@ -238,8 +238,35 @@ def pchip_reduce(axis, data, value):
             result.append((1 - fraction) * data[k] + fraction * data[k + 1])
             continue
         low = min(max(k - 1, 0), len(axis) - 4)
-        result.append(PchipInterpolator(axis[low:low + 4], data[low:low + 4], axis=0)(one))
+        result.append(pchip4(axis[low:low + 4], data[low:low + 4], one))
     return np.array(result) if np.ndim(value) else result[0]
+
+
+def pchip_edge(h0, h1, m0, m1):
+    slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    flat = np.sign(slope) != np.sign(m0)
+    steep = (np.sign(m0) != np.sign(m1)) & (np.abs(slope) > 3 * np.abs(m0))
+    return np.where(flat, 0.0, np.where(steep, 3 * m0, slope))
+
+
+def pchip4(axis, data, one):
+    # scipy's PchipInterpolator on four nodes, written out, because building one for every read
+    # took most of the sizing model's time. tests/test_tables.py compares the two.
+    h = np.diff(axis).reshape((3,) + (1,) * (data.ndim - 1))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        m = np.diff(data, axis=0) / h
+        slopes = [pchip_edge(h[0], h[1], m[0], m[1])]
+        for k in (1, 2):
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            mean = (w1 / m[k - 1] + w2 / m[k]) / (w1 + w2)
+            zero = (np.sign(m[k]) != np.sign(m[k - 1])) | (m[k] == 0) | (m[k - 1] == 0)
+            slopes.append(np.where(zero, 0.0, 1.0 / mean))
+        slopes.append(pchip_edge(h[2], h[1], m[2], m[1]))
+    j = min(max(int(np.searchsorted(axis, one, side="right")) - 1, 0), 2)
+    step = axis[j + 1] - axis[j]
+    s = (one - axis[j]) / step
+    return ((2 * s ** 3 - 3 * s ** 2 + 1) * data[j] + (s ** 3 - 2 * s ** 2 + s) * step * slopes[j]
+            + (-2 * s ** 3 + 3 * s ** 2) * data[j + 1] + (s ** 3 - s ** 2) * step * slopes[j + 1])
 
 
 def multilinear(axes, data, point):

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import jinja2
@@ -15,21 +16,66 @@ def environment():
     )
 
 
-def stage1(sizes_path, cell="azcomp_stage1"):
-    stage = sizes.load(sizes_path, "stage1")
-    table = stage.values
-    fingers = table["input"]["fingers_per_unit"] * table["input"]["units_per_side"]
-    cap_units = table["coupling"]["units_x"] * table["coupling"]["units_y"]
-    template = environment().get_template("azcomp_stage1.spice.j2")
-    return template.render(cell=cell, source=Path(sizes_path).as_posix(), s=table,
-                           fingers=fingers, cap_units=cap_units)
+# STAGES
+STAGES = ("stage1", "stage2", "stage3")
 
 
-def write_stage1(sizes_path, out_path, cell="azcomp_stage1"):
+def stage_names(sizes_path):
+    sizes_path = Path(sizes_path)
+    data = sizes.read(sizes_path)
+    present = [name for name in STAGES if name in data]
+    unknown = sorted(key for key in data if re.fullmatch(r"stage\d+", key) and key not in STAGES)
+    if unknown:
+        raise sizes.SizesError(f"sizes file {sizes_path} has stage tables {', '.join(unknown)} "
+                               f"beyond the {len(STAGES)} of the preamplifier")
+    if not present:
+        raise sizes.SizesError(f"sizes file {sizes_path} has no [stage1] table")
+    if present != list(STAGES[:len(present)]):
+        missing = next(name for name in STAGES if name not in present)
+        after = next(name for name in present if STAGES.index(name) > STAGES.index(missing))
+        raise sizes.SizesError(f"sizes file {sizes_path} has [{after}] but no [{missing}] table")
+    for name in present:
+        if not isinstance(data[name], dict):
+            raise sizes.SizesError(f"sizes file {sizes_path} has {name} = {data[name]!r} in place of a [{name}] table")
+        sizes.load(sizes_path, name)
+    return present
+
+
+def cell_name(name):
+    return f"azcomp_{name}"
+
+
+def stage_number(name):
+    if name not in STAGES:
+        raise ValueError(f"unknown stage '{name}' (known: {', '.join(STAGES)})")
+    return STAGES.index(name) + 1
+
+
+def stage_data(sizes_path, name):
+    table = sizes.load(sizes_path, name).values
+    return {
+        "s": table,
+        "number": stage_number(name),
+        "source": Path(sizes_path).as_posix(),
+        "fingers": table["input"]["fingers_per_unit"] * table["input"]["units_per_side"],
+        "cap_units": table["coupling"]["units_x"] * table["coupling"]["units_y"],
+    }
+
+
+def stage(sizes_path, name, cell=None):
+    template = environment().get_template("azcomp_stage.spice.j2")
+    return template.render(cell=cell or cell_name(name), **stage_data(sizes_path, name))
+
+
+def write_stage(sizes_path, name, out_path, cell=None):
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(stage1(sizes_path, cell))
+    out_path.write_text(stage(sizes_path, name, cell))
     return out_path
+
+
+def stage1(sizes_path, cell="azcomp_stage1"):
+    return stage(sizes_path, "stage1", cell)
 
 
 # PAIR DEVICE KINDS

@@ -15,17 +15,27 @@ BOLTZMANN = 1.380649e-23
 CORNERS = gmid.CORNERS
 TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (3.0, 3.3, 3.6)
-SLOWEST = {"corners": ("ss", "sf"), "temp": -40.0, "vdd": 3.0}
 
 # TIMING AND BAND
+# Edges after clk rises (equaliser, switches closing) and the gaps between releases come from
+# inverter chains and stretch with the crossing's gate delay. az1 follows clk falling at 50 ns.
 COMPARE_WINDOW_S = 40e-9
-AUTOZERO_WINDOW_S = 47e-9       # switches close at 3 ns, az1 opens at 50 ns
-SETTLE_PARTS = 5                # the loop time constant may be at most a fifth of the window
+EQUALISE_S = (3e-9, 10e-9)      # equalising switches closed, plates settling on inn
+CLOSE_S = 10e-9                 # auto-zero switches close
+RELEASE_S = 50e-9               # az1 opens
 RELEASE_GAP_S = 2e-9
 CLOCK_HZ = 10e6
 BAND_HZ = (1e3, 10e6)
 INPUT_RANGE_V = (1.2, 2.1)
 MIN_OVERDRIVE_V = 0.3
+
+# AUTO-ZERO RULE
+# The error a loop stores, referred to the input, after the largest disturbance it starts from
+# (three same-sign full-scale phases), and after a 10 mV start in five periods.
+STORED_ERROR_V = 0.1e-3
+HISTORY_PHASES = 3
+POWERUP_START_V = 10e-3
+POWERUP_PERIODS = 5
 
 # MIM, sky130_fd_pr__cap_mim_m3_1
 # Area and perimeter capacitance of the kit's rescap corners, picked per process corner as
@@ -196,6 +206,8 @@ class Bias:
     coupling: float
     output_f: float
     output_tau: float
+    node_f: float               # output node less the pair's Cgd and the load
+    load_f: float
     switch_g: float
     switch_cgg: float
     switch_overdrive: float
@@ -329,7 +341,8 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     bleeder_cgd = bleeder.value("cgd_w", stage.bleeder_l_um, bleed_vsg, vsg, 0.0, temp) * stage.bleeder_w_um
 
     # Junction capacitances are not in the tables and are left out of the output node.
-    output_f = stage.load_ff * 1e-15 + diode_cgg - diode_cgd + bleeder_cgd + cgd_in * (1 + 1 / gain)
+    node_f = diode_cgg - diode_cgd + bleeder_cgd
+    output_f = stage.load_ff * 1e-15 + node_f + cgd_in * (1 + 1 / gain)
     output_g = gm_diode + gds_in + gds_diode + gds_bleeder
 
     # auto-zero switch, gate at vss, well on the output
@@ -354,7 +367,82 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
 
     return Bias(output, tail, vgs, vsg, bleed_vsg, headroom, gm_in, gds_in, gm_diode, gds_diode,
                 gm_bleeder, gds_bleeder, gain, cgg_in, cgd_in, coupling_f, coupling, output_f,
-                output_f / output_g, switch_g, switch_cgg, switch_overdrive, white, flicker, moved)
+                output_f / output_g, node_f, stage.load_ff * 1e-15, switch_g, switch_cgg, switch_overdrive,
+                white, flicker, moved)
+
+
+# INPUT GATES
+# Each plate of C1 reaches its input through a transmission gate. The PMOS well sits on the input
+# side while the gate is on (VSB 0), and the NMOS body on vss (VSB is the input level).
+
+@dataclass(frozen=True)
+class InputGate:
+    finger_w_um: float
+    l_um: float
+    n_fingers: int
+    p_fingers: int
+
+    def __post_init__(self):
+        for name in ("finger_w_um", "l_um"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise PreampError(f"input gate {name} must be a positive number, not {value!r}")
+        for name in ("n_fingers", "p_fingers"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise PreampError(f"input gate {name} must be a positive integer, not {value!r}")
+
+    @property
+    def gate_area_um2(self):
+        return self.finger_w_um * self.l_um * (self.n_fingers + self.p_fingers)
+
+
+def input_gate_from_table(table):
+    try:
+        return InputGate(table["finger_w_um"], table["l_um"], table["n_fingers"], table["p_fingers"])
+    except (KeyError, TypeError) as error:
+        raise PreampError(f"input gate table lacks {error}") from None
+
+
+@dataclass(frozen=True)
+class GateBias:
+    conductance: float          # least over the input range
+    overdrive: float            # least over the input range, of the better device at each level
+    plate_f: float              # half the channel capacitance of both devices, on the plate
+    switched_f: float           # gate capacitance of both devices, charged once a period
+
+
+def input_gate(tables, gate, corner, temp, vdd, levels=INPUT_RANGE_V, steps=19):
+    where = f"{corner}, {temp:g} C, {vdd:g} V"
+    nfet = at_width(tables.nfet[corner], gate.finger_w_um, "input gate", where)
+    pfet = at_width(tables.pfet[corner], gate.finger_w_um, "input gate", where)
+    length = gate.l_um
+    n_width, p_width = gate.finger_w_um * gate.n_fingers, gate.finger_w_um * gate.p_fingers
+
+    def device(table, vgs, vsb):
+        try:
+            return (table.value("gds_id", length, vgs, SWITCH_VDS, vsb, temp)
+                    * table.value("id_w", length, vgs, SWITCH_VDS, vsb, temp),
+                    table.value("vth", length, vgs, SWITCH_VDS, vsb, temp),
+                    table.value("cgg_w", length, vgs, SWITCH_VDS, vsb, temp))
+        except gmid.TableError as error:
+            raise PreampError(f"input gate at {where}: {error}") from None
+
+    # The tables stop at VSB 2 V, so the NMOS at a 2.1 V input is read with 2 V of body bias.
+    conductance = overdrive = math.inf
+    capacitance = []
+    for level in np.linspace(levels[0], levels[1], steps):
+        p_g, p_vth, p_c = device(pfet, level, 0.0)
+        n_g, n_vth, n_c = device(nfet, vdd - level, min(level, 2.0))
+        conductance = min(conductance, p_g * p_width + n_g * n_width)
+        overdrive = min(overdrive, max(level - p_vth, vdd - level - n_vth))
+        capacitance.append(p_c * p_width + n_c * n_width)
+    middle = capacitance[len(capacitance) // 2]
+    return GateBias(float(conductance), float(overdrive), 0.5 * middle, float(max(capacitance)))
+
+
+def input_switch_overdrive(tables, corner, temp, vdd, gate):
+    return input_gate(tables, gate, corner, temp, vdd).overdrive
 
 
 # SETTLING
@@ -375,17 +463,138 @@ def settled_fraction(taus, window=COMPARE_WINDOW_S):
     return float(state[count - 1])
 
 
-def autozero_tau(stage_bias):
-    # Closed loop of one side: the gate node (coupling cap, gate) reaches the output through the
-    # switch, and the input device pulls the output with gm. The slowest mode is the one to settle.
-    b = stage_bias
-    gate = b.coupling_f + b.cgg_in - b.cgd_in
-    capacitance = np.array([[gate + b.cgd_in, -b.cgd_in], [-b.cgd_in, b.output_f + b.cgd_in]])
-    conductance = np.array([[b.switch_g, -b.switch_g], [b.gm_in - b.switch_g, b.output_g + b.switch_g]])
-    rates = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
+# AUTO-ZERO LOOPS
+# One side of the chain with every switch closed: the C1 plate on inn through its input gate,
+# then for each stage its coupled gate and its output, the output being the next stage's plate.
+# The loops share nodes, so stage 2 settles onto stage 1's output as that settles itself.
+
+def node_index(stage):
+    return 1 + 2 * stage, 2 + 2 * stage          # gate, output
+
+
+def plate_index(stage):
+    return 0 if stage == 0 else 2 * stage
+
+
+def autozero_network(biases, gate_bias, wiring_f):
+    size = 1 + 2 * len(biases)
+    capacitance, conductance = np.zeros((size, size)), np.zeros((size, size))
+
+    def between(matrix, a, b, value):
+        matrix[a, a] += value
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+
+    capacitance[0, 0] += gate_bias.plate_f
+    conductance[0, 0] += gate_bias.conductance
+    for stage, b in enumerate(biases):
+        gate, output = node_index(stage)
+        last = stage == len(biases) - 1
+        between(capacitance, plate_index(stage), gate, b.coupling_f)
+        capacitance[gate, gate] += b.autozero_gate_f
+        between(capacitance, gate, output, b.cgd_in)
+        capacitance[output, output] += b.node_f + (b.load_f if last else wiring_f)
+        between(conductance, gate, output, b.switch_g)
+        conductance[output, output] += b.output_g
+        conductance[output, gate] += b.gm_in
+    return capacitance, conductance
+
+
+def loop_system(biases, gate_bias, wiring_f):
+    capacitance, conductance = autozero_network(biases, gate_bias, wiring_f)
+    system = -np.linalg.solve(capacitance, conductance)
+    rates = np.linalg.eigvals(system)
     if np.any(rates.real >= 0):
         raise PreampError("auto-zero loop is not stable")
-    return float(1 / np.min(-rates.real))
+    return system, float(1 / np.min(-rates.real))
+
+
+def loop_states(biases, gate_bias, wiring_f, start, times):
+    """States of the loop network at the given times from a start, one row a time."""
+    system, _ = loop_system(biases, gate_bias, wiring_f)
+    return np.array([expm(system * time) @ np.asarray(start, dtype=float) for time in times])
+
+
+def release_times(count, stretch, options):
+    close = options.close_s * stretch
+    spans = [options.release_s + stage * options.release_gap_s * stretch - close for stage in range(count)]
+    if not all(span > 0 for span in spans):
+        raise PreampError(f"the switches close at {close * 1e9:.3g} ns, after a release")
+    return spans
+
+
+def autozero_loops(biases, gate_bias, stretch, options):
+    count = len(biases)
+    system, tau = loop_system(biases, gate_bias, options.wiring_ff * 1e-15)
+    propagators = [expm(system * span) for span in release_times(count, stretch, options)]
+
+    def stored(start):
+        # charge error on each coupling cap at its own release
+        errors = []
+        for stage, propagator in enumerate(propagators):
+            state = propagator @ start
+            errors.append(state[node_index(stage)[0]] - state[plate_index(stage)])
+        return np.array(errors)
+
+    def unit(stage):
+        start = np.zeros(1 + 2 * count)
+        start[node_index(stage)[0]] = 1.0
+        return start
+
+    keep = np.column_stack([stored(unit(stage)) for stage in range(count)])
+
+    # gain from the input to each plate
+    front, gain = [], 1.0
+    for b in biases:
+        front.append(gain)
+        gain *= b.coupling * b.gain
+    front = np.array(front)
+
+    def referred(errors):
+        return float(abs(np.sum(errors / front)))
+
+    # Plate left off inn by the input gate when the equalisers open, after a full-scale input. The
+    # gate floats with its output held, so it sees its whole Cgg and follows the plate.
+    first = biases[0]
+    series = first.coupling_f * first.cgg_in / (first.coupling_f + first.cgg_in)
+    plate_tau = (gate_bias.plate_f + series) / gate_bias.conductance
+    equalise = (options.equalise_s[1] - options.equalise_s[0]) * stretch
+    plate = (INPUT_RANGE_V[1] - INPUT_RANGE_V[0]) * math.exp(-equalise / plate_tau)
+    start = np.zeros(1 + 2 * count)
+    start[0] = plate
+    start[1] = plate * first.coupling_f / (first.coupling_f + first.cgg_in)
+    step = stored(start)
+    errors, phases = np.zeros(count), []
+    for _ in range(HISTORY_PHASES):
+        errors = keep @ errors + step
+        phases.append(referred(errors))
+
+    powerup = 0.0
+    for stage in range(count):
+        errors = np.zeros(count)
+        errors[stage] = POWERUP_START_V
+        for _ in range(POWERUP_PERIODS):
+            errors = keep @ errors
+        powerup = max(powerup, referred(errors))
+
+    # The equalisers pull every output from its auto-zero point, which is the stage's own offset,
+    # once a period. What the loops leave of that is stored in steady state, an offset per volt of
+    # each stage's own offset.
+    per_volt = []
+    for stage, b in enumerate(biases):
+        level = b.gm_in / (b.gm_in + b.output_g)
+        start = np.zeros(1 + 2 * count)
+        start[node_index(stage)[1]] = -level
+        if stage + 1 < count:
+            after = biases[stage + 1]
+            start[node_index(stage + 1)[0]] = -level * after.coupling_f / (after.coupling_f + after.cgg_in)
+        steady = np.linalg.solve(np.eye(count) - keep, stored(start))
+        per_volt.append(referred(steady))
+
+    return {"tau_s": tau, "keep": [float(keep[stage, stage]) for stage in range(count)],
+            "plate_v": plate, "history_phases_v": phases, "history_v": max(phases), "powerup_v": powerup,
+            "equaliser_per_v": per_volt}
 
 
 def check_overdrive(value, where=""):
@@ -394,44 +603,39 @@ def check_overdrive(value, where=""):
     return value
 
 
-def check_autozero(tau, window=AUTOZERO_WINDOW_S, where=""):
-    if not tau <= window / SETTLE_PARTS:
-        raise PreampError(f"auto-zero time constant {tau * 1e9:.2f} ns exceeds a fifth of the "
-                          f"{window * 1e9:g} ns window{where}")
-    return tau
-
-
-def input_switch_overdrive(tables, corner, temp, vdd, l_um, w_um, levels=INPUT_RANGE_V, steps=19):
-    # The PMOS well sits on its input side (VSB 0), the NMOS body on vss (VSB = input level).
-    where = f"{corner}, {temp:g} C, {vdd:g} V"
-    nfet = at_width(tables.nfet[corner], w_um, "input gate", where)
-    pfet = at_width(tables.pfet[corner], w_um, "input gate", where)
-    least = math.inf
-    for level in np.linspace(levels[0], levels[1], steps):
-        p_side = level - pfet.value("vth", l_um, level, SWITCH_VDS, 0.0, temp)
-        gate = vdd - level
-        n_side = gate - nfet.value("vth", l_um, max(gate, 0.0), SWITCH_VDS, min(level, 2.0), temp)
-        least = min(least, max(p_side, n_side))
-    return float(least)
+def check_stored(value, what, where=""):
+    if not value <= STORED_ERROR_V:
+        raise PreampError(f"{what} {value * 1e3:.4g} mV at the input exceeds {STORED_ERROR_V * 1e3:g} mV{where}")
+    return value
 
 
 # WHOLE CHAIN
 
 @dataclass(frozen=True)
 class Options:
-    switch_ohm: float = 3e3             # one input transmission gate in compare
-    input_switch_l_um: float = 0.5
-    input_switch_w_um: float = 5.0      # finger width; the input gates are not sized yet
+    # Stands for the input gates while a sizes file has no [inputs] table.
+    inputs: InputGate = InputGate(finger_w_um=5.0, l_um=0.5, n_fingers=1, p_fingers=1)
+    equalise_s: tuple = EQUALISE_S
+    close_s: float = CLOSE_S
+    release_s: float = RELEASE_S
     release_gap_s: float = RELEASE_GAP_S
+    wiring_ff: float = 0.0              # at each inner output, beside the next plate
     clock_hz: float = CLOCK_HZ
     reference_ua: float = 5.0           # bleeder reference branch
     latch_ua: float = 0.0               # latch, SR latch and output, static
     logic_ff: float = 0.0               # switched capacitance of the phase generator and latch
 
 
-def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=Options()):
+INPUT_GATES = 4                         # two a plate, so both sides inject alike
+
+
+def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=Options(), stretch=1.0):
+    if not stretch > 0:
+        raise PreampError(f"delay stretch {stretch!r} must be positive")
     kt = BOLTZMANN * (temp + 273.15)
     biases = [bias(stage, tables, corner, temp, vdd, bleed_error) for stage in stages]
+    gate = input_gate(tables, options.inputs, corner, temp, vdd)
+    gate_ohm = 1 / gate.conductance
 
     # gain in front of each stage's gate, coupling included
     front, total = [], 1.0
@@ -441,15 +645,15 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
         total *= b.gain
     gain_db = 20 * math.log10(total)
 
-    # settling, input switch pole first
+    # settling, input gate pole first
     first = biases[0]
     series = first.coupling_f * first.gate_f / (first.coupling_f + first.gate_f)
-    taus = [options.switch_ohm * series] + [b.output_tau for b in biases]
+    taus = [gate_ohm * series] + [b.output_tau for b in biases]
     settled = settled_fraction(taus)
 
     # noise at the input
     low, high = BAND_HZ
-    noise = {"switches": 2 * 4 * kt * options.switch_ohm * (high - low)}
+    noise = {"switches": 2 * 4 * kt * gate_ohm * (high - low)}
     noise_stages, sample_stages = [], []
     for b, weight in zip(biases, front):
         excess = b.white / (4 * kt * b.gm_in)
@@ -462,9 +666,12 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
     noise["later"] = sum(sum(parts[:3]) for parts in noise_stages[1:])
     vn = math.sqrt(sum(noise.values()))
 
+    # auto-zero loops
+    loops = autozero_loops(biases, gate, stretch, options)
+
     # residual offset at the input, sigma
-    offset_parts = {"finite_gain": 0.0, "injection": 0.0, "sample": 0.0}
-    for stage, b, weight in zip(stages, biases, front):
+    offset_parts = {"finite_gain": 0.0, "injection": 0.0, "equaliser": 0.0, "sample": 0.0}
+    for stage, b, weight, per_volt in zip(stages, biases, front, loops["equaliser_per_v"]):
         own = math.sqrt(sigma_vt(pelgrom["nfet"], stage.input_w_um, stage.input_l_um) ** 2
                         + (b.gm_diode / b.gm_in * sigma_vt(pelgrom["pfet"], stage.diode_w_um, stage.diode_l_um)) ** 2
                         + (b.gm_bleeder / b.gm_in * sigma_vt(pelgrom["pfet"], stage.bleeder_w_um, stage.bleeder_l_um)) ** 2)
@@ -475,8 +682,9 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
         injection = b.switch_cgg * sigma_vt(pelgrom["pfet"], stage.switch_w_um, stage.switch_l_um) / 2 / node
         offset_parts["finite_gain"] += (own / (1 + b.gain) / weight) ** 2
         offset_parts["injection"] += (injection / weight) ** 2
+        offset_parts["equaliser"] += (own * per_volt) ** 2
     offset_parts["sample"] = sum(sample / weight ** 2 for sample, weight in zip(sample_stages, front))
-    offset_mismatch = math.sqrt(offset_parts["finite_gain"] + offset_parts["injection"])
+    offset_mismatch = math.sqrt(offset_parts["finite_gain"] + offset_parts["injection"] + offset_parts["equaliser"])
     offset = math.sqrt(sum(offset_parts.values()))
 
     # Capture of each release by the next stage, still closed for one gap. It is reported and
@@ -484,11 +692,11 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
     captures = []
     for b, after in zip(biases, biases[1:]):
         tau = after.coupling_f * (1 / b.output_g + 1 / (after.gm_in + after.gm_diode))
-        captures.append(1 - math.exp(-options.release_gap_s / tau))
+        captures.append(1 - math.exp(-options.release_gap_s * stretch / tau))
 
     # supply
     static = IBIAS_UA + options.reference_ua + options.latch_ua + sum(s.tail_current_ua for s in stages)
-    switched = options.logic_ff * 1e-15 + 2 * sum(b.switch_cgg for b in biases)
+    switched = options.logic_ff * 1e-15 + 2 * sum(b.switch_cgg for b in biases) + INPUT_GATES * gate.switched_f
     current_ua = static + switched * vdd * options.clock_hz * 1e6
 
     return {
@@ -500,69 +708,75 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
         "vn_uvrms": vn * 1e6,
         "noise_uvrms": {name: math.sqrt(value) * 1e6 for name, value in noise.items()},
         "excess": [parts[3] for parts in noise_stages],
+        "sample_side_v": [math.sqrt(sample / 2) for sample in sample_stages],   # trnoise size of one auto-zero cap
         "offset_sigma_mv": offset * 1e3,
         "offset_mismatch_sigma_mv": offset_mismatch * 1e3,
         "offset_mv": {name: math.sqrt(value) * 1e3 for name, value in offset_parts.items()},
         "capture": captures,
         "current_ua": current_ua,
         "switch_overdrive_v": min(b.switch_overdrive for b in biases),
-        "autozero_tau_s": max(autozero_tau(b) for b in biases),
+        "input_switch_overdrive_v": gate.overdrive,
+        "input_gate_ohm": gate_ohm,
+        "autozero_tau_s": loops["tau_s"],
+        "keep": loops["keep"],
+        "history_error_mv": loops["history_v"] * 1e3,
+        "powerup_error_mv": loops["powerup_v"] * 1e3,
         "tail_headroom_v": min(b.tail_headroom_v for b in biases),
         "noise_moved": any(b.noise_moved for b in biases),
+        "stretch": stretch,
         "biases": biases,
     }
 
 
 # WORST OVER THE CROSSINGS
-# Each figure with the direction in which it gets worse.
+# Each figure with the direction in which it gets worse, all taken over every crossing.
 PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
          "offset_mismatch_sigma_mv": "greatest", "current_ua": "greatest", "tail_headroom_v": "least",
-         "autozero_tau_s": "greatest"}
-SLOWEST_PICKS = {"switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "autozero_tau_s": "greatest"}
+         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "autozero_tau_s": "greatest",
+         "history_error_mv": "greatest", "powerup_error_mv": "greatest"}
 
 
-def worst_figures(stages, tables, pelgrom, bleed_error=0.0, options=Options(),
+def keep_worst(results):
+    # per loop, the greatest kept fraction over the crossings, of either sign
+    count = len(next(iter(results.values()))["keep"])
+    return [pick_worst({key: abs(figures["keep"][stage]) for key, figures in results.items()}, "greatest")
+            for stage in range(count)]
+
+
+def worst_figures(stages, tables, pelgrom, stretches, bleed_error=0.0, options=Options(),
                   corners=CORNERS, temps=TEMPS, supplies=SUPPLIES):
     errors = [-abs(bleed_error), abs(bleed_error)] if bleed_error else [0.0]
     results = {}
     for corner in corners:
         for temp in temps:
             for vdd in supplies:
+                if (corner, temp, vdd) not in stretches:
+                    raise PreampError(f"no delay stretch for {corner}, {temp:g} C, {vdd:g} V")
                 for error in errors:
-                    results[(corner, temp, vdd, error)] = chain(stages, tables, pelgrom, corner, temp, vdd,
-                                                                error, options)
+                    results[(corner, temp, vdd, error)] = chain(stages, tables, pelgrom, corner, temp, vdd, error,
+                                                                options, stretches[(corner, temp, vdd)])
     worst = {name: pick_worst({key: figures[name] for key, figures in results.items()}, pick)
              for name, pick in PICKS.items()}
-
-    slow = {key: figures for key, figures in results.items()
-            if key[0] in SLOWEST["corners"] and key[1] == SLOWEST["temp"] and key[2] == SLOWEST["vdd"]}
-    if not slow:
-        raise PreampError("the slowest crossing (ss and sf, -40 C, 3.0 V) is not among the crossings evaluated")
-    for key, figures in slow.items():
-        figures["input_switch_overdrive_v"] = input_switch_overdrive(tables, key[0], key[1], key[2],
-                                                                     options.input_switch_l_um,
-                                                                     options.input_switch_w_um)
-    for name, pick in SLOWEST_PICKS.items():
-        worst["slowest_" + name] = pick_worst({key: figures[name] for key, figures in slow.items()}, pick)
+    worst["keep"] = keep_worst(results)
     return worst, results
 
 
 def check_limits(worst):
-    for name in ("slowest_switch_overdrive_v", "slowest_input_switch_overdrive_v"):
+    for name in ("switch_overdrive_v", "input_switch_overdrive_v"):
         found = worst[name]
         check_overdrive(found.value, f" ({name} at {found.corner}, {found.temp:g} C, {found.vdd:g} V)")
-
-    # The loop is checked at every crossing, not only the slowest. Its time constant is set by
-    # the input pair's gm, so it is longest hot, where the switches have the most overdrive.
-    for name in ("slowest_autozero_tau_s", "autozero_tau_s"):
+    for name, what in (("history_error_mv", f"error stored after {HISTORY_PHASES} full-scale phases"),
+                       ("powerup_error_mv", f"error left {POWERUP_PERIODS} periods after a 10 mV start")):
         found = worst[name]
-        check_autozero(found.value, where=f" (at {found.corner}, {found.temp:g} C, {found.vdd:g} V)")
+        check_stored(found.value * 1e-3, what, f" (at {found.corner}, {found.temp:g} C, {found.vdd:g} V)")
 
 
 # AREA
 
-def area_um2(stages, other_um2=0.0):
+def area_um2(stages, other_um2=0.0, inputs=None):
     total = other_um2
+    if inputs is not None:
+        total += DEVICE_AREA_FACTOR * INPUT_GATES * inputs.gate_area_um2
     for stage in stages:
         pitch = (stage.cap_unit_w_um + MIM_PITCH_EXTRA_UM) * (stage.cap_unit_l_um + MIM_PITCH_EXTRA_UM)
         gates = (2 * stage.input_w_um * stage.input_l_um + 2 * stage.diode_w_um * stage.diode_l_um
@@ -570,4 +784,3 @@ def area_um2(stages, other_um2=0.0):
                  + 2 * stage.switch_w_um * stage.switch_l_um)
         total += 2 * stage.cap_units * pitch + DEVICE_AREA_FACTOR * gates
     return total
-

@@ -6,7 +6,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cavaz import netlist, sizes
+from cavaz import netlist
 
 # PORTS IN SUBCKT ORDER
 PORTS = (
@@ -32,16 +32,6 @@ class NetlistError(Exception):
 
 # WRITERS
 
-def stage_data(sizes_path):
-    table = sizes.load(sizes_path, "stage1").values
-    return {
-        "s": table,
-        "source": Path(sizes_path).as_posix(),
-        "fingers": table["input"]["fingers_per_unit"] * table["input"]["units_per_side"],
-        "cap_units": table["coupling"]["units_x"] * table["coupling"]["units_y"],
-    }
-
-
 def symbol_pins(ports=PORTS):
     inputs = [name for name, direction in ports if direction == "in"]
     outputs = [name for name, direction in ports if direction == "out"]
@@ -65,21 +55,23 @@ def symbol_pins(ports=PORTS):
     return pins
 
 
-def render_stage1(sizes_path, cell="azcomp_stage1"):
-    data = stage_data(sizes_path)
+def render_stage(sizes_path, name, cell=None):
+    cell = cell or netlist.cell_name(name)
+    data = netlist.stage_data(sizes_path, name)
     environment = netlist.environment()
-    ports = [(name, PIN_SYMBOLS[direction]) for name, direction in PORTS]
-    schematic = environment.get_template("azcomp_stage1.sch.j2").render(cell=cell, ports=ports, **data)
-    symbol = environment.get_template("azcomp_stage1.sym.j2").render(
+    ports = [(port, PIN_SYMBOLS[direction]) for port, direction in PORTS]
+    schematic = environment.get_template("azcomp_stage.sch.j2").render(cell=cell, ports=ports, **data)
+    symbol = environment.get_template("azcomp_stage.sym.j2").render(
         cell=cell, source=data["source"], pins=symbol_pins())
     return schematic, symbol
 
 
-def write_stage1(sizes_path, folder="xschem", cell="azcomp_stage1"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    schematic, symbol = render_stage1(sizes_path, cell)
-    paths = (folder / f"{cell}.sch", folder / f"{cell}.sym")
+def write_stage(sizes_path, name, out_dir="xschem", cell=None):
+    cell = cell or netlist.cell_name(name)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    schematic, symbol = render_stage(sizes_path, name, cell)
+    paths = (out_dir / f"{cell}.sch", out_dir / f"{cell}.sym")
     for path, text in zip(paths, (schematic, symbol)):
         path.write_text(text)
     return list(paths)
@@ -260,9 +252,10 @@ def compare(expected, actual):
     return sorted(differences)
 
 
-def check_stage1(sizes_path, work, cell="azcomp_stage1", rcfile=None):
+def check_stage(sizes_path, name, work, cell=None, rcfile=None):
+    cell = cell or netlist.cell_name(name)
     work = Path(work)
-    spice = netlist.write_stage1(sizes_path, work / f"{cell}.spice", cell)
-    schematic, _ = write_stage1(sizes_path, work / "xschem", cell)
+    spice = netlist.write_stage(sizes_path, name, work / f"{cell}.spice", cell)
+    schematic, _ = write_stage(sizes_path, name, work / "xschem", cell)
     back = netlist_schematic(schematic, work / "netlisted", rcfile)
     return compare(parse(spice), parse(back))

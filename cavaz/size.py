@@ -4,12 +4,12 @@ import time
 import tomllib
 import warnings
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import optuna
 
-from cavaz import gmid, preamp, sizes
+from cavaz import delays, gmid, preamp, sizes
 
 # RUN DEFAULTS
 SEED = 1
@@ -43,53 +43,65 @@ SETTLED_MIN = 0.8
 # A 10% tail mirror error, left out of the model, moves each output by about 12 mV.
 OVERDRIVE_MARGIN_V = 0.02
 
-# The model's auto-zero time constant read up to 15% away from ngspice on stage 1 before the gate
-# wiring was carried, and reads above the schematic now.
-AUTOZERO_FRACTION = 1 / 1.15
+# The loop model is linear and leaves out switch injection, the well steps and slewing, which
+# the overload bench measures. Half of the 0.1 mV is kept for them.
+STORED_FRACTION = 0.5
 
 HEADROOM_MIN_V = 0.05           # tail device in saturation
 
 # PARTS NOT SIZED HERE
-# Budgets of the latch, phase generator, bias and input gates until they are drawn.
+# Budgets of the latch, phase generator and bias until they are drawn.
 LATCH_UA = 3.0
 LOGIC_FF = 212.0                # about 7 uA of CV f at 3.3 V and 10 MHz
 OTHER_AREA_UM2 = 3000.0
 LATCH_LOAD_FF = 30.0            # load of stage 3
 WIRING_FF = 15.0                # drain junctions, MIM bottom plate and wiring at each output
-OPTIONS = preamp.Options(latch_ua=LATCH_UA, logic_ff=LOGIC_FF)
 
 # CROSSINGS
 ALL_CROSSINGS = tuple((corner, temp, vdd) for corner in preamp.CORNERS for temp in preamp.TEMPS
                       for vdd in preamp.SUPPLIES)
 
-# Worst crossings of the model over the full 45 for the hand-set start of tests/cases/size/start.toml.
-# The chosen design is checked at all 45 afterwards.
-SEARCH_CROSSINGS = (("ff", 125.0, 3.3), ("ff", 125.0, 3.6), ("ss", 125.0, 3.0), ("ss", 125.0, 3.6),
-                    ("ss", -40.0, 3.0), ("sf", -40.0, 3.0))
+# Worst crossings of the model over the full 45 for the start of tests/cases/size/start.toml.
+# The feasible trials are checked at all 45 afterwards, best first.
+SEARCH_CROSSINGS = (("ff", 125.0, 3.0), ("ff", 125.0, 3.6), ("ss", 125.0, 3.0), ("ss", 125.0, 3.6),
+                    ("ss", -40.0, 3.0), ("sf", -40.0, 3.0), ("ff", -40.0, 3.6))
+FINAL_TRIES = 10                # feasible trials checked at all crossings, best first
 
 # SEARCH SPACE
-# Widths and lengths are taken on the tables' grid. The auto-zero switch stays at the kit's
-# 0.5 um, because a longer one only adds resistance and channel charge.
+# Each device is drawn by its gm/ID and L, and its width follows from the table's current density
+# at tt, 27 C and the bias below. It is then rounded to the tables' finger widths and the
+# generator's finger counts, and the rounded design is what the model evaluates.
 WIDTHS = gmid.WIDTHS
 INPUT_LENGTHS = (0.5, 0.6, 0.8, 1.0, 2.0)
 LOAD_LENGTHS = (0.5, 0.8, 1.0, 2.0, 4.0, 8.0)
-SWITCH_L_UM = 0.5
-TAIL_RANGE_UA = {"stage1": (5.0, 60.0), "stage2": (2.0, 30.0), "stage3": (2.0, 30.0)}
 STAGES = ("stage1", "stage2", "stage3")
 
-# Stages 2 and 3 of the first trial when the sizes file has none, from the budget at tt.
-LATER_START = {"tail_current_ua": 10.0, "bleed_fraction": 0.8,
-               "input": {"finger_w_um": 3.0, "l_um": 1.0, "fingers_per_unit": 1, "units_per_side": 2},
-               "diode": {"w_um": 1.0, "l_um": 2.0}, "bleeder": {"w_um": 1.5, "l_um": 4.0},
-               "tail": {"finger_w_um": 2.0, "l_um": 2.0, "fingers": 2},
-               "switch": {"w_um": 1.0, "l_um": SWITCH_L_UM},
-               "coupling": {"unit_w_um": 15.6, "unit_l_um": 15.6, "units_x": 1, "units_y": 1}}
+# Stages 2 and 3 are drawn alike and differ only in their load, which halves the search.
+SEARCHED = {"stage1": "stage1", "stage2": "later", "stage3": "later"}
+REFERENCE = ("tt", 27.0)
+GM_ID = {"input": (8.0, 24.0), "diode": (3.0, 14.0), "bleeder": (3.0, 12.0), "tail": (3.0, 14.0)}
+DENSITY_BIAS = {"input": ("nfet", 5.0, 1.0, 0.75), "diode": ("pfet", 2.0, 1.0, 0.0),      # device, W, VDS, VSB
+                "bleeder": ("pfet", 2.0, 1.0, 0.0), "tail": ("nfet", 5.0, 0.6, 0.0)}
+TAIL_RANGE_UA = {"stage1": (10.0, 60.0), "later": (4.0, 30.0)}
+CAP_RANGE_FF = {"stage1": (300.0, 3000.0), "later": (100.0, 1500.0)}
+BLEED_RANGE = (0.5, 0.9)
+PAIR_LAYOUTS = tuple((per_unit, units) for units in (2, 4) for per_unit in (1, 2, 3, 4))
+TAIL_FINGERS = (1, 2, 3, 4)
+CAP_ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (4, 3), (4, 4))
+SWITCH_L_UM = 0.5               # a longer switch only adds resistance and channel charge
+INPUT_GATE = {"finger_w_um": 5.0, "l_um": 0.5}
+INPUT_GATE_FINGERS = (1, 8)
 
 PENALTY = 1e3                   # violation of a trial whose model has no operating point
 
 
 class SizeError(Exception):
     pass
+
+
+def options_for(inputs):
+    return preamp.Options(inputs=preamp.input_gate_from_table(inputs), wiring_ff=WIRING_FF, latch_ua=LATCH_UA,
+                          logic_ff=LOGIC_FF)
 
 
 # LIMITS
@@ -103,7 +115,7 @@ class Targets:
     area_um2: float
     settled: float = SETTLED_MIN
     overdrive_v: float = preamp.MIN_OVERDRIVE_V + OVERDRIVE_MARGIN_V
-    autozero_tau_s: float = preamp.AUTOZERO_WINDOW_S / preamp.SETTLE_PARTS * AUTOZERO_FRACTION
+    stored_mv: float = preamp.STORED_ERROR_V * 1e3 * STORED_FRACTION
     headroom_v: float = HEADROOM_MIN_V
 
 
@@ -135,65 +147,149 @@ def load_targets(path):
                    current_ua=rows["supply_current"] * CURRENT_FRACTION, area_um2=rows["area"] * AREA_FRACTION)
 
 
-# SIZES TABLES AND STAGES
+# FROM GM/ID TO DRAWN SIZES
 
-def suggest_stage(trial, name):
-    def number(key, low, high, step):
-        return round(trial.suggest_float(f"{name}.{key}", low, high, step=step), 3)
+class Unreachable(Exception):
+    pass
 
-    low, high = TAIL_RANGE_UA[name]
-    side = number("coupling.unit_um", 4.0, 30.0, 0.2)
+
+def density(tables, kind, gm_id, l_um):
+    device, width, vds, vsb = DENSITY_BIAS[kind]
+    corner, temp = REFERENCE
+    table_set = (tables.nfet if device == "nfet" else tables.pfet)[corner]
+    try:
+        return table_set.width(width).at_gm_id("id_w", gm_id, l_um, vds, vsb, temp)
+    except gmid.TableError as error:
+        raise Unreachable(f"{kind} gm/ID {gm_id:g} at L {l_um:g} um: {error}") from None
+
+
+def log_distance(value, target):
+    return abs(math.log(value / target))
+
+
+def round_pair(target_um):
+    # total width per side from finger width, fingers per unit and units per side; on a tie the
+    # fewest fingers, then the widest, then the most units
+    choices = [(width, per_unit, units) for width in WIDTHS for per_unit, units in PAIR_LAYOUTS]
+    return min(choices, key=lambda c: (round(log_distance(c[0] * c[1] * c[2], target_um), 9), c[1] * c[2], -c[0],
+                                       -c[2]))
+
+
+def round_tail(target_um):
+    choices = [(width, fingers) for width in WIDTHS for fingers in TAIL_FINGERS]
+    return min(choices, key=lambda c: (round(log_distance(c[0] * c[1], target_um), 9), c[1], -c[0]))
+
+
+def round_single(target_um):
+    return min(WIDTHS, key=lambda width: (round(log_distance(width, target_um), 9), width))
+
+
+def cap_array(capacitance_ff):
+    # the fewest typical-corner units of at most 30 um a side, side on a 0.2 um grid
+    area, perimeter = (value * 1e15 for value in preamp.MIM["typical"])
+    for units_x, units_y in CAP_ARRAYS:
+        share = capacitance_ff / (units_x * units_y)
+        side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * share)) / (2 * area)
+        if side <= sizes.MIM_MAX:
+            side = min(max(round(side * 5) / 5, 4.0), sizes.MIM_MAX)
+            return {"unit_w_um": side, "unit_l_um": side, "units_x": units_x, "units_y": units_y}
+    raise Unreachable(f"coupling capacitor {capacitance_ff:g} fF needs more than {CAP_ARRAYS[-1]} units")
+
+
+def drawn_stage(tables, choice):
+    half = choice["tail_current_ua"] * 1e-6 / 2
+    bleed = choice["bleed_fraction"] * half
+    currents = {"input": half, "diode": half - bleed, "bleeder": bleed, "tail": 2 * half}
+    target = {kind: currents[kind] / density(tables, kind, choice[f"{kind}.gm_id"], choice[f"{kind}.l_um"])
+              for kind in GM_ID}
+    width, per_unit, units = round_pair(target["input"])
+    tail_width, tail_fingers = round_tail(target["tail"])
     return {
-        "tail_current_ua": number("tail_current_ua", low, high, 0.5),
-        "bleed_fraction": number("bleed_fraction", 0.5, 0.9, 0.01),
-        "input": {"finger_w_um": trial.suggest_categorical(f"{name}.input.finger_w_um", WIDTHS),
-                  "l_um": trial.suggest_categorical(f"{name}.input.l_um", INPUT_LENGTHS),
-                  "fingers_per_unit": trial.suggest_int(f"{name}.input.fingers_per_unit", 1, 4),
-                  "units_per_side": 2 * trial.suggest_int(f"{name}.input.unit_pairs", 1, 2)},
-        "diode": {"w_um": trial.suggest_categorical(f"{name}.diode.w_um", WIDTHS),
-                  "l_um": trial.suggest_categorical(f"{name}.diode.l_um", LOAD_LENGTHS)},
-        "bleeder": {"w_um": trial.suggest_categorical(f"{name}.bleeder.w_um", WIDTHS),
-                    "l_um": trial.suggest_categorical(f"{name}.bleeder.l_um", LOAD_LENGTHS)},
-        "tail": {"finger_w_um": trial.suggest_categorical(f"{name}.tail.finger_w_um", WIDTHS),
-                 "l_um": trial.suggest_categorical(f"{name}.tail.l_um", LOAD_LENGTHS),
-                 "fingers": trial.suggest_int(f"{name}.tail.fingers", 1, 4)},
-        "switch": {"w_um": trial.suggest_categorical(f"{name}.switch.w_um", WIDTHS), "l_um": SWITCH_L_UM},
-        "coupling": {"unit_w_um": side, "unit_l_um": side,
-                     "units_x": trial.suggest_int(f"{name}.coupling.units_x", 1, 4),
-                     "units_y": trial.suggest_int(f"{name}.coupling.units_y", 1, 4)},
+        "tail_current_ua": choice["tail_current_ua"], "bleed_fraction": choice["bleed_fraction"],
+        "input": {"finger_w_um": width, "l_um": choice["input.l_um"], "fingers_per_unit": per_unit,
+                  "units_per_side": units},
+        "diode": {"w_um": round_single(target["diode"]), "l_um": choice["diode.l_um"]},
+        "bleeder": {"w_um": round_single(target["bleeder"]), "l_um": choice["bleeder.l_um"]},
+        "tail": {"finger_w_um": tail_width, "l_um": choice["tail.l_um"], "fingers": tail_fingers},
+        "switch": {"w_um": choice["switch.w_um"], "l_um": SWITCH_L_UM},
+        "coupling": cap_array(choice["coupling.c_ff"]),
     }
 
 
-def start_params(table, name):
-    # Parameters of a sizes table as the search space names them, for the first trial. A value
-    # off the search grid is left for the sampler to draw.
-    flat = {"tail_current_ua": table["tail_current_ua"], "bleed_fraction": table["bleed_fraction"]}
-    for group in ("input", "diode", "bleeder", "tail", "switch"):
-        for key, value in table[group].items():
-            flat[f"{group}.{key}"] = value
-    flat["input.unit_pairs"] = table["input"]["units_per_side"] // 2
-    del flat["input.units_per_side"], flat["switch.l_um"]
-    coupling = table["coupling"]
-    if coupling["unit_w_um"] == coupling["unit_l_um"]:
-        flat["coupling.unit_um"] = coupling["unit_w_um"]
-    flat["coupling.units_x"], flat["coupling.units_y"] = coupling["units_x"], coupling["units_y"]
-    space = {"tail_current_ua": (*TAIL_RANGE_UA[name], 0.5), "bleed_fraction": (0.5, 0.9, 0.01),
-             "input.fingers_per_unit": (1, 4, 1), "input.unit_pairs": (1, 2, 1),
-             "tail.fingers": (1, 4, 1), "coupling.unit_um": (4.0, 30.0, 0.2),
-             "coupling.units_x": (1, 4, 1), "coupling.units_y": (1, 4, 1)}
-    lists = {"input.l_um": INPUT_LENGTHS, "diode.l_um": LOAD_LENGTHS, "bleeder.l_um": LOAD_LENGTHS,
-             "tail.l_um": LOAD_LENGTHS, "input.finger_w_um": WIDTHS, "diode.w_um": WIDTHS, "bleeder.w_um": WIDTHS,
-             "tail.finger_w_um": WIDTHS, "switch.w_um": WIDTHS}
+STEPS = {"tail_current_ua": 0.5, "bleed_fraction": 0.01, "coupling.c_ff": 10.0, "gm_id": 0.5}
+
+
+def space(name):
+    # (low, high, step) of each number and the list of each choice
+    numbers = {"tail_current_ua": (*TAIL_RANGE_UA[name], STEPS["tail_current_ua"]),
+               "bleed_fraction": (*BLEED_RANGE, STEPS["bleed_fraction"]),
+               "coupling.c_ff": (*CAP_RANGE_FF[name], STEPS["coupling.c_ff"])}
+    lists = {"switch.w_um": WIDTHS}
+    for kind, (low, high) in GM_ID.items():
+        numbers[f"{kind}.gm_id"] = (low, high, STEPS["gm_id"])
+        lists[f"{kind}.l_um"] = INPUT_LENGTHS if kind == "input" else LOAD_LENGTHS
+    return numbers, lists
+
+
+def suggest(trial):
+    searched = {}
+    for name in dict.fromkeys(SEARCHED.values()):
+        numbers, lists = space(name)
+        choice = {key: round(trial.suggest_float(f"{name}.{key}", low, high, step=step), 3)
+                  for key, (low, high, step) in numbers.items()}
+        choice |= {key: trial.suggest_categorical(f"{name}.{key}", values) for key, values in lists.items()}
+        searched[name] = choice
+    inputs = {**INPUT_GATE, "n_fingers": trial.suggest_int("inputs.n_fingers", *INPUT_GATE_FINGERS),
+              "p_fingers": trial.suggest_int("inputs.p_fingers", *INPUT_GATE_FINGERS)}
+    return [searched[SEARCHED[name]] for name in STAGES], inputs
+
+
+# FROM DRAWN SIZES BACK TO GM/ID
+# The start design is handed to the sampler as its first trial, on the search grid.
+
+def gm_id_of(tables, kind, l_um, current, width_um):
+    device, width, vds, vsb = DENSITY_BIAS[kind]
+    corner, temp = REFERENCE
+    curve = (tables.nfet if device == "nfet" else tables.pfet)[corner].width(width)
+    target = current / width_um
+    gate = preamp.solve(lambda v: math.log(curve.value("id_w", l_um, v, vds, vsb, temp) / target), 0.05, 3.3,
+                        f"start {kind} gm/ID")
+    return curve.value("gm_id", l_um, gate, vds, vsb, temp)
+
+
+def on_grid(value, low, high, step):
+    return round(min(max(round((value - low) / step) * step + low, low), high), 3)
+
+
+def start_trial(tables, stage_tables, inputs):
     params = {}
-    for key, value in flat.items():
-        if key in lists:
-            keep = value in lists[key]
-        else:
-            low, high, step = space[key]
-            steps = (value - low) / step
-            keep = low <= value <= high and abs(steps - round(steps)) < 1e-6
-        if keep:
-            params[f"{name}.{key}"] = value
+    for name, table in zip(STAGES, stage_tables):
+        group = SEARCHED[name]
+        if any(key.startswith(f"{group}.") for key in params):
+            continue
+        numbers, lists = space(group)
+        half = table["tail_current_ua"] * 1e-6 / 2
+        bleed = table["bleed_fraction"] * half
+        pair, tail = table["input"], table["tail"]
+        widths = {"input": pair["finger_w_um"] * pair["fingers_per_unit"] * pair["units_per_side"],
+                  "diode": table["diode"]["w_um"], "bleeder": table["bleeder"]["w_um"],
+                  "tail": tail["finger_w_um"] * tail["fingers"]}
+        currents = {"input": half, "diode": half - bleed, "bleeder": bleed, "tail": 2 * half}
+        values = {"tail_current_ua": table["tail_current_ua"], "bleed_fraction": table["bleed_fraction"],
+                  "coupling.c_ff": preamp.stage_from_table({**table, "load_ff": 1.0}).mim_f("tt") * 1e15}
+        for kind in GM_ID:
+            try:
+                values[f"{kind}.gm_id"] = gm_id_of(tables, kind, table[kind]["l_um"], currents[kind], widths[kind])
+            except preamp.PreampError:
+                continue
+        for key, value in values.items():
+            params[f"{group}.{key}"] = on_grid(value, *numbers[key])
+        chosen = {"switch.w_um": table["switch"]["w_um"]} | {f"{kind}.l_um": table[kind]["l_um"] for kind in GM_ID}
+        for key, value in chosen.items():
+            if value in lists[key]:
+                params[f"{group}.{key}"] = value
+    for key in ("n_fingers", "p_fingers"):
+        params[f"inputs.{key}"] = min(max(inputs[key], INPUT_GATE_FINGERS[0]), INPUT_GATE_FINGERS[1])
     return params
 
 
@@ -209,8 +305,8 @@ def series_ff(first, second):
 WORKER = {}
 
 
-def start_worker(tables, pelgrom):
-    WORKER["tables"], WORKER["pelgrom"] = tables, pelgrom
+def start_worker(tables, pelgrom, stretches):
+    WORKER["tables"], WORKER["pelgrom"], WORKER["stretches"] = tables, pelgrom, stretches
 
 
 def crossing_loads(task):
@@ -227,27 +323,34 @@ def crossing_loads(task):
     return key, loads
 
 
+FIGURE_NAMES = ("gain_db", "settled", "vn_uvrms", "offset_sigma_mv", "current_ua", "tail_headroom_v",
+                "autozero_tau_s", "switch_overdrive_v", "input_switch_overdrive_v", "history_error_mv",
+                "powerup_error_mv", "keep")
+
+
 def crossing_figures(task):
-    stages, key = task
+    stages, options, key = task
     corner, temp, vdd, error = key
     try:
-        figures = preamp.chain(stages, WORKER["tables"], WORKER["pelgrom"], corner, temp, vdd, error, OPTIONS)
-    except preamp.PreampError as failure:
+        stretch = delays.stretch(WORKER["stretches"], corner, temp, vdd)
+        figures = preamp.chain(stages, WORKER["tables"], WORKER["pelgrom"], corner, temp, vdd, error, options,
+                               stretch)
+    except (preamp.PreampError, delays.DelayError) as failure:
         return key, str(failure)
-    return key, {name: figures[name] for name in ("gain_db", "settled", "vn_uvrms", "offset_sigma_mv", "current_ua",
-                                                  "tail_headroom_v", "autozero_tau_s", "switch_overdrive_v")}
+    return key, {name: figures[name] for name in FIGURE_NAMES}
 
 
 class Evaluator:
-    def __init__(self, tables, pelgrom, jobs=JOBS):
+    def __init__(self, tables, pelgrom, stretches, jobs=JOBS):
         self.tables = tables
-        start_worker(tables, pelgrom)
-        self.pool = ProcessPoolExecutor(jobs, initializer=start_worker, initargs=(tables, pelgrom)) if jobs > 1 else None
+        start_worker(tables, pelgrom, stretches)
+        self.pool = (ProcessPoolExecutor(jobs, initializer=start_worker, initargs=(tables, pelgrom, stretches))
+                     if jobs > 1 else None)
 
     def map(self, function, tasks):
         return dict(self.pool.map(function, tasks) if self.pool else map(function, tasks))
 
-    def run(self, stage_tables, crossings, bleed_error=BLEED_ERROR):
+    def run(self, stage_tables, inputs, crossings, bleed_error=BLEED_ERROR):
         errors = (-abs(bleed_error), abs(bleed_error)) if bleed_error else (0.0,)
         keys = [(*crossing, error) for crossing in crossings for error in errors]
         found = self.map(crossing_loads, [(stage_tables, key) for key in keys])
@@ -257,7 +360,8 @@ class Evaluator:
         loads = [float(math.ceil(max(value[index] for value in found.values()))) for index in range(2)]
         stage_tables = [{**table, "load_ff": load} for table, load in zip(stage_tables, loads + [LATCH_LOAD_FF])]
         stages = [preamp.stage_from_table(table) for table in stage_tables]
-        return stage_tables, self.map(crossing_figures, [(stages, key) for key in keys])
+        options = options_for(inputs)
+        return stage_tables, self.map(crossing_figures, [(stages, options, key) for key in keys])
 
     def close(self):
         if self.pool:
@@ -266,11 +370,9 @@ class Evaluator:
 
 # WORST OVER THE CROSSINGS
 PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
-         "current_ua": "greatest", "tail_headroom_v": "least", "autozero_tau_s": "greatest"}
-
-
-def is_slowest(key):
-    return key[0] in preamp.SLOWEST["corners"] and key[1] == preamp.SLOWEST["temp"] and key[2] == preamp.SLOWEST["vdd"]
+         "current_ua": "greatest", "tail_headroom_v": "least", "autozero_tau_s": "greatest",
+         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "history_error_mv": "greatest",
+         "powerup_error_mv": "greatest"}
 
 
 def worst_of(results):
@@ -280,10 +382,7 @@ def worst_of(results):
         raise SizeError(f"no operating point at {len(failed)} crossings, first {key}: {failed[key]}")
     worst = {name: preamp.pick_worst({key: figures[name] for key, figures in results.items()}, pick)
              for name, pick in PICKS.items()}
-    slow = {key: figures["switch_overdrive_v"] for key, figures in results.items() if is_slowest(key)}
-    if not slow:
-        raise SizeError("the slowest crossing (ss and sf, -40 C, 3.0 V) is not among the crossings evaluated")
-    worst["switch_overdrive_v"] = preamp.pick_worst(slow, "least")
+    worst["keep"] = preamp.keep_worst(results)
     return worst
 
 
@@ -302,13 +401,16 @@ def violations(worst, area_um2, targets):
         "current_ua": above(worst["current_ua"].value, targets.current_ua),
         "area_um2": above(area_um2, targets.area_um2),
         "switch_overdrive_v": above(targets.overdrive_v, worst["switch_overdrive_v"].value),
-        "autozero_tau_s": above(worst["autozero_tau_s"].value, targets.autozero_tau_s),
+        "input_switch_overdrive_v": above(targets.overdrive_v, worst["input_switch_overdrive_v"].value),
+        "history_error_mv": above(worst["history_error_mv"].value, targets.stored_mv),
+        "powerup_error_mv": above(worst["powerup_error_mv"].value, targets.stored_mv),
         "tail_headroom_v": above(targets.headroom_v, worst["tail_headroom_v"].value),
     }
 
 
 CONSTRAINTS = ("operating_point", "gain_db", "settled", "vn_uvrms", "offset_3sigma_mv", "current_ua", "area_um2",
-               "switch_overdrive_v", "autozero_tau_s", "tail_headroom_v")
+               "switch_overdrive_v", "input_switch_overdrive_v", "history_error_mv", "powerup_error_mv",
+               "tail_headroom_v")
 
 
 def objective(current_ua, area_um2, targets):
@@ -317,51 +419,78 @@ def objective(current_ua, area_um2, targets):
 
 
 def static_current_ua(stages):
-    return preamp.IBIAS_UA + OPTIONS.reference_ua + LATCH_UA + sum(stage.tail_current_ua for stage in stages)
+    return preamp.IBIAS_UA + preamp.Options().reference_ua + LATCH_UA + sum(stage.tail_current_ua
+                                                                           for stage in stages)
+
+
+def design_area(stage_tables, inputs):
+    stages = [preamp.stage_from_table({**table, "load_ff": LATCH_LOAD_FF}) for table in stage_tables]
+    return preamp.area_um2(stages, OTHER_AREA_UM2, preamp.input_gate_from_table(inputs))
 
 
 # SEARCH
 
 @dataclass
 class Found:
-    number: int
+    number: int                 # -1 for the start design
     tables: list
+    inputs: dict
     value: float
 
     @property
     def stages(self):
         return [preamp.stage_from_table(table) for table in self.tables]
 
+    @property
+    def label(self):
+        return "the start design" if self.number < 0 else f"trial {self.number}"
 
-def search(evaluator, targets, seed, trials, start_tables, crossings=SEARCH_CROSSINGS):
+
+def judge(evaluator, targets, stage_tables, inputs, crossings):
+    area = design_area(stage_tables, inputs)
+    current = static_current_ua([preamp.stage_from_table({**table, "load_ff": LATCH_LOAD_FF})
+                                 for table in stage_tables])
+    constraints = dict.fromkeys(CONSTRAINTS, 0.0) | {"operating_point": PENALTY}
+    loaded, results = evaluator.run(stage_tables, inputs, crossings)
+    if loaded:
+        try:
+            worst = worst_of(results)
+        except SizeError:
+            worst = None
+        if worst:
+            constraints = {"operating_point": 0.0, **violations(worst, area, targets)}
+            current = worst["current_ua"].value
+    return loaded, constraints, objective(current, area, targets)
+
+
+def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
     kept = {}
+    if start:
+        loaded, constraints, value = judge(evaluator, targets, *start, crossings)
+        if all(number <= 0 for number in constraints.values()):
+            kept[-1] = (loaded, start[1], value)
 
     def run_trial(trial):
-        drawn = [suggest_stage(trial, name) for name in STAGES]
-        stages = [preamp.stage_from_table({**table, "load_ff": LATCH_LOAD_FF}) for table in drawn]
-        area = preamp.area_um2(stages, OTHER_AREA_UM2)
-        current = static_current_ua(stages)
-        constraints = dict.fromkeys(CONSTRAINTS, 0.0) | {"operating_point": PENALTY}
-        stage_tables, results = evaluator.run(drawn, crossings)
-        if stage_tables:
-            try:
-                worst = worst_of(results)
-            except SizeError:
-                worst = None
-            if worst:
-                constraints = {"operating_point": 0.0, **violations(worst, area, targets)}
-                current = worst["current_ua"].value
-        for name, value in constraints.items():
-            trial.set_constraint(name, value)
-        if all(value <= 0 for value in constraints.values()):
-            kept[trial.number] = stage_tables
-        return objective(current, area, targets)
+        choices, inputs = suggest(trial)
+        try:
+            drawn = [drawn_stage(evaluator.tables, choice) for choice in choices]
+        except Unreachable:
+            drawn = None
+        if drawn is None:
+            for name in CONSTRAINTS:
+                trial.set_constraint(name, PENALTY if name == "operating_point" else 0.0)
+            return 2 * PENALTY
+        loaded, constraints, value = judge(evaluator, targets, drawn, inputs, crossings)
+        for name, number in constraints.items():
+            trial.set_constraint(name, number)
+        if all(number <= 0 for number in constraints.values()):
+            kept[trial.number] = (loaded, inputs, value)
+        return value
 
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    if start_tables:
-        study.enqueue_trial({key: value for name, table in zip(STAGES, start_tables)
-                             for key, value in start_params(table, name).items()})
+    if start:
+        study.enqueue_trial(start_trial(evaluator.tables, *start))
     study.optimize(run_trial, n_trials=trials)
 
     if not kept:
@@ -373,9 +502,8 @@ def search(evaluator, targets, seed, trials, start_tables, crossings=SEARCH_CROS
                          if count)
         raise SizeError(f"no design met every constraint in {trials} trials (seed {seed}), missed: {text}; "
                         "nothing written")
-    values = {trial.number: trial.value for trial in study.trials if trial.number in kept}
-    best = min(values, key=lambda number: (values[number], number))
-    return Found(best, kept[best], values[best]), len(kept)
+    order = sorted(kept, key=lambda number: (kept[number][2], number))
+    return [Found(number, *kept[number]) for number in order]
 
 
 # OUTPUT
@@ -409,30 +537,45 @@ def stage_text(name, table):
     return "\n".join(out) + "\n"
 
 
-FIGURES = (("gain_db", "gain", "dB", ">="), ("settled", "settled at 40 ns", "", ">="),
-           ("vn_uvrms", "noise", "uVrms", "<="), ("offset_3sigma_mv", "offset, 3 sigma", "mV", "<="),
-           ("current_ua", "supply current", "uA", "<="), ("switch_overdrive_v", "switch overdrive, slowest", "V", ">="),
-           ("autozero_tau_s", "auto-zero time constant", "ns", "<="), ("tail_headroom_v", "tail headroom", "V", ">="))
+def inputs_text(inputs):
+    return "[inputs]                        # transmission gate of each C1 plate\n" + "".join(
+        f"{key} = {number_text(inputs[key])}\n" for key in sizes.INPUT_KEYS)
+
+
+FIGURES = (("gain_db", "gain", "dB", ">=", "gain_db"), ("settled", "settled at 40 ns", "", ">=", "settled"),
+           ("vn_uvrms", "noise", "uVrms", "<=", "vn_uvrms"),
+           ("offset_sigma_mv", "offset, 3 sigma", "mV", "<=", "offset_3sigma_mv"),
+           ("current_ua", "supply current", "uA", "<=", "current_ua"),
+           ("switch_overdrive_v", "auto-zero switch overdrive", "V", ">=", "overdrive_v"),
+           ("input_switch_overdrive_v", "input gate overdrive", "V", ">=", "overdrive_v"),
+           ("history_error_mv", "stored after 3 full-scale phases", "mV", "<=", "stored_mv"),
+           ("powerup_error_mv", "left 5 periods after a 10 mV start", "mV", "<=", "stored_mv"),
+           ("tail_headroom_v", "tail headroom", "V", ">=", "headroom_v"))
+
+
+def where_text(found):
+    return f"{found.corner}, {found.temp:g} C, {found.vdd:g} V, bleed {found.bleed_error * 100:+g}%"
 
 
 def figure_rows(worst, targets):
     rows = []
-    for name, label, unit, sense in FIGURES:
-        source = {"offset_3sigma_mv": "offset_sigma_mv"}.get(name, name)
-        found = worst[source]
-        scale = {"offset_3sigma_mv": 3.0, "autozero_tau_s": 1e9}.get(name, 1.0)
-        limit = getattr(targets, {"switch_overdrive_v": "overdrive_v", "tail_headroom_v": "headroom_v"}.get(name, name))
-        where = f"{found.corner}, {found.temp:g} C, {found.vdd:g} V, bleed {found.bleed_error * 100:+g}%"
-        limit_scale = 1e9 if name == "autozero_tau_s" else 1.0
-        rows.append((label, f"{found.value * scale:.4g}", f"{sense} {limit * limit_scale:.4g}", unit, where))
+    for name, label, unit, sense, limit in FIGURES:
+        found = worst[name]
+        scale = 3.0 if name == "offset_sigma_mv" else 1.0
+        rows.append((label, f"{found.value * scale:.4g}", f"{sense} {getattr(targets, limit):.4g}", unit,
+                     where_text(found)))
+    found = worst["autozero_tau_s"]
+    rows.append(("slowest loop time constant", f"{found.value * 1e9:.4g}", "", "ns", where_text(found)))
+    for index, found in enumerate(worst["keep"]):
+        rows.append((f"stage {index + 1} kept a period", f"{found.value:.3g}", "", "", where_text(found)))
     return rows
 
 
 def render(found, worst, area, targets, arguments, mismatch):
     head = [f"# Written by `cavaz size` (optuna TPE, seed {arguments['seed']}, {arguments['trials']} trials, "
-            f"trial {found.number} chosen) from",
-            f"# {arguments['sizes']}, {arguments['tables']}, {arguments['pelgrom']} and {arguments['limits']}.",
-            "# Rerun `cavaz size` rather than edit the stage tables.",
+            f"{found.label} chosen) from",
+            f"# {arguments['sizes']}, {arguments['tables']}, {arguments['pelgrom']}, {arguments['delays']}",
+            f"# and {arguments['limits']}. Rerun `cavaz size` rather than edit the stage tables.",
             f"# Worst of the model over {len(ALL_CROSSINGS)} crossings with a bleed error of "
             f"+-{BLEED_ERROR * 100:g}%, before extraction:",
             "#"]
@@ -443,7 +586,7 @@ def render(found, worst, area, targets, arguments, mismatch):
         head.append(f"#   {text}   {row[4]}".rstrip())
     parts = ["\n".join(head) + "\n",
              f'generator = "cavaz size"\nseed = {arguments["seed"]}\ntrials = {arguments["trials"]}\n'
-             f"bleed_error = {BLEED_ERROR}\n"]
+             f"bleed_error = {BLEED_ERROR}\n", inputs_text(found.inputs)]
     parts += [stage_text(name, table) for name, table in zip(STAGES, found.tables)]
     parts.append(mismatch)
     return "\n".join(parts)
@@ -451,74 +594,83 @@ def render(found, worst, area, targets, arguments, mismatch):
 
 # COMMAND
 
-def size(sizes_path, out, tables_path, pelgrom_path, limits_path, seed=SEED, trials=TRIALS, jobs=JOBS,
-         search_crossings=SEARCH_CROSSINGS, final_crossings=ALL_CROSSINGS, report=print):
+def read_start(sizes_path):
+    try:
+        sizes.load_pairs(sizes_path)
+        data = sizes.read(sizes_path)
+        if not all(name in data for name in STAGES):
+            sizes.load(sizes_path, "stage1")
+            return None
+        stages = [sizes.load(sizes_path, name).values for name in STAGES]
+        inputs = sizes.load_inputs(sizes_path)
+    except sizes.SizesError as error:
+        raise SizeError(f"cannot read sizes: {error}") from None
+    if inputs is None:
+        return None
+    return [{key: value for key, value in table.items() if key != "load_ff"} for table in stages], inputs
+
+
+def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="design/delays.toml", seed=SEED,
+         trials=TRIALS, jobs=JOBS, search_crossings=SEARCH_CROSSINGS, final_crossings=ALL_CROSSINGS,
+         report=print):
     if trials < 1:
         raise SizeError(f"trials must be at least 1, not {trials}")
     started = time.monotonic()
     targets = load_targets(limits_path)
     sizes_path = Path(sizes_path)
-    try:
-        sizes.load_pairs(sizes_path)
-        start = [sizes.load(sizes_path, "stage1")]
-    except sizes.SizesError as error:
-        raise SizeError(f"cannot read sizes: {error}") from None
+    start = read_start(sizes_path)
     mismatch = mismatch_block(sizes_path.read_text())
-    data = sizes.read(sizes_path)
-    for name in STAGES[1:]:
-        try:
-            start.append(sizes.load(sizes_path, name) if name in data else LATER_START)
-        except sizes.SizesError as error:
-            raise SizeError(f"cannot read sizes: {error}") from None
-    start = [table.values if isinstance(table, sizes.Stage) else table for table in start]
 
-    least = preamp.IBIAS_UA + OPTIONS.reference_ua + LATCH_UA + sum(TAIL_RANGE_UA[name][0] for name in STAGES)
+    least = preamp.IBIAS_UA + preamp.Options().reference_ua + LATCH_UA + sum(TAIL_RANGE_UA[SEARCHED[name]][0]
+                                                                             for name in STAGES)
     if least > targets.current_ua:
         raise SizeError(f"current target {targets.current_ua:g} uA is below the {least:g} uA that the fixed "
                         "parts and the smallest tails draw; nothing written")
 
     model_tables = preamp.load_tables(tables_path)
     pelgrom = preamp.load_pelgrom(pelgrom_path)
+    try:
+        stretches = delays.load(delays_path)
+    except delays.DelayError as error:
+        raise SizeError(f"cannot read delays: {error}") from None
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    evaluator = Evaluator(model_tables, pelgrom, jobs)
+    evaluator = Evaluator(model_tables, pelgrom, stretches, jobs)
+    misses = []
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
-            found, feasible = search(evaluator, targets, seed, trials, start, search_crossings)
-        report(f"trial {found.number} chosen of {feasible} feasible in {trials} trials, "
+            candidates = search(evaluator, targets, seed, trials, start, search_crossings)
+        report(f"{len(candidates)} feasible of {trials} trials at the search crossings, "
                f"{time.monotonic() - started:.1f} s")
 
-        # whole check
-        stage_tables, results = evaluator.run(found.tables, final_crossings)
+        # whole check, best first
+        for found in candidates[:FINAL_TRIES]:
+            stage_tables, results = evaluator.run(found.tables, found.inputs, final_crossings)
+            if not stage_tables:
+                key = min(results)
+                misses.append(f"{found.label} has no operating point at {key}: {results[key]}")
+                continue
+            found = replace(found, tables=stage_tables)
+            worst = worst_of(results)
+            area = design_area(found.tables, found.inputs)
+            missed = {name: value for name, value in violations(worst, area, targets).items() if value > 0}
+            if missed:
+                text = ", ".join(f"{name} by {value:.3g}" for name, value in missed.items())
+                misses.append(f"{found.label} misses at the full {len(final_crossings)} crossings ({text})")
+                continue
+            break
+        else:
+            raise SizeError("; ".join(misses[:3]) + f"; {len(misses)} checked; add the crossing to the search "
+                            "set; nothing written")
     finally:
         evaluator.close()
-    if not stage_tables:
-        key = min(results)
-        raise SizeError(f"trial {found.number} has no operating point at {key}: {results[key]}; nothing written")
-    found = Found(found.number, stage_tables, found.value)
-    worst = worst_of(results)
-    area = preamp.area_um2(found.stages, OTHER_AREA_UM2)
-    missed = {name: value for name, value in violations(worst, area, targets).items() if value > 0}
-    if missed:
-        text = ", ".join(f"{name} by {value:.3g}" for name, value in missed.items())
-        raise SizeError(f"trial {found.number} misses at the full {len(final_crossings)} crossings ({text}); "
-                        "add the crossing to the search set; nothing written")
-    slow_keys = [key for key in results if is_slowest(key)]
-    gates = {key: preamp.input_switch_overdrive(model_tables, *key[:3], OPTIONS.input_switch_l_um,
-                                                OPTIONS.input_switch_w_um) for key in slow_keys}
-    slow = {key: results[key] for key in slow_keys}
     try:
-        preamp.check_limits({
-            "slowest_switch_overdrive_v": worst["switch_overdrive_v"],
-            "slowest_input_switch_overdrive_v": preamp.pick_worst(gates, "least"),
-            "slowest_autozero_tau_s": preamp.pick_worst({key: value["autozero_tau_s"] for key, value in slow.items()},
-                                                        "greatest"),
-            "autozero_tau_s": worst["autozero_tau_s"]})
+        preamp.check_limits(worst)
     except preamp.PreampError as error:
-        raise SizeError(f"trial {found.number}: {error}; nothing written") from None
+        raise SizeError(f"{found.label}: {error}; nothing written") from None
 
     arguments = {"seed": seed, "trials": trials, "sizes": sizes_path, "tables": tables_path,
-                 "pelgrom": pelgrom_path, "limits": limits_path}
+                 "pelgrom": pelgrom_path, "limits": limits_path, "delays": delays_path}
     text = render(found, worst, area, targets, arguments, mismatch)
 
     # written beside the target and read back before it replaces it
@@ -530,6 +682,8 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, seed=SEED, tri
         for name, stage in zip(STAGES, found.stages):
             if preamp.stage_from_sizes(scratch, name) != stage:
                 raise SizeError(f"[{name}] does not read back as the chosen stage")
+        if sizes.load_inputs(scratch) != found.inputs:
+            raise SizeError("[inputs] does not read back as the chosen input gates")
         if sizes.load_pairs(scratch) != sizes.load_pairs(sizes_path):
             raise SizeError("[mismatch] does not read back as the input's")
     except (preamp.PreampError, sizes.SizesError, SizeError) as error:
@@ -537,15 +691,17 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, seed=SEED, tri
         raise SizeError(f"written sizes fail to read back: {error}") from None
     scratch.replace(out)
     report(f"wrote {out} in {time.monotonic() - started:.1f} s")
+    for line in misses:
+        report(f"  passed over: {line}")
     for label, value, limit, unit, where in figure_rows(worst, targets):
-        report(f"  {label}: {value} {unit} ({limit}) at {where}")
+        report(f"  {label}: {value} {unit} ({limit}) at {where}".replace(" ()", ""))
     report(f"  area: {area:.5g} um2 (<= {targets.area_um2:.5g})")
     return found, worst, area
 
 
 def main(args):
     try:
-        size(args.sizes, args.out, args.tables, args.pelgrom, args.limits,
+        size(args.sizes, args.out, args.tables, args.pelgrom, args.limits, args.delays,
              SEED if args.seed is None else args.seed, TRIALS if args.trials is None else args.trials,
              JOBS if args.jobs is None else args.jobs)
     except (SizeError, preamp.PreampError) as error:

@@ -78,6 +78,34 @@ def load(path, stage="stage1"):
     return Stage(stage, table)
 
 
+INPUT_KEYS = ("finger_w_um", "l_um", "n_fingers", "p_fingers")
+
+
+def load_inputs(path):
+    """The [inputs] table of the input transmission gates, or None when the file has none."""
+    path = Path(path)
+    data = read(path)
+    if "inputs" not in data:
+        return None
+    table = data["inputs"]
+    if not isinstance(table, dict):
+        raise SizesError(f"sizes file {path}: inputs must be a table")
+    for key in INPUT_KEYS:
+        value = table.get(key)
+        integer = key.endswith("fingers")
+        if (not isinstance(value, int if integer else (int, float)) or isinstance(value, bool) or value <= 0):
+            kind = "a positive integer" if integer else "a positive number"
+            raise SizesError(f"[inputs] {key} must be {kind}, not {value!r}")
+    extra = set(table) - set(INPUT_KEYS)
+    if extra:
+        raise SizesError(f"[inputs] has unknown keys {', '.join(sorted(extra))}")
+    if not any(abs(table["finger_w_um"] - width) < 1e-6 for width in WIDTHS):
+        raise SizesError(f"[inputs] finger_w_um {table['finger_w_um']:g} is not one of the device tables' widths")
+    if table["l_um"] < MIN_L["switch"]:
+        raise SizesError(f"[inputs] l_um {table['l_um']} is below the kit's {MIN_L['switch']} um")
+    return {key: table[key] for key in INPUT_KEYS}
+
+
 def load_pairs(path):
     """Pair sizes of the mismatch fit, as stage-1-like input tables, and the index of the drawn one."""
     path = Path(path)

@@ -8,12 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from cavaz import preamp
+from cavaz import delays, preamp
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
+FIRST = ROOT / "tests" / "cases" / "preamp" / "stage1_first.toml"
 TABLES = ROOT / "design" / "gmid"
 PELGROM = ROOT / "design" / "pelgrom.toml"
+DELAYS = ROOT / "design" / "delays.toml"
 HANDCALC = ROOT / "doc" / "stage1_handcalc.sp"
 NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -23,10 +25,15 @@ EXTRACTED = ROOT / "tests" / "cases" / "preamp" / "stage1_extracted_gain.toml"
 GATE_WIRING = ROOT / "tests" / "cases" / "preamp" / "gate_wiring.toml"
 WIRING_STAGE = ROOT / "tests" / "cases" / "preamp" / "wiring_stage.toml"
 
-# README hand calculation, tt, 27 C, 3.3 V (make handcalc)
+# Hand calculation of stage 1 as first drawn, tt, 27 C, 3.3 V (make handcalc on that cell)
 HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.189e-6),
         "c1": 1.994e-12, "cgs_cgb_cgso": 74e-15 + 12.8e-15, "cgd": 12.6e-15, "db": 23.09}
 EXTRACTED_DB = 22.79
+
+# The same for stage 1 as sized by `cavaz size` (design/azcomp.toml), from `make handcalc`
+SIZED_HAND = {"gm_in": 183.79e-6, "gm_diode": 9.781e-6, "gds": (0.839e-6, 0.0658e-6, 0.205e-6),
+              "c1": 2.2637e-12, "cgs_cgb_cgso": 28.21e-15 + 5.528e-15 + 5.766e-15, "cgd": 5.673e-15,
+              "db": 24.02, "spice_db": 23.96}
 
 
 @pytest.fixture(scope="module")
@@ -36,6 +43,12 @@ def tables():
 
 @pytest.fixture(scope="module")
 def stage1():
+    # the cell that the stored hand, extracted and wiring figures were measured on
+    return preamp.stage_from_sizes(FIRST)
+
+
+@pytest.fixture(scope="module")
+def sized():
     return preamp.stage_from_sizes(DESIGN)
 
 
@@ -50,8 +63,18 @@ def nominal(stage1, tables, pelgrom):
 
 
 @pytest.fixture(scope="module")
-def worst(stage1, tables, pelgrom):
-    return preamp.worst_figures([stage1], tables, pelgrom)
+def sized_nominal(sized, tables, pelgrom):
+    return preamp.chain([sized], tables, pelgrom, "tt", 27.0, 3.3)
+
+
+@pytest.fixture(scope="module")
+def stretches():
+    return delays.load(DELAYS)
+
+
+@pytest.fixture(scope="module")
+def worst(stage1, tables, pelgrom, stretches):
+    return preamp.worst_figures([stage1], tables, pelgrom, stretches)
 
 
 def later_stage(load_ff):
@@ -89,7 +112,22 @@ def test_stage1_gain_against_hand_calculation(stage1, nominal):
     assert bias.coupling == pytest.approx(c1 / (c1 + gate), abs=0.005)
 
 
-@pytest.mark.parametrize("name, sizes", [("stage1", DESIGN), ("later", WIRING_STAGE)])
+def test_sized_stage1_against_hand_calculation(sized, sized_nominal):
+    hand = SIZED_HAND
+    gain = hand["gm_in"] / (hand["gm_diode"] + sum(hand["gds"]))
+    coupling = hand["c1"] / (hand["c1"] + hand["cgs_cgb_cgso"] + hand["cgd"] * (1 + gain))
+    assert 20 * math.log10(gain * coupling) == pytest.approx(hand["db"], abs=0.01)
+    bias = sized_nominal["biases"][0]
+    assert bias.gm_in == pytest.approx(hand["gm_in"], rel=0.05)
+    assert bias.gm_diode == pytest.approx(hand["gm_diode"], rel=0.05)
+    assert sized.mim_f("tt") == pytest.approx(hand["c1"], rel=0.002)
+
+    # the model carries the gate wiring, which the schematic deck has not
+    assert sized_nominal["stage_gain_db"][0] == pytest.approx(20 * math.log10(gain), abs=0.3)
+    assert sized_nominal["gain_db"] == pytest.approx(hand["spice_db"], abs=0.5)
+
+
+@pytest.mark.parametrize("name, sizes", [("stage1", FIRST), ("later", WIRING_STAGE)])
 def test_wiring_terms_match_extraction(name, sizes):
     stage = preamp.stage_from_sizes(sizes)
     extracted = tomllib.loads(GATE_WIRING.read_text())[name]
@@ -110,6 +148,23 @@ def extracted_points():
 def test_stage1_gain_against_extracted(stage1, tables, pelgrom, point):
     figures = preamp.chain([stage1], tables, pelgrom, point["corner"], point["temp"], point["vdd"])
     assert figures["gain_db"] == pytest.approx(point["gain_db"], abs=0.5)
+
+
+SIZED_EXTRACTED = ROOT / "tests" / "cases" / "preamp" / "stage1_sized_gain.toml"
+
+
+@pytest.mark.parametrize("point", tomllib.loads(SIZED_EXTRACTED.read_text())["point"], ids=lambda point: point["corner"])
+def test_sized_stage1_gain_against_extracted(sized, tables, pelgrom, point):
+    figures = preamp.chain([sized], tables, pelgrom, point["corner"], point["temp"], point["vdd"])
+    assert figures["gain_db"] == pytest.approx(point["gain_db"], abs=0.5)
+
+
+def test_area_of_sized_stage1(sized):
+    # A second point of the one-point area fit. It reads 20% low on this cell, which has half the
+    # MIM units of the first and a tail of four fingers.
+    drawn = tomllib.loads(SIZED_EXTRACTED.read_text())["area_um2"]
+    assert preamp.area_um2([sized]) == pytest.approx(drawn, rel=0.25)
+    assert preamp.area_um2([sized]) < drawn
 
 
 def test_bias_comes_from_the_tables(nominal):
@@ -148,14 +203,14 @@ def operating_point(tmp_path_factory):
     return run_handcalc(tmp_path_factory.mktemp("handcalc"))
 
 
-def test_stage1_gain_against_ngspice(nominal, operating_point):
+def test_stage1_gain_against_ngspice(sized_nominal, operating_point):
     values = operating_point
     assert "gain_db" in values
 
     # within the study's 25% prediction tolerance, and in fact within 0.5 dB
-    ratio = 10 ** ((nominal["gain_db"] - values["gain_db"]) / 20)
+    ratio = 10 ** ((sized_nominal["gain_db"] - values["gain_db"]) / 20)
     assert abs(ratio - 1) < 0.25
-    assert nominal["gain_db"] == pytest.approx(values["gain_db"], abs=0.5)
+    assert sized_nominal["gain_db"] == pytest.approx(values["gain_db"], abs=0.5)
 
 
 # Each device is read at its own finger width; the 10 um tables read the input gds 1.5 times high.
@@ -163,9 +218,9 @@ def test_stage1_gain_against_ngspice(nominal, operating_point):
     ("gm_in", "gm_in"), ("gds_in", "gds_in"), ("gm_diode", "gm_diode"), ("gds_diode", "gds_diode"),
     ("gm_bleeder", "gm_bleed"), ("gds_bleeder", "gds_bleed"), ("output_v", "v_out"), ("tail_v", "v_tail"),
 ])
-def test_stage1_operating_point_against_ngspice(nominal, operating_point, model, printed):
+def test_stage1_operating_point_against_ngspice(sized_nominal, operating_point, model, printed):
     assert printed in operating_point
-    assert getattr(nominal["biases"][0], model) == pytest.approx(operating_point[printed], rel=0.05)
+    assert getattr(sized_nominal["biases"][0], model) == pytest.approx(operating_point[printed], rel=0.05)
 
 
 def test_bleed_error_moves_gain_both_ways(stage1, tables, pelgrom):
@@ -217,7 +272,7 @@ def test_stage1_noise_against_hand_calculation(nominal):
     # plan: gamma 1 and load factor 1.36, README operating point
     white = math.sqrt(2 * 4 * KT * 1.36 / HAND["gm_in"] * band) / coupling
     sample = math.sqrt(2 * 1.36 * KT / (HAND["c1"] + HAND["cgs_cgb_cgso"])) / coupling
-    switches = math.sqrt(2 * 4 * KT * 3e3 * band)
+    switches = math.sqrt(2 * 4 * KT * nominal["input_gate_ohm"] * band)
     parts = nominal["noise_uvrms"]
     assert parts["switches"] == pytest.approx(switches * 1e6, rel=1e-6)
     assert parts["white1"] == pytest.approx(white * 1e6, rel=0.25)
@@ -272,9 +327,12 @@ def test_switched_current_is_cvf(stage1, tables, pelgrom):
     quiet = preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, options=preamp.Options(clock_hz=0.0))
     busy = preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, options=preamp.Options(logic_ff=212.0))
     switches = 2 * busy["biases"][0].switch_cgg
-    expected = (212e-15 + switches) * 3.3 * 10e6 * 1e6
+    gates = preamp.INPUT_GATES * preamp.input_gate(tables, preamp.Options().inputs, "tt", 27.0, 3.3).switched_f
+    expected = (212e-15 + switches + gates) * 3.3 * 10e6 * 1e6
     assert busy["current_ua"] - quiet["current_ua"] == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(7.0, abs=0.1)
+
+    # each input gate device near Cox W L, 2.98 fF/um2 over 5 by 0.5 um
+    assert gates == pytest.approx(preamp.INPUT_GATES * 2 * 2.98e-15 * 5.0 * 0.5, rel=0.3)
 
 
 def test_area_of_stage1(stage1):
@@ -305,9 +363,10 @@ def test_worst_figures_match_results(worst):
     assert gains[(found["gain_db"].corner, found["gain_db"].temp, found["gain_db"].vdd, 0.0)] == found["gain_db"].value
     assert found["vn_uvrms"].value == max(figures["vn_uvrms"] for figures in results.values())
     assert found["gain_db"].value < results[("tt", 27.0, 3.3, 0.0)]["gain_db"]
-    slowest = found["slowest_switch_overdrive_v"]
-    assert slowest.corner in ("ss", "sf") and slowest.temp == -40.0 and slowest.vdd == 3.0
-    assert found["autozero_tau_s"].value >= found["slowest_autozero_tau_s"].value
+    assert found["switch_overdrive_v"].value == min(figures["switch_overdrive_v"] for figures in results.values())
+    assert found["switch_overdrive_v"].temp == -40.0 and found["switch_overdrive_v"].vdd == 3.0
+    assert found["autozero_tau_s"].temp == 125.0
+    assert found["keep"][0].value == max(abs(figures["keep"][0]) for figures in results.values())
 
 
 def test_worst_gain_near_signed_off_worst(worst):
@@ -316,16 +375,22 @@ def test_worst_gain_near_signed_off_worst(worst):
     assert found["gain_db"].value == pytest.approx(21.34, abs=1.0)
 
 
-def test_bleed_error_is_taken_both_ways(stage1, tables, pelgrom):
-    found, results = preamp.worst_figures([stage1], tables, pelgrom, bleed_error=0.05, corners=("tt", "ss", "sf"),
-                                          temps=(-40.0, 27.0), supplies=(3.0,))
+def test_bleed_error_is_taken_both_ways(stage1, tables, pelgrom, stretches):
+    found, results = preamp.worst_figures([stage1], tables, pelgrom, stretches, bleed_error=0.05,
+                                          corners=("tt", "ss", "sf"), temps=(-40.0, 27.0), supplies=(3.0,))
     assert {key[3] for key in results} == {-0.05, 0.05}
     assert found["gain_db"].bleed_error == -0.05
 
 
-def test_slowest_crossing_must_be_evaluated(stage1, tables, pelgrom):
-    with pytest.raises(preamp.PreampError, match="slowest crossing"):
-        preamp.worst_figures([stage1], tables, pelgrom, corners=("tt",), temps=(27.0,), supplies=(3.3,))
+def test_missing_stretch_fails(stage1, tables, pelgrom, stretches):
+    partial = {key: value for key, value in stretches.items() if key != ("ss", 125.0, 3.0)}
+    with pytest.raises(preamp.PreampError, match="no delay stretch for ss, 125 C, 3 V"):
+        preamp.worst_figures([stage1], tables, pelgrom, partial, corners=("ss",), temps=(125.0,), supplies=(3.0,))
+
+
+def test_bad_stretch_fails(stage1, tables, pelgrom):
+    with pytest.raises(preamp.PreampError, match="stretch"):
+        preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, stretch=0.0)
 
 
 # LIMITS AT THE SLOWEST CROSSING
@@ -340,57 +405,113 @@ def test_overdrive_just_past_fails():
         preamp.check_overdrive(0.299)
 
 
-def test_autozero_just_inside_passes():
-    limit = preamp.AUTOZERO_WINDOW_S / 5
-    assert preamp.check_autozero(limit) == limit
-    assert preamp.check_autozero(limit * 0.999) == limit * 0.999
+def test_stored_just_inside_passes():
+    assert preamp.check_stored(0.1e-3, "error") == 0.1e-3
+    assert preamp.check_stored(0.0999e-3, "error") == 0.0999e-3
 
 
-def test_autozero_just_past_fails():
-    with pytest.raises(preamp.PreampError, match="fifth of the 47 ns"):
-        preamp.check_autozero(preamp.AUTOZERO_WINDOW_S / 5 * 1.001)
+def test_stored_just_past_fails():
+    with pytest.raises(preamp.PreampError, match="error 0.1001 mV at the input exceeds 0.1 mV"):
+        preamp.check_stored(0.1001e-3, "error")
 
 
-def limits(overdrive=0.31, tau=9e-9, slowest_tau=9e-9):
-    return {"slowest_switch_overdrive_v": preamp.Worst(overdrive, "sf", -40.0, 3.0, 0.0),
-            "slowest_input_switch_overdrive_v": preamp.Worst(0.31, "ss", -40.0, 3.0, 0.0),
-            "slowest_autozero_tau_s": preamp.Worst(slowest_tau, "ss", -40.0, 3.0, 0.0),
-            "autozero_tau_s": preamp.Worst(tau, "ff", 125.0, 3.0, 0.0)}
+def limits(overdrive=0.31, gate=0.31, history=0.01, powerup=0.01):
+    return {"switch_overdrive_v": preamp.Worst(overdrive, "sf", -40.0, 3.0, 0.0),
+            "input_switch_overdrive_v": preamp.Worst(gate, "ss", -40.0, 3.0, 0.0),
+            "history_error_mv": preamp.Worst(history, "ss", 125.0, 3.0, 0.0),
+            "powerup_error_mv": preamp.Worst(powerup, "ff", 125.0, 3.0, 0.0)}
 
 
 def test_check_limits_inside_passes():
     preamp.check_limits(limits())
-    preamp.check_limits(limits(overdrive=0.3, tau=9.4e-9, slowest_tau=9.4e-9))
+    preamp.check_limits(limits(overdrive=0.3, gate=0.3, history=0.1, powerup=0.1))
 
 
 def test_check_limits_names_the_crossing():
-    with pytest.raises(preamp.PreampError, match="sf, -40 C, 3 V"):
+    with pytest.raises(preamp.PreampError, match="switch_overdrive_v at sf, -40 C, 3 V"):
         preamp.check_limits(limits(overdrive=0.299))
-    with pytest.raises(preamp.PreampError, match="9.41 ns.*ss, -40 C"):
-        preamp.check_limits(limits(slowest_tau=9.41e-9))
-    with pytest.raises(preamp.PreampError, match="9.41 ns.*ff, 125 C"):
-        preamp.check_limits(limits(tau=9.41e-9))
+    with pytest.raises(preamp.PreampError, match="input_switch_overdrive_v at ss, -40 C, 3 V"):
+        preamp.check_limits(limits(gate=0.299))
+    with pytest.raises(preamp.PreampError, match="3 full-scale phases 0.1001 mV.*ss, 125 C"):
+        preamp.check_limits(limits(history=0.1001))
+    with pytest.raises(preamp.PreampError, match="10 mV start 0.1001 mV.*ff, 125 C"):
+        preamp.check_limits(limits(powerup=0.1001))
 
 
-def test_stage1_misses_autozero_limit(worst):
+def test_stage1_holds_the_autozero_rule(worst):
     found, _ = worst
-    preamp.check_overdrive(found["slowest_switch_overdrive_v"].value)
-    preamp.check_overdrive(found["slowest_input_switch_overdrive_v"].value)
-    with pytest.raises(preamp.PreampError, match=r"auto-zero time constant 10\.\d\d ns .*ss, -40 C"):
-        preamp.check_limits(found)
-    with pytest.raises(preamp.PreampError, match="auto-zero time constant"):
-        preamp.check_autozero(found["autozero_tau_s"].value)
-    assert found["autozero_tau_s"].temp == 125.0
+    preamp.check_limits(found)
+    assert found["autozero_tau_s"].corner == "ss" and found["autozero_tau_s"].vdd == 3.0
+    assert 0 < found["keep"][0].value < 0.5
 
 
-def test_autozero_tau_against_gate_node(nominal):
+# AUTO-ZERO LOOP NETWORK
+
+def test_loop_with_an_ideal_plate_is_the_gate_node(nominal, tables):
     bias = nominal["biases"][0]
-    tau = preamp.autozero_tau(bias)
+    ideal = preamp.GateBias(conductance=1e3, overdrive=1.0, plate_f=1e-15, switched_f=0.0)
+    _, tau = preamp.loop_system([bias], ideal, 0.0)
     node = bias.coupling_f + bias.autozero_gate_f
 
     # gate node through the switch in series with the diode-connected pair
     series = 1 / (1 / bias.switch_g + 1 / (bias.gm_in + bias.output_g))
     assert node / (bias.gm_in + bias.switch_g) < tau < node / series
+
+
+def test_loop_time_constant_against_hand_calculation(nominal):
+    # C1 through the input gate and 1/gm of the pair. The switch is seen divided by the stage
+    # gain, because the output swings against the gate, so it adds little.
+    bias = nominal["biases"][0]
+    gain = bias.gm_in / bias.output_g
+    hand = bias.coupling_f * (nominal["input_gate_ohm"] + 1 / bias.gm_in + 1 / bias.switch_g / (1 + gain))
+    assert nominal["autozero_tau_s"] == pytest.approx(hand, rel=0.2)
+
+
+def test_loop_keeps_what_its_slow_mode_leaves(nominal, tables):
+    # one period of a loop of one slow mode keeps about exp(-window / tau)
+    bias = nominal["biases"][0]
+    window = preamp.RELEASE_S - preamp.CLOSE_S
+    assert nominal["keep"][0] == pytest.approx(math.exp(-window / nominal["autozero_tau_s"]), rel=0.35)
+
+
+def test_history_piles_up_over_phases(stage1, tables, pelgrom):
+    # An input gate of a fifth the size and a 1 ns equaliser leave the plate off inn. The plate
+    # and the gate then fall together and the loop is left with the charge the gate's own
+    # capacitance took, about the plate step times Cgg / (C1 + Cgg).
+    small = preamp.Options(inputs=preamp.InputGate(1.0, 0.5, 1, 1), equalise_s=(3e-9, 4e-9))
+    figures = preamp.chain([stage1], tables, pelgrom, "ss", 125.0, 3.0, options=small, stretch=1.4)
+    gate = preamp.input_gate(tables, small.inputs, "ss", 125.0, 3.0)
+    loops = preamp.autozero_loops(figures["biases"], gate, 1.4, small)
+    bias = figures["biases"][0]
+    keep = loops["keep"][0]
+    first, second, third = loops["history_phases_v"]
+    assert loops["plate_v"] > 1e-3
+    shared = loops["plate_v"] * bias.cgg_in / (bias.coupling_f + bias.cgg_in)
+    assert shared * abs(keep) / 2 < first < shared
+    assert second == pytest.approx(first * (1 + keep), rel=1e-9)
+    assert third == pytest.approx(first * (1 + keep + keep ** 2), rel=1e-9)
+    assert loops["history_v"] == third
+
+
+def test_releases_before_the_switches_close_fail(stage1, tables, pelgrom):
+    late = preamp.Options(close_s=49e-9)
+    with pytest.raises(preamp.PreampError, match="after a release"):
+        preamp.chain([stage1], tables, pelgrom, "ss", 125.0, 3.0, options=late, stretch=1.4)
+
+
+# INPUT GATES
+
+def test_input_gate_fingers_in_parallel(tables):
+    one = preamp.input_gate(tables, preamp.InputGate(5.0, 0.5, 1, 1), "tt", 27.0, 3.3)
+    two = preamp.input_gate(tables, preamp.InputGate(5.0, 0.5, 2, 2), "tt", 27.0, 3.3)
+    assert two.conductance == pytest.approx(2 * one.conductance, rel=1e-9)
+    assert two.overdrive == pytest.approx(one.overdrive)
+
+
+@pytest.mark.parametrize("fields", [(5.0, 0.5, 0, 1), (5.0, 0.5, 1, 1.5), (0.0, 0.5, 1, 1), (5.0, -1, 1, 1)])
+def test_bad_input_gate_fails(fields):
+    with pytest.raises(preamp.PreampError, match="input gate"):
+        preamp.InputGate(*fields)
 
 
 def test_switch_overdrive_against_threshold(stage1, tables):
@@ -400,10 +521,10 @@ def test_switch_overdrive_against_threshold(stage1, tables):
 
 
 # The worst overdrive crossing, against the switch's own threshold in ngspice with the switch closed.
-def test_switch_overdrive_against_ngspice(stage1, tables, tmp_path):
+def test_switch_overdrive_against_ngspice(sized, tables, tmp_path):
     values = run_handcalc(tmp_path / "sf", "sf", -40, 3.0, switches_on=True)
     measured = values["v_out"] - abs(values["vth_switch"])
-    bias = preamp.bias(stage1, tables, "sf", -40.0, 3.0)
+    bias = preamp.bias(sized, tables, "sf", -40.0, 3.0)
     assert bias.switch_overdrive == pytest.approx(measured, abs=0.03)
     assert measured > preamp.MIN_OVERDRIVE_V
 

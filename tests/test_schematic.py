@@ -3,17 +3,20 @@ from pathlib import Path
 
 import pytest
 
-from cavaz import netlist, schematic
+from cavaz import cli, netlist, schematic, sizes
 
 DESIGN = Path("design/azcomp.toml")
+FIRST = Path("tests/cases/preamp/stage1_first.toml")      # one stage, 32 devices
+START = Path("tests/cases/preamp/three_stage.toml")
 CELL = "azcomp_stage1"
+NFET, PFET, MIM = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1"
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     work = tmp_path_factory.mktemp("stage1")
-    spice = netlist.write_stage1(DESIGN, work / f"{CELL}.spice")
-    sch, _ = schematic.write_stage1(DESIGN, work / "xschem")
+    spice = netlist.write_stage(FIRST, "stage1", work / f"{CELL}.spice")
+    sch, _ = schematic.write_stage(FIRST, "stage1", work / "xschem")
     back = schematic.netlist_schematic(sch, work / "netlisted")
     return spice, back
 
@@ -31,6 +34,38 @@ def both_ways(first, second):
         schematic.compare(schematic.parse(second), schematic.parse(first))
 
 
+def without(text, stage):
+    """The sizes text with the [stage] table and its groups cut out."""
+    kept, skipping = [], False
+    for line in text.splitlines(keepends=True):
+        if line.startswith("["):
+            skipping = re.match(rf"\[{stage}[.\]]", line) is not None
+        if not skipping:
+            kept.append(line)
+    return "".join(kept)
+
+
+def expected_devices(table):
+    """Model, nets, W and L of every device, from the sizes alone."""
+    devices = {}
+    for index in range(table["input"]["fingers_per_unit"] * table["input"]["units_per_side"]):
+        for side, drain, gate in (("A", "outn", "gp"), ("B", "outp", "gn")):
+            devices[f"XM{side}{index}"] = (NFET, (drain, gate, "tail", "vss"), table["input"]["finger_w_um"],
+                                           table["input"]["l_um"])
+    for index in range(table["tail"]["fingers"]):
+        devices[f"XMT{index}"] = (NFET, ("tail", "vbn", "vss", "vss"), table["tail"]["finger_w_um"], table["tail"]["l_um"])
+    for name, nets, group in (("XMDN", ("outn", "outn"), "diode"), ("XMDP", ("outp", "outp"), "diode"),
+                              ("XMBN", ("outn", "vbp"), "bleeder"), ("XMBP", ("outp", "vbp"), "bleeder")):
+        devices[name] = (PFET, nets + ("vdd", "vdd"), table[group]["w_um"], table[group]["l_um"])
+    devices["XSA"] = (PFET, ("gp", "azb", "outn", "outn"), table["switch"]["w_um"], table["switch"]["l_um"])
+    devices["XSB"] = (PFET, ("gn", "azb", "outp", "outp"), table["switch"]["w_um"], table["switch"]["l_um"])
+    for index in range(table["coupling"]["units_x"] * table["coupling"]["units_y"]):
+        for side, gate, source in (("P", "gp", "inp"), ("N", "gn", "inn")):
+            devices[f"XC1{side}{index}"] = (MIM, (gate, source), table["coupling"]["unit_w_um"],
+                                            table["coupling"]["unit_l_um"])
+    return devices
+
+
 # SCHEMATIC AGAINST NETLIST
 def test_schematic_netlists_back_to_the_written_netlist(written):
     spice, back = written
@@ -41,17 +76,17 @@ def test_schematic_netlists_back_to_the_written_netlist(written):
 
 
 def test_other_sizes_reach_the_schematic(tmp_path):
-    text = DESIGN.read_text().replace("finger_w_um = 5.0", "finger_w_um = 4.0", 1).replace("units_x = 2", "units_x = 3", 1)
+    text = FIRST.read_text().replace("finger_w_um = 5.0", "finger_w_um = 4.0", 1).replace("units_x = 2", "units_x = 3", 1)
     sizes_path = tmp_path / "sizes.toml"
     sizes_path.write_text(text)
-    assert schematic.check_stage1(sizes_path, tmp_path / "work") == []
+    assert schematic.check_stage(sizes_path, "stage1", tmp_path / "work") == []
     back = schematic.parse(tmp_path / "work" / "netlisted" / f"{CELL}.spice")
     assert back.devices["XMA0"].parameters["w"] == 4.0
     assert "XC1N5" in back.devices and "XC1N6" not in back.devices
 
 
 def test_symbol_pins_follow_the_subckt(tmp_path):
-    schematic.write_stage1(DESIGN, tmp_path)
+    schematic.write_stage(FIRST, "stage1", tmp_path)
     top = tmp_path / "top.sch"
     # With lab_pin labels on the pins xschem exits with status 10 though the netlist is complete,
     # so each pin gets a port instead.
@@ -63,6 +98,109 @@ def test_symbol_pins_follow_the_subckt(tmp_path):
     ports = " ".join(name for name, _ in schematic.PORTS)
     assert f".subckt {CELL} {ports}\n" in text
     assert f"x1 {' '.join('n' + name for name, _ in schematic.PORTS)} {CELL}\n" in text
+
+
+# EVERY STAGE OF A THREE-STAGE FILE
+def test_three_stage_file_has_three_stages():
+    assert netlist.stage_names(START) == ["stage1", "stage2", "stage3"]
+    assert netlist.stage_names(FIRST) == ["stage1"]
+    assert netlist.stage_names(DESIGN) == ["stage1", "stage2", "stage3"]
+
+
+@pytest.mark.parametrize("name", ["stage1", "stage2", "stage3"])
+def test_every_stage_netlists_back_device_by_device(tmp_path, name):
+    cell = f"azcomp_{name}"
+    assert schematic.check_stage(START, name, tmp_path) == []
+    back = schematic.parse(tmp_path / "netlisted" / f"{cell}.spice")
+    assert back.cell == cell
+    assert back.ports == tuple(port for port, _ in schematic.PORTS)
+    expected = expected_devices(sizes.load(START, name).values)
+    assert sorted(back.devices) == sorted(expected)
+    for device_name, (model, nets, width, length) in expected.items():
+        device = back.devices[device_name]
+        assert (device.model, device.nets) == (model, nets), device_name
+        assert (device.parameters["w"], device.parameters["l"]) == (width, length), device_name
+        assert device.parameters.get("m", 1.0) == 1.0, device_name
+
+
+def test_stages_differ_in_sizes_only(tmp_path):
+    texts = {name: netlist.stage(START, name) for name in ("stage1", "stage2", "stage3")}
+    assert texts["stage2"].splitlines()[0] == (
+        "* azcomp_stage2: stage 2 of the azcomp preamplifier, written by `cavaz build` from tests/cases/preamp/three_stage.toml")
+    for name, text in texts.items():
+        assert f".subckt azcomp_{name} inp inn outp outn azb vbn vbp vdd vss\n" in text
+        assert text.endswith(f".ends azcomp_{name}\n")
+    assert len(re.findall(r"^XMA\d+ ", texts["stage2"], re.M)) == 2
+    assert len(re.findall(r"^XMT\d+ ", texts["stage2"], re.M)) == 3
+    assert len(re.findall(r"^XC1N\d+ ", texts["stage3"], re.M)) == 1
+
+
+def test_build_writes_every_stage(tmp_path, capsys):
+    assert cli.main(["build", "--no-layout", "--sizes", str(START), "--out", str(tmp_path / "three")]) == 0
+    assert cli.main(["build", "--no-layout", "--sizes", str(FIRST), "--out", str(tmp_path / "one")]) == 0
+    for name in ("stage1", "stage2", "stage3"):
+        for suffix in ("spice/{}.spice", "xschem/{}.sch", "xschem/{}.sym"):
+            assert (tmp_path / "three" / suffix.format(f"azcomp_{name}")).is_file()
+    assert sorted(path.name for path in (tmp_path / "one" / "xschem").iterdir()) == ["azcomp_stage1.sch",
+                                                                                   "azcomp_stage1.sym"]
+    assert not (tmp_path / "one" / "spice" / "azcomp_stage2.spice").exists()
+
+
+def test_two_stage_file_passes(tmp_path):
+    path = tmp_path / "two.toml"
+    path.write_text(without(START.read_text(), "stage3"))
+    assert netlist.stage_names(path) == ["stage1", "stage2"]
+
+
+@pytest.mark.parametrize("cut, added, message", [
+    ("stage2", "", r"has \[stage3\] but no \[stage2\] table"),
+    ("stage1", "", r"has \[stage2\] but no \[stage1\] table"),
+    ("stage0", "[stage4]\ntail_current_ua = 1.0\n", "stage tables stage4 beyond the 3"),
+])
+def test_gap_or_extra_stage_fails(tmp_path, capsys, cut, added, message):
+    path = tmp_path / "sizes.toml"
+    path.write_text(without(START.read_text(), cut) + added)
+    with pytest.raises(sizes.SizesError, match=message):
+        netlist.stage_names(path)
+    out = tmp_path / "build"
+    assert cli.main(["build", "--no-layout", "--sizes", str(path), "--out", str(out)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
+def test_file_without_stages_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(without(without(without(START.read_text(), "stage1"), "stage2"), "stage3"))
+    with pytest.raises(sizes.SizesError, match=r"no \[stage1\] table"):
+        netlist.stage_names(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[stage2]\ntail_current_ua = 12.0", "[stage2]\ntail_current_ua = \"12\"",
+     r"\[stage2\] tail_current_ua must be a positive number"),
+    ("[stage2.coupling]\nunit_w_um = 11.8", "[stage2.coupling]\nunit_w = 11.8", r"\[stage2.coupling\] unit_w_um"),
+    ("[stage2.input]\nfinger_w_um = 3.0", "[stage2.input]\nfinger_w_um = 3.o", "not valid TOML"),
+    ("[stage2.tail]\nfinger_w_um = 2.0\nl_um = 4.0", "[stage2.tail]\nfinger_w_um = 2.0\nl_um = 0.495",
+     r"\[stage2.tail\] l_um 0.495 is below"),
+])
+def test_garbled_stage2_fails(tmp_path, capsys, old, new, message):
+    text = START.read_text()
+    assert old in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(sizes.SizesError, match=message):
+        netlist.stage_names(path)
+    out = tmp_path / "build"
+    assert cli.main(["build", "--no-layout", "--sizes", str(path), "--out", str(out)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
+def test_stage2_that_is_no_table_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("stage2 = 5\n" + without(START.read_text(), "stage2"))
+    with pytest.raises(sizes.SizesError, match=r"stage2 = 5 in place of a \[stage2\] table"):
+        netlist.stage_names(path)
 
 
 # COMPARISON CATCHES EDITS
@@ -175,10 +313,11 @@ def test_missing_schematic_fails(tmp_path):
 
 # COMMITTED VIEWS
 def test_views_are_deterministic_and_current():
-    first = schematic.render_stage1(DESIGN)
-    assert first == schematic.render_stage1(DESIGN)
-    for text, path in zip(first, (Path("xschem/azcomp_stage1.sch"), Path("xschem/azcomp_stage1.sym"))):
-        assert text.splitlines()[1].startswith("* azcomp_stage1: written by `cavaz build`")
-        assert str(Path.cwd()) not in text
-        assert path.read_text() == text, f"{path} is stale, run `cavaz build`"
-
+    for name in netlist.stage_names(DESIGN):
+        cell = f"azcomp_{name}"
+        first = schematic.render_stage(DESIGN, name)
+        assert first == schematic.render_stage(DESIGN, name)
+        for text, path in zip(first, (Path(f"xschem/{cell}.sch"), Path(f"xschem/{cell}.sym"))):
+            assert text.splitlines()[1].startswith(f"* {cell}: written by `cavaz build`")
+            assert str(Path.cwd()) not in text
+            assert path.read_text() == text, f"{path} is stale, run `make views`"

@@ -1,14 +1,16 @@
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from cavaz import cli, preamp, size
+from cavaz import cli, preamp, size, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
 TABLES = ROOT / "design" / "gmid"
 PELGROM = ROOT / "design" / "pelgrom.toml"
+DELAYS = ROOT / "design" / "delays.toml"
 LIMITS = ROOT / "signoff" / "azcomp.limits.toml"
 FEASIBLE = ROOT / "tests" / "cases" / "size" / "start.toml"
 
@@ -19,10 +21,10 @@ HOT_MISS_GAIN_DB = 53.0
 
 
 def run(tmp_path, name="out.toml", sizes=FEASIBLE, limits=LIMITS, tables=TABLES, pelgrom=PELGROM, trials=2,
-        jobs=1, search=SLOW, final=CHECK):
+        jobs=1, search=SLOW, final=CHECK, stretches=DELAYS):
     out = tmp_path / name
-    size.size(sizes, out, tables, pelgrom, limits, seed=3, trials=trials, jobs=jobs, search_crossings=search,
-              final_crossings=final, report=lambda text: None)
+    size.size(sizes, out, tables, pelgrom, limits, stretches, seed=3, trials=trials, jobs=jobs,
+              search_crossings=search, final_crossings=final, report=lambda text: None)
     return out
 
 
@@ -51,6 +53,7 @@ def test_same_seed_gives_the_same_file(tmp_path):
     assert (data["generator"], data["seed"], data["trials"]) == ("cavaz size", 3, 2)
     for name in size.STAGES:
         preamp.stage_from_sizes(first, name)
+    assert sizes.load_inputs(first) == sizes.load_inputs(FEASIBLE)
     assert data["mismatch"] == tomllib.loads(DESIGN.read_text())["mismatch"]
     assert size.mismatch_block(text) == size.mismatch_block(DESIGN.read_text())
     assert not list(tmp_path.glob("*.partial"))
@@ -66,8 +69,9 @@ def test_mismatch_block_keeps_comments_and_stops_at_next_table():
 def worst_at(targets, **changes):
     values = {"gain_db": targets.gain_db, "settled": targets.settled, "vn_uvrms": targets.vn_uvrms,
               "offset_sigma_mv": targets.offset_3sigma_mv / 3, "current_ua": targets.current_ua,
-              "tail_headroom_v": targets.headroom_v, "autozero_tau_s": targets.autozero_tau_s,
-              "switch_overdrive_v": targets.overdrive_v, **changes}
+              "tail_headroom_v": targets.headroom_v, "history_error_mv": targets.stored_mv,
+              "powerup_error_mv": targets.stored_mv, "switch_overdrive_v": targets.overdrive_v,
+              "input_switch_overdrive_v": targets.overdrive_v, **changes}
     return {name: preamp.Worst(value, "tt", 27.0, 3.3, 0.0) for name, value in values.items()}
 
 
@@ -78,7 +82,7 @@ def test_targets_carry_the_margins(targets):
     assert targets.area_um2 == pytest.approx(16000.0)
     assert 3 * targets.offset_3sigma_mv / 3 == pytest.approx(1.5)
     assert targets.overdrive_v == pytest.approx(0.32)
-    assert targets.autozero_tau_s == pytest.approx(47e-9 / 5 / 1.15)
+    assert targets.stored_mv == pytest.approx(0.05)
 
 
 def test_design_at_every_target_is_accepted(targets):
@@ -87,7 +91,8 @@ def test_design_at_every_target_is_accepted(targets):
 
 
 STEPS = {"gain_db": -1e-3, "settled": -1e-4, "vn_uvrms": 1e-3, "offset_sigma_mv": 1e-5, "current_ua": 1e-3,
-         "tail_headroom_v": -1e-4, "autozero_tau_s": 1e-13, "switch_overdrive_v": -1e-4}
+         "tail_headroom_v": -1e-4, "history_error_mv": 1e-6, "powerup_error_mv": 1e-6, "switch_overdrive_v": -1e-4,
+         "input_switch_overdrive_v": -1e-4}
 NAMES = {"offset_sigma_mv": "offset_3sigma_mv"}
 
 
@@ -110,11 +115,16 @@ def test_area_just_past_fails(targets):
 
 def figures(**changes):
     return {"gain_db": 60.0, "settled": 0.9, "vn_uvrms": 100.0, "offset_sigma_mv": 0.2, "current_ua": 60.0,
-            "tail_headroom_v": 0.2, "autozero_tau_s": 5e-9, "switch_overdrive_v": 0.4, **changes}
+            "tail_headroom_v": 0.2, "autozero_tau_s": 15e-9, "switch_overdrive_v": 0.4,
+            "input_switch_overdrive_v": 0.4, "history_error_mv": 1e-4, "powerup_error_mv": 1e-3,
+            "keep": [0.1, 0.05, 0.05], **changes}
 
 
 @pytest.mark.parametrize("name, low, high, pick", [("gain_db", 56.0, 58.0, "least"), ("vn_uvrms", 120.0, 150.0, "greatest"),
-                                                   ("switch_overdrive_v", 0.33, 0.36, "least")])
+                                                   ("switch_overdrive_v", 0.33, 0.36, "least"),
+                                                   ("input_switch_overdrive_v", 0.33, 0.36, "least"),
+                                                   ("history_error_mv", 1e-4, 2e-4, "greatest"),
+                                                   ("powerup_error_mv", 1e-3, 2e-3, "greatest")])
 def test_worst_pick_both_orders(name, low, high, pick):
     first, second = ("sf", -40.0, 3.0, -0.05), ("ss", -40.0, 3.0, 0.05)
     expected = (first, low) if pick == "least" else (second, high)
@@ -124,15 +134,17 @@ def test_worst_pick_both_orders(name, low, high, pick):
         assert ((found.corner, found.temp, found.vdd, found.bleed_error), found.value) == expected
 
 
-def test_overdrive_is_judged_at_the_slowest_crossing_only():
-    results = {("sf", -40.0, 3.0, 0.0): figures(switch_overdrive_v=0.35),
-               ("ff", 125.0, 3.6, 0.0): figures(switch_overdrive_v=0.1)}
-    assert size.worst_of(results)["switch_overdrive_v"].value == 0.35
+def test_overdrive_is_judged_at_every_crossing():
+    for order in ((0.35, 0.1), (0.1, 0.35)):
+        results = {("sf", -40.0, 3.0, 0.0): figures(switch_overdrive_v=order[0]),
+                   ("ff", 125.0, 3.6, 0.0): figures(switch_overdrive_v=order[1])}
+        assert size.worst_of(results)["switch_overdrive_v"].value == 0.1
 
 
-def test_missing_slowest_crossing_fails():
-    with pytest.raises(size.SizeError, match="slowest crossing"):
-        size.worst_of({("tt", 27.0, 3.3, 0.0): figures()})
+def test_keep_is_the_greatest_of_each_loop_in_size():
+    for first, second in (([0.1, -0.3, 0.0], [0.2, 0.1, 0.01]), ([0.2, 0.1, 0.01], [0.1, -0.3, 0.0])):
+        results = {("ss", 125.0, 3.0, 0.0): figures(keep=first), ("tt", 27.0, 3.3, 0.0): figures(keep=second)}
+        assert [found.value for found in size.worst_of(results)["keep"]] == [0.2, 0.3, 0.01]
 
 
 def test_crossing_without_operating_point_fails():
@@ -174,6 +186,15 @@ def test_garbled_later_stage_fails(tmp_path):
         run(tmp_path, sizes=path)
 
 
+def test_missing_and_garbled_delays_fail(tmp_path):
+    with pytest.raises(size.SizeError, match="cannot read delays.*not found"):
+        run(tmp_path, stretches=tmp_path / "none.toml")
+    path = tmp_path / "delays.toml"
+    path.write_text(DELAYS.read_text()[:300])
+    with pytest.raises(size.SizeError, match="cannot read delays"):
+        run(tmp_path, stretches=path)
+
+
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(preamp.PreampError, match="make tables"):
         run(tmp_path, tables=tmp_path / "none")
@@ -209,7 +230,7 @@ def test_command_line_reports_the_error(tmp_path, capsys):
 
 def test_current_below_the_fixed_parts_fails(tmp_path):
     limits = limits_with(tmp_path, "max = 100\n", "max = 20\n")
-    with pytest.raises(size.SizeError, match="current target 18 uA is below the 22 uA"):
+    with pytest.raises(size.SizeError, match="current target 18 uA is below the 31 uA"):
         run(tmp_path, limits=limits)
     assert not (tmp_path / "out.toml").exists()
 
@@ -223,7 +244,8 @@ def test_current_too_low_for_the_gain_fails(tmp_path):
 
 def test_no_operating_point_at_a_final_crossing_fails(tmp_path):
     # At 1.0 V the input pair finds no tail node, and the search never sees that crossing.
-    with pytest.raises(size.SizeError, match=r"trial \d+ has no operating point at \('tt', 27.0, 1.0, "):
+    with pytest.raises(size.SizeError, match=r"(trial \d+|the start design) has no operating point at "
+                                             r"\('tt', 27.0, 1.0, "):
         run(tmp_path, final=CHECK + (("tt", 27.0, 1.0),))
     assert not (tmp_path / "out.toml").exists()
 
@@ -234,3 +256,104 @@ def test_miss_outside_the_search_crossings_fails(tmp_path):
     with pytest.raises(size.SizeError, match="misses at the full 3 crossings .*gain_db"):
         run(tmp_path, limits=limits, trials=1)
     assert not (tmp_path / "out.toml").exists()
+
+
+# FROM GM/ID TO DRAWN SIZES
+
+@pytest.fixture(scope="module")
+def tables():
+    return preamp.load_tables(TABLES)
+
+
+def test_pair_rounds_to_the_nearest_width_and_fewest_fingers():
+    assert size.round_pair(40.0) == (5.0, 2, 4)
+    assert size.round_pair(10.0) == (5.0, 1, 2)
+    assert size.round_pair(1.0) == (1.0, 1, 2)
+
+
+@pytest.mark.parametrize("target, expected", [(1.41, 1.0), (1.42, 2.0), (4.47, 4.0), (4.48, 5.0), (0.3, 1.0),
+                                              (9.0, 5.0)])
+def test_single_device_takes_the_nearest_width_either_side(target, expected):
+    # 1.414 and 4.472 um are the geometric means of their neighbours
+    assert size.round_single(target) == expected
+
+
+@pytest.mark.parametrize("target, expected", [(8.0, (4.0, 2)), (20.0, (5.0, 4)), (0.5, (1.0, 1))])
+def test_tail_rounds_to_finger_width_and_count(target, expected):
+    assert size.round_tail(target) == expected
+
+
+@pytest.mark.parametrize("capacitance, units, side", [(2000.0, (2, 1), 22.2), (300.0, (1, 1), 12.0),
+                                                      (4000.0, (2, 2), 22.2), (9000.0, (3, 2), 27.2)])
+def test_cap_array_against_hand_calculation(capacitance, units, side):
+    found = size.cap_array(capacitance)
+    assert (found["units_x"], found["units_y"]) == units
+    assert found["unit_w_um"] == pytest.approx(side, abs=0.2)
+    area, perimeter = preamp.MIM["typical"]
+    built = found["units_x"] * found["units_y"] * (area * side ** 2 + perimeter * 4 * side) * 1e15
+    assert built == pytest.approx(capacitance, rel=0.03)
+
+
+def test_cap_array_past_the_largest_fails():
+    with pytest.raises(size.Unreachable, match="more than"):
+        size.cap_array(40000.0)
+
+
+def test_unreachable_gm_id_fails(tables):
+    with pytest.raises(size.Unreachable, match="input gm/ID 40"):
+        size.density(tables, "input", 40.0, 1.0)
+
+
+CHOICE = {"tail_current_ua": 24.0, "bleed_fraction": 0.8, "switch.w_um": 1.0, "coupling.c_ff": 2000.0,
+          "input.gm_id": 18.0, "input.l_um": 1.0, "diode.gm_id": 8.0, "diode.l_um": 2.0,
+          "bleeder.gm_id": 6.0, "bleeder.l_um": 4.0, "tail.gm_id": 8.0, "tail.l_um": 2.0}
+
+
+def test_drawn_stage_holds_its_gm_id(tables, tmp_path):
+    table = size.drawn_stage(tables, CHOICE)
+    path = tmp_path / "stage.toml"
+    path.write_text(size.stage_text("stage1", {**table, "load_ff": 70.0}))
+    assert sizes.load(path, "stage1").values["input"] == table["input"]
+
+    # read back at the drawn width: the pair's current density gives gm/ID near the choice
+    width = table["input"]["finger_w_um"]
+    total = width * table["input"]["fingers_per_unit"] * table["input"]["units_per_side"]
+    density = 12e-6 / total
+    curve = tables.nfet["tt"].width(width)
+    vgs = size.preamp.solve(lambda v: curve.value("id_w", 1.0, v, 1.0, 0.75, 27.0) - density, 0.1, 3.0, "pair")
+    assert curve.value("gm_id", 1.0, vgs, 1.0, 0.75, 27.0) == pytest.approx(18.0, rel=0.1)
+
+
+# THE COMMITTED DESIGN
+
+@pytest.fixture(scope="module")
+def committed(tables):
+    pelgrom = preamp.load_pelgrom(PELGROM)
+    stretches = size.delays.load(DELAYS)
+    start = size.read_start(DESIGN)
+    evaluator = size.Evaluator(tables, pelgrom, stretches, jobs=2)
+    try:
+        loaded, results = evaluator.run(*start, size.ALL_CROSSINGS)
+    finally:
+        evaluator.close()
+    return start, loaded, results
+
+
+def test_committed_design_comes_from_the_optimiser():
+    data = tomllib.loads(DESIGN.read_text())
+    assert (data["generator"], data["seed"], data["trials"]) == ("cavaz size", size.SEED, size.TRIALS)
+    assert DESIGN.read_text().startswith("# Written by `cavaz size` (optuna TPE, seed 1, 400 trials, trial ")
+
+
+def test_committed_design_holds_every_target(committed, targets):
+    start, loaded, results = committed
+    assert [table["load_ff"] for table in loaded] == [sizes.load(DESIGN, name)["load_ff"] for name in size.STAGES]
+    worst = size.worst_of(results)
+    area = size.design_area(loaded, start[1])
+    assert all(value <= 0 for value in size.violations(worst, area, targets).values())
+    preamp.check_limits(worst)
+
+    # the header states the model's worst figures
+    text = DESIGN.read_text()
+    for label, value, *_ in size.figure_rows(worst, targets):
+        assert re.search(rf"^#   {re.escape(label)} +{re.escape(value)} ", text, re.M), label

@@ -6,7 +6,8 @@ import pytest
 
 from cavaz import netlist, sizes
 
-DESIGN = Path("design/azcomp.toml")
+DESIGN = Path("tests/cases/preamp/stage1_first.toml")     # edited copies stay valid as the design moves
+SIZED = Path("design/azcomp.toml")
 
 
 def write(tmp_path, text):
@@ -84,9 +85,15 @@ def test_netlist_devices_follow_sizes():
     assert "m=" not in text.lower()
 
 
-@pytest.mark.parametrize("deck", ["benches/stage1_ac.sp", "benches/stage1_overload.sp"])
+def test_sized_design_loads():
+    assert [sizes.load(SIZED, name)["input"]["l_um"] > 0 for name in ("stage1", "stage2", "stage3")] == [True] * 3
+    assert sizes.load_inputs(SIZED)["n_fingers"] >= 1
+
+
+@pytest.mark.parametrize("deck", ["benches/stage1_ac.sp", "benches/stage1_overload.sp", "doc/stage1_handcalc.sp",
+                                  "doc/stage1_sampled_noise.sp", "doc/stage1_autozero_step.sp"])
 def test_bench_bias_copies_stage_devices(deck):
-    stage = tomllib.loads(DESIGN.read_text())["stage1"]
+    stage = tomllib.loads(SIZED.read_text())["stage1"]
     bench = Path(deck).read_text()
     tail = re.findall(r"^XNB\d+ vbn vbn vss vss \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
     assert len(tail) == stage["tail"]["fingers"]
@@ -96,6 +103,11 @@ def test_bench_bias_copies_stage_devices(deck):
     current = re.search(r"^Ibp vbp vss ([\d.]+)u", bench, re.M)
     half_tail = stage["tail_current_ua"] / 2
     assert float(current[1]) == pytest.approx(stage["bleed_fraction"] * half_tail)
+    assert float(re.search(r"^Ibn vdd vbn ([\d.]+)u", bench, re.M)[1]) == stage["tail_current_ua"]
+    loads = re.findall(r"^Cld[pn] out[pn] vss ([\d.]+)f", bench, re.M)
+    assert [float(load) for load in loads] == [stage["load_ff"]] * 2
+    fingers = stage["input"]["fingers_per_unit"] * stage["input"]["units_per_side"]
+    assert all(int(count) == fingers for count in re.findall(r"^let \w+ = (\d+) \* @m\.xdut\.xma0", bench, re.M))
 
 
 # MISMATCH PAIRS
@@ -123,3 +135,30 @@ def test_pair_netlist_follows_sizes():
     fingers = pairs[0]["fingers_per_unit"] * pairs[0]["units_per_side"]
     assert len(re.findall(r"^XMA\d+ da ga s vss ", text, re.M)) == fingers
     assert len(re.findall(r"^XMB\d+ db gb s vss ", text, re.M)) == fingers
+
+
+# INPUT GATES
+INPUTS = "[inputs]\nfinger_w_um = 5.0\nl_um = 0.5\nn_fingers = 2\np_fingers = 3\n"
+
+
+def test_inputs_load(tmp_path):
+    path = write(tmp_path, DESIGN.read_text() + "\n" + INPUTS)
+    assert sizes.load_inputs(path) == {"finger_w_um": 5.0, "l_um": 0.5, "n_fingers": 2, "p_fingers": 3}
+
+
+def test_file_without_inputs_gives_none():
+    assert sizes.load_inputs(DESIGN) is None
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("n_fingers = 2", "n_fingers = 0", "n_fingers must be a positive integer"),
+    ("p_fingers = 3", "p_fingers = 1.5", "p_fingers must be a positive integer"),
+    ("finger_w_um = 5.0", "finger_w_um = 4.5", "not one of the device tables' widths"),
+    ("l_um = 0.5", "l_um = 0.49", "below the kit's 0.5 um"),
+    ("l_um = 0.5", 'l_um = "0.5"', "l_um must be a positive number"),
+    ("p_fingers = 3", "p_fingers = 3\nfingers = 2", "unknown keys fingers"),
+])
+def test_garbled_inputs_fail(tmp_path, old, new, message):
+    path = write(tmp_path, DESIGN.read_text() + "\n" + INPUTS.replace(old, new))
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.load_inputs(path)

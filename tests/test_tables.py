@@ -481,3 +481,21 @@ def test_noise_just_past_saturation_margin_fails_to_keep():
 def test_negative_noise_in_saturation_fails():
     with pytest.raises(tables.TablesError, match="white noise not positive in saturation"):
         noise_case(-1e-24, 0.2)
+
+
+# INTERPOLATION
+
+def test_four_node_pchip_matches_scipy():
+    from scipy.interpolate import PchipInterpolator
+
+    rng = np.random.default_rng(7)
+    for case in range(400):
+        axis = np.sort(rng.uniform(0.0, 5.0, 4)) + np.arange(4) * 0.01
+        data = rng.normal(size=(4, 3))
+        if case % 3 == 0:
+            data = np.cumsum(np.abs(data), axis=0)
+        if case % 5 == 0:
+            data[2] = data[1]
+        point = rng.uniform(axis[0], axis[3])
+        assert np.allclose(gmid.pchip4(axis, data, point), PchipInterpolator(axis, data, axis=0)(point),
+                           rtol=1e-12, atol=1e-12)

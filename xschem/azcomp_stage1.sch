@@ -24,11 +24,11 @@ C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA0
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMA0g lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMA0s lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMA0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MA1
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -54,11 +54,11 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=lMA1g lab=gp}
 C {devices/lab_pin.sym} 180 30 0 1 {name=lMA1s lab=tail}
 C {devices/lab_pin.sym} 180 0 0 1 {name=lMA1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=MA2
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -69,11 +69,11 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=lMA2g lab=gp}
 C {devices/lab_pin.sym} 340 30 0 1 {name=lMA2s lab=tail}
 C {devices/lab_pin.sym} 340 0 0 1 {name=lMA2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MA3
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -84,11 +84,11 @@ C {devices/lab_pin.sym} 460 0 0 0 {name=lMA3g lab=gp}
 C {devices/lab_pin.sym} 500 30 0 1 {name=lMA3s lab=tail}
 C {devices/lab_pin.sym} 500 0 0 1 {name=lMA3b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=MA4
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -99,11 +99,11 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=lMA4g lab=gp}
 C {devices/lab_pin.sym} 660 30 0 1 {name=lMA4s lab=tail}
 C {devices/lab_pin.sym} 660 0 0 1 {name=lMA4b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MA5
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -113,42 +113,12 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=lMA5d lab=outn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=lMA5g lab=gp}
 C {devices/lab_pin.sym} 820 30 0 1 {name=lMA5s lab=tail}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lMA5b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=MA6
-W=5.0
-L=1.0
-nf=1
-mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 -30 0 1 {name=lMA6d lab=outn}
-C {devices/lab_pin.sym} 940 0 0 0 {name=lMA6g lab=gp}
-C {devices/lab_pin.sym} 980 30 0 1 {name=lMA6s lab=tail}
-C {devices/lab_pin.sym} 980 0 0 1 {name=lMA6b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 0 0 0 {name=MA7
-W=5.0
-L=1.0
-nf=1
-mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 -30 0 1 {name=lMA7d lab=outn}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=lMA7g lab=gp}
-C {devices/lab_pin.sym} 1140 30 0 1 {name=lMA7s lab=tail}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=lMA7b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MB0
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -159,11 +129,11 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=lMB0g lab=gn}
 C {devices/lab_pin.sym} 20 190 0 1 {name=lMB0s lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=lMB0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 160 0 0 {name=MB1
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -174,11 +144,11 @@ C {devices/lab_pin.sym} 140 160 0 0 {name=lMB1g lab=gn}
 C {devices/lab_pin.sym} 180 190 0 1 {name=lMB1s lab=tail}
 C {devices/lab_pin.sym} 180 160 0 1 {name=lMB1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 160 0 0 {name=MB2
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -189,11 +159,11 @@ C {devices/lab_pin.sym} 300 160 0 0 {name=lMB2g lab=gn}
 C {devices/lab_pin.sym} 340 190 0 1 {name=lMB2s lab=tail}
 C {devices/lab_pin.sym} 340 160 0 1 {name=lMB2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 160 0 0 {name=MB3
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -204,11 +174,11 @@ C {devices/lab_pin.sym} 460 160 0 0 {name=lMB3g lab=gn}
 C {devices/lab_pin.sym} 500 190 0 1 {name=lMB3s lab=tail}
 C {devices/lab_pin.sym} 500 160 0 1 {name=lMB3b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 160 0 0 {name=MB4
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -219,11 +189,11 @@ C {devices/lab_pin.sym} 620 160 0 0 {name=lMB4g lab=gn}
 C {devices/lab_pin.sym} 660 190 0 1 {name=lMB4s lab=tail}
 C {devices/lab_pin.sym} 660 160 0 1 {name=lMB4b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 160 0 0 {name=MB5
-W=5.0
+W=3.0
 L=1.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -233,36 +203,6 @@ C {devices/lab_pin.sym} 820 130 0 1 {name=lMB5d lab=outp}
 C {devices/lab_pin.sym} 780 160 0 0 {name=lMB5g lab=gn}
 C {devices/lab_pin.sym} 820 190 0 1 {name=lMB5s lab=tail}
 C {devices/lab_pin.sym} 820 160 0 1 {name=lMB5b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 160 0 0 {name=MB6
-W=5.0
-L=1.0
-nf=1
-mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 130 0 1 {name=lMB6d lab=outp}
-C {devices/lab_pin.sym} 940 160 0 0 {name=lMB6g lab=gn}
-C {devices/lab_pin.sym} 980 190 0 1 {name=lMB6s lab=tail}
-C {devices/lab_pin.sym} 980 160 0 1 {name=lMB6b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 160 0 0 {name=MB7
-W=5.0
-L=1.0
-nf=1
-mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 130 0 1 {name=lMB7d lab=outp}
-C {devices/lab_pin.sym} 1100 160 0 0 {name=lMB7g lab=gn}
-C {devices/lab_pin.sym} 1140 190 0 1 {name=lMB7s lab=tail}
-C {devices/lab_pin.sym} 1140 160 0 1 {name=lMB7b lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
 W=4.0
@@ -294,6 +234,36 @@ C {devices/lab_pin.sym} 180 370 0 1 {name=lMT1d lab=tail}
 C {devices/lab_pin.sym} 140 400 0 0 {name=lMT1g lab=vbn}
 C {devices/lab_pin.sym} 180 430 0 1 {name=lMT1s lab=vss}
 C {devices/lab_pin.sym} 180 400 0 1 {name=lMT1b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 400 0 0 {name=MT2
+W=4.0
+L=2.0
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 370 0 1 {name=lMT2d lab=tail}
+C {devices/lab_pin.sym} 300 400 0 0 {name=lMT2g lab=vbn}
+C {devices/lab_pin.sym} 340 430 0 1 {name=lMT2s lab=vss}
+C {devices/lab_pin.sym} 340 400 0 1 {name=lMT2b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 400 0 0 {name=MT3
+W=4.0
+L=2.0
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 370 0 1 {name=lMT3d lab=tail}
+C {devices/lab_pin.sym} 460 400 0 0 {name=lMT3g lab=vbn}
+C {devices/lab_pin.sym} 500 430 0 1 {name=lMT3s lab=vss}
+C {devices/lab_pin.sym} 500 400 0 1 {name=lMT3b lab=vss}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 640 0 0 {name=MDN
 W=2.0
@@ -326,11 +296,11 @@ C {devices/lab_pin.sym} 140 640 0 0 {name=lMDPg lab=outp}
 C {devices/lab_pin.sym} 180 610 0 1 {name=lMDPs lab=vdd}
 C {devices/lab_pin.sym} 180 640 0 1 {name=lMDPb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 640 0 0 {name=MBN
-W=3.0
+W=5.0
 L=4.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -341,11 +311,11 @@ C {devices/lab_pin.sym} 300 640 0 0 {name=lMBNg lab=vbp}
 C {devices/lab_pin.sym} 340 610 0 1 {name=lMBNs lab=vdd}
 C {devices/lab_pin.sym} 340 640 0 1 {name=lMBNb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 640 0 0 {name=MBP
-W=3.0
+W=5.0
 L=4.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -357,11 +327,11 @@ C {devices/lab_pin.sym} 500 610 0 1 {name=lMBPs lab=vdd}
 C {devices/lab_pin.sym} 500 640 0 1 {name=lMBPb lab=vdd}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=SA
-W=1.0
+W=2.0
 L=0.5
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -372,11 +342,11 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=lSAg lab=azb}
 C {devices/lab_pin.sym} 20 850 0 1 {name=lSAs lab=outn}
 C {devices/lab_pin.sym} 20 880 0 1 {name=lSAb lab=outn}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 880 0 0 {name=SB
-W=1.0
+W=2.0
 L=0.5
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -388,8 +358,8 @@ C {devices/lab_pin.sym} 180 850 0 1 {name=lSBs lab=outp}
 C {devices/lab_pin.sym} 180 880 0 1 {name=lSBb lab=outp}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C1P0
-W=15.6
-L=15.6
+W=23.6
+L=23.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -397,35 +367,17 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1090 0 1 {name=lC1P0t lab=gp}
 C {devices/lab_pin.sym} 0 1150 0 1 {name=lC1P0b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1120 0 0 {name=C1P1
-W=15.6
-L=15.6
+W=23.6
+L=23.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 160 1090 0 1 {name=lC1P1t lab=gp}
 C {devices/lab_pin.sym} 160 1150 0 1 {name=lC1P1b lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1120 0 0 {name=C1P2
-W=15.6
-L=15.6
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1090 0 1 {name=lC1P2t lab=gp}
-C {devices/lab_pin.sym} 320 1150 0 1 {name=lC1P2b lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1120 0 0 {name=C1P3
-W=15.6
-L=15.6
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 1090 0 1 {name=lC1P3t lab=gp}
-C {devices/lab_pin.sym} 480 1150 0 1 {name=lC1P3b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1280 0 0 {name=C1N0
-W=15.6
-L=15.6
+W=23.6
+L=23.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -433,29 +385,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1250 0 1 {name=lC1N0t lab=gn}
 C {devices/lab_pin.sym} 0 1310 0 1 {name=lC1N0b lab=inn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1280 0 0 {name=C1N1
-W=15.6
-L=15.6
+W=23.6
+L=23.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 160 1250 0 1 {name=lC1N1t lab=gn}
 C {devices/lab_pin.sym} 160 1310 0 1 {name=lC1N1b lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1280 0 0 {name=C1N2
-W=15.6
-L=15.6
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1250 0 1 {name=lC1N2t lab=gn}
-C {devices/lab_pin.sym} 320 1310 0 1 {name=lC1N2b lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1280 0 0 {name=C1N3
-W=15.6
-L=15.6
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 1250 0 1 {name=lC1N3t lab=gn}
-C {devices/lab_pin.sym} 480 1310 0 1 {name=lC1N3b lab=inn}

@@ -213,11 +213,18 @@ class Stage1Layout:
         tcl.wire("metal3", self.x_t, y_rail, self.x_t, self.t_line, M3)
 
         # sources to the ring
+        # An inner source would cross a drain column on metal1, so it runs on metal2.
         for number, col in enumerate(columns):
             if number % 2 == 0:
                 strip = ring_left if col.cx < x0 else ring_right
                 y = col.cy
-                tcl.rect("metal1", min(strip.x1, col.x1), y - 0.25, max(strip.x2, col.x2), y + 0.25)
+                outer = number == 0 if strip is ring_left else number == len(columns) - 1
+                if outer:
+                    tcl.rect("metal1", min(strip.x1, col.x1), y - 0.25, max(strip.x2, col.x2), y + 0.25)
+                else:
+                    tcl.via1(col.cx, y)
+                    tcl.wire("metal2", col.cx, y, strip.cx, y, M2)
+                    tcl.via1(strip.cx, y)
                 tcl.mcon(strip.cx, y)
         # ring up to the pair's ring
         tcl.mcon(ring_left.cx, ring_top.cy)

@@ -1,15 +1,17 @@
-# Stages for the first trial of `cavaz size` in tests/test_size.py. Written by
-#   size.size(START, OUT, "design/gmid", "design/pelgrom.toml", "signoff/azcomp.limits.toml", seed=1,
-#             trials=400, jobs=6, search_crossings=THREE, final_crossings=THREE)
-# (trial 394 chosen), where THREE are the tests' crossings (ss and sf at -40 C and 3.0 V, ff at 125 C
-# and 3.3 V) and START is the earlier hand-set version of this file with its diodes and bleeders moved
-# onto the device tables' widths (3.5 to 4 um, 1.5 to 1 um). They hold every target at those three
-# crossings, with 55.2 dB of gain at the hot one and 61.3 dB at the cold ones, and not at all 45.
+# Three-stage start for tests/test_size.py, a copy of the hand-set design/size_start.toml of
+# the same commit. It holds every target at the tests' three crossings (ss and sf at -40 C and
+# 3.0 V, ff at 125 C and 3.3 V), with 61.8 dB of gain cold and 55.7 dB hot.
+
+[inputs]                        # transmission gate of each C1 plate
+finger_w_um = 5.0
+l_um = 0.5
+n_fingers = 2
+p_fingers = 2
 
 [stage1]
-tail_current_ua = 39.0
-bleed_fraction = 0.83
-load_ff = 97.0
+tail_current_ua = 24
+bleed_fraction = 0.82
+load_ff = 70.0
 
 [stage1.input]
 finger_w_um = 5.0
@@ -18,36 +20,36 @@ fingers_per_unit = 2
 units_per_side = 4
 
 [stage1.diode]
-w_um = 4.0
+w_um = 2.0
 l_um = 2.0
 
 [stage1.bleeder]
-w_um = 4.0
+w_um = 5.0
 l_um = 4.0
 
 [stage1.tail]
 finger_w_um = 4.0
-l_um = 0.5
-fingers = 2
+l_um = 2.0
+fingers = 4
 
 [stage1.switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage1.coupling]
-unit_w_um = 15.6
-unit_l_um = 15.6
-units_x = 3
+unit_w_um = 24.4
+unit_l_um = 24.4
+units_x = 2
 units_y = 1
 
 [stage2]
-tail_current_ua = 12.0
-bleed_fraction = 0.87
-load_ff = 71.0
+tail_current_ua = 16
+bleed_fraction = 0.83
+load_ff = 70.0
 
 [stage2.input]
-finger_w_um = 3.0
-l_um = 0.6
+finger_w_um = 2.0
+l_um = 0.5
 fingers_per_unit = 1
 units_per_side = 2
 
@@ -56,32 +58,32 @@ w_um = 1.0
 l_um = 2.0
 
 [stage2.bleeder]
-w_um = 2.0
-l_um = 1.0
+w_um = 5.0
+l_um = 4.0
 
 [stage2.tail]
-finger_w_um = 2.0
-l_um = 4.0
-fingers = 3
+finger_w_um = 3.0
+l_um = 1.0
+fingers = 2
 
 [stage2.switch]
-w_um = 3.0
+w_um = 1.0
 l_um = 0.5
 
 [stage2.coupling]
-unit_w_um = 11.8
-unit_l_um = 11.8
+unit_w_um = 12.0
+unit_l_um = 12.0
 units_x = 1
-units_y = 2
+units_y = 1
 
 [stage3]
-tail_current_ua = 10.5
-bleed_fraction = 0.84
+tail_current_ua = 16
+bleed_fraction = 0.83
 load_ff = 30.0
 
 [stage3.input]
 finger_w_um = 2.0
-l_um = 0.8
+l_um = 0.5
 fingers_per_unit = 1
 units_per_side = 2
 
@@ -90,21 +92,21 @@ w_um = 1.0
 l_um = 2.0
 
 [stage3.bleeder]
-w_um = 4.0
+w_um = 5.0
 l_um = 4.0
 
 [stage3.tail]
-finger_w_um = 2.0
-l_um = 2.0
+finger_w_um = 3.0
+l_um = 1.0
 fingers = 2
 
 [stage3.switch]
-w_um = 3.0
+w_um = 1.0
 l_um = 0.5
 
 [stage3.coupling]
-unit_w_um = 9.6
-unit_l_um = 9.6
+unit_w_um = 12.0
+unit_l_um = 12.0
 units_x = 1
 units_y = 1
 

@@ -1,4 +1,4 @@
-* {{ cell }}: stage 1 of the azcomp preamplifier, written by `cavaz build` from {{ source }}
+* {{ cell }}: stage {{ number }} of the azcomp preamplifier, written by `cavaz build` from {{ source }}
 {% from "junctions.j2" import junctions -%}
 .subckt {{ cell }} inp inn outp outn azb vbn vbp vdd vss
 

@@ -25,8 +25,10 @@ make test    # the test command; CI calls it
 `make` creates `.venv` and installs the Python packages into it on first use.
 The design-time runs are apart and their results are committed or rebuilt on
 demand: `make tables` (device tables, about 4 minutes with two runs at a time) and
-`make pelgrom` (mismatch Monte Carlo, 120 s with four). `make handcalc` prints
-the operating point behind the stage 1 hand calculation.
+`make pelgrom` (mismatch Monte Carlo, 120 s with four), `make delays` (gate
+delay at every crossing, 2 minutes with two runs) and `make size` (the
+optimiser, 6.5 minutes with six processes). `make handcalc` prints the
+operating point behind the stage 1 hand calculation.
 `.ci/run` installs the distribution packages it needs (make, patch), calls
 `make build` and `make test`, runs `signoff run signoff/azcomp.toml` whole,
 prints `signoff/pending` and fails when sign-off fails.
@@ -39,7 +41,7 @@ prints `signoff/pending` and fails when sign-off fails.
 | Magic 8.3 | layout generation in batch, extraction |
 | Netgen | LVS, through `signoff` |
 | KLayout (and its Python module) | the kit's DRC deck, `cavaz ringcheck` |
-| xschem | schematic and symbol views (later step) |
+| xschem | schematic and symbol views |
 | OpenVAF | the Verilog-A view (later step) |
 | Icarus Verilog | the de-skewer reference (later step) |
 | `signoff` | the project's sign-off; a design is signed off only when its last line reads `SIGNOFF PASS` |
@@ -51,12 +53,13 @@ plots (the `plot` extra). All are served by PyPI here.
 ## Stage 1
 
 `azcomp_stage1` is the first of the three gain stages. The NMOS input pair is
-drawn as an ABBA over BAAB array of two-finger units with a dummy at each row
-end, inside a P+ guard ring tied to `vss`. Each side has a PMOS diode load and
-a PMOS bleeder that takes 80% of the half-tail current. Each PMOS auto-zero
-switch sits in its own n-well tied to the output it closes onto, so that the
-coupled gate has a DC path to its drain in the compare state. The 2 pF coupling
-capacitors are 2 by 2 arrays of MIM units, bottom plate on the driven side.
+drawn as an ABBA over BAAB array of three-finger units (3/1 um fingers, six a
+side) with a dummy at each row end, inside a P+ guard ring tied to `vss`. Each
+side has a PMOS diode load and a PMOS bleeder that takes 88% of the half-tail
+current. Each PMOS auto-zero switch sits in its own n-well tied to the output
+it closes onto, so that the coupled gate has a DC path to its drain in the
+compare state. The 2.26 pF coupling capacitors are 2 by 1 arrays of 23.6 um MIM
+units, bottom plate on the driven side.
 
 | port | function |
 |---|---|
@@ -66,51 +69,55 @@ capacitors are 2 by 2 arrays of MIM units, bottom plate on the driven side.
 | `vbn`, `vbp` | tail and bleeder bias gates |
 | `vdd`, `vss` | supplies; `vss` is the guard ring and substrate tap |
 
-The sizes are in `design/azcomp.toml`. They follow the stage 1 column of the
-plan's budget, except the diode load, which is W/L = 2/2 so that the stage
-holds its share of the gain budget at 125 C.
+The sizes of all three stages and of the input gates are in
+`design/azcomp.toml`, written by `cavaz size` (below). Stages 2 and 3 are
+netlisted with their xschem views and not yet drawn.
 
 ### Results
 
 From `signoff run signoff/azcomp.toml` on the extracted cell, 45 points (five
-process corners, -40/27/125 C, 3.0/3.3/3.6 V):
+process corners, -40/27/125 C, 3.0/3.3/3.6 V), run on the tree that brought in
+the sized `design/azcomp.toml`:
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
-| `stage1_gain` | at least 19.1 dB | 21.34 dB | ff, 125 C, 3.0 V | 21.34 to 23.88 dB |
-| `stage1_gate_dc` | at most 10 mV | 0.0041 mV | fs, 125 C, 3.0 V | 0.00007 to 0.0041 mV |
-| `stage1_overload` (30 points) | within 0.1 mV | -39.2 mV | ss, 125 C, 3.0 V | -39.2 to -1.5 mV, missed |
+| `stage1_gain` | at least 19.1 dB | 22.15 dB | ff, 125 C, 3.0 V | 22.15 to 25.10 dB |
+| `stage1_gate_dc` | at most 10 mV | 0.0062 mV | ff, 125 C, 3.6 V | 0.00008 to 0.0062 mV |
+| `stage1_overload` (30 points) | within 0.1 mV | -37.6 mV | ss, 125 C, 3.0 V | -37.6 to -3.4 mV, missed |
 
 `stage1_overload` is a row of our own, for a case of the second review of the
-plan. A 0.9 V input lifts the coupled gate 0.7 V above its drain, the switch's
+plan. A 0.9 V input lifts the coupled gate well above its drain, the switch's
 gate-side junction to its well on the output conducts, and the next auto-zero
-phase does not restore the lost charge. The row stays open. Switching the
-wells to `vdd` in compare removes most of the error, and the rest needs a
-faster auto-zero loop or an output reset before the switches close
-(`doc/design_review.rst`, second review, case 2).
+phase does not restore the lost charge. The row stays open until the stage
+has its switched wells and output equaliser (`doc/design_review.rst`, second
+review, case 2).
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
 times a coupling factor of 0.90. DRC (the kit's KLayout deck and Magic's full
-rules), LVS and extraction pass, and the cell covers 5,747 um2.
+rules), LVS and extraction pass, and the cell covers 6,940 um2. Stage 1 as
+first drawn (24 uA, eight 5/1 um fingers a side, 2 pF) held 21.34 to 23.88 dB
+and covered 5,747 um2. Its sizes are kept in
+`tests/cases/preamp/stage1_first.toml`, because the gate wiring fit and the
+model's first comparisons were made on it.
 
 The gain at tt, 27 C, 3.3 V was compared with a hand calculation from the
 operating point printed by `make handcalc` (schematic netlist):
 
 | quantity | value |
 |---|---|
-| gm of the input side (8 fingers) | 217.8 uS |
-| gm of the diode | 12.49 uS |
-| gds of input side, diode and bleeder | 0.449, 0.098, 0.189 uS |
-| stage gain gm / (gm_diode + gds) | 16.47 (24.33 dB) |
-| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.866 (-1.25 dB) |
-| hand result | 23.09 dB |
-| `.ac`, schematic netlist | 23.06 dB |
-| `.ac`, extracted netlist (`stage1_ac`) | 22.79 dB |
+| gm of the input side (6 fingers) | 183.8 uS |
+| gm of the diode | 9.78 uS |
+| gds of input side, diode and bleeder | 0.839, 0.066, 0.205 uS |
+| stage gain gm / (gm_diode + gds) | 16.88 (24.55 dB) |
+| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.941 (-0.52 dB) |
+| hand result | 24.02 dB |
+| `.ac`, schematic netlist | 23.96 dB |
+| `.ac`, extracted netlist (`stage1_ac`) | 23.74 dB |
 
-C1 is 1.994 pF from the kit's MIM area and perimeter figures. The operating
-point gives Cgs + Cgb = 74 fF and the overlap capacitances separately
-(Cgso = 12.8 fF, Cgdo = 12.6 fF for the eight fingers), so the gate carries
-87 fF plus 12.6 fF times 17.5. The extracted cell reads 0.3 dB lower, mostly
+C1 is 2.264 pF from the kit's MIM area and perimeter figures. The operating
+point gives Cgs + Cgb = 33.7 fF and the overlap capacitances separately
+(Cgso = 5.8 fF, Cgdo = 5.7 fF for the six fingers), so the gate carries
+39.5 fF plus 5.7 fF times 17.9. The extracted cell reads 0.2 dB lower, mostly
 from wiring capacitance on the coupled gates.
 
 ## Device tables and mismatch
@@ -156,30 +163,31 @@ W*L = 40 um2, like stage 1) reads 1.87 mV extracted against 1.79 mV from its
 schematic. `doc/pelgrom.md` has the method, the per-size sigmas and the hand
 calculation.
 
-## Design equations
+## Design equations and sizing
 
 `cavaz/preamp.py` holds the three-stage model as plain functions of the sizes,
-the tables and the Pelgrom fit, evaluated at the worst of 45 crossings with the
-bleed error held explicitly. It reads each device at its own finger width and
-carries the coupled gates' wiring from the extracted stage 1. On stage 1 it
-gives 22.89 dB at tt against 22.79 dB from the extracted cell, and 21.51 dB
-at the cell's worst crossing (ff, 125 C, 3.0 V) against 21.34 dB, and every gm,
-gds and the output level within 1.1% of the `make handcalc` operating point.
-Stage 1 as sized now misses one of the plan's own rules, the auto-zero
-settling, which stands in `signoff/pending`. `doc/preamp.md` gives the
-figures, the same figures from the earlier 10 um tables, and what the model
-leaves out.
+the tables, the Pelgrom fit and the gate delays, evaluated at the worst of 45
+crossings with the bleed error held explicitly. It reads each device at its own
+finger width, carries the coupled gates' wiring from the extracted stage 1, the
+input transmission gates from the tables, and the auto-zero phase as one
+linear network of the whole chain. The auto-zero rule is judged as the error
+stored after three same-sign full-scale phases and after a 10 mV start in five
+periods, with the release times stretched by the crossing's gate delay
+(`cavaz delays`, an inverter chain in ngspice at every crossing, 1.43 times tt
+at ss, 125 C, 3.0 V). On the sized stage 1 the model gives 24.00 dB at tt
+against 23.74 dB from the extracted cell, and 22.50 dB at its worst crossing
+(ff, 125 C, 3.0 V) against 22.15 dB. `doc/preamp.md` gives the figures, the
+checks against ngspice and what the model leaves out.
 
-`cavaz size` searches the three stages with optuna (TPE, seed 1, 400 trials by
-default) against the locked rows with named margins (`doc/size.md`), taking
-every width and length from the tables' grid. With each device read at its
-own width and the gate wiring carried, it finds no feasible design in 400
-trials from the hand-set three-stage start, which misses gain, settling and
-the auto-zero time constant at the 45 crossings, so `design/azcomp.toml` is
-still set by hand. `cavaz build`
-also writes the xschem schematic and symbol of stage 1 to `build/xschem/`;
-the committed copies in `xschem/` are held equal by signoff's `rebuilt` check
-(`make views` refreshes them), and a test netlists the schematic back with
+`cavaz size` (`make size`) searches the stages in gm/ID terms with optuna
+(TPE, seed 1, 400 trials), from the hand-set start in `design/size_start.toml`,
+against the locked rows with named margins (`doc/size.md`). Stages 2 and 3
+are searched as one. The committed `design/azcomp.toml` is trial 377 of that
+run: 55.45 dB, 0.80 settled at 40 ns, 136 uVrms and 77.5 uA at their worst
+crossings, and 12,696 um2, before extraction. `cavaz build` writes the SPICE
+netlist and the xschem schematic and symbol of every stage to `build/`. The
+committed views in `xschem/` are held equal by signoff's `rebuilt` check
+(`make views` refreshes them), and a test netlists each schematic back with
 xschem and compares it with the written SPICE netlist device by device.
 
 ## CI budget

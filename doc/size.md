@@ -1,25 +1,50 @@
 # Sizing the three stages
 
-`cavaz size` chooses the sizes of the three preamplifier stages with optuna's TPE sampler (fixed
-seed, fixed number of trials, both written into the output) on the model of `cavaz/preamp.py`. For
-each stage it draws the tail current, `k_b`, the input pair (finger width, L, fingers per unit, units
-per side), the diode, the bleeder, the tail device, the auto-zero switch width and the MIM unit array.
-The switch stays at the kit's 0.5 um length, and every width and L is taken on the tables' grid,
-because the model reads each device at its own finger width and refuses any other.
+`cavaz size` chooses the sizes of the three preamplifier stages and the input transmission gates
+with optuna's TPE sampler (fixed seed, fixed number of trials, both written into the output) on the
+model of `cavaz/preamp.py`, and writes `design/azcomp.toml`. The build never reruns it.
+
+## Search variables
+
+Each device is drawn in gm/ID terms. A trial picks, for each stage, the tail current, `k_b`, the
+coupling capacitance, the auto-zero switch width, and a gm/ID and an L for the input pair, the diode,
+the bleeder and the tail. The width of each device follows from the table's current density at
+that gm/ID and L, read at tt, 27 C, at a fixed bias:
+
+| device | table width | VDS | VSB | gm/ID range | lengths |
+|---|---|---|---|---|---|
+| input pair | 5 um | 1.0 V | 0.75 V | 8 to 24 | 0.5, 0.6, 0.8, 1, 2 um |
+| diode | 2 um | 1.0 V | 0 | 3 to 14 | 0.5, 0.8, 1, 2, 4, 8 um |
+| bleeder | 2 um | 1.0 V | 0 | 3 to 12 | the same |
+| tail | 5 um | 0.6 V | 0 | 3 to 14 | the same |
+
+The width is then rounded onto what the generator draws and the tables hold. The pair takes finger
+widths of 1 to 5 um, 1 to 4 fingers a unit and 2 or 4 units a side (the fewest fingers on a tie),
+the tail 1 to 4 fingers, and the diode and bleeder one device of 1 to 5 um. A target beyond 5 um is
+drawn at 5 um, so such a device runs at a lower gm/ID than chosen. The capacitance becomes the
+fewest MIM units of at most 30 um a side (1 x 1 up to 4 x 4) on a 0.2 um grid. The rounded design
+is what the model evaluates. A gm/ID that the table cannot reach at that L makes the trial
+infeasible.
+
+Stages 2 and 3 share one set of variables and differ only in their load, which halves the search
+to 25 variables. The input gates take 1 to 8 NMOS and 1 to 8 PMOS fingers of 5/0.5 um.
+
+A search over the raw sizes (51 variables) found no feasible design in 400 trials from the same
+kind of start, with gain missed in 353 of them.
+
+## Objective and constraints
 
 The objective is the supply current plus the area, each as a fraction of its target below. Every
 row is a constraint (`Trial.set_constraint`). A trial that misses one is infeasible and is never
-chosen, and a trial whose model finds no operating point gets a violation of 1000. The chosen trial
-is the feasible one with the lowest objective.
+chosen, and a trial whose model finds no operating point gets a violation of 1000.
 
 A stage's `load_ff` is the next stage's coupled gate in series with its coupling capacitor, plus
 15 fF of wiring and junctions, taken at its largest over the crossings evaluated. Stage 3 drives
 the latch, 30 fF.
 
-## Targets
-
 The targets are the locked rows of `signoff/azcomp.limits.toml` with the margins of
-`cavaz/size.py`. Each figure is the worst of the model with a bleed error of +-5%, taken both ways.
+`cavaz/size.py`. Each figure is the worst of the model over the crossings with a bleed error of
++-5%, taken both ways.
 
 | figure | row | target | reason for the margin |
 |---|---|---|---|
@@ -27,69 +52,85 @@ The targets are the locked rows of `signoff/azcomp.limits.toml` with the margins
 | noise, 1 kHz to 10 MHz | 200 uVrms | 160 uVrms | the study accepts the model within 25% of ngspice |
 | residual offset, 3 sigma | 2 mV | 1.5 mV | a 40-sample sigma reads up to 22% high, and the mean offset is not modelled |
 | supply current | 100 uA | 90 uA | mirror errors other than the bleed, and crowbar current in the latch |
-| area | 20,000 um2 | 16,000 um2 | routing between stages, and the area is a one-point fit to the stage 1 cell |
+| area | 20,000 um2 | 16,000 um2 | routing between stages, and the area is a one-point fit that reads 20% low on the sized stage 1 |
 | settled at the end of the 40 ns window | | 0.8 | 0.45 V at the latch for 1 mV at 55 dB, with room for unmodelled capacitance |
-| auto-zero switch overdrive, slowest crossing | 0.3 V | 0.32 V | a 10% tail mirror error moves each output by about 12 mV |
-| auto-zero time constant, every crossing | 9.4 ns | 8.17 ns | the model read up to 15% away from ngspice on stage 1 before the gate wiring was carried |
+| auto-zero switch and input gate overdrive | 0.3 V | 0.32 V | a 10% tail mirror error moves each output by about 12 mV |
+| error stored after three full-scale phases, and five periods after a 10 mV start | 0.1 mV | 0.05 mV | the loop model is linear and leaves out injection, the well steps and slewing |
 | tail headroom | | 0.05 V | tail device in saturation |
 
 The current includes budgets for parts that are not drawn yet: 3 uA for the latch and 212 fF of
-switched capacitance for the phase generator (about 7 uA). The area includes 3,000 um2 for the
-latch, phase generator, bias and input gates. One evaluation of the three-stage chain at one crossing costs about
-0.2 s, so the search evaluates six crossings with both bleed signs (ff at 125 C and 3.3 and 3.6 V,
-ss at 125 C and 3.0 and 3.6 V, ss and sf at -40 C and 3.0 V), spread over `--jobs` processes. The
-chosen design is then checked at all 45 crossings. A miss there, or the input transmission gate
-missing 0.3 V in `preamp.check_limits`, fails the run and nothing is written.
+switched capacitance for the phase generator (about 7 uA), and the input gates' own CV f. The area
+includes 3,000 um2 for the latch, phase generator and bias, and the input gates at 24 times their
+gate area.
+
+One evaluation of the three-stage chain at one crossing costs about 0.1 s, so the search evaluates
+seven crossings with both bleed signs (ff at 125 C and 3.0 and 3.6 V, ss at 125 C and 3.0 and 3.6 V,
+ss and sf at -40 C and 3.0 V, ff at -40 C and 3.6 V), spread over `--jobs` processes. The feasible
+trials are then checked at all 45 crossings, best first, and the first that holds every target
+there is written. A run in which none of the ten best does fails and writes nothing.
+
+## Start
+
+The hand-set start in `design/size_start.toml` was found by evaluating a few gm/ID points by hand
+at the search crossings. It is evaluated as it stands, and its gm/ID image on the search grid is
+the sampler's first trial. Stage 1 is 24 uA with `k_b` 0.82 and the pair at gm/ID 18 and L 1 um,
+and stages 2 and 3 are 16 uA with the pair at gm/ID 15 and L 0.5 um and 0.3 pF. Short input
+devices in the later stages matter, because the next stage's gate, with its Miller part, is most
+of each output's load.
 
 ## Result
 
-The first trial is the hand-set design of `tests/cases/size/start.toml` with its widths moved onto
-the tables' grid (stage 1 diode 4 um, stages 2 and 3 diode and bleeder 1 um). On the model as it
-stands, which reads every device at its own width and carries the gate wiring, that start misses
-three targets at the 45 crossings: 53.8 dB of gain against 55 dB (ff, 125 C, 3.0 V, bleed -5%),
-0.62 settled against 0.8 (sf, 125 C, 3.6 V, bleed +5%) and an auto-zero time constant of 8.54 ns
-against 8.17 ns (ss, 125 C, 3.0 V, bleed -5%). Stage 2 is the slow pole, 21 ns with its 10 uA
-tail into 90 fF. The default seed (1) and trial count (400) were run from it as
-
 ```
-cavaz size --sizes START --out OUT --trials 400 --jobs 6
+cavaz size --sizes design/size_start.toml --trials 400 --jobs 6
 ```
 
-on 8 cores, in 8 min 19 s, and no trial was feasible. The misses were gain in 301 trials, the
-auto-zero time constant in 225, settling in 198, noise in 148, no operating point in 88, offset in
-54, switch overdrive in 51, tail headroom in 48, current in 12 and area in 8.
+(`make size`) ran in 6 min 26 s on 8 cores. 90 of 400 trials were feasible at the search
+crossings, and trial 377, the best of them, holds every target at all 45. It is the committed
+`design/azcomp.toml`, whose header lists the worst figures:
 
-On the earlier model (10 um tables, no gate wiring) the original start held every target at the
-45 crossings with 55.26 dB, 0.833 settled and 7.99 ns, and 4 of 400 trials were feasible. Those
-margins came from the errors the model has since lost, so `design/azcomp.toml` is still set by
-hand and `cavaz size` has no design to write yet.
+| figure | worst | target | where |
+|---|---|---|---|
+| gain | 55.45 dB | at least 55 dB | ff, 125 C, 3.0 V, bleed -5% |
+| settled at 40 ns | 0.805 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
+| noise | 136.3 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
+| offset, 3 sigma | 0.77 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
+| supply current | 77.5 uA | at most 90 uA | ff, -40 C, 3.6 V, bleed +5% |
+| auto-zero switch overdrive | 0.397 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
+| input gate overdrive | 0.331 V | at least 0.32 V | ss, -40 C, 3.0 V |
+| left five periods after a 10 mV start | 0.0032 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed -5% |
+| slowest loop time constant | 21.8 ns | | ss, 125 C, 3.0 V, bleed +5% |
+| kept of a stage 1 start in one period | 0.21 | | ss, 125 C, 3.0 V, bleed -5% |
+| area | 12,696 um2 | at most 16,000 um2 | |
 
-Gain, noise and the auto-zero time constant bind together. A wider diode or switch raises the
-overdrive and speeds the loop but costs gain, and a smaller C1 speeds the loop but raises the
-sampled noise. The search in 51 dimensions rarely lands in the narrow region where all three hold.
+| | stage 1 | stages 2 and 3 |
+|---|---|---|
+| tail current | 23.5 uA | 13.5 uA |
+| `k_b` | 0.88 | 0.84 |
+| input pair, a side | 6 fingers of 3/1 um | 2 fingers of 2/0.5 um |
+| diode, bleeder | 2/2 um, 5/4 um | 1/2 um, 4/4 um |
+| tail | 4 fingers of 4/2 um | 1 finger of 2/0.5 um |
+| auto-zero switch | 2/0.5 um | 1/0.5 um |
+| coupling capacitor | 2 x 1 units of 23.6 um, 2.26 pF | one 12.8 um unit, 0.34 pF |
 
-`design/azcomp.toml` was not rewritten. The built stage 1 cell depends on it.
+The input gates have two NMOS and three PMOS fingers of 5/0.5 um. Gain and settling sit at their
+margins, so they bind. A higher `k_b` buys gain, and the model pays for it with the bleed error
+taken at each crossing. The error stored after three full-scale phases is nil in the linear model,
+because in the model the equalisers hold for 7 ns (10 ns at ss, 125 C, 3.0 V) against a plate time
+constant of well under 1 ns, so the plate has settled on `inn` before the switches close,
+so that row is judged by the overload benches of the drawn stages.
 
-We tried the stage 1 of this design through the generator and sign-off in a copy of the tree,
-with `design/azcomp.toml` replaced by the output above and the bench bias currents set to 34 uA
-and 14.62 uA. `signoff run signoff/azcomp.toml` passed DRC, LVS and extraction (6,674 um2), and
-on the extracted cell gave:
-
-| row | limit | worst | where | range |
-|---|---|---|---|---|
-| `stage1_gain` | at least 19.1 dB | 19.75 dB | fs, 125 C, 3.0 V | 19.75 to 23.42 dB |
-| `stage1_gate_dc` | at most 10 mV | 0.017 mV | fs, 125 C, 3.6 V | |
-| `stage1_overload` | within 0.1 mV | -7.51 mV | ss, 125 C, 3.0 V | -7.51 to -0.014 mV, 24 of 30 outside |
-
-The switch is three times wider and C1 a quarter smaller, so the auto-zero loop recovers the
-charge lost in an overload faster, and the overload error drops by a factor of five. Switching the
-design in means rerunning the hand calculation, the model's stage 1 comparison and the figures
-that quote the present stage 1.
+The plan asks for a scipy refinement from the best trials after the search, with a fixed start.
+It is not built. The chosen design is the sampler's best, and `signoff/pending` lists the
+refinement.
 
 ## Tests
 
-`tests/test_size.py` runs in about 22 s. It covers two runs with the same seed giving the same
-bytes (with one and two processes), each target just inside and just past, the worst pick in both
-orders, missing or garbled sizes, tables, Pelgrom and limits files, a current target below the fixed
-parts, a current target too low for the gain, and a design that holds at the crossings searched
-and misses at the whole check. Its short runs search the two slowest crossings and check three.
+`tests/test_size.py` runs in about 70 s on one core. It covers two runs with the same seed giving
+the same bytes (with one and two processes), each target just inside and just past, the worst pick
+in both orders, the rounding of each device and of the MIM array against hand figures, an
+unreachable gm/ID, the drawn pair's gm/ID read back at its width, missing or garbled sizes,
+tables, Pelgrom, delay and limits files, a current target below the fixed parts, a current target
+too low for the gain, and a design that holds at the crossings searched and misses at the whole
+check. Its short runs start from `tests/cases/size/start.toml`, search the two slowest crossings
+and check three. It also reevaluates the committed `design/azcomp.toml` at all 45 crossings and
+checks that its header states the model's worst figures.
