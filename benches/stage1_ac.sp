@@ -3,12 +3,12 @@ stage 1 of azcomp: gain at 1 kHz in the compare state
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 Vaz azb 0 {vdd}
-Ibn vdd vbn 23.5u
+Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 10.34u
+Ibp vbp vss 9.21015u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
 
 * INPUTS AT MID RANGE, DIFFERENTIAL AC
@@ -16,8 +16,8 @@ Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 72f
-Cldn outn vss 72f
+Cldp outp vss 71f
+Cldn outn vss 71f
 
 Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 

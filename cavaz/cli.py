@@ -103,6 +103,7 @@ def main(argv=None):
     step.add_argument("--seed", type=int, help="sampler seed, 1 if not given")
     step.add_argument("--trials", type=int, help="number of trials, 400 if not given")
     step.add_argument("--jobs", type=int, help="processes evaluating the crossings of a trial, 4 if not given")
+    step.add_argument("--refine", type=int, help="Nelder-Mead evaluations after the search, 80 if not given")
     step.set_defaults(run=size)
 
     step = commands.add_parser("tables", help="gm/ID tables of the 5 V devices from ngspice sweeps")

@@ -8,6 +8,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import optuna
+from scipy.optimize import minimize
 
 from cavaz import delays, gmid, preamp, sizes
 
@@ -231,17 +232,27 @@ def space(name):
     return numbers, lists
 
 
-def suggest(trial):
+def choices_of(params):
+    # the stages' choices and the input gates from one flat set of parameters
     searched = {}
     for name in dict.fromkeys(SEARCHED.values()):
         numbers, lists = space(name)
-        choice = {key: round(trial.suggest_float(f"{name}.{key}", low, high, step=step), 3)
-                  for key, (low, high, step) in numbers.items()}
-        choice |= {key: trial.suggest_categorical(f"{name}.{key}", values) for key, values in lists.items()}
-        searched[name] = choice
-    inputs = {**INPUT_GATE, "n_fingers": trial.suggest_int("inputs.n_fingers", *INPUT_GATE_FINGERS),
-              "p_fingers": trial.suggest_int("inputs.p_fingers", *INPUT_GATE_FINGERS)}
+        searched[name] = {key: params[f"{name}.{key}"] for key in list(numbers) + list(lists)}
+    inputs = {**INPUT_GATE, "n_fingers": params["inputs.n_fingers"], "p_fingers": params["inputs.p_fingers"]}
     return [searched[SEARCHED[name]] for name in STAGES], inputs
+
+
+def suggest(trial):
+    params = {}
+    for name in dict.fromkeys(SEARCHED.values()):
+        numbers, lists = space(name)
+        params |= {f"{name}.{key}": round(trial.suggest_float(f"{name}.{key}", low, high, step=step), 3)
+                   for key, (low, high, step) in numbers.items()}
+        params |= {f"{name}.{key}": trial.suggest_categorical(f"{name}.{key}", values)
+                   for key, values in lists.items()}
+    params |= {f"inputs.{key}": trial.suggest_int(f"inputs.{key}", *INPUT_GATE_FINGERS)
+               for key in ("n_fingers", "p_fingers")}
+    return params
 
 
 # FROM DRAWN SIZES BACK TO GM/ID
@@ -436,6 +447,8 @@ class Found:
     tables: list
     inputs: dict
     value: float
+    params: dict = None         # the search's parameters, none for the start design as it stands
+    refined: int = 0            # evaluations of the refinement that produced it
 
     @property
     def stages(self):
@@ -443,7 +456,8 @@ class Found:
 
     @property
     def label(self):
-        return "the start design" if self.number < 0 else f"trial {self.number}"
+        text = "the start design" if self.number < 0 else f"trial {self.number}"
+        return f"{text} as refined" if self.refined else text
 
 
 def judge(evaluator, targets, stage_tables, inputs, crossings):
@@ -468,10 +482,11 @@ def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
     if start:
         loaded, constraints, value = judge(evaluator, targets, *start, crossings)
         if all(number <= 0 for number in constraints.values()):
-            kept[-1] = (loaded, start[1], value)
+            kept[-1] = (loaded, start[1], value, None)
 
     def run_trial(trial):
-        choices, inputs = suggest(trial)
+        params = suggest(trial)
+        choices, inputs = choices_of(params)
         try:
             drawn = [drawn_stage(evaluator.tables, choice) for choice in choices]
         except Unreachable:
@@ -484,7 +499,7 @@ def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
         for name, number in constraints.items():
             trial.set_constraint(name, number)
         if all(number <= 0 for number in constraints.values()):
-            kept[trial.number] = (loaded, inputs, value)
+            kept[trial.number] = (loaded, inputs, value, params)
         return value
 
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
@@ -504,6 +519,57 @@ def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
                         "nothing written")
     order = sorted(kept, key=lambda number: (kept[number][2], number))
     return [Found(number, *kept[number]) for number in order]
+
+
+# REFINEMENT
+# Nelder-Mead from the best trial over its currents, bleed fractions, capacitors and gm/IDs, with
+# the lengths, switch and input gates held. Each point is rounded and drawn as a trial is, and a
+# missed constraint costs ten times its violation. The best feasible point replaces the trial only
+# when it is cheaper.
+
+REFINED_KEYS = ("tail_current_ua", "bleed_fraction", "coupling.c_ff", "input.gm_id", "diode.gm_id", "bleeder.gm_id",
+                "tail.gm_id")
+REFINE_ROUNDING = {"tail_current_ua": 0.1, "bleed_fraction": 0.001, "coupling.c_ff": 1.0, "gm_id": 0.01}
+REFINE_WEIGHT = 10.0
+REFINE_EVALUATIONS = 80
+
+
+def refine(evaluator, targets, found, crossings=SEARCH_CROSSINGS, evaluations=REFINE_EVALUATIONS):
+    if not found.params or evaluations < 1:
+        return found
+    ranges = {}
+    for name in dict.fromkeys(SEARCHED.values()):
+        numbers, _ = space(name)
+        ranges |= {f"{name}.{key}": numbers[key][:2] for key in REFINED_KEYS}
+    keys = list(ranges)
+    start = [(found.params[key] - ranges[key][0]) / (ranges[key][1] - ranges[key][0]) for key in keys]
+    best = {"found": found}
+    count = [0]
+
+    def point(x):
+        params = dict(found.params)
+        for key, value in zip(keys, x):
+            low, high = ranges[key]
+            step = REFINE_ROUNDING.get(key.split(".", 1)[1], REFINE_ROUNDING["gm_id"])
+            params[key] = round(round((low + min(max(value, 0.0), 1.0) * (high - low)) / step) * step, 3)
+        return params
+
+    def cost(x):
+        count[0] += 1
+        params = point(x)
+        choices, inputs = choices_of(params)
+        try:
+            drawn = [drawn_stage(evaluator.tables, choice) for choice in choices]
+        except Unreachable:
+            return 2 * PENALTY
+        loaded, constraints, value = judge(evaluator, targets, drawn, inputs, crossings)
+        missed = sum(max(number, 0.0) for number in constraints.values())
+        if not missed and value < best["found"].value:
+            best["found"] = Found(found.number, loaded, inputs, value, params, count[0])
+        return value + REFINE_WEIGHT * missed
+
+    minimize(cost, start, method="Nelder-Mead", options={"maxfev": evaluations, "xatol": 1e-3, "fatol": 1e-4})
+    return best["found"]
 
 
 # OUTPUT
@@ -571,11 +637,26 @@ def figure_rows(worst, targets):
     return rows
 
 
+def keep_rows(results):
+    # per crossing, the larger kept fraction of the two bleed errors for each loop
+    rows = {}
+    for (corner, temp, vdd, _), figures in sorted(results.items()):
+        kept = rows.setdefault((corner, temp, vdd), [0.0] * len(figures["keep"]))
+        for index, value in enumerate(figures["keep"]):
+            kept[index] = max(kept[index], abs(value))
+    return [f"{corner} {temp:g} C {vdd:g} V: " + " ".join(f"{value:.3f}" for value in kept)
+            for (corner, temp, vdd), kept in rows.items()]
+
+
 def render(found, worst, area, targets, arguments, mismatch):
-    head = [f"# Written by `cavaz size` (optuna TPE, seed {arguments['seed']}, {arguments['trials']} trials, "
-            f"{found.label} chosen) from",
+    base = "the start design" if found.number < 0 else f"trial {found.number}"
+    chosen = f"{base[0].upper()}{base[1:]} chosen"
+    if found.refined:
+        chosen += f", then refined by Nelder-Mead in {arguments['refine']} evaluations"
+    head = [f"# Written by `cavaz size` (optuna TPE, seed {arguments['seed']}, {arguments['trials']} trials) from",
             f"# {arguments['sizes']}, {arguments['tables']}, {arguments['pelgrom']}, {arguments['delays']}",
-            f"# and {arguments['limits']}. Rerun `cavaz size` rather than edit the stage tables.",
+            f"# and {arguments['limits']}. {chosen}.",
+            "# Rerun `cavaz size` rather than edit the stage tables.",
             f"# Worst of the model over {len(ALL_CROSSINGS)} crossings with a bleed error of "
             f"+-{BLEED_ERROR * 100:g}%, before extraction:",
             "#"]
@@ -612,7 +693,7 @@ def read_start(sizes_path):
 
 def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="design/delays.toml", seed=SEED,
          trials=TRIALS, jobs=JOBS, search_crossings=SEARCH_CROSSINGS, final_crossings=ALL_CROSSINGS,
-         report=print):
+         report=print, refine_evaluations=REFINE_EVALUATIONS):
     if trials < 1:
         raise SizeError(f"trials must be at least 1, not {trials}")
     started = time.monotonic()
@@ -642,6 +723,12 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
             candidates = search(evaluator, targets, seed, trials, start, search_crossings)
         report(f"{len(candidates)} feasible of {trials} trials at the search crossings, "
                f"{time.monotonic() - started:.1f} s")
+        refined = refine(evaluator, targets, candidates[0], search_crossings, refine_evaluations)
+        if refined is not candidates[0]:
+            candidates.insert(0, refined)
+            report(f"refined {candidates[1].label} from {candidates[1].value:.4f} to {refined.value:.4f} "
+                   f"(best at evaluation {refined.refined} of {refine_evaluations}), "
+                   f"{time.monotonic() - started:.1f} s")
 
         # whole check, best first
         for found in candidates[:FINAL_TRIES]:
@@ -669,8 +756,8 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
     except preamp.PreampError as error:
         raise SizeError(f"{found.label}: {error}; nothing written") from None
 
-    arguments = {"seed": seed, "trials": trials, "sizes": sizes_path, "tables": tables_path,
-                 "pelgrom": pelgrom_path, "limits": limits_path, "delays": delays_path}
+    arguments = {"seed": seed, "trials": trials, "refine": refine_evaluations, "sizes": sizes_path,
+                 "tables": tables_path, "pelgrom": pelgrom_path, "limits": limits_path, "delays": delays_path}
     text = render(found, worst, area, targets, arguments, mismatch)
 
     # written beside the target and read back before it replaces it
@@ -696,6 +783,9 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
     for label, value, limit, unit, where in figure_rows(worst, targets):
         report(f"  {label}: {value} {unit} ({limit}) at {where}".replace(" ()", ""))
     report(f"  area: {area:.5g} um2 (<= {targets.area_um2:.5g})")
+    report("kept a period by the stage 1, 2 and 3 loops:")
+    for line in keep_rows(results):
+        report(f"  {line}")
     return found, worst, area
 
 
@@ -703,7 +793,8 @@ def main(args):
     try:
         size(args.sizes, args.out, args.tables, args.pelgrom, args.limits, args.delays,
              SEED if args.seed is None else args.seed, TRIALS if args.trials is None else args.trials,
-             JOBS if args.jobs is None else args.jobs)
+             JOBS if args.jobs is None else args.jobs,
+             refine_evaluations=REFINE_EVALUATIONS if args.refine is None else args.refine)
     except (SizeError, preamp.PreampError) as error:
         raise SizeError(str(error)) from None
     return 0

@@ -7,12 +7,12 @@ stage 1 of azcomp: auto-zero loop settling after a differential step on the C1 p
 Vsup vdd 0 3.3
 Vgnd vss 0 0
 Vaz azb 0 0
-Ibn vdd vbn 23.5u
+Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 10.34u
+Ibp vbp vss 9.21015u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
 
 * INPUT GATES AS RESISTOR AND PLATE CAPACITANCE
@@ -23,8 +23,8 @@ Rgaten srcn inn {gate_ohm}
 Cplatep inp vss {plate_f}
 Cplaten inn vss {plate_f}
 
-Cldp outp vss 72f
-Cldn outn vss 72f
+Cldp outp vss 71f
+Cldn outn vss 71f
 Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 
 * The step comes 1 ns after the operating point, well clear of the small first steps of the

@@ -5,29 +5,29 @@ stage 1 of azcomp: operating point for the hand calculation of its gain
 Vsup vdd 0 3.3
 Vgnd vss 0 0
 Vaz azb 0 3.3
-Ibn vdd vbn 23.5u
+Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 10.34u
+Ibp vbp vss 9.21015u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
 Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
-Cldp outp vss 72f
-Cldn outn vss 72f
+Cldp outp vss 71f
+Cldn outn vss 71f
 Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 
 .control
 op
 * one finger of the pair, the diode and the bleeder of the outn side
-let gm_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gds_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let cgs_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgs]
-let cgd_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgd]
-let cgb_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgb]
-let cgso_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgso]
-let cgdo_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgdo]
+let gm_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gds_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let cgs_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgs]
+let cgd_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgd]
+let cgb_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgb]
+let cgso_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgso]
+let cgdo_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[cgdo]
 let gm_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gds_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let gds_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[gds]
@@ -35,7 +35,7 @@ let gm_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let id_bleed = @m.xdut.xmbn.msky130_fd_pr__pfet_g5v0d10v5[id]
 let v_out = v(outn)
 let v_tail = v(xdut.tail)
-let id_in = 6 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let id_in = 4 * @m.xdut.xma0.msky130_fd_pr__nfet_g5v0d10v5[id]
 let id_diode = @m.xdut.xmdn.msky130_fd_pr__pfet_g5v0d10v5[id]
 print gm_in gds_in cgs_in cgd_in cgb_in cgso_in cgdo_in gm_diode gds_diode gm_bleed gds_bleed id_in id_diode id_bleed
 print v_out v_tail

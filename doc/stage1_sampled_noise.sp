@@ -5,12 +5,12 @@ stage 1 of azcomp: noise on the coupled gates in the auto-zero state
 Vsup vdd 0 3.3
 Vgnd vss 0 0
 Vaz azb 0 0
-Ibn vdd vbn 23.5u
+Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 10.34u
+Ibp vbp vss 9.21015u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
 
 * BOTH INPUT PLATES ON ONE SOURCE
@@ -21,8 +21,8 @@ Rinp src inp 1m noisy=0
 Rinn src inn 1m noisy=0
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 72f
-Cldn outn vss 72f
+Cldp outp vss 71f
+Cldn outn vss 71f
 
 Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 
@@ -35,13 +35,13 @@ Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 * integrated to 100 GHz. A run to 1 THz added 0.1% to the differential figure with the plates
 * tied and 3% with the resistors, the latter from the models' body and drain resistors.
 *
-* With the plates tied, the difference of the sized stage 1 reads 80.7 uV against the model's
-* 66.1 uV (-18%). The single gate reads 329 uV, seven times the model's side figure, because the
+* With the plates tied, the difference of the sized stage 1 reads 83.6 uV against the model's
+* 67.4 uV (-19%). The single gate reads 320 uV, seven times the model's side figure, because the
 * tail and its mirror put common-mode noise on both gates, mostly flicker, and the model leaves
 * it out.
 *
-* The 3 kOhm resistors raise the gate noise a lot (single gate 329 to 511 uV, difference 81 to
-* 421 uV). Most of that is the resistor's noise reaching the gate through the divider of C1 and
+* The 3 kOhm resistors raise the gate noise a lot (single gate 320 to 518 uV, difference 84 to
+* 445 uV). Most of that is the resistor's noise reaching the gate through the divider of C1 and
 * the gate capacitance above the loop's bandwidth, which leaves the gate's charge unchanged and
 * is not held when az1 opens. On stage 1 as first drawn, integrating the switch current of a copy
 * of the netlist with a sense source in each switch gave the same held charge with and without

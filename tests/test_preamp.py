@@ -31,9 +31,9 @@ HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.1
 EXTRACTED_DB = 22.79
 
 # The same for stage 1 as sized by `cavaz size` (design/azcomp.toml), from `make handcalc`
-SIZED_HAND = {"gm_in": 183.79e-6, "gm_diode": 9.781e-6, "gds": (0.839e-6, 0.0658e-6, 0.205e-6),
-              "c1": 2.2637e-12, "cgs_cgb_cgso": 28.21e-15 + 5.528e-15 + 5.766e-15, "cgd": 5.673e-15,
-              "db": 24.02, "spice_db": 23.96}
+SIZED_HAND = {"gm_in": 163.15e-6, "gm_diode": 9.531e-6, "gds": (0.509e-6, 0.0632e-6, 0.1804e-6),
+              "c1": 2.1882e-12, "cgs_cgb_cgso": 24.91e-15 + 5.038e-15 + 5.125e-15, "cgd": 5.043e-15,
+              "db": 23.54, "spice_db": 23.48}
 
 
 @pytest.fixture(scope="module")
@@ -160,7 +160,7 @@ def test_sized_stage1_gain_against_extracted(sized, tables, pelgrom, point):
 
 
 def test_area_of_sized_stage1(sized):
-    # A second point of the one-point area fit. It reads 20% low on this cell, which has half the
+    # A second point of the one-point area fit. It reads 23% low on this cell, which has half the
     # MIM units of the first and a tail of four fingers.
     drawn = tomllib.loads(SIZED_EXTRACTED.read_text())["area_um2"]
     assert preamp.area_um2([sized]) == pytest.approx(drawn, rel=0.25)

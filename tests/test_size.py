@@ -21,10 +21,10 @@ HOT_MISS_GAIN_DB = 53.0
 
 
 def run(tmp_path, name="out.toml", sizes=FEASIBLE, limits=LIMITS, tables=TABLES, pelgrom=PELGROM, trials=2,
-        jobs=1, search=SLOW, final=CHECK, stretches=DELAYS):
+        jobs=1, search=SLOW, final=CHECK, stretches=DELAYS, refine=4):
     out = tmp_path / name
     size.size(sizes, out, tables, pelgrom, limits, stretches, seed=3, trials=trials, jobs=jobs,
-              search_crossings=search, final_crossings=final, report=lambda text: None)
+              search_crossings=search, final_crossings=final, report=lambda text: None, refine_evaluations=refine)
     return out
 
 
@@ -48,7 +48,7 @@ def test_same_seed_gives_the_same_file(tmp_path):
     second = run(tmp_path, "second.toml", jobs=2)
     assert first.read_bytes() == second.read_bytes()
     text = first.read_text()
-    assert text.startswith("# Written by `cavaz size` (optuna TPE, seed 3, 2 trials")
+    assert text.startswith("# Written by `cavaz size` (optuna TPE, seed 3, 2 trials) from")
     data = tomllib.loads(text)
     assert (data["generator"], data["seed"], data["trials"]) == ("cavaz size", 3, 2)
     for name in size.STAGES:
@@ -342,7 +342,7 @@ def committed(tables):
 def test_committed_design_comes_from_the_optimiser():
     data = tomllib.loads(DESIGN.read_text())
     assert (data["generator"], data["seed"], data["trials"]) == ("cavaz size", size.SEED, size.TRIALS)
-    assert DESIGN.read_text().startswith("# Written by `cavaz size` (optuna TPE, seed 1, 400 trials, trial ")
+    assert DESIGN.read_text().startswith("# Written by `cavaz size` (optuna TPE, seed 1, 400 trials) from\n")
 
 
 def test_committed_design_holds_every_target(committed, targets):
@@ -357,3 +357,45 @@ def test_committed_design_holds_every_target(committed, targets):
     text = DESIGN.read_text()
     for label, value, *_ in size.figure_rows(worst, targets):
         assert re.search(rf"^#   {re.escape(label)} +{re.escape(value)} ", text, re.M), label
+
+
+# REFINEMENT
+
+@pytest.fixture(scope="module")
+def best_trial(tables, targets):
+    pelgrom = preamp.load_pelgrom(PELGROM)
+    evaluator = size.Evaluator(tables, pelgrom, size.delays.load(DELAYS), jobs=1)
+    start = size.read_start(FEASIBLE)
+    params = size.start_trial(tables, *start)
+    choices, inputs = size.choices_of(params)
+    drawn = [size.drawn_stage(tables, choice) for choice in choices]
+    loaded, constraints, value = size.judge(evaluator, targets, drawn, inputs, SLOW)
+    assert all(number <= 0 for number in constraints.values())
+    yield evaluator, size.Found(0, loaded, inputs, value, params)
+    evaluator.close()
+
+
+def test_refinement_never_worsens_and_repeats(best_trial, targets):
+    evaluator, found = best_trial
+    first = size.refine(evaluator, targets, found, SLOW, evaluations=6)
+    second = size.refine(evaluator, targets, found, SLOW, evaluations=6)
+    assert first.value <= found.value
+    assert (first.value, first.refined, first.params) == (second.value, second.refined, second.params)
+    if first is not found:
+        assert first.refined > 0 and first.label == "trial 0 as refined"
+        assert first.inputs == found.inputs
+
+
+def test_refinement_without_evaluations_or_parameters_keeps_the_trial(best_trial, targets):
+    evaluator, found = best_trial
+    assert size.refine(evaluator, targets, found, SLOW, evaluations=0) is found
+    start = size.Found(-1, found.tables, found.inputs, found.value)
+    assert size.refine(evaluator, targets, start, SLOW) is start
+
+
+def test_keep_rows_take_the_larger_of_both_bleed_errors():
+    for low, high in ((-0.05, 0.05), (0.05, -0.05)):
+        results = {("ss", 125.0, 3.0, low): figures(keep=[0.1, -0.3, 0.02]),
+                   ("ss", 125.0, 3.0, high): figures(keep=[0.2, 0.1, 0.01]),
+                   ("tt", 27.0, 3.3, 0.05): figures(keep=[0.05, 0.04, 0.03])}
+        assert size.keep_rows(results) == ["ss 125 C 3 V: 0.200 0.300 0.020", "tt 27 C 3.3 V: 0.050 0.040 0.030"]

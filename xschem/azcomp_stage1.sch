@@ -24,11 +24,11 @@ C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA0
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMA0g lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMA0s lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMA0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MA1
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -54,11 +54,11 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=lMA1g lab=gp}
 C {devices/lab_pin.sym} 180 30 0 1 {name=lMA1s lab=tail}
 C {devices/lab_pin.sym} 180 0 0 1 {name=lMA1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=MA2
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -69,11 +69,11 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=lMA2g lab=gp}
 C {devices/lab_pin.sym} 340 30 0 1 {name=lMA2s lab=tail}
 C {devices/lab_pin.sym} 340 0 0 1 {name=lMA2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MA3
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -83,42 +83,12 @@ C {devices/lab_pin.sym} 500 -30 0 1 {name=lMA3d lab=outn}
 C {devices/lab_pin.sym} 460 0 0 0 {name=lMA3g lab=gp}
 C {devices/lab_pin.sym} 500 30 0 1 {name=lMA3s lab=tail}
 C {devices/lab_pin.sym} 500 0 0 1 {name=lMA3b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=MA4
-W=3.0
-L=1.0
-nf=1
-mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 -30 0 1 {name=lMA4d lab=outn}
-C {devices/lab_pin.sym} 620 0 0 0 {name=lMA4g lab=gp}
-C {devices/lab_pin.sym} 660 30 0 1 {name=lMA4s lab=tail}
-C {devices/lab_pin.sym} 660 0 0 1 {name=lMA4b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MA5
-W=3.0
-L=1.0
-nf=1
-mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=lMA5d lab=outn}
-C {devices/lab_pin.sym} 780 0 0 0 {name=lMA5g lab=gp}
-C {devices/lab_pin.sym} 820 30 0 1 {name=lMA5s lab=tail}
-C {devices/lab_pin.sym} 820 0 0 1 {name=lMA5b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MB0
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -129,11 +99,11 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=lMB0g lab=gn}
 C {devices/lab_pin.sym} 20 190 0 1 {name=lMB0s lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=lMB0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 160 0 0 {name=MB1
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -144,11 +114,11 @@ C {devices/lab_pin.sym} 140 160 0 0 {name=lMB1g lab=gn}
 C {devices/lab_pin.sym} 180 190 0 1 {name=lMB1s lab=tail}
 C {devices/lab_pin.sym} 180 160 0 1 {name=lMB1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 160 0 0 {name=MB2
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -159,11 +129,11 @@ C {devices/lab_pin.sym} 300 160 0 0 {name=lMB2g lab=gn}
 C {devices/lab_pin.sym} 340 190 0 1 {name=lMB2s lab=tail}
 C {devices/lab_pin.sym} 340 160 0 1 {name=lMB2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 160 0 0 {name=MB3
-W=3.0
+W=4.0
 L=1.0
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -173,36 +143,6 @@ C {devices/lab_pin.sym} 500 130 0 1 {name=lMB3d lab=outp}
 C {devices/lab_pin.sym} 460 160 0 0 {name=lMB3g lab=gn}
 C {devices/lab_pin.sym} 500 190 0 1 {name=lMB3s lab=tail}
 C {devices/lab_pin.sym} 500 160 0 1 {name=lMB3b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 160 0 0 {name=MB4
-W=3.0
-L=1.0
-nf=1
-mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 130 0 1 {name=lMB4d lab=outp}
-C {devices/lab_pin.sym} 620 160 0 0 {name=lMB4g lab=gn}
-C {devices/lab_pin.sym} 660 190 0 1 {name=lMB4s lab=tail}
-C {devices/lab_pin.sym} 660 160 0 1 {name=lMB4b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 160 0 0 {name=MB5
-W=3.0
-L=1.0
-nf=1
-mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 130 0 1 {name=lMB5d lab=outp}
-C {devices/lab_pin.sym} 780 160 0 0 {name=lMB5g lab=gn}
-C {devices/lab_pin.sym} 820 190 0 1 {name=lMB5s lab=tail}
-C {devices/lab_pin.sym} 820 160 0 1 {name=lMB5b lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
 W=4.0
@@ -358,8 +298,8 @@ C {devices/lab_pin.sym} 180 850 0 1 {name=lSBs lab=outp}
 C {devices/lab_pin.sym} 180 880 0 1 {name=lSBb lab=outp}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C1P0
-W=23.6
-L=23.6
+W=23.2
+L=23.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -367,8 +307,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1090 0 1 {name=lC1P0t lab=gp}
 C {devices/lab_pin.sym} 0 1150 0 1 {name=lC1P0b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1120 0 0 {name=C1P1
-W=23.6
-L=23.6
+W=23.2
+L=23.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -376,8 +316,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 160 1090 0 1 {name=lC1P1t lab=gp}
 C {devices/lab_pin.sym} 160 1150 0 1 {name=lC1P1b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1280 0 0 {name=C1N0
-W=23.6
-L=23.6
+W=23.2
+L=23.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -385,8 +325,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1250 0 1 {name=lC1N0t lab=gn}
 C {devices/lab_pin.sym} 0 1310 0 1 {name=lC1N0b lab=inn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1280 0 0 {name=C1N1
-W=23.6
-L=23.6
+W=23.2
+L=23.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

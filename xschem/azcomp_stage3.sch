@@ -193,8 +193,8 @@ C {devices/lab_pin.sym} 180 850 0 1 {name=lSBs lab=outp}
 C {devices/lab_pin.sym} 180 880 0 1 {name=lSBb lab=outp}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C1P0
-W=12.8
-L=12.8
+W=13.0
+L=13.0
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -202,8 +202,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1090 0 1 {name=lC1P0t lab=gp}
 C {devices/lab_pin.sym} 0 1150 0 1 {name=lC1P0b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1280 0 0 {name=C1N0
-W=12.8
-L=12.8
+W=13.0
+L=13.0
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

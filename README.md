@@ -27,7 +27,7 @@ The design-time runs are apart and their results are committed or rebuilt on
 demand: `make tables` (device tables, about 4 minutes with two runs at a time) and
 `make pelgrom` (mismatch Monte Carlo, 120 s with four), `make delays` (gate
 delay at every crossing, 2 minutes with two runs) and `make size` (the
-optimiser, 6.5 minutes with six processes). `make handcalc` prints the
+optimiser, 9 minutes with six processes). `make handcalc` prints the
 operating point behind the stage 1 hand calculation.
 `.ci/run` installs the distribution packages it needs (make, patch), calls
 `make build` and `make test`, runs `signoff run signoff/azcomp.toml` whole,
@@ -53,12 +53,12 @@ plots (the `plot` extra). All are served by PyPI here.
 ## Stage 1
 
 `azcomp_stage1` is the first of the three gain stages. The NMOS input pair is
-drawn as an ABBA over BAAB array of three-finger units (3/1 um fingers, six a
+drawn as an ABBA over BAAB array of one-finger units (4/1 um fingers, four a
 side) with a dummy at each row end, inside a P+ guard ring tied to `vss`. Each
-side has a PMOS diode load and a PMOS bleeder that takes 88% of the half-tail
+side has a PMOS diode load and a PMOS bleeder that takes 87% of the half-tail
 current. Each PMOS auto-zero switch sits in its own n-well tied to the output
 it closes onto, so that the coupled gate has a DC path to its drain in the
-compare state. The 2.26 pF coupling capacitors are 2 by 1 arrays of 23.6 um MIM
+compare state. The 2.19 pF coupling capacitors are 2 by 1 arrays of 23.2 um MIM
 units, bottom plate on the driven side.
 
 | port | function |
@@ -81,9 +81,9 @@ the sized `design/azcomp.toml`:
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
-| `stage1_gain` | at least 19.1 dB | 22.15 dB | ff, 125 C, 3.0 V | 22.15 to 25.10 dB |
-| `stage1_gate_dc` | at most 10 mV | 0.0062 mV | ff, 125 C, 3.6 V | 0.00008 to 0.0062 mV |
-| `stage1_overload` (30 points) | within 0.1 mV | -37.6 mV | ss, 125 C, 3.0 V | -37.6 to -3.4 mV, missed |
+| `stage1_gain` | at least 19.1 dB | 21.78 dB | ff, 125 C, 3.3 V | 21.78 to 24.55 dB |
+| `stage1_gate_dc` | at most 10 mV | 0.0064 mV | ff, 125 C, 3.6 V | 0.00036 to 0.0064 mV |
+| `stage1_overload` (30 points) | within 0.1 mV | -40.9 mV | ss, 125 C, 3.0 V | -40.9 to -4.4 mV, missed |
 
 `stage1_overload` is a row of our own, for a case of the second review of the
 plan. A 0.9 V input lifts the coupled gate well above its drain, the switch's
@@ -94,7 +94,7 @@ review, case 2).
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
 times a coupling factor of 0.90. DRC (the kit's KLayout deck and Magic's full
-rules), LVS and extraction pass, and the cell covers 6,940 um2. Stage 1 as
+rules), LVS and extraction pass, and the cell covers 7,003 um2. Stage 1 as
 first drawn (24 uA, eight 5/1 um fingers a side, 2 pF) held 21.34 to 23.88 dB
 and covered 5,747 um2. Its sizes are kept in
 `tests/cases/preamp/stage1_first.toml`, because the gate wiring fit and the
@@ -105,19 +105,19 @@ operating point printed by `make handcalc` (schematic netlist):
 
 | quantity | value |
 |---|---|
-| gm of the input side (6 fingers) | 183.8 uS |
-| gm of the diode | 9.78 uS |
-| gds of input side, diode and bleeder | 0.839, 0.066, 0.205 uS |
-| stage gain gm / (gm_diode + gds) | 16.88 (24.55 dB) |
-| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.941 (-0.52 dB) |
-| hand result | 24.02 dB |
-| `.ac`, schematic netlist | 23.96 dB |
-| `.ac`, extracted netlist (`stage1_ac`) | 23.74 dB |
+| gm of the input side (4 fingers) | 163.2 uS |
+| gm of the diode | 9.53 uS |
+| gds of input side, diode and bleeder | 0.509, 0.063, 0.180 uS |
+| stage gain gm / (gm_diode + gds) | 15.87 (24.01 dB) |
+| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.948 (-0.46 dB) |
+| hand result | 23.54 dB |
+| `.ac`, schematic netlist | 23.48 dB |
+| `.ac`, extracted netlist (`stage1_ac`) | 23.28 dB |
 
-C1 is 2.264 pF from the kit's MIM area and perimeter figures. The operating
-point gives Cgs + Cgb = 33.7 fF and the overlap capacitances separately
-(Cgso = 5.8 fF, Cgdo = 5.7 fF for the six fingers), so the gate carries
-39.5 fF plus 5.7 fF times 17.9. The extracted cell reads 0.2 dB lower, mostly
+C1 is 2.188 pF from the kit's MIM area and perimeter figures. The operating
+point gives Cgs + Cgb = 29.9 fF and the overlap capacitances separately
+(Cgso = 5.1 fF, Cgdo = 5.0 fF for the four fingers), so the gate carries
+35.1 fF plus 5.0 fF times 16.9. The extracted cell reads 0.2 dB lower, mostly
 from wiring capacitance on the coupled gates.
 
 ## Device tables and mismatch
@@ -174,17 +174,18 @@ linear network of the whole chain. The auto-zero rule is judged as the error
 stored after three same-sign full-scale phases and after a 10 mV start in five
 periods, with the release times stretched by the crossing's gate delay
 (`cavaz delays`, an inverter chain in ngspice at every crossing, 1.43 times tt
-at ss, 125 C, 3.0 V). On the sized stage 1 the model gives 24.00 dB at tt
-against 23.74 dB from the extracted cell, and 22.50 dB at its worst crossing
-(ff, 125 C, 3.0 V) against 22.15 dB. `doc/preamp.md` gives the figures, the
+at ss, 125 C, 3.0 V). On the sized stage 1 the model gives 23.57 dB at tt
+against 23.28 dB from the extracted cell, and 22.21 dB at its worst crossing
+(ff, 125 C, 3.3 V) against 21.78 dB. `doc/preamp.md` gives the figures, the
 checks against ngspice and what the model leaves out.
 
 `cavaz size` (`make size`) searches the stages in gm/ID terms with optuna
 (TPE, seed 1, 400 trials), from the hand-set start in `design/size_start.toml`,
-against the locked rows with named margins (`doc/size.md`). Stages 2 and 3
-are searched as one. The committed `design/azcomp.toml` is trial 377 of that
-run: 55.45 dB, 0.80 settled at 40 ns, 136 uVrms and 77.5 uA at their worst
-crossings, and 12,696 um2, before extraction. `cavaz build` writes the SPICE
+against the locked rows with named margins (`doc/size.md`), and refines the
+best trial with 80 Nelder-Mead evaluations. Stages 2 and 3 are searched as
+one. The committed `design/azcomp.toml` is trial 377 of that run as refined:
+55.06 dB, 0.80 settled at 40 ns, 140 uVrms and 75.1 uA at their worst
+crossings, and 12,542 um2, before extraction. `cavaz build` writes the SPICE
 netlist and the xschem schematic and symbol of every stage to `build/`. The
 committed views in `xschem/` are held equal by signoff's `rebuilt` check
 (`make views` refreshes them), and a test netlists each schematic back with

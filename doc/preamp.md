@@ -103,16 +103,16 @@ netlist, which has no gate wiring.
 
 | figure | model | ngspice |
 |---|---|---|
-| gain with coupling | 24.00 dB | 23.96 dB (schematic), 23.74 dB (extracted) |
-| gain, worst of the extracted cell (ff, 125 C, 3.0 V) | 22.50 dB | 22.15 dB |
-| gain, greatest (ss, -40 C, 3.0 V) | 24.71 dB | 25.10 dB |
-| loop time constant, plate through 2.17 kOhm | 18.1 ns | 17.4 ns |
-| kept of a plate step at 10, 20, 30, 40 ns | 0.571, 0.328, 0.189, 0.109 | 0.560, 0.315, 0.177, 0.099 |
-| loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 28.4 ns | 27.1 ns |
-| kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.699, 0.492, 0.346, 0.243 | 0.690, 0.477, 0.330, 0.228 |
-| sampled noise held on the gates, difference | 66.1 uV | 80.7 uV (-18%) |
-| sampled noise on one gate | 46.7 uV | 329 uV |
-| area | 5,548 um2 | 6,940 um2 drawn |
+| gain with coupling | 23.57 dB | 23.48 dB (schematic), 23.28 dB (extracted) |
+| gain, worst of the extracted cell (ff, 125 C, 3.3 V) | 22.21 dB | 21.78 dB |
+| gain, greatest (ss, -40 C, 3.0 V) | 24.20 dB | 24.55 dB |
+| loop time constant, plate through 2.17 kOhm | 19.0 ns | 18.2 ns |
+| kept of a plate step at 10, 20, 30, 40 ns | 0.585, 0.346, 0.204, 0.121 | 0.574, 0.332, 0.192, 0.111 |
+| loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 29.6 ns | 28.2 ns |
+| kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.708, 0.505, 0.360, 0.257 | 0.699, 0.491, 0.344, 0.241 |
+| sampled noise held on the gates, difference | 67.4 uV | 83.6 uV (-19%) |
+| sampled noise on one gate | 47.7 uV | 320 uV |
+| area | 5,370 um2 | 7,003 um2 drawn |
 
 The step decks at ss load the kit's high MIM corner as signoff does, because the `.lib ss` section
 carries the typical MIM and read C1 18% low against the model. The sampled noise of the difference
@@ -120,7 +120,7 @@ is within the study's 25%. One gate alone carries the tail's and its mirror's no
 flicker, which is common to both gates and which the model leaves out, so the trnoise size of each
 auto-zero capacitor (`sample_side_v`) is the differential half and is only right for sources that
 add differentially. That case is a strict xfail and is listed in `signoff/pending`. The area model,
-a one-point fit to the first cell, reads 20% low on this one.
+a one-point fit to the first cell, reads 23% low on this one.
 
 ### Stage 1 as first drawn
 
@@ -188,8 +188,8 @@ because the model carries the gate wiring and the schematic does not.
 
 - The plan's rule that each loop's time constant be at most a fifth of its window cannot hold once
   the input gate is in the stage 1 loop. The rule is now the error the loop stores, as above. On
-  the sized design the model keeps 0.21 of a stage 1 start a period at `ss`, 125 C, 3.0 V, and
-  leaves 0.0032 mV five periods after a 10 mV start.
+  the sized design the model keeps 0.23 of a stage 1 start a period at `ss`, 125 C, 3.0 V, and
+  leaves 0.0055 mV five periods after a 10 mV start.
 - The auto-zero switch of stage 1 as first drawn held 0.397 V of overdrive at `sf`, -40 C, 3.0 V in
   the model (0.366 V with a bleed error of -5%) and 0.411 V in ngspice. The 0.297 V that the
   earlier model gave came from the 10 um tables, which read the output 51 mV low there (1.474 V
@@ -202,9 +202,9 @@ because the model carries the gate wiring and the schematic does not.
 ## Three stages
 
 `cavaz size` wrote the three stages of `design/azcomp.toml` (`doc/size.md`). At their worst
-crossings the model gives 55.45 dB, 0.80 settled at 40 ns, 136 uVrms, 0.77 mV of offset at 3 sigma
-and 77.5 uA. The noise at `ff`, 125 C, 3.6 V is made of 22 uVrms from the input gates, 70 uVrms
-white and 53 uVrms flicker from stage 1, 79 uVrms from its auto-zero sample and 22 uVrms from the
+crossings the model gives 55.06 dB, 0.80 settled at 40 ns, 140 uVrms, 0.83 mV of offset at 3 sigma
+and 75.1 uA. The noise at `ff`, 125 C, 3.6 V is made of 15 uVrms from the input gates, 76 uVrms
+white and 65 uVrms flicker from stage 1, 95 uVrms from its auto-zero sample and 22 uVrms from the
 later stages, all referred to the input.
 
 ## What the model leaves out
@@ -228,7 +228,7 @@ later stages, all referred to the input.
   credited.
 - The latch and phase generator are arguments (`latch_ua`, `logic_ff`). Area is the MIM arrays at
   the kit's pitch plus 24 times the gate area, a one-point fit to stage 1 as first drawn, so it
-  reproduces that cell by construction and reads 20% low on the sized one.
+  reproduces that cell by construction and reads 23% low on the sized one.
 - The auto-zero loops are linear. Switch injection, the well steps, slewing and the charge lost
   through a forward-biased junction are left to the overload benches.
 - The common-mode noise on each coupled gate, and the input gate's noise sampled in auto-zero,

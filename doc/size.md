@@ -52,7 +52,7 @@ The targets are the locked rows of `signoff/azcomp.limits.toml` with the margins
 | noise, 1 kHz to 10 MHz | 200 uVrms | 160 uVrms | the study accepts the model within 25% of ngspice |
 | residual offset, 3 sigma | 2 mV | 1.5 mV | a 40-sample sigma reads up to 22% high, and the mean offset is not modelled |
 | supply current | 100 uA | 90 uA | mirror errors other than the bleed, and crowbar current in the latch |
-| area | 20,000 um2 | 16,000 um2 | routing between stages, and the area is a one-point fit that reads 20% low on the sized stage 1 |
+| area | 20,000 um2 | 16,000 um2 | routing between stages, and the area is a one-point fit that reads 23% low on the sized stage 1 |
 | settled at the end of the 40 ns window | | 0.8 | 0.45 V at the latch for 1 mV at 55 dB, with room for unmodelled capacitance |
 | auto-zero switch and input gate overdrive | 0.3 V | 0.32 V | a 10% tail mirror error moves each output by about 12 mV |
 | error stored after three full-scale phases, and five periods after a 10 mV start | 0.1 mV | 0.05 mV | the loop model is linear and leaves out injection, the well steps and slewing |
@@ -78,50 +78,63 @@ and stages 2 and 3 are 16 uA with the pair at gm/ID 15 and L 0.5 um and 0.3 pF. 
 devices in the later stages matter, because the next stage's gate, with its Miller part, is most
 of each output's load.
 
+## Refinement
+
+The best feasible trial is then refined by scipy's Nelder-Mead from that trial, with no randomness.
+It moves the tail currents, bleed fractions, coupling capacitors and the four gm/ID values of each
+searched stage (14 variables, scaled to their ranges), and holds the lengths, the switch widths and
+the input gates. Each point is rounded (0.1 uA, 0.001, 1 fF, 0.01 of gm/ID), drawn and evaluated
+at the search crossings as a trial is. A missed constraint costs ten times its violation, and the
+best feasible point replaces the trial only if it is cheaper. The run stops after 80 evaluations
+(`--refine`).
+
 ## Result
 
 ```
 cavaz size --sizes design/size_start.toml --trials 400 --jobs 6
 ```
 
-(`make size`) ran in 6 min 26 s on 8 cores. 90 of 400 trials were feasible at the search
-crossings, and trial 377, the best of them, holds every target at all 45. It is the committed
-`design/azcomp.toml`, whose header lists the worst figures:
+(`make size`) ran in 9 min 7 s on 8 cores. 90 of 400 trials were feasible at the search
+crossings. Trial 377, the best of them, went from 1.655 to 1.618 in the objective in the
+refinement (its best point at evaluation 78 of 80). The refined design holds every target at all
+45 crossings and is the committed `design/azcomp.toml`, whose header lists the worst figures:
 
 | figure | worst | target | where |
 |---|---|---|---|
-| gain | 55.45 dB | at least 55 dB | ff, 125 C, 3.0 V, bleed -5% |
-| settled at 40 ns | 0.805 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
-| noise | 136.3 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
-| offset, 3 sigma | 0.77 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
-| supply current | 77.5 uA | at most 90 uA | ff, -40 C, 3.6 V, bleed +5% |
-| auto-zero switch overdrive | 0.397 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
+| gain | 55.06 dB | at least 55 dB | ff, 125 C, 3.0 V, bleed -5% |
+| settled at 40 ns | 0.804 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
+| noise | 139.9 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
+| offset, 3 sigma | 0.83 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
+| supply current | 75.1 uA | at most 90 uA | ff, -40 C, 3.6 V, bleed +5% |
+| auto-zero switch overdrive | 0.407 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
 | input gate overdrive | 0.331 V | at least 0.32 V | ss, -40 C, 3.0 V |
-| left five periods after a 10 mV start | 0.0032 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed -5% |
-| slowest loop time constant | 21.8 ns | | ss, 125 C, 3.0 V, bleed +5% |
-| kept of a stage 1 start in one period | 0.21 | | ss, 125 C, 3.0 V, bleed -5% |
-| area | 12,696 um2 | at most 16,000 um2 | |
+| left five periods after a 10 mV start | 0.0055 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed -5% |
+| slowest loop time constant | 23.6 ns | | ss, 125 C, 3.3 V, bleed +5% |
+| kept of a stage 1 start in one period | 0.23 | | ss, 125 C, 3.0 V, bleed -5% |
+| area | 12,542 um2 | at most 16,000 um2 | |
 
 | | stage 1 | stages 2 and 3 |
 |---|---|---|
-| tail current | 23.5 uA | 13.5 uA |
-| `k_b` | 0.88 | 0.84 |
-| input pair, a side | 6 fingers of 3/1 um | 2 fingers of 2/0.5 um |
+| tail current | 21.1 uA | 13.5 uA |
+| `k_b` | 0.873 | 0.833 |
+| input pair, a side | 4 fingers of 4/1 um | 2 fingers of 2/0.5 um |
 | diode, bleeder | 2/2 um, 5/4 um | 1/2 um, 4/4 um |
 | tail | 4 fingers of 4/2 um | 1 finger of 2/0.5 um |
 | auto-zero switch | 2/0.5 um | 1/0.5 um |
-| coupling capacitor | 2 x 1 units of 23.6 um, 2.26 pF | one 12.8 um unit, 0.34 pF |
+| coupling capacitor | 2 x 1 units of 23.2 um, 2.19 pF | one 13.0 um unit, 0.35 pF |
 
-The input gates have two NMOS and three PMOS fingers of 5/0.5 um. Gain and settling sit at their
-margins, so they bind. A higher `k_b` buys gain, and the model pays for it with the bleed error
-taken at each crossing. The error stored after three full-scale phases is nil in the linear model,
-because in the model the equalisers hold for 7 ns (10 ns at ss, 125 C, 3.0 V) against a plate time
-constant of well under 1 ns, so the plate has settled on `inn` before the switches close,
-so that row is judged by the overload benches of the drawn stages.
+The input gates have two NMOS and three PMOS fingers of 5/0.5 um. Before the refinement, trial 377
+drew 77.5 uA and 12,696 um2 with 55.45 dB, and a second run of the search alone with the same seed
+wrote the same bytes. Gain and settling sit at their margins, so they bind. A higher `k_b` buys
+gain, and the model pays for it with the bleed error taken at each crossing. The error stored
+after three full-scale phases is nil in the linear model, because in the model the equalisers hold
+for 7 ns (10 ns at ss, 125 C, 3.0 V) against a plate time constant of well under 1 ns, so the plate
+has settled on `inn` before the switches close, and that row is judged by the overload benches of
+the drawn stages.
 
-The plan asks for a scipy refinement from the best trials after the search, with a fixed start.
-It is not built. The chosen design is the sampler's best, and `signoff/pending` lists the
-refinement.
+`cavaz size` also prints the fraction each loop keeps a period at every crossing, the larger of
+the two bleed errors. Stage 1 keeps 0.23 at its worst, stages 2 and 3 0.039 and 0.014. The
+printout of the run is kept in `doc/size_run.txt`.
 
 ## Tests
 
@@ -133,4 +146,5 @@ tables, Pelgrom, delay and limits files, a current target below the fixed parts,
 too low for the gain, and a design that holds at the crossings searched and misses at the whole
 check. Its short runs start from `tests/cases/size/start.toml`, search the two slowest crossings
 and check three. It also reevaluates the committed `design/azcomp.toml` at all 45 crossings and
-checks that its header states the model's worst figures.
+checks that its header states the model's worst figures, and it runs the refinement twice from one
+trial to see that it repeats and never worsens the trial.
