@@ -441,10 +441,6 @@ def input_gate(tables, gate, corner, temp, vdd, levels=INPUT_RANGE_V, steps=19):
     return GateBias(float(conductance), float(overdrive), 0.5 * middle, float(max(capacitance)))
 
 
-def input_switch_overdrive(tables, corner, temp, vdd, gate):
-    return input_gate(tables, gate, corner, temp, vdd).overdrive
-
-
 # SETTLING
 
 def settled_fraction(taus, window=COMPARE_WINDOW_S):

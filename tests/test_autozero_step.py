@@ -1,21 +1,19 @@
 import math
-import os
-import re
 import shutil
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from cavaz import preamp
+from decks import NETLIST, PDK_ROOT, write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
 TABLES = ROOT / "design" / "gmid"
 PELGROM = ROOT / "design" / "pelgrom.toml"
 DECK = ROOT / "doc" / "stage1_autozero_step.sp"
-NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 TIMES_NS = (10, 20, 30, 40)
 NAMES = tuple(f"keep_{time}ns" for time in TIMES_NS) + ("tau_ns",)
@@ -94,22 +92,11 @@ def model_step(tables, corner, temp, vdd):
 # NGSPICE
 
 def start_step(folder, corner, temp, vdd, gate_ohm, plate_f, netlist=NETLIST):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not Path(netlist).is_file():
-        pytest.fail(f"{netlist} not found, run `make build`")
-    deck = DECK.read_text().replace("@PDK_ROOT@", PDK_ROOT).replace("../spice/azcomp_stage1.spice", str(netlist))
     library = f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
     changes = {library: kit_lines(corner), ".temp 27\n": f".temp {temp:g}\n",
                "Vsup vdd 0 3.3\n": f"Vsup vdd 0 {vdd:g}\n",
                ".param gate_ohm=2.2k plate_f=8f\n": f".param gate_ohm={gate_ohm:.6g} plate_f={plate_f:.6g}\n"}
-    for old, new in changes.items():
-        if deck.count(old) != 1:
-            pytest.fail(f"{DECK.name} holds {old.strip()!r} {deck.count(old)} times, expected once")
-        deck = deck.replace(old, new)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "step.sp").write_text(deck)
+    write_deck(DECK, folder, "step.sp", changes.items(), netlist)
     with open(folder / "step.out", "w") as out, open(folder / "step.err", "w") as err:
         return subprocess.Popen(["ngspice", "-b", "step.sp"], cwd=folder, stdout=out, stderr=err, text=True)
 

@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -9,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from cavaz import delays, preamp
+from decks import write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
@@ -17,8 +16,6 @@ TABLES = ROOT / "design" / "gmid"
 PELGROM = ROOT / "design" / "pelgrom.toml"
 DELAYS = ROOT / "design" / "delays.toml"
 HANDCALC = ROOT / "doc" / "stage1_handcalc.sp"
-NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KT = preamp.BOLTZMANN * 300.15
 
 EXTRACTED = ROOT / "tests" / "cases" / "preamp" / "stage1_extracted_gain.toml"
@@ -176,23 +173,13 @@ def test_bias_comes_from_the_tables(nominal):
 
 
 def run_handcalc(folder, corner="tt", temp=27, vdd=3.3, switches_on=False):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} not found, run `make build`")
-    deck = HANDCALC.read_text().replace("@PDK_ROOT@", PDK_ROOT).replace("../spice/azcomp_stage1.spice", str(NETLIST))
     changes = {"sky130.lib.spice tt\n": f"sky130.lib.spice {corner}\n", ".temp 27\n": f".temp {temp}\n",
                "Vsup vdd 0 3.3\n": f"Vsup vdd 0 {vdd}\n"}
     if switches_on:
         changes["Vaz azb 0 3.3\n"] = "Vaz azb 0 0\n"
         changes["print v_out v_tail\n"] = ("let vth_switch = @m.xdut.xsa.msky130_fd_pr__pfet_g5v0d10v5[vth]\n"
                                            "print v_out v_tail vth_switch\n")
-    for old, new in changes.items():
-        assert deck.count(old) == 1, old
-        deck = deck.replace(old, new)
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "handcalc.sp").write_text(deck)
+    write_deck(HANDCALC, folder, "handcalc.sp", changes.items())
     done = subprocess.run(["ngspice", "-b", "handcalc.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
@@ -393,7 +380,7 @@ def test_bad_stretch_fails(stage1, tables, pelgrom):
         preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, stretch=0.0)
 
 
-# LIMITS AT THE SLOWEST CROSSING
+# LIMITS
 
 def test_overdrive_just_inside_passes():
     assert preamp.check_overdrive(0.3) == 0.3

@@ -1,21 +1,18 @@
 import math
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from cavaz import preamp
+from decks import write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
 TABLES = ROOT / "design" / "gmid"
 PELGROM = ROOT / "design" / "pelgrom.toml"
 DECK = ROOT / "doc" / "stage1_sampled_noise.sp"
-NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KT = preamp.BOLTZMANN * 300.15
 
 TOLERANCE = 0.25                # prediction tolerance of the specification
@@ -55,17 +52,7 @@ def check_prediction(name, model, measured, tolerance=TOLERANCE):
 
 
 def run_deck(folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} not found, run `make build`")
-    deck = DECK.read_text()
-    for old, new in (("@PDK_ROOT@", PDK_ROOT), ("../spice/azcomp_stage1.spice", str(NETLIST))):
-        assert deck.count(old) == 1, old
-        deck = deck.replace(old, new)
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "sampled.sp").write_text(deck)
+    write_deck(DECK, folder, "sampled.sp")
     done = subprocess.run(["ngspice", "-b", "sampled.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     try:

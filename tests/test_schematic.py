@@ -152,6 +152,16 @@ def test_two_stage_file_passes(tmp_path):
     assert netlist.stage_names(path) == ["stage1", "stage2"]
 
 
+def refused(path, message, tmp_path, capsys):
+    # the stage list and the whole build both refuse the file, and the build writes nothing
+    with pytest.raises(sizes.SizesError, match=message):
+        netlist.stage_names(path)
+    out = tmp_path / "build"
+    assert cli.main(["build", "--no-layout", "--sizes", str(path), "--out", str(out)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("cut, added, message", [
     ("stage2", "", r"has \[stage3\] but no \[stage2\] table"),
     ("stage1", "", r"has \[stage2\] but no \[stage1\] table"),
@@ -160,12 +170,7 @@ def test_two_stage_file_passes(tmp_path):
 def test_gap_or_extra_stage_fails(tmp_path, capsys, cut, added, message):
     path = tmp_path / "sizes.toml"
     path.write_text(without(START.read_text(), cut) + added)
-    with pytest.raises(sizes.SizesError, match=message):
-        netlist.stage_names(path)
-    out = tmp_path / "build"
-    assert cli.main(["build", "--no-layout", "--sizes", str(path), "--out", str(out)]) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert not out.exists()
+    refused(path, message, tmp_path, capsys)
 
 
 def test_file_without_stages_fails(tmp_path):
@@ -188,12 +193,7 @@ def test_garbled_stage2_fails(tmp_path, capsys, old, new, message):
     assert old in text
     path = tmp_path / "sizes.toml"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(sizes.SizesError, match=message):
-        netlist.stage_names(path)
-    out = tmp_path / "build"
-    assert cli.main(["build", "--no-layout", "--sizes", str(path), "--out", str(out)]) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert not out.exists()
+    refused(path, message, tmp_path, capsys)
 
 
 def test_stage2_that_is_no_table_fails(tmp_path):

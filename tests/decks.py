@@ -1,0 +1,28 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def write_deck(source, folder, name, changes=(), netlist=NETLIST):
+    """A doc/ deck with the kit and the built stage 1 netlist filled in, in its own run folder."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not Path(netlist).is_file():
+        pytest.fail(f"{netlist} not found, run `make build`")
+    deck = Path(source).read_text()
+    for old, new in (("@PDK_ROOT@", PDK_ROOT), ("../spice/azcomp_stage1.spice", str(netlist)), *changes):
+        if deck.count(old) != 1:
+            pytest.fail(f"{Path(source).name} holds {old.strip()!r} {deck.count(old)} times, expected once")
+        deck = deck.replace(old, new)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / name).write_text(deck)
+    return folder / name
