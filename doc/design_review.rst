@@ -121,9 +121,11 @@ Findings
        auto-zero point (``.ic``), which must settle within one phase. A cavaz
        test on the overdrive check just past 0.3 V.
      - Partly built. The stage 1 auto-zero switches sit in their own n-wells
-       on ``outp`` and ``outn``. The overdrive and settling checks and their
-       test come with step 3, the input switch wells with step 4 and the
-       crossing run with step 7.
+       on ``outp`` and ``outn``. cavaz checks 0.3 V of overdrive for the
+       auto-zero switches and the input gates at all 45 crossings, with tests
+       just past 0.3 V. The fifth-of-the-window rule was restated after the
+       review of revision 2 (W1 to W3 below). The input switch wells come with
+       issue 10 and the crossing run is listed in ``signoff/pending``.
    * - R6
      - CI time was never budgeted. The first lock's 45 points on five benches,
        the Monte Carlo, the fault runs and the system bench came to about
@@ -253,3 +255,114 @@ and R5 brought in.
      - Not built yet, listed in the open items. The bit clock will be the OR
        registered on the falling edge of ``clk``, and the bit-sense test will
        hold direct jumps from V0 to V1 and from V1 to V0.
+
+Review of revision 2
+--------------------
+
+Revision 2 of the plan was reviewed once (V1 to V4), and its restated
+auto-zero rule once more with a two-node model of the stage 1 loop (W1 to W3),
+as "Design review of the azcomp plan" (section "Review of revision 2") records.
+The rows below are our record of them, with the test or run that covers each,
+or the issue step that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 22 18 23
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+     - status
+   * - V1
+     - With the switch wells moved to ``vdd`` in compare, a resistor from each
+       coupled gate to its drain would give the ``ac`` bench its DC path. The
+       drain is the gate's own inverting output, so the resistor is divided by
+       (1 + A), and the high-pass corner lands near 1 kHz for stage 1 and
+       3 kHz for the later stages. The 1 kHz gain reads some 20 dB low. A
+       resistor large enough for that lets gmin pull the gate 19 mV off its
+       drain.
+     - serious
+     - A noiseless inductor of at least 1e9 H from each coupled gate to its
+       drain, a short at ``.op``. A run fails when the 1 kHz and 100 kHz gains
+       differ by more than 0.1 dB.
+     - The flatness check at every point, with a pytest just past 0.1 dB.
+     - Not built yet. It comes with the ``preamp_ac`` bench of issue 10.
+       ``stage1_ac`` still relies on the switch well on its output.
+   * - V2
+     - signoff renumbers the devices of the extracted netlist, so a bench
+       cannot name the input gate's NMOS to read its channel conductance or
+       drop its negative thermal noise. Naming it voids every run, and
+       leaving its term in makes ``.noise`` read low or nan.
+     - serious
+     - The noise part of the ``ac`` bench in signoff's command form. It reads
+       ``$SIGNOFF_NETLIST``, finds every fully-on NMOS by its nets and
+       replaces its contribution by 4kT times its channel conductance.
+     - A pytest of the device finder on a small known netlist, the replaced
+       part printed at every point, one point against a schematic ``.noise``.
+     - Not built yet. It comes with the ``preamp_ac`` bench of issue 10.
+   * - V3
+     - Gate delays and the auto-zero loops are slowest hot, not cold, and the
+       loop formula left out the input gate's resistance in series with C1.
+       At ``ss``, 125 C, 3.0 V the stage 1 loop's slow time constant is near
+       29 ns, 1.3 time constants in the window rather than 5. The 1 ns phase
+       gaps shrink at ``ff``, -40 C, 3.6 V.
+     - moderate
+     - Every figure at all 45 crossings, the stage 1 loop with the input gate
+       in series, and the input gates sized for that loop.
+     - cavaz's loop figures at all 45 crossings with the worst pick tested in
+       both orders, and the loop step deck (``doc/stage1_autozero_step.sp``)
+       against the model at tt and at ss, 125 C, 3.0 V.
+     - Built in the model and the sizing (issue 4). cavaz reads the gate
+       delays from an inverter chain run at every crossing (1.43 times tt at
+       ss, 125 C, 3.0 V) and sizes the input gates in ``design/azcomp.toml``.
+       The sized stage 1 loop reads 29.6 ns in the model and 28.2 ns in
+       ngspice at ss, 125 C, 3.0 V with a 3.3 kOhm gate. The ``phases``
+       bench comes with issue 11.
+   * - V4
+     - The statistics rows are bound to the whole block, so signoff would run
+       the 20,000-bit bench on the extracted transistor netlist, which takes
+       hundreds of hours.
+     - moderate
+     - signoff's system bench is the short transistor form. The 20,000-bit
+       run is ``cavaz system`` on Verilog-A cores characterised on the
+       extracted netlist, joining signoff only if it fits the CI budget.
+     - The measured run time of ``cavaz system`` in the README.
+     - Not built yet. It comes with the system bench and the Verilog-A view.
+   * - W1
+     - The restated rule was to be judged by ``decide``, whose noise hides a
+       stored error below about 0.7 mV. No bench measured it for stages 2 and
+       3 or the whole block.
+     - serious
+     - Noiseless ``preamp_overload`` (the chain at every corner) and
+       ``memory`` (the whole block) print the stored error after every
+       auto-zero phase, and judge the rule. ``decide`` does not.
+     - The project rows of the two benches.
+     - Not built yet. ``stage1_overload`` is the stage 1 form; the chain
+       bench comes with issue 10 and ``memory`` with issue 11.
+   * - W2
+     - A loop that keeps a fraction r of its error each period piles up a
+       repeated disturbance. At ``ss``, 125 C, 3.0 V with r near 0.3, three
+       same-sign full-scale phases store 1.4 to 1.5 times the one-phase
+       figure.
+     - moderate
+     - The rule is read after three same-sign full-scale phases, and cavaz
+       prints r for every loop at every crossing.
+     - The benches' phase sequences, and cavaz's r with its worst-pick test.
+     - Built in cavaz (issue 4). ``cavaz size`` prints r of each loop at all
+       45 crossings (``doc/size_run.txt``) and sizes against the error after
+       three phases. The sized stage 1 keeps 0.23 at ss, 125 C, 3.0 V in the
+       model. The bench sequence comes with the switched-well stages.
+   * - W3
+     - From a 10 mV start the loop leaves about 3 mV after one period and
+       0.02 to 0.06 mV after five, so the first decisions after power-up are
+       out of the offset and overdrive rows.
+     - moderate
+     - Decisions are valid from the sixth period after power-up. The views,
+       the system bench and the Python reference drop the first five, and
+       the crossing run prints the error after each period.
+     - The crossing run.
+     - Partly built. cavaz holds the error five periods after a 10 mV start
+       within 0.05 mV (0.0055 mV on the sized design at worst). The crossing
+       run is listed in ``signoff/pending``.

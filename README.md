@@ -201,13 +201,14 @@ emptied:
 | item | time |
 |---|---|
 | model load as signoff writes it (the corner's model files included directly) | 0.30 s |
-| `.op` and `.ac` of the extracted stage 1 | 0.05 s |
-| one 100 ns period of `.tran` on the extracted stage 1 (25 MOS, 51 capacitors) | 0.27 s |
+| `.op` and `.ac` of the extracted stage 1 as first drawn | 0.05 s |
+| one 100 ns period of `.tran` on the extracted stage 1 as first drawn (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 11 s (33 s on 2 cores) |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit 885b048 | 6 min 5 s |
-| of which `make tables` alone, five corners, both devices, five widths, on the same 2 cores | 3 min 54 s |
-| of which `signoff run signoff/azcomp.toml` | 31 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit c080846 | 8 min 8 s |
+| of which `make tables` alone, five corners, both devices, five widths, on the same 2 cores (commit 885b048) | 3 min 54 s |
+| of which the tests (420, with the ngspice decks and the sizing tests) | 3 min 1 s |
+| of which `signoff run signoff/azcomp.toml` | 37 s |
 
 A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
 so our own decks load the models once per corner.
