@@ -1,5 +1,6 @@
-stage 1 of azcomp: stored error left by a full-scale input
+stage 1 of azcomp: stored error left by a full-scale input of either sign
 * Bias mirrors copy the stage's own tail and bleeder devices (design/azcomp.toml, [stage1]).
+.param inn_v=1.2 over_v=2.1
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 Ibn vdd vbn 21.1u
@@ -11,55 +12,77 @@ Ibp vbp vss 9.21015u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
 Cldp outp vss 71f
 Cldn outn vss 71f
-Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
+Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
-* PHASES AND INPUTS
-* Periods of 100 ns: zero input, full scale (inp 2.1 V, inn 1.2 V), zero, +1 mV.
-* The switches close 3 ns into each period and open at 50 ns, and inp moves at 56 ns.
-Vaz azb 0 pwl(0 {vdd} 3n {vdd} 3.5n 0 50n 0 50.5n {vdd} 100n {vdd}) r=0
-Vinn inn 0 dc 1.2 ac -0.5
-Vinp inp 0 dc 1.2 ac 0.5 pwl(0 1.2 156n 1.2 156.5n 2.1 203n 2.1 203.5n 1.2
-+ 356n 1.2 356.5n 1.201 400n 1.201)
+* PHASES
+* An edge that opens a switch ends at its time in the period, one that closes a switch starts
+* at it, so that the well switches break before they make. The wells start on the outputs, where
+* the switch junctions set the coupled gates at the operating point, and their phases repeat
+* from the first edge.
+Veq eqb 0 pwl(0 {vdd} 3n {vdd} 3.2n 0 9.8n 0 10n {vdd} 100n {vdd}) r=0
+Vaz azb 0 pwl(0 {vdd} 10.1n {vdd} 10.3n 0 49.8n 0 50n {vdd} 100n {vdd}) r=0
+Vwv wvb 0 pwl(0 {vdd} 3.9n {vdd} 55.1n {vdd} 55.3n 0 103.7n 0 103.9n {vdd}) r=3.9n
+Vwo wob 0 pwl(0 0 4.2n 0 54.8n 0 55n {vdd} 104n {vdd} 104.2n 0) r=4.2n
+
+* INPUTS
+* Periods of 100 ns: zero input, three of full scale, zero. Each input is on the inp plate
+* from 56 ns to 3 ns of the next period. The stored difference is read at 55.9 ns, after the
+* wells have reached vdd and before the plate moves. Each sign has its own run, because a step
+* of inn would carry the gates over their wells.
+Vinn inn 0 dc {inn_v} ac -0.5
+Vinp inp 0 dc {inn_v} ac 0.5 pwl(0 {inn_v} 156n {inn_v} 156.2n {over_v} 203n {over_v} 203.2n {inn_v}
++ 256n {inn_v} 256.2n {over_v} 303n {over_v} 303.2n {inn_v} 356n {inn_v} 356.2n {over_v} 403n {over_v}
++ 403.2n {inn_v} 500n {inn_v})
 
 .control
 set num_threads=1
 
-* GAIN AND COUPLING IN COMPARE
+* INP ABOVE INN
+* The coupling is read with the wells on the outputs, where each switch junction adds to the
+* gate's Miller capacitance. At tt it is 0.7% below the ac bench's figure with the wells on vdd.
 ac lin 1 1k 1k
-let gain = mag(v(outp) - v(outn))
-let coupling = mag(v(xdut.gp) - v(xdut.gn))
-print gain coupling
-
-* FOUR PERIODS
-tran 0.1n 400n
-let dout = v(outp) - v(outn)
+let coupling_pos = mag(v(xdut.gp) - v(xdut.gn))
+print coupling_pos
+tran 0.05n 500n
 let dgate = v(xdut.gp) - v(xdut.gn)
-let over = v(xdut.gp) - v(outn)
+let forward_a = v(xdut.gp) - v(xdut.wa)
+let forward_b = v(xdut.gn) - v(xdut.wb)
+let forward = 0.5 * (forward_a + forward_b + abs(forward_a - forward_b))
+meas tran dgate_rest find dgate at=55.9n
+meas tran dgate_after find dgate at=455.9n
+meas tran forward_peak max forward
+let overload_pos_mv = 1e3 * (dgate_after - dgate_rest) / ac1.coupling_pos
+let forward_pos_v = forward_peak
+print overload_pos_mv forward_pos_v
 
-* GATES AT THE END OF THE FIRST AUTO-ZERO
-meas tran az_gate_gp_v find v(xdut.gp) at=49.9n
-meas tran az_drain_gp_v find v(outn) at=49.9n
+* INP BELOW INN
+alterparam inn_v=2.1
+alterparam over_v=1.2
+reset
+ac lin 1 1k 1k
+let coupling_neg = mag(v(xdut.gp) - v(xdut.gn))
+print coupling_neg
+tran 0.05n 500n
+let dgate = v(xdut.gp) - v(xdut.gn)
+let forward_a = v(xdut.gp) - v(xdut.wa)
+let forward_b = v(xdut.gn) - v(xdut.wb)
+let forward = 0.5 * (forward_a + forward_b + abs(forward_a - forward_b))
+meas tran dgate_rest find dgate at=55.9n
+meas tran dgate_after find dgate at=455.9n
+meas tran forward_peak max forward
+let overload_neg_mv = 1e3 * (dgate_after - dgate_rest) / ac2.coupling_neg
+let forward_neg_v = forward_peak
+print overload_neg_mv forward_neg_v
 
-* OVERLOAD
-meas tran gp_peak max v(xdut.gp) from=156n to=203n
-meas tran gp_end find v(xdut.gp) at=202.9n
-meas tran over_peak_v max over from=156n to=203n
-let gp_droop_v = gp_peak - gp_end
-print gp_droop_v
-
-* STORED AT EACH RELEASE
-meas tran dgate_ref find dgate at=55n
-meas tran dgate_after find dgate at=255n
-meas tran dgate_next find dgate at=355n
-meas tran dout_ref find dout at=99.5n
-meas tran dout_after find dout at=299.5n
-
-* REFERRED TO THE INPUT
-* A large stored error saturates the output, so the stored gate difference over the
-* coupling factor is the figure used. The output over the gain agrees only while linear.
-let overload_error_mv = 1e3 * (dgate_after - dgate_ref) / ac1.coupling
-let second_period_error_mv = 1e3 * (dgate_next - dgate_ref) / ac1.coupling
-let output_method_mv = 1e3 * (dout_after - dout_ref) / ac1.gain
-print overload_error_mv second_period_error_mv output_method_mv
+* WORST OF BOTH
+let overload_error_mv = tran1.overload_pos_mv
+if abs(overload_neg_mv) > abs(tran1.overload_pos_mv)
+  let overload_error_mv = overload_neg_mv
+end
+let forward_bias_v = tran1.forward_pos_v
+if forward_neg_v > tran1.forward_pos_v
+  let forward_bias_v = forward_neg_v
+end
+print overload_error_mv forward_bias_v
 .endc
 .end

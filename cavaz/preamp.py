@@ -53,7 +53,12 @@ WIRE_PLATE_F_UM2 = 0.0956e-15           # own driven plate per um2 of MIM, paral
 
 # SUPPLY AND AREA
 IBIAS_UA = 5.0
-DEVICE_AREA_FACTOR = 24.0       # cell area over gate area, one-point fit to the 5,747 um2 stage 1 cell
+# Cell area less its MIM arrays, as a multiple of the gate area and a part each stage carries
+# whatever its size (rails, rings, the PMOS row). Fitted to the stage 1 and stage 2 cells with
+# switched wells and equaliser, 7,254 and 3,235 um2, drawn from the sizes of trial 377 as refined.
+DEVICE_AREA_FACTOR = 25.9
+STAGE_AREA_UM2 = 1593.0
+GATE_AREA_FACTOR = 24.0         # input gates, not drawn yet, one-point fit to the first stage 1 cell
 
 # SWITCH BIAS IN TABLE TERMS
 SWITCH_VDS = 0.05               # lowest VDS of the tables, stands for a closed switch
@@ -83,6 +88,10 @@ class Stage:
     tail_l_um: float
     switch_w_um: float
     switch_l_um: float
+    well_switch_w_um: float
+    well_switch_l_um: float
+    equaliser_w_um: float
+    equaliser_l_um: float
     cap_unit_w_um: float
     cap_unit_l_um: float
     cap_units: int              # per side
@@ -121,6 +130,8 @@ def stage_from_table(table):
         bleeder_w_um=table["bleeder"]["w_um"], bleeder_l_um=table["bleeder"]["l_um"],
         tail_finger_w_um=tail["finger_w_um"], tail_w_um=tail["finger_w_um"] * tail["fingers"], tail_l_um=tail["l_um"],
         switch_w_um=table["switch"]["w_um"], switch_l_um=table["switch"]["l_um"],
+        well_switch_w_um=table["well_switch"]["w_um"], well_switch_l_um=table["well_switch"]["l_um"],
+        equaliser_w_um=table["equaliser"]["w_um"], equaliser_l_um=table["equaliser"]["l_um"],
         cap_unit_w_um=coupling["unit_w_um"], cap_unit_l_um=coupling["unit_l_um"],
         cap_units=coupling["units_x"] * coupling["units_y"])
 
@@ -211,6 +222,9 @@ class Bias:
     switch_g: float
     switch_cgg: float
     switch_overdrive: float
+    phase_cgg: float            # gates of the equaliser and the well switches of one side
+    equaliser_overdrive: float
+    well_switch_overdrive: float
     white: float                # drain current noise of one side, A^2/Hz
     flicker: float              # the same, integrated over the band, A^2
     noise_moved: bool
@@ -352,6 +366,16 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     switch_cgg = switch.value("cgg_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w
     switch_overdrive = output - switch.value("vth", switch_l, output, SWITCH_VDS, 0.0, temp)
 
+    # Equaliser and switch to the output, each with its body on the output, gate at vss. The
+    # switch to vdd has the whole supply on its gate and is counted for its capacitance only.
+    equaliser = at_width(pfet, stage.equaliser_w_um, "equaliser", where)
+    well = at_width(pfet, stage.well_switch_w_um, "well switch", where)
+    equaliser_overdrive = output - equaliser.value("vth", stage.equaliser_l_um, output, SWITCH_VDS, 0.0, temp)
+    well_overdrive = output - well.value("vth", stage.well_switch_l_um, output, SWITCH_VDS, 0.0, temp)
+    phase_cgg = (equaliser.value("cgg_w", stage.equaliser_l_um, output, SWITCH_VDS, 0.0, temp) * stage.equaliser_w_um
+                 + 2 * well.value("cgg_w", stage.well_switch_l_um, output, SWITCH_VDS, 0.0, temp)
+                 * stage.well_switch_w_um)
+
     # drain current noise of one side
     devices = ((pair, length, vgs, vgs, tail, width),
                (diode_device, stage.diode_l_um, vsg, vsg, 0.0, stage.diode_w_um),
@@ -368,7 +392,7 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     return Bias(output, tail, vgs, vsg, bleed_vsg, headroom, gm_in, gds_in, gm_diode, gds_diode,
                 gm_bleeder, gds_bleeder, gain, cgg_in, cgd_in, coupling_f, coupling, output_f,
                 output_f / output_g, node_f, stage.load_ff * 1e-15, switch_g, switch_cgg, switch_overdrive,
-                white, flicker, moved)
+                phase_cgg, equaliser_overdrive, well_overdrive, white, flicker, moved)
 
 
 # INPUT GATES
@@ -692,7 +716,8 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
 
     # supply
     static = IBIAS_UA + options.reference_ua + options.latch_ua + sum(s.tail_current_ua for s in stages)
-    switched = options.logic_ff * 1e-15 + 2 * sum(b.switch_cgg for b in biases) + INPUT_GATES * gate.switched_f
+    switched = (options.logic_ff * 1e-15 + 2 * sum(b.switch_cgg + b.phase_cgg for b in biases)
+                + INPUT_GATES * gate.switched_f)
     current_ua = static + switched * vdd * options.clock_hz * 1e6
 
     return {
@@ -711,6 +736,8 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
         "capture": captures,
         "current_ua": current_ua,
         "switch_overdrive_v": min(b.switch_overdrive for b in biases),
+        "equaliser_overdrive_v": min(b.equaliser_overdrive for b in biases),
+        "well_switch_overdrive_v": min(b.well_switch_overdrive for b in biases),
         "input_switch_overdrive_v": gate.overdrive,
         "input_gate_ohm": gate_ohm,
         "autozero_tau_s": loops["tau_s"],
@@ -728,7 +755,8 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
 # Each figure with the direction in which it gets worse, all taken over every crossing.
 PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
          "offset_mismatch_sigma_mv": "greatest", "current_ua": "greatest", "tail_headroom_v": "least",
-         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "autozero_tau_s": "greatest",
+         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "equaliser_overdrive_v": "least",
+         "well_switch_overdrive_v": "least", "autozero_tau_s": "greatest",
          "history_error_mv": "greatest", "powerup_error_mv": "greatest"}
 
 
@@ -758,7 +786,7 @@ def worst_figures(stages, tables, pelgrom, stretches, bleed_error=0.0, options=O
 
 
 def check_limits(worst):
-    for name in ("switch_overdrive_v", "input_switch_overdrive_v"):
+    for name in ("switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v", "well_switch_overdrive_v"):
         found = worst[name]
         check_overdrive(found.value, f" ({name} at {found.corner}, {found.temp:g} C, {found.vdd:g} V)")
     for name, what in (("history_error_mv", f"error stored after {HISTORY_PHASES} full-scale phases"),
@@ -772,11 +800,12 @@ def check_limits(worst):
 def area_um2(stages, other_um2=0.0, inputs=None):
     total = other_um2
     if inputs is not None:
-        total += DEVICE_AREA_FACTOR * INPUT_GATES * inputs.gate_area_um2
+        total += GATE_AREA_FACTOR * INPUT_GATES * inputs.gate_area_um2
     for stage in stages:
         pitch = (stage.cap_unit_w_um + MIM_PITCH_EXTRA_UM) * (stage.cap_unit_l_um + MIM_PITCH_EXTRA_UM)
         gates = (2 * stage.input_w_um * stage.input_l_um + 2 * stage.diode_w_um * stage.diode_l_um
                  + 2 * stage.bleeder_w_um * stage.bleeder_l_um + stage.tail_w_um * stage.tail_l_um
-                 + 2 * stage.switch_w_um * stage.switch_l_um)
-        total += 2 * stage.cap_units * pitch + DEVICE_AREA_FACTOR * gates
+                 + 2 * stage.switch_w_um * stage.switch_l_um
+                 + 4 * stage.well_switch_w_um * stage.well_switch_l_um + 2 * stage.equaliser_w_um * stage.equaliser_l_um)
+        total += 2 * stage.cap_units * pitch + DEVICE_AREA_FACTOR * gates + STAGE_AREA_UM2
     return total

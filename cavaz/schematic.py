@@ -11,7 +11,7 @@ from cavaz import netlist
 # PORTS IN SUBCKT ORDER
 PORTS = (
     ("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("azb", "in"),
-    ("vbn", "in"), ("vbp", "in"), ("vdd", "inout"), ("vss", "inout"),
+    ("eqb", "in"), ("wob", "in"), ("wvb", "in"), ("vbn", "in"), ("vbp", "in"), ("vdd", "inout"), ("vss", "inout"),
 )
 PIN_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
 

@@ -90,6 +90,8 @@ PAIR_LAYOUTS = tuple((per_unit, units) for units in (2, 4) for per_unit in (1, 2
 TAIL_FINGERS = (1, 2, 3, 4)
 CAP_ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (4, 3), (4, 4))
 SWITCH_L_UM = 0.5               # a longer switch only adds resistance and channel charge
+WELL_SWITCH = {"w_um": 1.0, "l_um": 0.5}       # not searched; they move a well, not a signal
+EQUALISER = {"w_um": 1.0, "l_um": 0.5}
 INPUT_GATE = {"finger_w_um": 5.0, "l_um": 0.5}
 INPUT_GATE_FINGERS = (1, 8)
 
@@ -213,6 +215,8 @@ def drawn_stage(tables, choice):
         "bleeder": {"w_um": round_single(target["bleeder"]), "l_um": choice["bleeder.l_um"]},
         "tail": {"finger_w_um": tail_width, "l_um": choice["tail.l_um"], "fingers": tail_fingers},
         "switch": {"w_um": choice["switch.w_um"], "l_um": SWITCH_L_UM},
+        "well_switch": dict(WELL_SWITCH),
+        "equaliser": dict(EQUALISER),
         "coupling": cap_array(choice["coupling.c_ff"]),
     }
 
@@ -335,8 +339,8 @@ def crossing_loads(task):
 
 
 FIGURE_NAMES = ("gain_db", "settled", "vn_uvrms", "offset_sigma_mv", "current_ua", "tail_headroom_v",
-                "autozero_tau_s", "switch_overdrive_v", "input_switch_overdrive_v", "history_error_mv",
-                "powerup_error_mv", "keep")
+                "autozero_tau_s", "switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v",
+                "well_switch_overdrive_v", "history_error_mv", "powerup_error_mv", "keep")
 
 
 def crossing_figures(task):
@@ -382,8 +386,8 @@ class Evaluator:
 # WORST OVER THE CROSSINGS
 PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
          "current_ua": "greatest", "tail_headroom_v": "least", "autozero_tau_s": "greatest",
-         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "history_error_mv": "greatest",
-         "powerup_error_mv": "greatest"}
+         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "equaliser_overdrive_v": "least",
+         "well_switch_overdrive_v": "least", "history_error_mv": "greatest", "powerup_error_mv": "greatest"}
 
 
 def worst_of(results):
@@ -413,6 +417,8 @@ def violations(worst, area_um2, targets):
         "area_um2": above(area_um2, targets.area_um2),
         "switch_overdrive_v": above(targets.overdrive_v, worst["switch_overdrive_v"].value),
         "input_switch_overdrive_v": above(targets.overdrive_v, worst["input_switch_overdrive_v"].value),
+        "equaliser_overdrive_v": above(targets.overdrive_v, worst["equaliser_overdrive_v"].value),
+        "well_switch_overdrive_v": above(targets.overdrive_v, worst["well_switch_overdrive_v"].value),
         "history_error_mv": above(worst["history_error_mv"].value, targets.stored_mv),
         "powerup_error_mv": above(worst["powerup_error_mv"].value, targets.stored_mv),
         "tail_headroom_v": above(targets.headroom_v, worst["tail_headroom_v"].value),
@@ -420,8 +426,8 @@ def violations(worst, area_um2, targets):
 
 
 CONSTRAINTS = ("operating_point", "gain_db", "settled", "vn_uvrms", "offset_3sigma_mv", "current_ua", "area_um2",
-               "switch_overdrive_v", "input_switch_overdrive_v", "history_error_mv", "powerup_error_mv",
-               "tail_headroom_v")
+               "switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v", "well_switch_overdrive_v",
+               "history_error_mv", "powerup_error_mv", "tail_headroom_v")
 
 
 def objective(current_ua, area_um2, targets):
@@ -597,7 +603,7 @@ def number_text(value):
 def stage_text(name, table):
     out = [f"[{name}]"]
     out += [f"{key} = {number_text(table[key])}" for key in ("tail_current_ua", "bleed_fraction", "load_ff")]
-    for group in ("input", "diode", "bleeder", "tail", "switch", "coupling"):
+    for group in ("input", "diode", "bleeder", "tail", "switch", "well_switch", "equaliser", "coupling"):
         out += ["", f"[{name}.{group}]"]
         out += [f"{key} = {number_text(value)}" for key, value in table[group].items()]
     return "\n".join(out) + "\n"
@@ -614,6 +620,8 @@ FIGURES = (("gain_db", "gain", "dB", ">=", "gain_db"), ("settled", "settled at 4
            ("current_ua", "supply current", "uA", "<=", "current_ua"),
            ("switch_overdrive_v", "auto-zero switch overdrive", "V", ">=", "overdrive_v"),
            ("input_switch_overdrive_v", "input gate overdrive", "V", ">=", "overdrive_v"),
+           ("equaliser_overdrive_v", "equaliser overdrive", "V", ">=", "overdrive_v"),
+           ("well_switch_overdrive_v", "well switch overdrive", "V", ">=", "overdrive_v"),
            ("history_error_mv", "stored after 3 full-scale phases", "mV", "<=", "stored_mv"),
            ("powerup_error_mv", "left 5 periods after a 10 mV start", "mV", "<=", "stored_mv"),
            ("tail_headroom_v", "tail headroom", "V", ">=", "headroom_v"))

@@ -17,11 +17,13 @@ REQUIRED = {
     "bleeder": ("w_um", "l_um"),
     "tail": ("finger_w_um", "l_um", "fingers"),
     "switch": ("w_um", "l_um"),
+    "well_switch": ("w_um", "l_um"),
+    "equaliser": ("w_um", "l_um"),
     "coupling": ("unit_w_um", "unit_l_um", "units_x", "units_y"),
 }
 
 # 5 V device and MIM limits of the kit
-MIN_L = {"input": 0.5, "diode": 0.5, "bleeder": 0.5, "tail": 0.5, "switch": 0.5}
+MIN_L = {"input": 0.5, "diode": 0.5, "bleeder": 0.5, "tail": 0.5, "switch": 0.5, "well_switch": 0.5, "equaliser": 0.5}
 MIN_W = 0.42
 MIM_MIN, MIM_MAX = 2.0, 30.0
 
@@ -64,7 +66,7 @@ def load(path, stage="stage1"):
             raise SizesError(f"[{stage}.{group}] l_um {table[group]['l_um']} is below the kit's {minimum} um")
     # The model reads each device at its own finger width, and the tables hold only these.
     for group, key in (("input", "finger_w_um"), ("diode", "w_um"), ("bleeder", "w_um"),
-                       ("tail", "finger_w_um"), ("switch", "w_um")):
+                       ("tail", "finger_w_um"), ("switch", "w_um"), ("well_switch", "w_um"), ("equaliser", "w_um")):
         if not any(abs(table[group][key] - width) < 1e-6 for width in WIDTHS):
             raise SizesError(f"[{stage}.{group}] {key} {table[group][key]:g} is not one of the device tables' "
                              f"widths ({', '.join(f'{width:g}' for width in WIDTHS)} um)")

@@ -6,7 +6,13 @@ stage 1 of azcomp: auto-zero loop settling after a differential step on the C1 p
 .param step_v=5m
 Vsup vdd 0 3.3
 Vgnd vss 0 0
+
+* AUTO-ZERO STATE, WELLS ON THE OUTPUTS
 Vaz azb 0 0
+Veq eqb vdd 0
+Vwo wob 0 0
+Vwv wvb vdd 0
+
 Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
@@ -25,7 +31,7 @@ Cplaten inn vss {plate_f}
 
 Cldp outp vss 71f
 Cldn outn vss 71f
-Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
+Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * The step comes 1 ns after the operating point, well clear of the small first steps of the
 * transient. The maximum step is held at 20 ps, so the tail fit does not move with step control.

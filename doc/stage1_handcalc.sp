@@ -4,7 +4,16 @@ stage 1 of azcomp: operating point for the hand calculation of its gain
 .temp 27
 Vsup vdd 0 3.3
 Vgnd vss 0 0
+
+* COMPARE STATE, WELLS ON THE OUTPUTS
+* The deck has no other DC path to the coupled gates, so the wells stay on the outputs and each
+* gate takes its drain's voltage through its switch junction. The tests set azb low for the
+* auto-zero state.
 Vaz azb 0 3.3
+Veq eqb vdd 0
+Vwo wob 0 0
+Vwv wvb vdd 0
+
 Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
@@ -16,7 +25,7 @@ Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
 Cldp outp vss 71f
 Cldn outn vss 71f
-Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
+Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 .control
 op

@@ -4,7 +4,13 @@ stage 1 of azcomp: noise on the coupled gates in the auto-zero state
 .temp 27
 Vsup vdd 0 3.3
 Vgnd vss 0 0
+
+* AUTO-ZERO STATE, WELLS ON THE OUTPUTS
 Vaz azb 0 0
+Veq eqb vdd 0
+Vwo wob 0 0
+Vwv wvb vdd 0
+
 Ibn vdd vbn 21.1u
 XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
 XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
@@ -24,7 +30,7 @@ Rinn src inn 1m noisy=0
 Cldp outp vss 71f
 Cldn outn vss 71f
 
-Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
+Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * The closed switches are PMOS and every NMOS here is saturated (tail, pair, mirror), so the
 * noise ngspice gives in this state needs no triode correction.
@@ -40,8 +46,8 @@ Xdut inp inn outp outn azb vbn vbp vdd vss azcomp_stage1
 * tail and its mirror put common-mode noise on both gates, mostly flicker, and the model leaves
 * it out.
 *
-* The 3 kOhm resistors raise the gate noise a lot (single gate 320 to 518 uV, difference 84 to
-* 445 uV). Most of that is the resistor's noise reaching the gate through the divider of C1 and
+* The 3 kOhm resistors raise the gate noise a lot (single gate 320 to 519 uV, difference 84 to
+* 446 uV). Most of that is the resistor's noise reaching the gate through the divider of C1 and
 * the gate capacitance above the loop's bandwidth, which leaves the gate's charge unchanged and
 * is not held when az1 opens. On stage 1 as first drawn, integrating the switch current of a copy
 * of the netlist with a sense source in each switch gave the same held charge with and without

@@ -78,7 +78,8 @@ def later_stage(load_ff):
     return preamp.Stage(tail_current_ua=10, bleed_fraction=0.8, load_ff=load_ff, input_finger_w_um=3, input_w_um=6,
                         input_l_um=1, diode_w_um=1, diode_l_um=2, bleeder_w_um=2, bleeder_l_um=4, tail_finger_w_um=2,
                         tail_w_um=4, tail_l_um=2,
-                        switch_w_um=1, switch_l_um=0.5, cap_unit_w_um=15.6, cap_unit_l_um=15.6, cap_units=1)
+                        switch_w_um=1, switch_l_um=0.5, well_switch_w_um=1, well_switch_l_um=0.5, equaliser_w_um=1,
+                        equaliser_l_um=0.5, cap_unit_w_um=15.6, cap_unit_l_um=15.6, cap_units=1)
 
 
 # GAIN AND COUPLING
@@ -313,7 +314,7 @@ def test_current_is_sum_of_bias_currents(stage1, tables, pelgrom):
 def test_switched_current_is_cvf(stage1, tables, pelgrom):
     quiet = preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, options=preamp.Options(clock_hz=0.0))
     busy = preamp.chain([stage1], tables, pelgrom, "tt", 27.0, 3.3, options=preamp.Options(logic_ff=212.0))
-    switches = 2 * busy["biases"][0].switch_cgg
+    switches = 2 * (busy["biases"][0].switch_cgg + busy["biases"][0].phase_cgg)
     gates = preamp.INPUT_GATES * preamp.input_gate(tables, preamp.Options().inputs, "tt", 27.0, 3.3).switched_f
     expected = (212e-15 + switches + gates) * 3.3 * 10e6 * 1e6
     assert busy["current_ua"] - quiet["current_ua"] == pytest.approx(expected, rel=1e-9)
@@ -402,9 +403,11 @@ def test_stored_just_past_fails():
         preamp.check_stored(0.1001e-3, "error")
 
 
-def limits(overdrive=0.31, gate=0.31, history=0.01, powerup=0.01):
+def limits(overdrive=0.31, gate=0.31, history=0.01, powerup=0.01, equaliser=0.31, well=0.31):
     return {"switch_overdrive_v": preamp.Worst(overdrive, "sf", -40.0, 3.0, 0.0),
             "input_switch_overdrive_v": preamp.Worst(gate, "ss", -40.0, 3.0, 0.0),
+            "equaliser_overdrive_v": preamp.Worst(equaliser, "ss", -40.0, 3.0, 0.05),
+            "well_switch_overdrive_v": preamp.Worst(well, "sf", -40.0, 3.0, -0.05),
             "history_error_mv": preamp.Worst(history, "ss", 125.0, 3.0, 0.0),
             "powerup_error_mv": preamp.Worst(powerup, "ff", 125.0, 3.0, 0.0)}
 
@@ -419,6 +422,10 @@ def test_check_limits_names_the_crossing():
         preamp.check_limits(limits(overdrive=0.299))
     with pytest.raises(preamp.PreampError, match="input_switch_overdrive_v at ss, -40 C, 3 V"):
         preamp.check_limits(limits(gate=0.299))
+    with pytest.raises(preamp.PreampError, match="equaliser_overdrive_v at ss, -40 C, 3 V"):
+        preamp.check_limits(limits(equaliser=0.299))
+    with pytest.raises(preamp.PreampError, match="well_switch_overdrive_v at sf, -40 C, 3 V"):
+        preamp.check_limits(limits(well=0.299))
     with pytest.raises(preamp.PreampError, match="3 full-scale phases 0.1001 mV.*ss, 125 C"):
         preamp.check_limits(limits(history=0.1001))
     with pytest.raises(preamp.PreampError, match="10 mV start 0.1001 mV.*ff, 125 C"):
@@ -575,3 +582,20 @@ def test_pelgrom_without_coefficient_fails(tmp_path):
 
 def test_pelgrom_reads_pair_coefficients(pelgrom):
     assert pelgrom == {"nfet": 11.44, "pfet": 16.72}
+
+
+# EQUALISER AND WELL SWITCHES
+
+def test_equaliser_and_well_switch_overdrive_against_threshold(stage1, tables):
+    # body on the output, gate at vss, both read at the output level
+    bias = preamp.bias(stage1, tables, "sf", -40.0, 3.0)
+    table = tables.pfet["sf"].width(stage1.equaliser_w_um)
+    threshold = table.value("vth", stage1.equaliser_l_um, bias.output_v, 0.05, 0.0, -40.0)
+    assert bias.equaliser_overdrive == pytest.approx(bias.output_v - threshold)
+    assert bias.well_switch_overdrive == pytest.approx(bias.output_v - threshold)
+    assert bias.equaliser_overdrive > preamp.MIN_OVERDRIVE_V
+
+
+def test_phase_gates_near_cox_w_l(nominal):
+    # an equaliser device and two well switches a side, 1 by 0.5 um each, 2.98 fF/um2
+    assert nominal["biases"][0].phase_cgg == pytest.approx(3 * 2.98e-15 * 0.5, rel=0.5)

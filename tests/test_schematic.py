@@ -6,7 +6,7 @@ import pytest
 from cavaz import cli, netlist, schematic, sizes
 
 DESIGN = Path("design/azcomp.toml")
-FIRST = Path("tests/cases/preamp/stage1_first.toml")      # one stage, 32 devices
+FIRST = Path("tests/cases/preamp/stage1_first.toml")      # one stage, 38 devices
 START = Path("tests/cases/preamp/three_stage.toml")
 CELL = "azcomp_stage1"
 NFET, PFET, MIM = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1"
@@ -57,8 +57,13 @@ def expected_devices(table):
     for name, nets, group in (("XMDN", ("outn", "outn"), "diode"), ("XMDP", ("outp", "outp"), "diode"),
                               ("XMBN", ("outn", "vbp"), "bleeder"), ("XMBP", ("outp", "vbp"), "bleeder")):
         devices[name] = (PFET, nets + ("vdd", "vdd"), table[group]["w_um"], table[group]["l_um"])
-    devices["XSA"] = (PFET, ("gp", "azb", "outn", "outn"), table["switch"]["w_um"], table["switch"]["l_um"])
-    devices["XSB"] = (PFET, ("gn", "azb", "outp", "outp"), table["switch"]["w_um"], table["switch"]["l_um"])
+    devices["XSA"] = (PFET, ("gp", "azb", "outn", "wa"), table["switch"]["w_um"], table["switch"]["l_um"])
+    devices["XSB"] = (PFET, ("gn", "azb", "outp", "wb"), table["switch"]["w_um"], table["switch"]["l_um"])
+    for name, nets in (("XWOA", ("wa", "wob", "outn", "wa")), ("XWOB", ("wb", "wob", "outp", "wb")),
+                       ("XWVA", ("wa", "wvb", "vdd", "vdd")), ("XWVB", ("wb", "wvb", "vdd", "vdd"))):
+        devices[name] = (PFET, nets, table["well_switch"]["w_um"], table["well_switch"]["l_um"])
+    for name, nets in (("XEQP", ("eqm", "eqb", "outp", "outp")), ("XEQN", ("eqm", "eqb", "outn", "outn"))):
+        devices[name] = (PFET, nets, table["equaliser"]["w_um"], table["equaliser"]["l_um"])
     for index in range(table["coupling"]["units_x"] * table["coupling"]["units_y"]):
         for side, gate, source in (("P", "gp", "inp"), ("N", "gn", "inn")):
             devices[f"XC1{side}{index}"] = (MIM, (gate, source), table["coupling"]["unit_w_um"],
@@ -71,7 +76,7 @@ def test_schematic_netlists_back_to_the_written_netlist(written):
     spice, back = written
     expected, actual = schematic.parse(spice), schematic.parse(back)
     assert schematic.compare(expected, actual) == []
-    assert len(actual.devices) == 32
+    assert len(actual.devices) == 38
     assert actual.ports == tuple(name for name, _ in schematic.PORTS)
 
 
@@ -128,7 +133,7 @@ def test_stages_differ_in_sizes_only(tmp_path):
     assert texts["stage2"].splitlines()[0] == (
         "* azcomp_stage2: stage 2 of the azcomp preamplifier, written by `cavaz build` from tests/cases/preamp/three_stage.toml")
     for name, text in texts.items():
-        assert f".subckt azcomp_{name} inp inn outp outn azb vbn vbp vdd vss\n" in text
+        assert f".subckt azcomp_{name} inp inn outp outn azb eqb wob wvb vbn vbp vdd vss\n" in text
         assert text.endswith(f".ends azcomp_{name}\n")
     assert len(re.findall(r"^XMA\d+ ", texts["stage2"], re.M)) == 2
     assert len(re.findall(r"^XMT\d+ ", texts["stage2"], re.M)) == 3

@@ -71,7 +71,8 @@ def worst_at(targets, **changes):
               "offset_sigma_mv": targets.offset_3sigma_mv / 3, "current_ua": targets.current_ua,
               "tail_headroom_v": targets.headroom_v, "history_error_mv": targets.stored_mv,
               "powerup_error_mv": targets.stored_mv, "switch_overdrive_v": targets.overdrive_v,
-              "input_switch_overdrive_v": targets.overdrive_v, **changes}
+              "input_switch_overdrive_v": targets.overdrive_v, "equaliser_overdrive_v": targets.overdrive_v,
+              "well_switch_overdrive_v": targets.overdrive_v, **changes}
     return {name: preamp.Worst(value, "tt", 27.0, 3.3, 0.0) for name, value in values.items()}
 
 
@@ -92,7 +93,7 @@ def test_design_at_every_target_is_accepted(targets):
 
 STEPS = {"gain_db": -1e-3, "settled": -1e-4, "vn_uvrms": 1e-3, "offset_sigma_mv": 1e-5, "current_ua": 1e-3,
          "tail_headroom_v": -1e-4, "history_error_mv": 1e-6, "powerup_error_mv": 1e-6, "switch_overdrive_v": -1e-4,
-         "input_switch_overdrive_v": -1e-4}
+         "input_switch_overdrive_v": -1e-4, "equaliser_overdrive_v": -1e-4, "well_switch_overdrive_v": -1e-4}
 NAMES = {"offset_sigma_mv": "offset_3sigma_mv"}
 
 
@@ -116,13 +117,16 @@ def test_area_just_past_fails(targets):
 def figures(**changes):
     return {"gain_db": 60.0, "settled": 0.9, "vn_uvrms": 100.0, "offset_sigma_mv": 0.2, "current_ua": 60.0,
             "tail_headroom_v": 0.2, "autozero_tau_s": 15e-9, "switch_overdrive_v": 0.4,
-            "input_switch_overdrive_v": 0.4, "history_error_mv": 1e-4, "powerup_error_mv": 1e-3,
+            "input_switch_overdrive_v": 0.4, "equaliser_overdrive_v": 0.4, "well_switch_overdrive_v": 0.4,
+            "history_error_mv": 1e-4, "powerup_error_mv": 1e-3,
             "keep": [0.1, 0.05, 0.05], **changes}
 
 
 @pytest.mark.parametrize("name, low, high, pick", [("gain_db", 56.0, 58.0, "least"), ("vn_uvrms", 120.0, 150.0, "greatest"),
                                                    ("switch_overdrive_v", 0.33, 0.36, "least"),
                                                    ("input_switch_overdrive_v", 0.33, 0.36, "least"),
+                                                   ("equaliser_overdrive_v", 0.33, 0.36, "least"),
+                                                   ("well_switch_overdrive_v", 0.33, 0.36, "least"),
                                                    ("history_error_mv", 1e-4, 2e-4, "greatest"),
                                                    ("powerup_error_mv", 1e-3, 2e-3, "greatest")])
 def test_worst_pick_both_orders(name, low, high, pick):

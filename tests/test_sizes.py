@@ -90,11 +90,15 @@ def test_sized_design_loads():
     assert sizes.load_inputs(SIZED)["n_fingers"] >= 1
 
 
-@pytest.mark.parametrize("deck", ["benches/stage1_ac.sp", "benches/stage1_overload.sp", "doc/stage1_handcalc.sp",
-                                  "doc/stage1_sampled_noise.sp", "doc/stage1_autozero_step.sp"])
-def test_bench_bias_copies_stage_devices(deck):
-    stage = tomllib.loads(SIZED.read_text())["stage1"]
+@pytest.mark.parametrize("deck, name", [
+    ("benches/stage1_ac.sp", "stage1"), ("benches/stage1_overload.sp", "stage1"), ("doc/stage1_handcalc.sp", "stage1"),
+    ("doc/stage1_sampled_noise.sp", "stage1"), ("doc/stage1_autozero_step.sp", "stage1"),
+    ("benches/stage2_ac.sp", "stage2"), ("benches/stage3_ac.sp", "stage3"),
+])
+def test_bench_bias_copies_stage_devices(deck, name):
+    stage = tomllib.loads(SIZED.read_text())[name]
     bench = Path(deck).read_text()
+    assert re.findall(r"^Xdut .* (\S+)$", bench, re.M) == [f"azcomp_{name}"]
     tail = re.findall(r"^XNB\d+ vbn vbn vss vss \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
     assert len(tail) == stage["tail"]["fingers"]
     assert all(float(w) == stage["tail"]["finger_w_um"] and float(l) == stage["tail"]["l_um"] for w, l in tail)
@@ -162,3 +166,23 @@ def test_garbled_inputs_fail(tmp_path, old, new, message):
     path = write(tmp_path, DESIGN.read_text() + "\n" + INPUTS.replace(old, new))
     with pytest.raises(sizes.SizesError, match=message):
         sizes.load_inputs(path)
+
+
+# EQUALISER AND WELL SWITCHES
+
+@pytest.mark.parametrize("group", ["well_switch", "equaliser"])
+def test_missing_phase_switch_table_fails(tmp_path, group):
+    path = design_with(tmp_path, f"[stage1.{group}]\n", "[stage1.renamed]\n")
+    with pytest.raises(sizes.SizesError, match=rf"no \[stage1.{group}\] table"):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize("group", ["well_switch", "equaliser"])
+def test_phase_switch_off_the_tables_or_too_short_fails(tmp_path, group):
+    text = DESIGN.read_text()
+    head = f"[stage1.{group}]\nw_um = 1.0\nl_um = 0.5\n"
+    assert head in text
+    with pytest.raises(sizes.SizesError, match=rf"\[stage1.{group}\] w_um 1.5 is not one of"):
+        sizes.load(write(tmp_path, text.replace(head, head.replace("w_um = 1.0", "w_um = 1.5"))))
+    with pytest.raises(sizes.SizesError, match=rf"\[stage1.{group}\] l_um 0.45 is below"):
+        sizes.load(write(tmp_path, text.replace(head, head.replace("l_um = 0.5", "l_um = 0.45"))))

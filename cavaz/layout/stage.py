@@ -1,13 +1,16 @@
 import shutil
 from pathlib import Path
 
-from cavaz import sizes
+from cavaz import netlist, sizes
 from cavaz.layout import magic
 from cavaz.layout.devices import Device, probe
 from cavaz.layout.tcl import Script, snap
 
 CELL = "azcomp_stage1"
-PORTS = ["inp", "inn", "outp", "outn", "azb", "vbn", "vbp", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "azb", "eqb", "wob", "wvb", "vbn", "vbp", "vdd", "vss"]
+RAILS = ["azb", "wob", "wvb", "eqb", "vbp", "vdd"]     # metal2 above the PMOS row, bottom up
+ROW = [("switch", "switch", "well"), ("well_switch", "well_out", "well"), ("well_switch", "well_vdd", "vdd"),
+       ("diode", "diode", "vdd"), ("bleeder", "bleeder", "vdd")]   # kind, role and body, from the centre out
 
 LINE_PITCH = 0.8                # met2 lines in the pair's channels
 M2 = 0.3                        # met2 line width
@@ -34,6 +37,10 @@ def device_set(stage):
                                  "guard": 1, **common, "topc": 1, "botc": 0}),
         "bleeder": Device("pfet", {"w": stage["bleeder"]["w_um"], "l": stage["bleeder"]["l_um"], "nf": 1,
                                    "guard": 1, **common, "topc": 1, "botc": 0}),
+        "well_switch": Device("pfet", {"w": stage["well_switch"]["w_um"], "l": stage["well_switch"]["l_um"],
+                                       "nf": 1, "guard": 1, **common, "topc": 1, "botc": 0}),
+        "equaliser": Device("pfet", {"w": stage["equaliser"]["w_um"], "l": stage["equaliser"]["l_um"],
+                                     "nf": 1, "guard": 1, **common, "topc": 1, "botc": 0}),
         "cap": Device("mim", {"w": coupling["unit_w_um"], "l": coupling["unit_l_um"],
                               "nx": coupling["units_x"], "ny": coupling["units_y"],
                               "bconnect": 0, "tconnect": 1}),
@@ -41,12 +48,12 @@ def device_set(stage):
 
 
 class Stage1Layout:
-    cell = CELL
     ports = PORTS
 
-    def __init__(self, stage, devices):
+    def __init__(self, stage, devices, cell=CELL):
         self.stage = stage
         self.devices = devices
+        self.cell = cell
         self.tcl = Script()
 
     @property
@@ -239,88 +246,148 @@ class Stage1Layout:
         tcl.via1(pads[0].cx, y_vbn)
         self.x_left_edge = self.x_t - 1.0
         tcl.wire("metal2", self.x_left_edge, y_vbn, pads[0].cx, y_vbn, M2)
-        tcl.label("vbn", "metal2", self.x_left_edge, y_vbn, port=PORTS.index("vbn") + 1)
+        tcl.label("vbn", "metal2", self.x_left_edge, y_vbn, port=self.ports.index("vbn") + 1)
 
     # LOADS AND SWITCHES
     def pmos_row(self):
         tcl = self.tcl
         top = self.ring_box[3]
         base = top + RING + 2.6                        # bottom of the n-wells
-        groups = {
-            "left": (["bleeder", "diode", "switch"], "ON", self.x_on, self.x_ga, -1),
-            "right": (["switch", "diode", "bleeder"], "OP", self.x_op, self.x_gb, +1),
+        self.y_gate_rail = base - 0.8
+        self.y_out_rail = base - 1.6
+        self.y_well_rail = base - 2.4
+        kinds = {kind for kind, _, _ in ROW} | {"equaliser"}
+        wells = {kind: self.devices[kind].shapes.bbox("nwell") for kind in kinds}
+        y_top = base + max(well.height for well in wells.values())
+        self.rail_y = {name: y_top + 0.8 * (index + 1) for index, name in enumerate(RAILS)}
+        self.rail_xs = {name: [] for name in RAILS}
+
+        # equaliser astride the centre, its wells on the two outputs
+        well = wells["equaliser"]
+        x_eq = {"left": -WELL_GAP / 2 - well.x2, "right": WELL_GAP / 2 - well.x1}
+        y_eq = base - well.y1
+        eq_edge = {"left": x_eq["left"] + well.x1, "right": x_eq["right"] + well.x2}
+
+        sides = {
+            "left": {"out": "outn", "well": "wa", "x_out": self.x_on, "x_gate": self.x_ga,
+                     "sense": -1, "start": min(self.x_on - 1.0, eq_edge["left"] - WELL_GAP)},
+            "right": {"out": "outp", "well": "wb", "x_out": self.x_op, "x_gate": self.x_gb,
+                      "sense": +1, "start": max(self.x_op + 1.0, eq_edge["right"] + WELL_GAP)},
         }
-        y_gate_rail = base - 0.8
-        y_out_rail = base - 1.6
-        wells = {name: self.devices[name].shapes.bbox("nwell") for name in ("switch", "diode", "bleeder")}
-        height = max(well.height for well in wells.values())
-        y_top = base + height
-        self.y_azb = y_top + 0.8
-        self.y_vbp = y_top + 1.6
-        self.y_vdd = y_top + 2.4
-        ends = []
-        for order, out_net, x_out, x_gate, sense in groups.values():
-            cursor = (x_out - 1.0) if sense < 0 else (x_out + 1.0)
-            placed = []
-            for name in (reversed(order) if sense < 0 else order):
-                well = wells[name]
+        eqm = []
+        for side, info in sides.items():
+            sense = info["sense"]
+            nets = {"out": [], "gate": [], "well": []}
+            cursor = info["start"]
+            body = None
+            for kind, role, net in ROW:
+                # Neighbours with the same body share one n-well.
+                if body is not None and net != body:
+                    cursor += sense * WELL_GAP
+                body = net
+                well = wells[kind]
                 x0 = cursor - well.x2 if sense < 0 else cursor - well.x1
-                y0 = base - well.y1
-                self.place(name, x0, y0)
-                placed.append((name, x0, y0))
-                cursor = (x0 + well.x1 - WELL_GAP) if sense < 0 else (x0 + well.x2 + WELL_GAP)
-            ends.append(cursor)
-            out_xs, gate_xs = [], []
-            for name, x0, y0 in placed:
-                device = self.devices[name]
-                columns = [col.moved(x0, y0) for col in device.columns]
-                pad = device.gate_pads[0].moved(x0, y0)
-                ring_left, ring_right, ring_bottom, ring_top = [r.moved(x0, y0) for r in device.ring_strips]
-                source, drain = columns
-                # drain to the output rail
-                tcl.rect("metal1", drain.x1, y_out_rail, drain.x2, drain.y1 + 0.1)
-                tcl.via1(drain.cx, y_out_rail)
-                out_xs.append(drain.cx)
-                if name == "switch":
-                    tcl.rect("metal1", source.x1, y_gate_rail, source.x2, source.y1 + 0.1)
-                    tcl.via1(source.cx, y_gate_rail)
-                    gate_xs.append(source.cx)
-                    y = drain.cy
-                    tcl.rect("metal1", drain.x1, y - 0.2, ring_right.x2, y + 0.2)
-                    tcl.mcon(ring_right.cx, y)
-                    tcl.wire("metal1", pad.cx, pad.cy, pad.cx, self.y_azb, 0.3)
-                    tcl.via1(pad.cx, self.y_azb)
-                    self.azb_xs.append(pad.cx)
-                    continue
-                # source and well to vdd
-                y = source.cy
-                tcl.rect("metal1", ring_left.x1, y - 0.2, source.x2, y + 0.2)
-                tcl.mcon(ring_left.cx, y)
-                tcl.wire("metal1", ring_left.cx, y, ring_left.cx, self.y_vdd, 0.3)
-                tcl.via1(ring_left.cx, self.y_vdd)
-                self.vdd_xs.append(ring_left.cx)
-                if name == "diode":
-                    tcl.rect("metal1", pad.x2 - 0.3, drain.y2 - 0.2, drain.x2, pad.y2)
-                else:
-                    tcl.wire("metal1", pad.cx, pad.cy, pad.cx, self.y_vbp, 0.3)
-                    tcl.via1(pad.cx, self.y_vbp)
-                    self.vbp_xs.append(pad.cx)
-            tcl.wire("metal2", x_out, y_out_rail, min(out_xs) if sense < 0 else max(out_xs), y_out_rail, M2)
-            tcl.via2(x_out, y_out_rail)
-            tcl.wire("metal3", x_out, y_out_rail, x_out, self.on_bottom if out_net == "ON" else self.op_bottom, M3)
-            tcl.wire("metal2", x_gate, y_gate_rail, min(gate_xs) if sense < 0 else max(gate_xs), y_gate_rail, M2)
-            tcl.via2(x_gate, y_gate_rail)
-            label = "outn" if out_net == "ON" else "outp"
-            tcl.label(label, "metal2", out_xs[0], y_out_rail, port=PORTS.index(label) + 1)
-        self.pmos_left = ends[0]
+                self.place(kind, x0, base - well.y1)
+                self._connect(kind, role, x0, base - well.y1, sense, nets)
+                cursor = x0 + well.x1 if sense < 0 else x0 + well.x2
+            if sense < 0:
+                self.pmos_left = cursor
+            self.place("equaliser", x_eq[side], y_eq)
+            eqm.append(self._equaliser(x_eq[side], y_eq, sense, nets))
+
+            # output, gate and well rails of the side
+            x_out, x_gate = info["x_out"], info["x_gate"]
+            xs = nets["out"] + [x_out]
+            tcl.wire("metal2", min(xs), self.y_out_rail, max(xs), self.y_out_rail, M2)
+            tcl.via2(x_out, self.y_out_rail)
+            tcl.wire("metal3", x_out, self.y_out_rail, x_out, self.on_bottom if sense < 0 else self.op_bottom, M3)
+            xs = nets["gate"] + [x_gate]
+            tcl.wire("metal2", min(xs), self.y_gate_rail, max(xs), self.y_gate_rail, M2)
+            tcl.via2(x_gate, self.y_gate_rail)
+            xs = nets["well"]
+            tcl.wire("metal2", min(xs), self.y_well_rail, max(xs), self.y_well_rail, M2)
+            tcl.label(info["out"], "metal2", x_out, self.y_out_rail, port=self.ports.index(info["out"]) + 1)
+            tcl.label(info["well"], "metal2", (min(xs) + max(xs)) / 2, self.y_well_rail)
+
+        # equaliser midpoint
+        (left_x, y), (right_x, _) = eqm
+        tcl.rect("metal1", left_x, y - 0.2, right_x, y + 0.2)
+        tcl.label("eqm", "metal1", (left_x + right_x) / 2, y)
+
+    def _riser(self, x, y_from, rail):
+        """Metal 1 from a device up to one of the rails above the row."""
+        y = self.rail_y[rail]
+        self.tcl.wire("metal1", x, y_from, x, y, 0.3)
+        self.tcl.via1(x, y)
+        self.rail_xs[rail].append(x)
+
+    def _drop(self, column, y_rail, xs):
+        """Metal 1 from a column down to one of the side's rails below the row."""
+        self.tcl.rect("metal1", column.x1, y_rail, column.x2, column.y1 + 0.1)
+        self.tcl.via1(column.cx, y_rail)
+        xs.append(column.cx)
+
+    def _tie(self, column, strip):
+        """Column to the device's own n-well ring."""
+        y = column.cy
+        self.tcl.rect("metal1", min(strip.x1, column.x1), y - 0.2, max(strip.x2, column.x2), y + 0.2)
+        self.tcl.mcon(strip.cx, y)
+
+    def _connect(self, kind, role, x0, y0, sense, nets):
+        tcl = self.tcl
+        device = self.devices[kind]
+        first, second = [col.moved(x0, y0) for col in device.columns]
+        pad = device.gate_pads[0].moved(x0, y0)
+        ring_left, ring_right, ring_bottom, _ = [r.moved(x0, y0) for r in device.ring_strips]
+        if role == "switch":
+            self._drop(first, self.y_gate_rail, nets["gate"])
+            self._drop(second, self.y_out_rail, nets["out"])
+            # The well ring drops to the well rail from its outer bottom corner.
+            strip = ring_left if sense < 0 else ring_right
+            tcl.mcon(strip.cx, ring_bottom.cy)
+            tcl.wire("metal1", strip.cx, ring_bottom.cy, strip.cx, self.y_well_rail, 0.3)
+            tcl.via1(strip.cx, self.y_well_rail)
+            nets["well"].append(strip.cx)
+            self._riser(pad.cx, pad.cy, "azb")
+        elif role == "well_out":
+            self._tie(first, ring_left)
+            self._drop(first, self.y_well_rail, nets["well"])
+            self._drop(second, self.y_out_rail, nets["out"])
+            self._riser(pad.cx, pad.cy, "wob")
+        elif role == "well_vdd":
+            self._tie(first, ring_left)
+            self._riser(ring_left.cx, first.cy, "vdd")
+            self._drop(second, self.y_well_rail, nets["well"])
+            self._riser(pad.cx, pad.cy, "wvb")
+        else:
+            self._tie(first, ring_left)
+            self._riser(ring_left.cx, first.cy, "vdd")
+            self._drop(second, self.y_out_rail, nets["out"])
+            if role == "diode":
+                tcl.rect("metal1", pad.x2 - 0.3, second.y2 - 0.2, second.x2, pad.y2)
+            else:
+                self._riser(pad.cx, pad.cy, "vbp")
+
+    def _equaliser(self, x0, y0, sense, nets):
+        """One half of the equaliser: its outer column and well on the output, the inner
+        column on the midpoint. Returns the inner column's edge and height for the joint."""
+        device = self.devices["equaliser"]
+        first, second = [col.moved(x0, y0) for col in device.columns]
+        pad = device.gate_pads[0].moved(x0, y0)
+        ring_left, ring_right = [r.moved(x0, y0) for r in device.ring_strips[:2]]
+        outer, inner = (first, second) if sense < 0 else (second, first)
+        self._tie(outer, ring_left if sense < 0 else ring_right)
+        self._drop(outer, self.y_out_rail, nets["out"])
+        self._riser(pad.cx, pad.cy, "eqb")
+        return (inner.x1 if sense < 0 else inner.x2), inner.cy
 
     def rails(self):
         tcl = self.tcl
         x_left = min(self.pmos_left, self.x_left_edge)
-        for name, y, xs in (("azb", self.y_azb, self.azb_xs), ("vbp", self.y_vbp, self.vbp_xs),
-                            ("vdd", self.y_vdd, self.vdd_xs)):
+        for name in RAILS:
+            y, xs = self.rail_y[name], self.rail_xs[name]
             tcl.wire("metal2", x_left, y, max(xs), y, M2)
-            tcl.label(name, "metal2", x_left, y, port=PORTS.index(name) + 1)
+            tcl.label(name, "metal2", x_left, y, port=self.ports.index(name) + 1)
 
     # COUPLING CAPACITORS
     def caps(self):
@@ -333,7 +400,7 @@ class Stage1Layout:
             column = round(contact.cx, 2)
             if column not in lowest or contact.y1 < lowest[column].y1:
                 lowest[column] = contact
-        y0 = self.y_vdd + 3.1 - plates.y1
+        y0 = self.rail_y[RAILS[-1]] + 3.1 - plates.y1
         gap = 2.0
         for net, x_gate, sense in (("inp", self.x_ga, -1), ("inn", self.x_gb, +1)):
             x0 = sense * (gap / 2 + plates.x2)
@@ -348,7 +415,7 @@ class Stage1Layout:
             tcl.via3(x_gate, y_bar)
             low = self.ga_bottom if sense < 0 else self.gb_bottom
             tcl.wire("metal3", x_gate, low, x_gate, y_bar, M3)
-            tcl.label(net, "metal3", x0, y0 + plates.y2 - 1.0, port=PORTS.index(net) + 1)
+            tcl.label(net, "metal3", x0, y0 + plates.y2 - 1.0, port=self.ports.index(net) + 1)
 
     def _join_bottoms(self, device, x0, y0):
         """Fill metal 3 between the unit plates, which the procedure leaves apart."""
@@ -364,7 +431,6 @@ class Stage1Layout:
             self.tcl.rect("metal3", x0 + box.x1, y0 + a, x0 + box.x2, y0 + b)
 
     def draw(self):
-        self.azb_xs, self.vbp_xs, self.vdd_xs = [], [], []
         self.pair()
         xs = self.pair_x
         self.tcl.label("gp", "metal2", (xs[0] + xs[1]) / 2, self.ga_top)
@@ -412,5 +478,8 @@ def run(layout, out):
 
 
 def build(sizes_path, out):
-    stage = sizes.load(sizes_path, "stage1").values
-    return run(Stage1Layout(stage, device_set(stage)), out)
+    paths = []
+    for name in netlist.stage_names(sizes_path):
+        stage = sizes.load(sizes_path, name).values
+        paths += run(Stage1Layout(stage, device_set(stage), netlist.cell_name(name)), out)
+    return paths

@@ -43,7 +43,9 @@ T {INPUT PAIR} 0 -160 0 0 0.3 0.3 {}
 T {TAIL} 0 320 0 0 0.3 0.3 {}
 T {LOADS} 0 560 0 0 0.3 0.3 {}
 T {AUTO-ZERO SWITCHES} 0 800 0 0 0.3 0.3 {}
-T {COUPLING CAPACITORS} 0 1040 0 0 0.3 0.3 {}
+T {WELL SWITCHES} 0 1040 0 0 0.3 0.3 {}
+T {OUTPUT EQUALISER} 0 1280 0 0 0.3 0.3 {}
+T {COUPLING CAPACITORS} 0 1520 0 0 0.3 0.3 {}
 
 {% for port, direction in ports -%}
 C {devices/{{ direction }}.sym} -400 {{ loop.index0 * 40 }} 0 0 {name=p{{ loop.index }} lab={{ port }}}
@@ -61,11 +63,17 @@ C {devices/{{ direction }}.sym} -400 {{ loop.index0 * 40 }} 0 0 {name=p{{ loop.i
 {{ mos("pfet", "MDP", "outp", "outp", "vdd", "vdd", s.diode.w_um, s.diode.l_um, 160, 640) -}}
 {{ mos("pfet", "MBN", "outn", "vbp", "vdd", "vdd", s.bleeder.w_um, s.bleeder.l_um, 320, 640) -}}
 {{ mos("pfet", "MBP", "outp", "vbp", "vdd", "vdd", s.bleeder.w_um, s.bleeder.l_um, 480, 640) }}
-{{ mos("pfet", "SA", "gp", "azb", "outn", "outn", s.switch.w_um, s.switch.l_um, 0, 880) -}}
-{{ mos("pfet", "SB", "gn", "azb", "outp", "outp", s.switch.w_um, s.switch.l_um, 160, 880) }}
+{{ mos("pfet", "SA", "gp", "azb", "outn", "wa", s.switch.w_um, s.switch.l_um, 0, 880) -}}
+{{ mos("pfet", "SB", "gn", "azb", "outp", "wb", s.switch.w_um, s.switch.l_um, 160, 880) }}
+{{ mos("pfet", "WOA", "wa", "wob", "outn", "wa", s.well_switch.w_um, s.well_switch.l_um, 0, 1120) -}}
+{{ mos("pfet", "WOB", "wb", "wob", "outp", "wb", s.well_switch.w_um, s.well_switch.l_um, 160, 1120) -}}
+{{ mos("pfet", "WVA", "wa", "wvb", "vdd", "vdd", s.well_switch.w_um, s.well_switch.l_um, 320, 1120) -}}
+{{ mos("pfet", "WVB", "wb", "wvb", "vdd", "vdd", s.well_switch.w_um, s.well_switch.l_um, 480, 1120) }}
+{{ mos("pfet", "EQP", "eqm", "eqb", "outp", "outp", s.equaliser.w_um, s.equaliser.l_um, 0, 1360) -}}
+{{ mos("pfet", "EQN", "eqm", "eqb", "outn", "outn", s.equaliser.w_um, s.equaliser.l_um, 160, 1360) }}
 {% for index in range(cap_units) -%}
-{{ cap("C1P" ~ index, "gp", "inp", s.coupling.unit_w_um, s.coupling.unit_l_um, index * 160, 1120) -}}
+{{ cap("C1P" ~ index, "gp", "inp", s.coupling.unit_w_um, s.coupling.unit_l_um, index * 160, 1600) -}}
 {% endfor -%}
 {% for index in range(cap_units) -%}
-{{ cap("C1N" ~ index, "gn", "inn", s.coupling.unit_w_um, s.coupling.unit_l_um, index * 160, 1280) -}}
+{{ cap("C1N" ~ index, "gn", "inn", s.coupling.unit_w_um, s.coupling.unit_l_um, index * 160, 1760) -}}
 {% endfor -%}

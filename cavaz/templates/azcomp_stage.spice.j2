@@ -1,6 +1,6 @@
 * {{ cell }}: stage {{ number }} of the azcomp preamplifier, written by `cavaz build` from {{ source }}
 {% from "junctions.j2" import junctions -%}
-.subckt {{ cell }} inp inn outp outn azb vbn vbp vdd vss
+.subckt {{ cell }} inp inn outp outn azb eqb wob wvb vbn vbp vdd vss
 
 * INPUT PAIR, one line per finger
 {% for index in range(fingers) -%}
@@ -19,9 +19,23 @@ XMDP outp outp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.
 XMBN outn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
 XMBP outp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
 
-* AUTO-ZERO SWITCHES, each n-well on the output it closes onto
-XSA gp azb outn outn sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}
-XSB gn azb outp outp sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}
+* AUTO-ZERO SWITCHES, each in a switched n-well (wa, wb)
+XSA gp azb outn wa sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}
+XSB gn azb outp wb sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}
+
+* WELL SWITCHES
+* The switch to the output has the switched well as its body, because in a well on vdd it has
+* no overdrive near 1.5 V. The switch to vdd sits in a well on vdd. wvb rises before wob falls.
+XWOA wa wob outn wa sky130_fd_pr__pfet_g5v0d10v5 W={{ s.well_switch.w_um }} L={{ s.well_switch.l_um }} {{ junctions(s.well_switch.w_um) }}
+XWOB wb wob outp wb sky130_fd_pr__pfet_g5v0d10v5 W={{ s.well_switch.w_um }} L={{ s.well_switch.l_um }} {{ junctions(s.well_switch.w_um) }}
+XWVA wa wvb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.well_switch.w_um }} L={{ s.well_switch.l_um }} {{ junctions(s.well_switch.w_um) }}
+XWVB wb wvb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.well_switch.w_um }} L={{ s.well_switch.l_um }} {{ junctions(s.well_switch.w_um) }}
+
+* OUTPUT EQUALISER
+* Two PMOS in series, each with its well on its own output, so that no junction joins the
+* outputs while it is open and each keeps its overdrive with no body effect.
+XEQP eqm eqb outp outp sky130_fd_pr__pfet_g5v0d10v5 W={{ s.equaliser.w_um }} L={{ s.equaliser.l_um }} {{ junctions(s.equaliser.w_um) }}
+XEQN eqm eqb outn outn sky130_fd_pr__pfet_g5v0d10v5 W={{ s.equaliser.w_um }} L={{ s.equaliser.l_um }} {{ junctions(s.equaliser.w_um) }}
 
 * COUPLING CAPACITORS, top plate on the gate
 {% for index in range(cap_units) -%}

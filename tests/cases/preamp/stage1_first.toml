@@ -31,6 +31,14 @@ fingers = 2
 w_um = 1.0
 l_um = 0.5
 
+[stage1.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage1.equaliser]
+w_um = 1.0
+l_um = 0.5
+
 [stage1.coupling]               # cap_mim_m3_1 unit array per side
 unit_w_um = 15.6
 unit_l_um = 15.6

@@ -29,6 +29,14 @@ fingers = 2
 w_um = 1.0
 l_um = 0.5
 
+[stage1.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage1.equaliser]
+w_um = 1.0
+l_um = 0.5
+
 [stage1.coupling]
 unit_w_um = 15.6
 unit_l_um = 15.6
@@ -63,6 +71,14 @@ fingers = 3
 w_um = 3.0
 l_um = 0.5
 
+[stage2.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage2.equaliser]
+w_um = 1.0
+l_um = 0.5
+
 [stage2.coupling]
 unit_w_um = 11.8
 unit_l_um = 11.8
@@ -95,6 +111,14 @@ fingers = 2
 
 [stage3.switch]
 w_um = 3.0
+l_um = 0.5
+
+[stage3.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage3.equaliser]
+w_um = 1.0
 l_um = 0.5
 
 [stage3.coupling]

@@ -30,6 +30,14 @@ fingers = 2
 w_um = 3.0
 l_um = 0.5
 
+[stage1.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage1.equaliser]
+w_um = 1.0
+l_um = 0.5
+
 [stage1.coupling]
 unit_w_um = 11.0
 unit_l_um = 11.0

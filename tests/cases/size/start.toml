@@ -36,6 +36,14 @@ fingers = 4
 w_um = 2.0
 l_um = 0.5
 
+[stage1.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage1.equaliser]
+w_um = 1.0
+l_um = 0.5
+
 [stage1.coupling]
 unit_w_um = 24.4
 unit_l_um = 24.4
@@ -70,6 +78,14 @@ fingers = 2
 w_um = 1.0
 l_um = 0.5
 
+[stage2.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage2.equaliser]
+w_um = 1.0
+l_um = 0.5
+
 [stage2.coupling]
 unit_w_um = 12.0
 unit_l_um = 12.0
@@ -101,6 +117,14 @@ l_um = 1.0
 fingers = 2
 
 [stage3.switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage3.well_switch]
+w_um = 1.0
+l_um = 0.5
+
+[stage3.equaliser]
 w_um = 1.0
 l_um = 0.5
 

@@ -52,26 +52,34 @@ plots (the `plot` extra). All are served by PyPI here.
 
 ## Stage 1
 
-`azcomp_stage1` is the first of the three gain stages. The NMOS input pair is
-drawn as an ABBA over BAAB array of one-finger units (4/1 um fingers, four a
-side) with a dummy at each row end, inside a P+ guard ring tied to `vss`. Each
-side has a PMOS diode load and a PMOS bleeder that takes 87% of the half-tail
-current. Each PMOS auto-zero switch sits in its own n-well tied to the output
-it closes onto, so that the coupled gate has a DC path to its drain in the
-compare state. The 2.19 pF coupling capacitors are 2 by 1 arrays of 23.2 um MIM
-units, bottom plate on the driven side.
+`azcomp_stage1` is the first of the three gain stages, and `azcomp_stage2` and
+`azcomp_stage3` are drawn by the same generator with their own sizes. The NMOS
+input pair is drawn as an ABBA over BAAB array of one-finger units (4/1 um
+fingers, four a side in stage 1) with a dummy at each row end, inside a P+
+guard ring tied to `vss`. Each side has a PMOS diode load and a PMOS bleeder
+that takes 87% of the half-tail current in stage 1. Each PMOS auto-zero switch
+sits in its own n-well, which is switched: two small PMOS tie it to the output
+the switch closes onto during auto-zero and to `vdd` in compare, so that no
+gate-side junction forward-biases when a full-scale input lifts the coupled
+gate. The switch to the output has the switched well as its body and the switch
+to `vdd` sits in a well on `vdd`. An equaliser of two PMOS in series, each in a
+well on its own output, joins the outputs for the first few nanoseconds of
+auto-zero. The 2.19 pF coupling capacitors of stage 1 are 2 by 1 arrays of
+23.2 um MIM units, bottom plate on the driven side.
 
 | port | function |
 |---|---|
 | `inp`, `inn` | driven plates of the coupling capacitors |
 | `outp`, `outn` | stage outputs |
 | `azb` | auto-zero switches, closed when low |
+| `eqb` | output equaliser, closed when low |
+| `wob` | switch wells to the outputs, closed when low (auto-zero) |
+| `wvb` | switch wells to `vdd`, closed when low (compare); never low together with `wob` |
 | `vbn`, `vbp` | tail and bleeder bias gates |
 | `vdd`, `vss` | supplies; `vss` is the guard ring and substrate tap |
 
 The sizes of all three stages and of the input gates are in
-`design/azcomp.toml`, written by `cavaz size` (below). Stages 2 and 3 are
-netlisted with their xschem views and not yet drawn.
+`design/azcomp.toml`, written by `cavaz size` (below).
 
 ### Results
 

@@ -227,8 +227,10 @@ later stages, all referred to the input.
 - Capture of each release by the next stage (about 5% and 2% at 2 ns) is reported and not
   credited.
 - The latch and phase generator are arguments (`latch_ua`, `logic_ff`). Area is the MIM arrays at
-  the kit's pitch plus 24 times the gate area, a one-point fit to stage 1 as first drawn, so it
-  reproduces that cell by construction and reads 23% low on the sized one.
+  the kit's pitch, 25.9 times the gate area and 1,593 um2 a stage, fitted to the stage 1 and
+  stage 2 cells with switched wells and equaliser. The earlier one-point fit (24 times the gate
+  area, from stage 1 as first drawn) read the sized stage 1 23% low and stage 2 52% low, because a
+  stage carries rails, rings and a row of PMOS whatever its size.
 - The auto-zero loops are linear. Switch injection, the well steps, slewing and the charge lost
   through a forward-biased junction are left to the overload benches.
 - The common-mode noise on each coupled gate, and the input gate's noise sampled in auto-zero,

@@ -52,7 +52,7 @@ The targets are the locked rows of `signoff/azcomp.limits.toml` with the margins
 | noise, 1 kHz to 10 MHz | 200 uVrms | 160 uVrms | the study accepts the model within 25% of ngspice |
 | residual offset, 3 sigma | 2 mV | 1.5 mV | a 40-sample sigma reads up to 22% high, and the mean offset is not modelled |
 | supply current | 100 uA | 90 uA | mirror errors other than the bleed, and crowbar current in the latch |
-| area | 20,000 um2 | 16,000 um2 | routing between stages, and the area is a one-point fit that reads 23% low on the sized stage 1 |
+| area | 20,000 um2 | 16,000 um2 | routing between stages, and the area model is a two-point fit to drawn stages |
 | settled at the end of the 40 ns window | | 0.8 | 0.45 V at the latch for 1 mV at 55 dB, with room for unmodelled capacitance |
 | auto-zero switch and input gate overdrive | 0.3 V | 0.32 V | a 10% tail mirror error moves each output by about 12 mV |
 | error stored after three full-scale phases, and five periods after a 10 mV start | 0.1 mV | 0.05 mV | the loop model is linear and leaves out injection, the well steps and slewing |
