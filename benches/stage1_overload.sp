@@ -3,36 +3,38 @@ stage 1 of azcomp: stored error left by a full-scale input of either sign
 .param inn_v=1.2 over_v=2.1
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-Ibn vdd vbn 21.1u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 9.21015u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
-Cldp outp vss 71f
-Cldn outn vss 71f
+Ibn vdd vbn 27.5u
+XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
+XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
+Ibp vbp vss 11.6875u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=0.8
+Cldp outp vss 91f
+Cldn outn vss 91f
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * PHASES
 * An edge that opens a switch ends at its time in the period, one that closes a switch starts
 * at it, so that the well switches break before they make. The wells start on the outputs, where
 * the switch junctions set the coupled gates at the operating point, and their phases repeat
-* from the first edge.
+* from the first edge. The auto-zero switches close over 1 ns, because a 0.2 ns edge pulled each
+* switched well through its switch's gate capacitance 0.38 V below the coupled gate at sf, -40 C,
+* 3.0 V on the extracted cell (0.21 V with the slower edge), so the phase generator must drive
+* azb low no faster.
 Veq eqb 0 pwl(0 {vdd} 3n {vdd} 3.2n 0 9.8n 0 10n {vdd} 100n {vdd}) r=0
-Vaz azb 0 pwl(0 {vdd} 10.1n {vdd} 10.3n 0 49.8n 0 50n {vdd} 100n {vdd}) r=0
+Vaz azb 0 pwl(0 {vdd} 10.1n {vdd} 11.1n 0 49.8n 0 50n {vdd} 100n {vdd}) r=0
 Vwv wvb 0 pwl(0 {vdd} 3.9n {vdd} 55.1n {vdd} 55.3n 0 103.7n 0 103.9n {vdd}) r=3.9n
 Vwo wob 0 pwl(0 0 4.2n 0 54.8n 0 55n {vdd} 104n {vdd} 104.2n 0) r=4.2n
 
 * INPUTS
-* Periods of 100 ns: zero input, three of full scale, zero. Each input is on the inp plate
-* from 56 ns to 3 ns of the next period. The stored difference is read at 55.9 ns, after the
-* wells have reached vdd and before the plate moves. Each sign has its own run, because a step
-* of inn would carry the gates over their wells.
+* Periods of 100 ns: six of zero input, three of full scale, one of zero. Each input is on the
+* inp plate from 56 ns to 3 ns of the next period. The loops start from the operating point,
+* so the rest figure is read in the sixth period, when decisions become valid. The stored
+* difference is read at 55.9 ns, after the wells have reached vdd and before the plate moves.
+* Each sign has its own run, because a step of inn would carry the gates over their wells.
 Vinn inn 0 dc {inn_v} ac -0.5
-Vinp inp 0 dc {inn_v} ac 0.5 pwl(0 {inn_v} 156n {inn_v} 156.2n {over_v} 203n {over_v} 203.2n {inn_v}
-+ 256n {inn_v} 256.2n {over_v} 303n {over_v} 303.2n {inn_v} 356n {inn_v} 356.2n {over_v} 403n {over_v}
-+ 403.2n {inn_v} 500n {inn_v})
+Vinp inp 0 dc {inn_v} ac 0.5 pwl(0 {inn_v} 656n {inn_v} 656.2n {over_v} 703n {over_v} 703.2n {inn_v}
++ 756n {inn_v} 756.2n {over_v} 803n {over_v} 803.2n {inn_v} 856n {inn_v} 856.2n {over_v} 903n {over_v}
++ 903.2n {inn_v} 1000n {inn_v})
 
 .control
 set num_threads=1
@@ -43,13 +45,13 @@ set num_threads=1
 ac lin 1 1k 1k
 let coupling_pos = mag(v(xdut.gp) - v(xdut.gn))
 print coupling_pos
-tran 0.05n 500n
+tran 0.05n 1000n
 let dgate = v(xdut.gp) - v(xdut.gn)
 let forward_a = v(xdut.gp) - v(xdut.wa)
 let forward_b = v(xdut.gn) - v(xdut.wb)
 let forward = 0.5 * (forward_a + forward_b + abs(forward_a - forward_b))
-meas tran dgate_rest find dgate at=55.9n
-meas tran dgate_after find dgate at=455.9n
+meas tran dgate_rest find dgate at=555.9n
+meas tran dgate_after find dgate at=955.9n
 meas tran forward_peak max forward
 let overload_pos_mv = 1e3 * (dgate_after - dgate_rest) / ac1.coupling_pos
 let forward_pos_v = forward_peak
@@ -62,13 +64,13 @@ reset
 ac lin 1 1k 1k
 let coupling_neg = mag(v(xdut.gp) - v(xdut.gn))
 print coupling_neg
-tran 0.05n 500n
+tran 0.05n 1000n
 let dgate = v(xdut.gp) - v(xdut.gn)
 let forward_a = v(xdut.gp) - v(xdut.wa)
 let forward_b = v(xdut.gn) - v(xdut.wb)
 let forward = 0.5 * (forward_a + forward_b + abs(forward_a - forward_b))
-meas tran dgate_rest find dgate at=55.9n
-meas tran dgate_after find dgate at=455.9n
+meas tran dgate_rest find dgate at=555.9n
+meas tran dgate_after find dgate at=955.9n
 meas tran forward_peak max forward
 let overload_neg_mv = 1e3 * (dgate_after - dgate_rest) / ac2.coupling_neg
 let forward_neg_v = forward_peak

@@ -2,10 +2,10 @@ stage 2 of azcomp: gain at 1 kHz and 100 kHz in the compare state
 * Bias mirrors copy the stage's own tail and bleeder devices (design/azcomp.toml, [stage2]).
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-Ibn vdd vbn 13.5u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.0 L=0.5
-Ibp vbp vss 5.62275u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4.0 L=4.0
+Ibn vdd vbn 15.5u
+XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=1.0
+Ibp vbp vss 6.51u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.0 L=0.8
 
 * COMPARE STATE, WELLS ON VDD
 Vaz azb 0 {vdd}
@@ -25,8 +25,8 @@ Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 71f
-Cldn outn vss 71f
+Cldp outp vss 91f
+Cldn outn vss 91f
 
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage2
 

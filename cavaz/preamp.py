@@ -366,13 +366,15 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     switch_cgg = switch.value("cgg_w", switch_l, output, SWITCH_VDS, 0.0, temp) * switch_w
     switch_overdrive = output - switch.value("vth", switch_l, output, SWITCH_VDS, 0.0, temp)
 
-    # Equaliser and switch to the output, each with its body on the output, gate at vss. The
-    # switch to vdd has the whole supply on its gate and is counted for its capacitance only.
+    # Equaliser and switch to the output, each with its body on the switched well, which sits on
+    # the output while they are closed, gate at vss. The switch to vdd has the whole supply on its
+    # gate and is counted for its capacitance only. The one equaliser is shared by both sides.
     equaliser = at_width(pfet, stage.equaliser_w_um, "equaliser", where)
     well = at_width(pfet, stage.well_switch_w_um, "well switch", where)
     equaliser_overdrive = output - equaliser.value("vth", stage.equaliser_l_um, output, SWITCH_VDS, 0.0, temp)
     well_overdrive = output - well.value("vth", stage.well_switch_l_um, output, SWITCH_VDS, 0.0, temp)
-    phase_cgg = (equaliser.value("cgg_w", stage.equaliser_l_um, output, SWITCH_VDS, 0.0, temp) * stage.equaliser_w_um
+    equaliser_cgg = equaliser.value("cgg_w", stage.equaliser_l_um, output, SWITCH_VDS, 0.0, temp) * stage.equaliser_w_um
+    phase_cgg = (equaliser_cgg / 2
                  + 2 * well.value("cgg_w", stage.well_switch_l_um, output, SWITCH_VDS, 0.0, temp)
                  * stage.well_switch_w_um)
 
@@ -806,6 +808,6 @@ def area_um2(stages, other_um2=0.0, inputs=None):
         gates = (2 * stage.input_w_um * stage.input_l_um + 2 * stage.diode_w_um * stage.diode_l_um
                  + 2 * stage.bleeder_w_um * stage.bleeder_l_um + stage.tail_w_um * stage.tail_l_um
                  + 2 * stage.switch_w_um * stage.switch_l_um
-                 + 4 * stage.well_switch_w_um * stage.well_switch_l_um + 2 * stage.equaliser_w_um * stage.equaliser_l_um)
+                 + 4 * stage.well_switch_w_um * stage.well_switch_l_um + stage.equaliser_w_um * stage.equaliser_l_um)
         total += 2 * stage.cap_units * pitch + DEVICE_AREA_FACTOR * gates + STAGE_AREA_UM2
     return total

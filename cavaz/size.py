@@ -50,6 +50,10 @@ STORED_FRACTION = 0.5
 
 HEADROOM_MIN_V = 0.05           # tail device in saturation
 
+# Each stage's gain with its coupling factor is held over its project row (signoff/azcomp.toml)
+# by the 0.43 dB that the extracted stage 1 read below the model at its worst crossing.
+STAGE_GAIN_MARGIN_DB = 0.5
+
 # PARTS NOT SIZED HERE
 # Budgets of the latch, phase generator and bias until they are drawn.
 LATCH_UA = 3.0
@@ -90,8 +94,11 @@ PAIR_LAYOUTS = tuple((per_unit, units) for units in (2, 4) for per_unit in (1, 2
 TAIL_FINGERS = (1, 2, 3, 4)
 CAP_ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (4, 3), (4, 4))
 SWITCH_L_UM = 0.5               # a longer switch only adds resistance and channel charge
-WELL_SWITCH = {"w_um": 1.0, "l_um": 0.5}       # not searched; they move a well, not a signal
-EQUALISER = {"w_um": 1.0, "l_um": 0.5}
+# Not searched. A 1 um well switch let the azb edge pull its well 0.43 V below the gate for
+# 0.3 ns at sf, -40 C, 3.0 V, and a 1 um equaliser left 17 mV between the outputs at ss, 125 C,
+# 3.0 V, which stored -0.09 mV after three full-scale phases (schematic runs).
+WELL_SWITCH = {"w_um": 2.0, "l_um": 0.5}
+EQUALISER = {"w_um": 4.0, "l_um": 0.5}
 INPUT_GATE = {"finger_w_um": 5.0, "l_um": 0.5}
 INPUT_GATE_FINGERS = (1, 8)
 
@@ -120,6 +127,7 @@ class Targets:
     overdrive_v: float = preamp.MIN_OVERDRIVE_V + OVERDRIVE_MARGIN_V
     stored_mv: float = preamp.STORED_ERROR_V * 1e3 * STORED_FRACTION
     headroom_v: float = HEADROOM_MIN_V
+    stage_gain_db: tuple = ()
 
 
 ROWS = {"dc_gain": "min", "noise": "max", "offset": "max", "supply_current": "max", "area": "max"}
@@ -148,6 +156,25 @@ def load_targets(path):
     return Targets(gain_db=rows["dc_gain"] + GAIN_MARGIN_DB, vn_uvrms=rows["noise"] * NOISE_FRACTION,
                    offset_3sigma_mv=rows["offset"] * OFFSET_FRACTION,
                    current_ua=rows["supply_current"] * CURRENT_FRACTION, area_um2=rows["area"] * AREA_FRACTION)
+
+
+def load_stage_gains(targets, path):
+    # the stages' own gain rows, stage1_gain to stage3_gain, from the project's configuration
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"project rows {path} not found")
+    try:
+        specs = tomllib.loads(path.read_text()).get("spec", [])
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"project rows {path} are not valid TOML: {error}") from None
+    gains = []
+    for name in STAGES:
+        found = [row for row in specs if isinstance(row, dict) and row.get("name") == f"{name}_gain"]
+        value = found[0].get("min") if len(found) == 1 else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise SizeError(f"{path} must hold exactly one [[spec]] row named {name}_gain with a numeric min")
+        gains.append(float(value) + STAGE_GAIN_MARGIN_DB)
+    return replace(targets, stage_gain_db=tuple(gains))
 
 
 # FROM GM/ID TO DRAWN SIZES
@@ -340,7 +367,7 @@ def crossing_loads(task):
 
 FIGURE_NAMES = ("gain_db", "settled", "vn_uvrms", "offset_sigma_mv", "current_ua", "tail_headroom_v",
                 "autozero_tau_s", "switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v",
-                "well_switch_overdrive_v", "history_error_mv", "powerup_error_mv", "keep")
+                "well_switch_overdrive_v", "history_error_mv", "powerup_error_mv", "keep", "stage_db")
 
 
 def crossing_figures(task):
@@ -352,6 +379,8 @@ def crossing_figures(task):
                                stretch)
     except (preamp.PreampError, delays.DelayError) as failure:
         return key, str(failure)
+    figures["stage_db"] = [gain + 20 * math.log10(coupling)
+                           for gain, coupling in zip(figures["stage_gain_db"], figures["coupling"])]
     return key, {name: figures[name] for name in FIGURE_NAMES}
 
 
@@ -398,6 +427,9 @@ def worst_of(results):
     worst = {name: preamp.pick_worst({key: figures[name] for key, figures in results.items()}, pick)
              for name, pick in PICKS.items()}
     worst["keep"] = preamp.keep_worst(results)
+    count = len(next(iter(results.values()))["stage_db"])
+    worst["stage_db"] = [preamp.pick_worst({key: figures["stage_db"][index] for key, figures in results.items()},
+                                           "least") for index in range(count)]
     return worst
 
 
@@ -422,12 +454,14 @@ def violations(worst, area_um2, targets):
         "history_error_mv": above(worst["history_error_mv"].value, targets.stored_mv),
         "powerup_error_mv": above(worst["powerup_error_mv"].value, targets.stored_mv),
         "tail_headroom_v": above(targets.headroom_v, worst["tail_headroom_v"].value),
+        "stage_gain_db": max([above(target, found.value) for target, found in zip(targets.stage_gain_db,
+                                                                                    worst["stage_db"])] or [-1.0]),
     }
 
 
 CONSTRAINTS = ("operating_point", "gain_db", "settled", "vn_uvrms", "offset_3sigma_mv", "current_ua", "area_um2",
                "switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v", "well_switch_overdrive_v",
-               "history_error_mv", "powerup_error_mv", "tail_headroom_v")
+               "history_error_mv", "powerup_error_mv", "tail_headroom_v", "stage_gain_db")
 
 
 def objective(current_ua, area_um2, targets):
@@ -638,6 +672,9 @@ def figure_rows(worst, targets):
         scale = 3.0 if name == "offset_sigma_mv" else 1.0
         rows.append((label, f"{found.value * scale:.4g}", f"{sense} {getattr(targets, limit):.4g}", unit,
                      where_text(found)))
+    for index, (found, limit) in enumerate(zip(worst["stage_db"], targets.stage_gain_db)):
+        rows.append((f"stage {index + 1} gain with coupling", f"{found.value:.4g}", f">= {limit:.4g}", "dB",
+                     where_text(found)))
     found = worst["autozero_tau_s"]
     rows.append(("slowest loop time constant", f"{found.value * 1e9:.4g}", "", "ns", where_text(found)))
     for index, found in enumerate(worst["keep"]):
@@ -662,8 +699,8 @@ def render(found, worst, area, targets, arguments, mismatch):
     if found.refined:
         chosen += f", then refined by Nelder-Mead in {arguments['refine']} evaluations"
     head = [f"# Written by `cavaz size` (optuna TPE, seed {arguments['seed']}, {arguments['trials']} trials) from",
-            f"# {arguments['sizes']}, {arguments['tables']}, {arguments['pelgrom']}, {arguments['delays']}",
-            f"# and {arguments['limits']}. {chosen}.",
+            f"# {arguments['sizes']}, {arguments['tables']}, {arguments['pelgrom']}, {arguments['delays']},",
+            f"# {arguments['limits']} and {arguments['rows']}. {chosen}.",
             "# Rerun `cavaz size` rather than edit the stage tables.",
             f"# Worst of the model over {len(ALL_CROSSINGS)} crossings with a bleed error of "
             f"+-{BLEED_ERROR * 100:g}%, before extraction:",
@@ -701,11 +738,11 @@ def read_start(sizes_path):
 
 def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="design/delays.toml", seed=SEED,
          trials=TRIALS, jobs=JOBS, search_crossings=SEARCH_CROSSINGS, final_crossings=ALL_CROSSINGS,
-         report=print, refine_evaluations=REFINE_EVALUATIONS):
+         report=print, refine_evaluations=REFINE_EVALUATIONS, rows_path="signoff/azcomp.toml"):
     if trials < 1:
         raise SizeError(f"trials must be at least 1, not {trials}")
     started = time.monotonic()
-    targets = load_targets(limits_path)
+    targets = load_stage_gains(load_targets(limits_path), rows_path)
     sizes_path = Path(sizes_path)
     start = read_start(sizes_path)
     mismatch = mismatch_block(sizes_path.read_text())
@@ -765,7 +802,8 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
         raise SizeError(f"{found.label}: {error}; nothing written") from None
 
     arguments = {"seed": seed, "trials": trials, "refine": refine_evaluations, "sizes": sizes_path,
-                 "tables": tables_path, "pelgrom": pelgrom_path, "limits": limits_path, "delays": delays_path}
+                 "tables": tables_path, "pelgrom": pelgrom_path, "limits": limits_path, "delays": delays_path,
+                 "rows": rows_path}
     text = render(found, worst, area, targets, arguments, mismatch)
 
     # written beside the target and read back before it replaces it

@@ -218,26 +218,20 @@ and R5 brought in.
      - R2. The suggested well switching removes the gmin path that sets the
        compare-state operating point, which ``stage1_ac`` and its gate check
        rely on.
-     - Still open and listed. The case holds on the extracted stage 1. The
-       bench ``stage1_overload`` runs zero input, a 0.9 V input, zero input
-       and +1 mV in four periods, and its row ``stage1_overload`` (within
-       0.1 mV) fails at all 30 points: the stored error is -1.5 to -39 mV at
-       the input, worst at ss, 125 C, 3.0 V, and -13.5 mV at tt, 27 C,
-       3.0 V. The gate loses 0.14 to 0.25 V through the junction during the
-       overload. A second auto-zero phase brings the error below 0.4 mV, so
-       only the decision right after a large input is hit. A trial on a
-       hand-edited copy of the schematic netlist (not committed) added two
-       PMOS a side that hold each switch well on its output in auto-zero and
-       on ``vdd`` in compare. It cut the error to -1.3 mV at tt, 27 C, 3.3 V
-       and -4.4 mV at ss, 125 C, 3.0 V. The rest comes from the switches
-       closing on outputs that are still overloaded: the coupled gate shares
-       charge with its output node, which leaves about 65 mV of differential
-       error 7 ns into auto-zero, and the loop settles with a time constant
-       of about 10 ns (C1 over the input device's gm) in a 47 ns window.
-       Closing the switches 10 ns later gave -1.2 mV, so a delay alone does
-       not close it. The fix needs the well switching together with a faster
-       auto-zero loop or a reset of the outputs before the switches close,
-       which moves the plan's timing and current budget.
+     - Built for the three stages. Each auto-zero switch sits in a switched
+       well, on its output in auto-zero and on ``vdd`` in compare, and an
+       equaliser joins the outputs from 3 to 10 ns. On the extracted stage 1
+       the bench ``stage1_overload`` (six zero-input periods, three full-scale
+       periods of one sign, one zero-input period, for each sign) stores 0.017
+       to 0.056 mV at the 30 points of its row, within 0.1 mV, and the largest
+       forward bias of a coupled gate over its well is 0.21 V (row
+       ``stage1_forward_bias``, at most 0.3 V). Stage 1 as first drawn stored
+       -1.5 to -39 mV. A 1/0.5 um equaliser left -0.09 mV at ss, 125 C, 3.0 V
+       on the schematic and is now 4/0.5 um, and a 0.2 ns closing edge of
+       ``azb`` pulled the well 0.38 V below the gate at sf, -40 C, 3.0 V, so
+       the bench closes the switches over 1 ns and the phase generator must
+       do the same. The same-sign and within-phase cases of ``decide`` come
+       with issue 11.
    * - 3
      - "azcomp and cavaz: architecture", The system bench, Bench (bit clock)
      - With one oscillation over five periods and 0.4 V of amplitude, the
@@ -339,7 +333,8 @@ or the issue step that brings it.
        ``memory`` (the whole block) print the stored error after every
        auto-zero phase, and judge the rule. ``decide`` does not.
      - The project rows of the two benches.
-     - Not built yet. ``stage1_overload`` is the stage 1 form; the chain
+     - Partly built. ``stage1_overload`` is the stage 1 form, noiseless, and
+       reads the error after every sign's overload against rest. The chain
        bench comes with issue 10 and ``memory`` with issue 11.
    * - W2
      - A loop that keeps a fraction r of its error each period piles up a
@@ -352,8 +347,8 @@ or the issue step that brings it.
      - The benches' phase sequences, and cavaz's r with its worst-pick test.
      - Built in cavaz (issue 4). ``cavaz size`` prints r of each loop at all
        45 crossings (``doc/size_run.txt``) and sizes against the error after
-       three phases. The sized stage 1 keeps 0.23 at ss, 125 C, 3.0 V in the
-       model. The bench sequence comes with the switched-well stages.
+       three phases. The sized stage 1 keeps 0.32 at ss, 125 C, 3.0 V in the
+       model. ``stage1_overload`` runs three same-sign phases of each sign.
    * - W3
      - From a 10 mV start the loop leaves about 3 mV after one period and
        0.02 to 0.06 mV after five, so the first decisions after power-up are
@@ -364,5 +359,5 @@ or the issue step that brings it.
        the crossing run prints the error after each period.
      - The crossing run.
      - Partly built. cavaz holds the error five periods after a 10 mV start
-       within 0.05 mV (0.0055 mV on the sized design at worst). The crossing
+       within 0.05 mV (0.040 mV on the sized design at worst). The crossing
        run is listed in ``signoff/pending``.

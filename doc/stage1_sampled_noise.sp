@@ -11,13 +11,11 @@ Veq eqb vdd 0
 Vwo wob 0 0
 Vwv wvb vdd 0
 
-Ibn vdd vbn 21.1u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-XNB2 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-XNB3 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=2.0
-Ibp vbp vss 9.21015u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.0 L=4.0
+Ibn vdd vbn 27.5u
+XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
+XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
+Ibp vbp vss 11.6875u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=0.8
 
 * BOTH INPUT PLATES ON ONE SOURCE
 * The ties are noiseless 1 mOhm resistors, so that the second pass can alter them into the
@@ -27,27 +25,27 @@ Rinp src inp 1m noisy=0
 Rinn src inn 1m noisy=0
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 71f
-Cldn outn vss 71f
+Cldp outp vss 91f
+Cldn outn vss 91f
 
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * The closed switches are PMOS and every NMOS here is saturated (tail, pair, mirror), so the
 * noise ngspice gives in this state needs no triode correction.
 *
-* The loop settles at about gm_in / (2 pi (C1 + Cg)), some 12 MHz, but the switch noise on the
+* The loop settles at about gm_in / (2 pi (C1 + Cg)), some 11 MHz, but the switch noise on the
 * gate rolls off only with the switch and the output node, and in the second pass the resistor
 * noise only with 3 kOhm and C1 in series with Cg (several hundred MHz). The noise is therefore
 * integrated to 100 GHz. A run to 1 THz added 0.1% to the differential figure with the plates
 * tied and 3% with the resistors, the latter from the models' body and drain resistors.
 *
-* With the plates tied, the difference of the sized stage 1 reads 83.6 uV against the model's
-* 67.4 uV (-19%). The single gate reads 320 uV, seven times the model's side figure, because the
+* With the plates tied, the difference of the sized stage 1 reads 82.8 uV against the model's
+* 62.9 uV (-24%). The single gate reads 345 uV, eight times the model's side figure, because the
 * tail and its mirror put common-mode noise on both gates, mostly flicker, and the model leaves
 * it out.
 *
-* The 3 kOhm resistors raise the gate noise a lot (single gate 320 to 519 uV, difference 84 to
-* 446 uV). Most of that is the resistor's noise reaching the gate through the divider of C1 and
+* The 3 kOhm resistors raise the gate noise a lot (single gate 345 to 513 uV, difference 83 to
+* 429 uV). Most of that is the resistor's noise reaching the gate through the divider of C1 and
 * the gate capacitance above the loop's bandwidth, which leaves the gate's charge unchanged and
 * is not held when az1 opens. On stage 1 as first drawn, integrating the switch current of a copy
 * of the netlist with a sense source in each switch gave the same held charge with and without

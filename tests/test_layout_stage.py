@@ -59,6 +59,16 @@ def test_script_labels_every_port_in_order(built, cell):
     assert all(found[name][1] is None for name in INNER)
 
 
+@pytest.mark.parametrize("cell", ["azcomp_stage1", "azcomp_stage2", "azcomp_stage3"])
+def test_one_equaliser_in_the_switched_well(built, cell):
+    out, _ = built
+    script = (out / "mag" / cell / f"{cell}.tcl").read_text()
+    placed = re.findall(r"^getcell dev_(\S+) ", script, flags=re.MULTILINE)
+    counts = {name: placed.count(name) for name in ("equaliser", "well_switch", "switch", "diode", "bleeder")}
+    assert counts == {"equaliser": 1, "well_switch": 4, "switch": 2, "diode": 2, "bleeder": 2}
+    assert "eqm" not in labels(out / "mag" / cell / f"{cell}.tcl")
+
+
 def test_ports_follow_the_netlist(tmp_path):
     for name in netlist.stage_names(DESIGN):
         spice = netlist.write_stage(DESIGN, name, tmp_path / f"{name}.spice")

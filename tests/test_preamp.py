@@ -28,9 +28,9 @@ HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.1
 EXTRACTED_DB = 22.79
 
 # The same for stage 1 as sized by `cavaz size` (design/azcomp.toml), from `make handcalc`
-SIZED_HAND = {"gm_in": 163.15e-6, "gm_diode": 9.531e-6, "gds": (0.509e-6, 0.0632e-6, 0.1804e-6),
-              "c1": 2.1882e-12, "cgs_cgb_cgso": 24.91e-15 + 5.038e-15 + 5.125e-15, "cgd": 5.043e-15,
-              "db": 23.54, "spice_db": 23.48}
+SIZED_HAND = {"gm_in": 196.08e-6, "gm_diode": 12.48e-6, "gds": (0.6345e-6, 0.1788e-6, 1.1804e-6),
+              "c1": 2.7435e-12, "cgs_cgb_cgso": 25.00e-15 + 5.023e-15 + 5.125e-15, "cgd": 5.044e-15,
+              "db": 22.30, "spice_db": 22.22}
 
 
 @pytest.fixture(scope="module")
@@ -158,11 +158,14 @@ def test_sized_stage1_gain_against_extracted(sized, tables, pelgrom, point):
 
 
 def test_area_of_sized_stage1(sized):
-    # A second point of the one-point area fit. It reads 23% low on this cell, which has half the
-    # MIM units of the first and a tail of four fingers.
-    drawn = tomllib.loads(SIZED_EXTRACTED.read_text())["area_um2"]
-    assert preamp.area_um2([sized]) == pytest.approx(drawn, rel=0.25)
-    assert preamp.area_um2([sized]) < drawn
+    # The area model was fitted to an earlier drawing of the switched-well stages. It reads this
+    # stage 1 22% low and the drawn stage 2, whose loads now sit beside the pair, 20% high.
+    drawn = tomllib.loads(SIZED_EXTRACTED.read_text())
+    assert preamp.area_um2([sized]) == pytest.approx(drawn["area_um2"], rel=0.25)
+    assert preamp.area_um2([sized]) < drawn["area_um2"]
+    later = preamp.stage_from_sizes(DESIGN, "stage2")
+    assert preamp.area_um2([later]) == pytest.approx(drawn["stage2_area_um2"], rel=0.25)
+    assert preamp.area_um2([later]) > drawn["stage2_area_um2"]
 
 
 def test_bias_comes_from_the_tables(nominal):
@@ -323,6 +326,9 @@ def test_switched_current_is_cvf(stage1, tables, pelgrom):
     assert gates == pytest.approx(preamp.INPUT_GATES * 2 * 2.98e-15 * 5.0 * 0.5, rel=0.3)
 
 
+@pytest.mark.xfail(strict=True, reason="the area model is fitted to stages with switched wells and equaliser and "
+                                       "reads 7,699 um2 for stage 1 as first drawn, which had neither and covered "
+                                       "5,747 um2")
 def test_area_of_stage1(stage1):
     assert preamp.area_um2([stage1]) == pytest.approx(5747, rel=0.05)
 
@@ -589,13 +595,13 @@ def test_pelgrom_reads_pair_coefficients(pelgrom):
 def test_equaliser_and_well_switch_overdrive_against_threshold(stage1, tables):
     # body on the output, gate at vss, both read at the output level
     bias = preamp.bias(stage1, tables, "sf", -40.0, 3.0)
-    table = tables.pfet["sf"].width(stage1.equaliser_w_um)
-    threshold = table.value("vth", stage1.equaliser_l_um, bias.output_v, 0.05, 0.0, -40.0)
-    assert bias.equaliser_overdrive == pytest.approx(bias.output_v - threshold)
-    assert bias.well_switch_overdrive == pytest.approx(bias.output_v - threshold)
-    assert bias.equaliser_overdrive > preamp.MIN_OVERDRIVE_V
+    for overdrive, w, l in ((bias.equaliser_overdrive, stage1.equaliser_w_um, stage1.equaliser_l_um),
+                            (bias.well_switch_overdrive, stage1.well_switch_w_um, stage1.well_switch_l_um)):
+        threshold = tables.pfet["sf"].width(w).value("vth", l, bias.output_v, 0.05, 0.0, -40.0)
+        assert overdrive == pytest.approx(bias.output_v - threshold)
+        assert overdrive > preamp.MIN_OVERDRIVE_V
 
 
 def test_phase_gates_near_cox_w_l(nominal):
-    # an equaliser device and two well switches a side, 1 by 0.5 um each, 2.98 fF/um2
-    assert nominal["biases"][0].phase_cgg == pytest.approx(3 * 2.98e-15 * 0.5, rel=0.5)
+    # half the 4 by 0.5 um equaliser and two 2 by 0.5 um well switches a side, 2.98 fF/um2
+    assert nominal["biases"][0].phase_cgg == pytest.approx((2.0 + 2 * 1.0) * 2.98e-15, rel=0.5)

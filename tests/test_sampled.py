@@ -90,7 +90,7 @@ def test_switches_close_gates_onto_outputs(noise):
     assert noise["gate_v"] == pytest.approx(noise["out_v"], abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="single gate: model 47.7 uV against ngspice 319.5 uV (-85%); the tail and "
+@pytest.mark.xfail(strict=True, reason="single gate: model 44.5 uV against ngspice 345.1 uV (-87%); the tail and "
                                        "its bias mirror put common-mode noise, mostly flicker, on both gates, and "
                                        "the model leaves it out")
 def test_single_gate_against_ngspice(nominal, noise):

@@ -6,7 +6,7 @@ import pytest
 from cavaz import cli, netlist, schematic, sizes
 
 DESIGN = Path("design/azcomp.toml")
-FIRST = Path("tests/cases/preamp/stage1_first.toml")      # one stage, 38 devices
+FIRST = Path("tests/cases/preamp/stage1_first.toml")      # one stage, 37 devices
 START = Path("tests/cases/preamp/three_stage.toml")
 CELL = "azcomp_stage1"
 NFET, PFET, MIM = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1"
@@ -62,8 +62,7 @@ def expected_devices(table):
     for name, nets in (("XWOA", ("wa", "wob", "outn", "wa")), ("XWOB", ("wb", "wob", "outp", "wb")),
                        ("XWVA", ("wa", "wvb", "vdd", "vdd")), ("XWVB", ("wb", "wvb", "vdd", "vdd"))):
         devices[name] = (PFET, nets, table["well_switch"]["w_um"], table["well_switch"]["l_um"])
-    for name, nets in (("XEQP", ("eqm", "eqb", "outp", "outp")), ("XEQN", ("eqm", "eqb", "outn", "outn"))):
-        devices[name] = (PFET, nets, table["equaliser"]["w_um"], table["equaliser"]["l_um"])
+    devices["XEQ"] = (PFET, ("outp", "eqb", "outn", "wa"), table["equaliser"]["w_um"], table["equaliser"]["l_um"])
     for index in range(table["coupling"]["units_x"] * table["coupling"]["units_y"]):
         for side, gate, source in (("P", "gp", "inp"), ("N", "gn", "inn")):
             devices[f"XC1{side}{index}"] = (MIM, (gate, source), table["coupling"]["unit_w_um"],
@@ -76,7 +75,7 @@ def test_schematic_netlists_back_to_the_written_netlist(written):
     spice, back = written
     expected, actual = schematic.parse(spice), schematic.parse(back)
     assert schematic.compare(expected, actual) == []
-    assert len(actual.devices) == 38
+    assert len(actual.devices) == 37
     assert actual.ports == tuple(name for name, _ in schematic.PORTS)
 
 

@@ -66,14 +66,16 @@ def test_mismatch_block_keeps_comments_and_stops_at_next_table():
 
 # CONSTRAINTS
 
-def worst_at(targets, **changes):
+def worst_at(targets, stage_db=(), **changes):
     values = {"gain_db": targets.gain_db, "settled": targets.settled, "vn_uvrms": targets.vn_uvrms,
               "offset_sigma_mv": targets.offset_3sigma_mv / 3, "current_ua": targets.current_ua,
               "tail_headroom_v": targets.headroom_v, "history_error_mv": targets.stored_mv,
               "powerup_error_mv": targets.stored_mv, "switch_overdrive_v": targets.overdrive_v,
               "input_switch_overdrive_v": targets.overdrive_v, "equaliser_overdrive_v": targets.overdrive_v,
               "well_switch_overdrive_v": targets.overdrive_v, **changes}
-    return {name: preamp.Worst(value, "tt", 27.0, 3.3, 0.0) for name, value in values.items()}
+    worst = {name: preamp.Worst(value, "tt", 27.0, 3.3, 0.0) for name, value in values.items()}
+    worst["stage_db"] = [preamp.Worst(value, "tt", 27.0, 3.3, 0.0) for value in stage_db or targets.stage_gain_db]
+    return worst
 
 
 def test_targets_carry_the_margins(targets):
@@ -119,7 +121,7 @@ def figures(**changes):
             "tail_headroom_v": 0.2, "autozero_tau_s": 15e-9, "switch_overdrive_v": 0.4,
             "input_switch_overdrive_v": 0.4, "equaliser_overdrive_v": 0.4, "well_switch_overdrive_v": 0.4,
             "history_error_mv": 1e-4, "powerup_error_mv": 1e-3,
-            "keep": [0.1, 0.05, 0.05], **changes}
+            "keep": [0.1, 0.05, 0.05], "stage_db": [22.0, 19.0, 19.0], **changes}
 
 
 @pytest.mark.parametrize("name, low, high, pick", [("gain_db", 56.0, 58.0, "least"), ("vn_uvrms", 120.0, 150.0, "greatest"),
@@ -403,3 +405,42 @@ def test_keep_rows_take_the_larger_of_both_bleed_errors():
                    ("ss", 125.0, 3.0, high): figures(keep=[0.2, 0.1, 0.01]),
                    ("tt", 27.0, 3.3, 0.05): figures(keep=[0.05, 0.04, 0.03])}
         assert size.keep_rows(results) == ["ss 125 C 3 V: 0.200 0.300 0.020", "tt 27 C 3.3 V: 0.050 0.040 0.030"]
+
+
+# STAGE GAIN ROWS
+
+@pytest.fixture(scope="module")
+def staged(targets):
+    return size.load_stage_gains(targets, ROOT / "signoff" / "azcomp.toml")
+
+
+def test_stage_rows_carry_the_margin(staged):
+    assert staged.stage_gain_db == pytest.approx((19.6, 18.45, 18.45))
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_stage_gain_just_inside_passes_and_just_past_fails(staged, index):
+    gains = list(staged.stage_gain_db)
+    inside = size.violations(worst_at(staged, gains), staged.area_um2, staged)
+    assert all(value <= 0 for value in inside.values())
+    gains[index] -= 1e-3
+    past = size.violations(worst_at(staged, gains), staged.area_um2, staged)
+    assert [key for key, value in past.items() if value > 0] == ["stage_gain_db"]
+
+
+def test_stage_gain_worst_is_the_least_of_each_stage_in_both_orders():
+    for first, second in (([22.0, 18.0, 19.0], [21.0, 19.0, 18.5]), ([21.0, 19.0, 18.5], [22.0, 18.0, 19.0])):
+        results = {("ff", 125.0, 3.0, -0.05): figures(stage_db=first), ("tt", 27.0, 3.3, 0.0): figures(stage_db=second)}
+        assert [found.value for found in size.worst_of(results)["stage_db"]] == [21.0, 18.0, 18.5]
+
+
+def test_missing_or_garbled_stage_row_fails(tmp_path, targets):
+    with pytest.raises(size.SizeError, match="not found"):
+        size.load_stage_gains(targets, tmp_path / "none.toml")
+    path = tmp_path / "rows.toml"
+    path.write_text((ROOT / "signoff" / "azcomp.toml").read_text().replace('name = "stage2_gain"', 'name = "stage2"'))
+    with pytest.raises(size.SizeError, match="stage2_gain"):
+        size.load_stage_gains(targets, path)
+    path.write_text("[[spec]\nname = 1")
+    with pytest.raises(size.SizeError, match="not valid TOML"):
+        size.load_stage_gains(targets, path)

@@ -180,9 +180,10 @@ def test_missing_phase_switch_table_fails(tmp_path, group):
 @pytest.mark.parametrize("group", ["well_switch", "equaliser"])
 def test_phase_switch_off_the_tables_or_too_short_fails(tmp_path, group):
     text = DESIGN.read_text()
-    head = f"[stage1.{group}]\nw_um = 1.0\nl_um = 0.5\n"
+    width = {"well_switch": "2.0", "equaliser": "4.0"}[group]
+    head = f"[stage1.{group}]\nw_um = {width}\nl_um = 0.5\n"
     assert head in text
     with pytest.raises(sizes.SizesError, match=rf"\[stage1.{group}\] w_um 1.5 is not one of"):
-        sizes.load(write(tmp_path, text.replace(head, head.replace("w_um = 1.0", "w_um = 1.5"))))
+        sizes.load(write(tmp_path, text.replace(head, head.replace(f"w_um = {width}", "w_um = 1.5"))))
     with pytest.raises(sizes.SizesError, match=rf"\[stage1.{group}\] l_um 0.45 is below"):
         sizes.load(write(tmp_path, text.replace(head, head.replace("l_um = 0.5", "l_um = 0.45"))))

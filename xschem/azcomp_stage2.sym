@@ -13,27 +13,36 @@ L 4 -80 -120 80 -120 {}
 L 4 80 -120 80 120 {}
 L 4 80 120 -80 120 {}
 L 4 -80 120 -80 -120 {}
-L 4 -100 -80 -80 -80 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=inp dir=in}
-T {inp} -75 -86 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=inn dir=in}
-T {inn} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -140 -80 -140 {}
+B 5 -102.5 -142.5 -97.5 -137.5 {name=inp dir=in}
+T {inp} -75 -146 0 0 0.2 0.2 {}
+L 4 -100 -100 -80 -100 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=inn dir=in}
+T {inn} -75 -106 0 0 0.2 0.2 {}
 L 4 100 -20 80 -20 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=outp dir=out}
 T {outp} 75 -26 0 1 0.2 0.2 {}
 L 4 100 20 80 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=outn dir=out}
 T {outn} 75 14 0 1 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=azb dir=in}
-T {azb} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in}
-T {vbn} -75 34 0 0 0.2 0.2 {}
-L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vbp dir=in}
-T {vbp} -75 74 0 0 0.2 0.2 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=azb dir=in}
+T {azb} -75 -66 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=eqb dir=in}
+T {eqb} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=wob dir=in}
+T {wob} -75 14 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=wvb dir=in}
+T {wvb} -75 54 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbn dir=in}
+T {vbn} -75 94 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vbp dir=in}
+T {vbp} -75 134 0 0 0.2 0.2 {}
 L 4 0 -140 0 -120 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 T {vdd} 4 -116 0 0 0.2 0.2 {}

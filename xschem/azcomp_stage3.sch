@@ -11,24 +11,29 @@ T {INPUT PAIR} 0 -160 0 0 0.3 0.3 {}
 T {TAIL} 0 320 0 0 0.3 0.3 {}
 T {LOADS} 0 560 0 0 0.3 0.3 {}
 T {AUTO-ZERO SWITCHES} 0 800 0 0 0.3 0.3 {}
-T {COUPLING CAPACITORS} 0 1040 0 0 0.3 0.3 {}
+T {WELL SWITCHES} 0 1040 0 0 0.3 0.3 {}
+T {OUTPUT EQUALISER} 0 1280 0 0 0.3 0.3 {}
+T {COUPLING CAPACITORS} 0 1520 0 0 0.3 0.3 {}
 
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=azb}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbn}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=vbp}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=eqb}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=wob}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=wvb}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=vbn}
+C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=vbp}
+C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA0
-W=2.0
-L=0.5
+W=3.0
+L=0.6
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -39,11 +44,11 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMA0g lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMA0s lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMA0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MA1
-W=2.0
-L=0.5
+W=3.0
+L=0.6
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -54,11 +59,11 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=lMA1g lab=gp}
 C {devices/lab_pin.sym} 180 30 0 1 {name=lMA1s lab=tail}
 C {devices/lab_pin.sym} 180 0 0 1 {name=lMA1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MB0
-W=2.0
-L=0.5
+W=3.0
+L=0.6
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -69,11 +74,11 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=lMB0g lab=gn}
 C {devices/lab_pin.sym} 20 190 0 1 {name=lMB0s lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=lMB0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 160 0 0 {name=MB1
-W=2.0
-L=0.5
+W=3.0
+L=0.6
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -85,11 +90,11 @@ C {devices/lab_pin.sym} 180 190 0 1 {name=lMB1s lab=tail}
 C {devices/lab_pin.sym} 180 160 0 1 {name=lMB1b lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
-W=2.0
-L=0.5
+W=4.0
+L=1.0
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -131,11 +136,11 @@ C {devices/lab_pin.sym} 140 640 0 0 {name=lMDPg lab=outp}
 C {devices/lab_pin.sym} 180 610 0 1 {name=lMDPs lab=vdd}
 C {devices/lab_pin.sym} 180 640 0 1 {name=lMDPb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 640 0 0 {name=MBN
-W=4.0
-L=4.0
+W=1.0
+L=0.8
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -146,11 +151,11 @@ C {devices/lab_pin.sym} 300 640 0 0 {name=lMBNg lab=vbp}
 C {devices/lab_pin.sym} 340 610 0 1 {name=lMBNs lab=vdd}
 C {devices/lab_pin.sym} 340 640 0 1 {name=lMBNb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 640 0 0 {name=MBP
-W=4.0
-L=4.0
+W=1.0
+L=0.8
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -175,7 +180,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 910 0 1 {name=lSAd lab=gp}
 C {devices/lab_pin.sym} -20 880 0 0 {name=lSAg lab=azb}
 C {devices/lab_pin.sym} 20 850 0 1 {name=lSAs lab=outn}
-C {devices/lab_pin.sym} 20 880 0 1 {name=lSAb lab=outn}
+C {devices/lab_pin.sym} 20 880 0 1 {name=lSAb lab=wa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 880 0 0 {name=SB
 W=1.0
 L=0.5
@@ -190,23 +195,100 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 910 0 1 {name=lSBd lab=gn}
 C {devices/lab_pin.sym} 140 880 0 0 {name=lSBg lab=azb}
 C {devices/lab_pin.sym} 180 850 0 1 {name=lSBs lab=outp}
-C {devices/lab_pin.sym} 180 880 0 1 {name=lSBb lab=outp}
+C {devices/lab_pin.sym} 180 880 0 1 {name=lSBb lab=wb}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C1P0
-W=13.0
-L=13.0
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1120 0 0 {name=WOA
+W=2.0
+L=0.5
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=lWOAd lab=wa}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=lWOAg lab=wob}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=lWOAs lab=outn}
+C {devices/lab_pin.sym} 20 1120 0 1 {name=lWOAb lab=wa}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 1120 0 0 {name=WOB
+W=2.0
+L=0.5
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 1150 0 1 {name=lWOBd lab=wb}
+C {devices/lab_pin.sym} 140 1120 0 0 {name=lWOBg lab=wob}
+C {devices/lab_pin.sym} 180 1090 0 1 {name=lWOBs lab=outp}
+C {devices/lab_pin.sym} 180 1120 0 1 {name=lWOBb lab=wb}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 1120 0 0 {name=WVA
+W=2.0
+L=0.5
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 1150 0 1 {name=lWVAd lab=wa}
+C {devices/lab_pin.sym} 300 1120 0 0 {name=lWVAg lab=wvb}
+C {devices/lab_pin.sym} 340 1090 0 1 {name=lWVAs lab=vdd}
+C {devices/lab_pin.sym} 340 1120 0 1 {name=lWVAb lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 1120 0 0 {name=WVB
+W=2.0
+L=0.5
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 1150 0 1 {name=lWVBd lab=wb}
+C {devices/lab_pin.sym} 460 1120 0 0 {name=lWVBg lab=wvb}
+C {devices/lab_pin.sym} 500 1090 0 1 {name=lWVBs lab=vdd}
+C {devices/lab_pin.sym} 500 1120 0 1 {name=lWVBb lab=vdd}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1360 0 0 {name=EQ
+W=4.0
+L=0.5
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1390 0 1 {name=lEQd lab=outp}
+C {devices/lab_pin.sym} -20 1360 0 0 {name=lEQg lab=eqb}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=lEQs lab=outn}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=lEQb lab=wa}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C1P0
+W=13.8
+L=13.8
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 1090 0 1 {name=lC1P0t lab=gp}
-C {devices/lab_pin.sym} 0 1150 0 1 {name=lC1P0b lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1280 0 0 {name=C1N0
-W=13.0
-L=13.0
+C {devices/lab_pin.sym} 0 1570 0 1 {name=lC1P0t lab=gp}
+C {devices/lab_pin.sym} 0 1630 0 1 {name=lC1P0b lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=C1N0
+W=13.8
+L=13.8
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 1250 0 1 {name=lC1N0t lab=gn}
-C {devices/lab_pin.sym} 0 1310 0 1 {name=lC1N0b lab=inn}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=lC1N0t lab=gn}
+C {devices/lab_pin.sym} 0 1790 0 1 {name=lC1N0b lab=inn}

@@ -4,13 +4,15 @@ from pathlib import Path
 from cavaz import netlist, sizes
 from cavaz.layout import magic
 from cavaz.layout.devices import Device, probe
+from cavaz.layout.magic import LayoutError
 from cavaz.layout.tcl import Script, snap
 
 CELL = "azcomp_stage1"
 PORTS = ["inp", "inn", "outp", "outn", "azb", "eqb", "wob", "wvb", "vbn", "vbp", "vdd", "vss"]
 RAILS = ["azb", "wob", "wvb", "eqb", "vbp", "vdd"]     # metal2 above the PMOS row, bottom up
-ROW = [("switch", "switch", "well"), ("well_switch", "well_out", "well"), ("well_switch", "well_vdd", "vdd"),
-       ("diode", "diode", "vdd"), ("bleeder", "bleeder", "vdd")]   # kind, role and body, from the centre out
+ROW = [("switch", "switch", "well"), ("well_switch", "well_out", "well"),
+       ("well_switch", "well_vdd", "vdd")]         # kind, role and body, from the centre out
+CORNER = ["diode", "bleeder"]                      # beside the pair in one well on vdd, from the pair out
 
 LINE_PITCH = 0.8                # met2 lines in the pair's channels
 M2 = 0.3                        # met2 line width
@@ -34,9 +36,9 @@ def device_set(stage):
         "switch": Device("pfet", {"w": stage["switch"]["w_um"], "l": stage["switch"]["l_um"], "nf": 1,
                                   "guard": 1, **common, "topc": 1, "botc": 0}),
         "diode": Device("pfet", {"w": stage["diode"]["w_um"], "l": stage["diode"]["l_um"], "nf": 1,
-                                 "guard": 1, **common, "topc": 1, "botc": 0}),
+                                 "guard": 1, **common, "topc": 0, "botc": 1}),
         "bleeder": Device("pfet", {"w": stage["bleeder"]["w_um"], "l": stage["bleeder"]["l_um"], "nf": 1,
-                                   "guard": 1, **common, "topc": 1, "botc": 0}),
+                                   "guard": 1, **common, "topc": 0, "botc": 1}),
         "well_switch": Device("pfet", {"w": stage["well_switch"]["w_um"], "l": stage["well_switch"]["l_um"],
                                        "nf": 1, "guard": 1, **common, "topc": 1, "botc": 0}),
         "equaliser": Device("pfet", {"w": stage["equaliser"]["w_um"], "l": stage["equaliser"]["l_um"],
@@ -262,22 +264,22 @@ class Stage1Layout:
         self.rail_y = {name: y_top + 0.8 * (index + 1) for index, name in enumerate(RAILS)}
         self.rail_xs = {name: [] for name in RAILS}
 
-        # equaliser astride the centre, its wells on the two outputs
+        # equaliser at the centre, in a well of its own on wa
         well = wells["equaliser"]
-        x_eq = {"left": -WELL_GAP / 2 - well.x2, "right": WELL_GAP / 2 - well.x1}
+        x_eq = -(well.x1 + well.x2) / 2
         y_eq = base - well.y1
-        eq_edge = {"left": x_eq["left"] + well.x1, "right": x_eq["right"] + well.x2}
+        nets = {side: {"out": [], "gate": [], "well": []} for side in ("left", "right")}
+        self.place("equaliser", x_eq, y_eq)
+        eq_ring = self._equaliser(x_eq, y_eq, nets)
 
         sides = {
             "left": {"out": "outn", "well": "wa", "x_out": self.x_on, "x_gate": self.x_ga,
-                     "sense": -1, "start": min(self.x_on - 1.0, eq_edge["left"] - WELL_GAP)},
+                     "sense": -1, "start": min(self.x_on - 1.0, x_eq + well.x1 - WELL_GAP)},
             "right": {"out": "outp", "well": "wb", "x_out": self.x_op, "x_gate": self.x_gb,
-                      "sense": +1, "start": max(self.x_op + 1.0, eq_edge["right"] + WELL_GAP)},
+                      "sense": +1, "start": max(self.x_op + 1.0, x_eq + well.x2 + WELL_GAP)},
         }
-        eqm = []
         for side, info in sides.items():
             sense = info["sense"]
-            nets = {"out": [], "gate": [], "well": []}
             cursor = info["start"]
             body = None
             for kind, role, net in ROW:
@@ -288,31 +290,38 @@ class Stage1Layout:
                 well = wells[kind]
                 x0 = cursor - well.x2 if sense < 0 else cursor - well.x1
                 self.place(kind, x0, base - well.y1)
-                self._connect(kind, role, x0, base - well.y1, sense, nets)
+                self._connect(kind, role, x0, base - well.y1, sense, nets[side])
                 cursor = x0 + well.x1 if sense < 0 else x0 + well.x2
             if sense < 0:
                 self.pmos_left = cursor
-            self.place("equaliser", x_eq[side], y_eq)
-            eqm.append(self._equaliser(x_eq[side], y_eq, sense, nets))
+            self.corner(base - WELL_GAP, sense, nets[side])
 
             # output, gate and well rails of the side
             x_out, x_gate = info["x_out"], info["x_gate"]
-            xs = nets["out"] + [x_out]
+            xs = nets[side]["out"] + [x_out]
             tcl.wire("metal2", min(xs), self.y_out_rail, max(xs), self.y_out_rail, M2)
             tcl.via2(x_out, self.y_out_rail)
             tcl.wire("metal3", x_out, self.y_out_rail, x_out, self.on_bottom if sense < 0 else self.op_bottom, M3)
-            xs = nets["gate"] + [x_gate]
+            xs = nets[side]["gate"] + [x_gate]
             tcl.wire("metal2", min(xs), self.y_gate_rail, max(xs), self.y_gate_rail, M2)
             tcl.via2(x_gate, self.y_gate_rail)
-            xs = nets["well"]
+            xs = nets[side]["well"]
             tcl.wire("metal2", min(xs), self.y_well_rail, max(xs), self.y_well_rail, M2)
             tcl.label(info["out"], "metal2", x_out, self.y_out_rail, port=self.ports.index(info["out"]) + 1)
             tcl.label(info["well"], "metal2", (min(xs) + max(xs)) / 2, self.y_well_rail)
 
-        # equaliser midpoint
-        (left_x, y), (right_x, _) = eqm
-        tcl.rect("metal1", left_x, y - 0.2, right_x, y + 0.2)
-        tcl.label("eqm", "metal1", (left_x + right_x) / 2, y)
+        # equaliser well to the inner ring of XSA
+        # A drop to the wa rail would land on the pair's ring, so the link runs across on metal2.
+        switch_ring = nets["left"]["ring"]
+        low, high = max(eq_ring.y1, switch_ring.y1), min(eq_ring.y2, switch_ring.y2)
+        if high - low < 0.4:
+            raise LayoutError(f"{self.cell}: equaliser and XSA well rings do not face each other")
+        y = (low + high) / 2
+        tcl.mcon(eq_ring.cx, y)
+        tcl.via1(eq_ring.cx, y)
+        tcl.wire("metal2", switch_ring.cx, y, eq_ring.cx, y, M2)
+        tcl.via1(switch_ring.cx, y)
+        tcl.mcon(switch_ring.cx, y)
 
     def _riser(self, x, y_from, rail):
         """Metal 1 from a device up to one of the rails above the row."""
@@ -348,42 +357,73 @@ class Stage1Layout:
             tcl.wire("metal1", strip.cx, ring_bottom.cy, strip.cx, self.y_well_rail, 0.3)
             tcl.via1(strip.cx, self.y_well_rail)
             nets["well"].append(strip.cx)
+            nets["ring"] = ring_right if sense < 0 else ring_left
             self._riser(pad.cx, pad.cy, "azb")
         elif role == "well_out":
             self._tie(first, ring_left)
             self._drop(first, self.y_well_rail, nets["well"])
             self._drop(second, self.y_out_rail, nets["out"])
             self._riser(pad.cx, pad.cy, "wob")
-        elif role == "well_vdd":
+        else:
             self._tie(first, ring_left)
             self._riser(ring_left.cx, first.cy, "vdd")
             self._drop(second, self.y_well_rail, nets["well"])
             self._riser(pad.cx, pad.cy, "wvb")
-        else:
-            self._tie(first, ring_left)
-            self._riser(ring_left.cx, first.cy, "vdd")
-            self._drop(second, self.y_out_rail, nets["out"])
-            if role == "diode":
-                tcl.rect("metal1", pad.x2 - 0.3, second.y2 - 0.2, second.x2, pad.y2)
-            else:
-                self._riser(pad.cx, pad.cy, "vbp")
 
-    def _equaliser(self, x0, y0, sense, nets):
-        """One half of the equaliser: its outer column and well on the output, the inner
-        column on the midpoint. Returns the inner column's edge and height for the joint."""
+    # LOADS BESIDE THE PAIR
+    def corner(self, well_top, sense, nets):
+        """Diode and bleeder below the rails of the side, their wells level with the top of the
+        pair's ring. They sit under the row, so every net leaves them on metal 3."""
+        tcl = self.tcl
+        cursor = sense * (abs(self.x_left_edge) + 0.5)
+        for kind in CORNER:
+            device = self.devices[kind]
+            well = device.shapes.bbox("nwell")
+            x0 = cursor - well.x2 if sense < 0 else cursor - well.x1
+            y0 = well_top - well.y2
+            cursor = x0 + well.x1 if sense < 0 else x0 + well.x2
+            self.place(kind, x0, y0)
+            source, drain = [col.moved(x0, y0) for col in device.columns]
+            pad = device.gate_pads[0].moved(x0, y0)
+            self._tie(source, device.ring_strips[0].moved(x0, y0))
+            self._lift(source.cx, source.y2 - 0.3, self.rail_y["vdd"])
+            self.rail_xs["vdd"].append(source.cx)
+            # The drain's via stack sits above its column, so that the two stacks of a short
+            # device stay a metal 3 space apart.
+            tcl.rect("metal1", drain.x1, drain.y2 - 0.1, drain.x2, drain.y2 + 0.5)
+            self._lift(drain.cx, drain.y2 + 0.4, self.y_out_rail)
+            nets["out"].append(drain.cx)
+            if kind == "diode":
+                tcl.rect("metal1", pad.x2 - 0.3, pad.y1, drain.x2, drain.y1 + 0.2)
+            else:
+                # gate out under the ring to the outer side
+                y = pad.y1 - 0.4
+                x = cursor + sense * 0.6
+                tcl.wire("metal1", pad.cx, pad.cy, pad.cx, y, 0.3)
+                tcl.wire("metal1", pad.cx, y, x, y, 0.3)
+                self._lift(x, y, self.rail_y["vbp"])
+                self.rail_xs["vbp"].append(x)
+
+    def _lift(self, x, y, y_rail):
+        """Metal 1 at (x, y) up on metal 3 to a metal 2 rail."""
+        self.tcl.via1(x, y)
+        self.tcl.via2(x, y)
+        self.tcl.wire("metal3", x, y, x, y_rail, M3)
+        self.tcl.via2(x, y_rail)
+
+    def _equaliser(self, x0, y0, nets):
+        """Left column on outn, right column on outp; returns the left strip of the well ring."""
         device = self.devices["equaliser"]
         first, second = [col.moved(x0, y0) for col in device.columns]
         pad = device.gate_pads[0].moved(x0, y0)
-        ring_left, ring_right = [r.moved(x0, y0) for r in device.ring_strips[:2]]
-        outer, inner = (first, second) if sense < 0 else (second, first)
-        self._tie(outer, ring_left if sense < 0 else ring_right)
-        self._drop(outer, self.y_out_rail, nets["out"])
+        self._drop(first, self.y_out_rail, nets["left"]["out"])
+        self._drop(second, self.y_out_rail, nets["right"]["out"])
         self._riser(pad.cx, pad.cy, "eqb")
-        return (inner.x1 if sense < 0 else inner.x2), inner.cy
+        return device.ring_strips[0].moved(x0, y0)
 
     def rails(self):
         tcl = self.tcl
-        x_left = min(self.pmos_left, self.x_left_edge)
+        x_left = min([self.pmos_left, self.x_left_edge] + [min(xs) for xs in self.rail_xs.values()])
         for name in RAILS:
             y, xs = self.rail_y[name], self.rail_xs[name]
             tcl.wire("metal2", x_left, y, max(xs), y, M2)

@@ -69,8 +69,7 @@ C {devices/{{ direction }}.sym} -400 {{ loop.index0 * 40 }} 0 0 {name=p{{ loop.i
 {{ mos("pfet", "WOB", "wb", "wob", "outp", "wb", s.well_switch.w_um, s.well_switch.l_um, 160, 1120) -}}
 {{ mos("pfet", "WVA", "wa", "wvb", "vdd", "vdd", s.well_switch.w_um, s.well_switch.l_um, 320, 1120) -}}
 {{ mos("pfet", "WVB", "wb", "wvb", "vdd", "vdd", s.well_switch.w_um, s.well_switch.l_um, 480, 1120) }}
-{{ mos("pfet", "EQP", "eqm", "eqb", "outp", "outp", s.equaliser.w_um, s.equaliser.l_um, 0, 1360) -}}
-{{ mos("pfet", "EQN", "eqm", "eqb", "outn", "outn", s.equaliser.w_um, s.equaliser.l_um, 160, 1360) }}
+{{ mos("pfet", "EQ", "outp", "eqb", "outn", "wa", s.equaliser.w_um, s.equaliser.l_um, 0, 1360) }}
 {% for index in range(cap_units) -%}
 {{ cap("C1P" ~ index, "gp", "inp", s.coupling.unit_w_um, s.coupling.unit_l_um, index * 160, 1600) -}}
 {% endfor -%}

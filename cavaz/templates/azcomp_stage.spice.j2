@@ -32,10 +32,9 @@ XWVA wa wvb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.well_switch.w_um }} L={{
 XWVB wb wvb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.well_switch.w_um }} L={{ s.well_switch.l_um }} {{ junctions(s.well_switch.w_um) }}
 
 * OUTPUT EQUALISER
-* Two PMOS in series, each with its well on its own output, so that no junction joins the
-* outputs while it is open and each keeps its overdrive with no body effect.
-XEQP eqm eqb outp outp sky130_fd_pr__pfet_g5v0d10v5 W={{ s.equaliser.w_um }} L={{ s.equaliser.l_um }} {{ junctions(s.equaliser.w_um) }}
-XEQN eqm eqb outn outn sky130_fd_pr__pfet_g5v0d10v5 W={{ s.equaliser.w_um }} L={{ s.equaliser.l_um }} {{ junctions(s.equaliser.w_um) }}
+* Its body is the switched well wa, on outn while it is closed and on vdd in compare, so that
+* it keeps its overdrive and no junction of it conducts in either phase.
+XEQ outp eqb outn wa sky130_fd_pr__pfet_g5v0d10v5 W={{ s.equaliser.w_um }} L={{ s.equaliser.l_um }} {{ junctions(s.equaliser.w_um) }}
 
 * COUPLING CAPACITORS, top plate on the gate
 {% for index in range(cap_units) -%}

@@ -1,24 +1,26 @@
-# Stage 1 as sized by `cavaz size` (design/azcomp.toml, trial 377 as refined), gain at 1 kHz on its extracted
-# netlist, row stage1_gain of `signoff run signoff/azcomp.toml` on the tree that brought that file
-# in (build/signoff/azcomp/spec/values.csv). The least, the typical and the greatest of its 45
-# points, and the cell's area from the same run.
+# Stage 1 as sized by `cavaz size` (design/azcomp.toml, trial 329), with switched wells and
+# equaliser, gain at 1 kHz on its extracted netlist, row stage1_gain of
+# `signoff run signoff/azcomp.toml` on the tree that brought that file in
+# (build/signoff/azcomp/spec/values.csv). The least, the typical and the greatest of its 45
+# points, and the areas of the stage 1 and stage 2 cells from the same run.
 
-area_um2 = 7002.5
+area_um2 = 8470.2
+stage2_area_um2 = 2285.3
 
 [[point]]
 corner = "ff"
 temp = 125.0
-vdd = 3.3
-gain_db = 21.785
+vdd = 3.0
+gain_db = 20.541
 
 [[point]]
 corner = "tt"
 temp = 27.0
 vdd = 3.3
-gain_db = 23.277
+gain_db = 22.151
 
 [[point]]
 corner = "ss"
 temp = -40.0
-vdd = 3.0
-gain_db = 24.546
+vdd = 3.6
+gain_db = 23.437

@@ -30,11 +30,11 @@ w_um = 1.0
 l_um = 0.5
 
 [stage1.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage1.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage1.coupling]
@@ -72,11 +72,11 @@ w_um = 3.0
 l_um = 0.5
 
 [stage2.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage2.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage2.coupling]
@@ -114,11 +114,11 @@ w_um = 3.0
 l_um = 0.5
 
 [stage3.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage3.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage3.coupling]

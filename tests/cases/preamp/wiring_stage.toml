@@ -31,11 +31,11 @@ w_um = 3.0
 l_um = 0.5
 
 [stage1.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage1.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage1.coupling]

@@ -1,63 +1,63 @@
-# Three-stage start for tests/test_size.py, a copy of the hand-set design/size_start.toml of
-# the same commit. It holds every target at the tests' three crossings (ss and sf at -40 C and
-# 3.0 V, ff at 125 C and 3.3 V), with 61.8 dB of gain cold and 55.7 dB hot.
+# Three-stage start for tests/test_size.py: the stages and input gates of design/azcomp.toml as
+# `cavaz size` wrote them on the same commit (trial 329). They hold every target at
+# all 45 crossings.
 
 [inputs]                        # transmission gate of each C1 plate
 finger_w_um = 5.0
 l_um = 0.5
-n_fingers = 2
-p_fingers = 2
+n_fingers = 1
+p_fingers = 1
 
 [stage1]
-tail_current_ua = 24
-bleed_fraction = 0.82
-load_ff = 70.0
+tail_current_ua = 27.5
+bleed_fraction = 0.85
+load_ff = 91.0
 
 [stage1.input]
-finger_w_um = 5.0
+finger_w_um = 4.0
 l_um = 1.0
-fingers_per_unit = 2
+fingers_per_unit = 1
 units_per_side = 4
 
 [stage1.diode]
-w_um = 2.0
-l_um = 2.0
+w_um = 1.0
+l_um = 1.0
 
 [stage1.bleeder]
-w_um = 5.0
-l_um = 4.0
+w_um = 3.0
+l_um = 0.8
 
 [stage1.tail]
-finger_w_um = 4.0
+finger_w_um = 5.0
 l_um = 2.0
-fingers = 4
+fingers = 2
 
 [stage1.switch]
-w_um = 2.0
+w_um = 5.0
 l_um = 0.5
 
 [stage1.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage1.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage1.coupling]
-unit_w_um = 24.4
-unit_l_um = 24.4
+unit_w_um = 26.0
+unit_l_um = 26.0
 units_x = 2
 units_y = 1
 
 [stage2]
-tail_current_ua = 16
-bleed_fraction = 0.83
-load_ff = 70.0
+tail_current_ua = 15.5
+bleed_fraction = 0.84
+load_ff = 91.0
 
 [stage2.input]
-finger_w_um = 2.0
-l_um = 0.5
+finger_w_um = 3.0
+l_um = 0.6
 fingers_per_unit = 1
 units_per_side = 2
 
@@ -66,40 +66,40 @@ w_um = 1.0
 l_um = 2.0
 
 [stage2.bleeder]
-w_um = 5.0
-l_um = 4.0
+w_um = 1.0
+l_um = 0.8
 
 [stage2.tail]
-finger_w_um = 3.0
+finger_w_um = 4.0
 l_um = 1.0
-fingers = 2
+fingers = 1
 
 [stage2.switch]
 w_um = 1.0
 l_um = 0.5
 
 [stage2.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage2.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage2.coupling]
-unit_w_um = 12.0
-unit_l_um = 12.0
+unit_w_um = 13.8
+unit_l_um = 13.8
 units_x = 1
 units_y = 1
 
 [stage3]
-tail_current_ua = 16
-bleed_fraction = 0.83
+tail_current_ua = 15.5
+bleed_fraction = 0.84
 load_ff = 30.0
 
 [stage3.input]
-finger_w_um = 2.0
-l_um = 0.5
+finger_w_um = 3.0
+l_um = 0.6
 fingers_per_unit = 1
 units_per_side = 2
 
@@ -108,29 +108,29 @@ w_um = 1.0
 l_um = 2.0
 
 [stage3.bleeder]
-w_um = 5.0
-l_um = 4.0
+w_um = 1.0
+l_um = 0.8
 
 [stage3.tail]
-finger_w_um = 3.0
+finger_w_um = 4.0
 l_um = 1.0
-fingers = 2
+fingers = 1
 
 [stage3.switch]
 w_um = 1.0
 l_um = 0.5
 
 [stage3.well_switch]
-w_um = 1.0
+w_um = 2.0
 l_um = 0.5
 
 [stage3.equaliser]
-w_um = 1.0
+w_um = 4.0
 l_um = 0.5
 
 [stage3.coupling]
-unit_w_um = 12.0
-unit_l_um = 12.0
+unit_w_um = 13.8
+unit_l_um = 13.8
 units_x = 1
 units_y = 1
 

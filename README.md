@@ -83,50 +83,60 @@ The sizes of all three stages and of the input gates are in
 
 ### Results
 
-From `signoff run signoff/azcomp.toml` on the extracted cell, 45 points (five
-process corners, -40/27/125 C, 3.0/3.3/3.6 V), run on the tree that brought in
-the sized `design/azcomp.toml`:
+From `signoff run signoff/azcomp.toml` on the extracted cells, 45 points (five
+process corners, -40/27/125 C, 3.0/3.3/3.6 V), 30 for the overload rows (both
+supply ends), run on the tree that brought in the switched-well stages:
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
-| `stage1_gain` | at least 19.1 dB | 21.78 dB | ff, 125 C, 3.3 V | 21.78 to 24.55 dB |
-| `stage1_gate_dc` | at most 10 mV | 0.0064 mV | ff, 125 C, 3.6 V | 0.00036 to 0.0064 mV |
-| `stage1_overload` (30 points) | within 0.1 mV | -40.9 mV | ss, 125 C, 3.0 V | -40.9 to -4.4 mV, missed |
+| `stage1_gain` | at least 19.1 dB | 20.54 dB | ff, 125 C, 3.0 V | 20.54 to 23.44 dB |
+| `stage2_gain`, `stage3_gain` | at least 17.95 dB | 18.89 dB | ff, 125 C, 3.0 V | 18.89 to 22.24 dB |
+| `stage1_flatness` | at most 0.1 dB | 0.0014 dB | ff, -40 C, 3.6 V | |
+| `stage1_gate_dc`, `stage2_gate_dc`, `stage3_gate_dc` | at most 10 mV | 0 mV | | |
+| `stage1_overload` | within 0.1 mV | 0.056 mV | sf, 125 C, 3.0 V | 0.017 to 0.056 mV |
+| `stage1_forward_bias` | at most 0.3 V | 0.210 V | sf, -40 C, 3.0 V | 0.104 to 0.210 V |
 
-`stage1_overload` is a row of our own, for a case of the second review of the
-plan. A 0.9 V input lifts the coupled gate well above its drain, the switch's
-gate-side junction to its well on the output conducts, and the next auto-zero
-phase does not restore the lost charge. The row stays open until the stage
-has its switched wells and output equaliser (`doc/design_review.rst`, second
-review, case 2).
+`stage1_overload` and `stage1_forward_bias` are rows of our own for case 2 of
+the second review of the plan (`doc/design_review.rst`). The bench runs six
+zero-input periods, three full-scale periods of one sign and one zero-input
+period, for each sign, and reads the stored error against the sixth period.
+Stage 1 as first drawn, with its switch wells on the outputs and no
+equaliser, stored -1.5 to -39 mV. The auto-zero switches close over 1 ns in the
+bench, because a 0.2 ns edge pulled each switched well 0.38 V below its coupled
+gate at sf, -40 C, 3.0 V, so the phase generator must not drive `azb` low
+faster. The ac benches hold each coupled gate on its drain with a noiseless
+1e9 H inductor, because the switch wells sit on `vdd` in compare, so the gate
+DC rows read nil by construction and the flatness row shows that the
+inductor leaves the band flat.
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
-times a coupling factor of 0.90. DRC (the kit's KLayout deck and Magic's full
-rules), LVS and extraction pass, and the cell covers 7,003 um2. Stage 1 as
-first drawn (24 uA, eight 5/1 um fingers a side, 2 pF) held 21.34 to 23.88 dB
-and covered 5,747 um2. Its sizes are kept in
+times a coupling factor of 0.90. Stages 2 and 3 share the rest evenly. DRC (the
+kit's KLayout deck and Magic's full rules), LVS and extraction pass for all
+three cells. Stage 1 covers 8,470 um2 and stages 2 and 3 2,285 um2 each.
+Stage 1 as first drawn (24 uA, eight 5/1 um fingers a side, 2 pF) held
+21.34 to 23.88 dB and covered 5,747 um2. Its sizes are kept in
 `tests/cases/preamp/stage1_first.toml`, because the gate wiring fit and the
 model's first comparisons were made on it.
 
 The gain at tt, 27 C, 3.3 V was compared with a hand calculation from the
-operating point printed by `make handcalc` (schematic netlist):
+operating point printed by `make handcalc` (schematic netlist, switch wells on
+the outputs):
 
 | quantity | value |
 |---|---|
-| gm of the input side (4 fingers) | 163.2 uS |
-| gm of the diode | 9.53 uS |
-| gds of input side, diode and bleeder | 0.509, 0.063, 0.180 uS |
-| stage gain gm / (gm_diode + gds) | 15.87 (24.01 dB) |
-| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.948 (-0.46 dB) |
-| hand result | 23.54 dB |
-| `.ac`, schematic netlist | 23.48 dB |
-| `.ac`, extracted netlist (`stage1_ac`) | 23.28 dB |
+| gm of the input side (4 fingers) | 196.1 uS |
+| gm of the diode | 12.48 uS |
+| gds of input side, diode and bleeder | 0.635, 0.179, 1.180 uS |
+| stage gain gm / (gm_diode + gds) | 13.55 (22.64 dB) |
+| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.962 (-0.34 dB) |
+| hand result | 22.30 dB |
+| `.ac`, schematic netlist | 22.22 dB |
+| `.ac`, extracted netlist (`stage1_ac`) | 22.15 dB |
 
-C1 is 2.188 pF from the kit's MIM area and perimeter figures. The operating
-point gives Cgs + Cgb = 29.9 fF and the overlap capacitances separately
+C1 is 2.744 pF from the kit's MIM area and perimeter figures. The operating
+point gives Cgs + Cgb = 30.0 fF and the overlap capacitances separately
 (Cgso = 5.1 fF, Cgdo = 5.0 fF for the four fingers), so the gate carries
-35.1 fF plus 5.0 fF times 16.9. The extracted cell reads 0.2 dB lower, mostly
-from wiring capacitance on the coupled gates.
+35.1 fF plus 5.0 fF times 14.5. The extracted cell reads 0.07 dB lower.
 
 ## Device tables and mismatch
 
@@ -182,18 +192,20 @@ linear network of the whole chain. The auto-zero rule is judged as the error
 stored after three same-sign full-scale phases and after a 10 mV start in five
 periods, with the release times stretched by the crossing's gate delay
 (`cavaz delays`, an inverter chain in ngspice at every crossing, 1.43 times tt
-at ss, 125 C, 3.0 V). On the sized stage 1 the model gives 23.57 dB at tt
-against 23.28 dB from the extracted cell, and 22.21 dB at its worst crossing
-(ff, 125 C, 3.3 V) against 21.78 dB. `doc/preamp.md` gives the figures, the
+at ss, 125 C, 3.0 V). On the sized stage 1 the model gives 22.36 dB at tt
+against 22.15 dB from the extracted cell, and 20.74 dB at its worst crossing
+(ff, 125 C, 3.0 V) against 20.54 dB. `doc/preamp.md` gives the figures, the
 checks against ngspice and what the model leaves out.
 
 `cavaz size` (`make size`) searches the stages in gm/ID terms with optuna
 (TPE, seed 1, 400 trials), from the hand-set start in `design/size_start.toml`,
 against the locked rows with named margins (`doc/size.md`), and refines the
 best trial with 80 Nelder-Mead evaluations. Stages 2 and 3 are searched as
-one. The committed `design/azcomp.toml` is trial 377 of that run as refined:
-55.06 dB, 0.80 settled at 40 ns, 140 uVrms and 75.1 uA at their worst
-crossings, and 12,542 um2, before extraction. `cavaz build` writes the SPICE
+one, and each stage is held over its own gain row. The committed
+`design/azcomp.toml` is trial 329 of that run (its refined point missed the
+settling target at one crossing outside the search set): 57.04 dB, 0.80
+settled at 40 ns, 133 uVrms and 84.4 uA at their worst crossings, and
+15,597 um2, before extraction. `cavaz build` writes the SPICE
 netlist and the xschem schematic and symbol of every stage to `build/`. The
 committed views in `xschem/` are held equal by signoff's `rebuilt` check
 (`make views` refreshes them), and a test netlists each schematic back with

@@ -43,6 +43,17 @@ CV f current of four gates (two a plate). The tables stop at VSB 2 V, so the NMO
 read with 2 V of body bias. The gate's resistance enters the input pole, the compare-state noise
 (both gates, `4kTR` each) and the auto-zero loop of stage 1.
 
+## Equaliser and well switches
+
+Each auto-zero switch sits in a switched n-well. A well switch ties the well to its output during
+auto-zero (its body is the well itself) and another ties it to `vdd` in compare (in a well on
+`vdd`). The equaliser is one PMOS across the outputs with its body on the switched well of side A,
+so it sits on `outn` while it is closed and on `vdd` in compare, and no junction of it conducts in
+either phase. `bias` reads the equaliser and the switch to the output at the output level with no
+body bias, as it reads the auto-zero switch, and `check_limits` holds both at 0.3 V over every
+crossing. Their gates, with the switches to `vdd`, add to the CV f current. The switch to `vdd` has
+the whole supply on its gate and is not checked.
+
 ## Auto-zero loops
 
 The auto-zero phase of one side of the whole chain is one linear network: the C1 plate on `inn`
@@ -103,24 +114,26 @@ netlist, which has no gate wiring.
 
 | figure | model | ngspice |
 |---|---|---|
-| gain with coupling | 23.57 dB | 23.48 dB (schematic), 23.28 dB (extracted) |
-| gain, worst of the extracted cell (ff, 125 C, 3.3 V) | 22.21 dB | 21.78 dB |
-| gain, greatest (ss, -40 C, 3.0 V) | 24.20 dB | 24.55 dB |
-| loop time constant, plate through 2.17 kOhm | 19.0 ns | 18.2 ns |
-| kept of a plate step at 10, 20, 30, 40 ns | 0.585, 0.346, 0.204, 0.121 | 0.574, 0.332, 0.192, 0.111 |
-| loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 29.6 ns | 28.2 ns |
-| kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.708, 0.505, 0.360, 0.257 | 0.699, 0.491, 0.344, 0.241 |
-| sampled noise held on the gates, difference | 67.4 uV | 83.6 uV (-19%) |
-| sampled noise on one gate | 47.7 uV | 320 uV |
-| area | 5,370 um2 | 7,003 um2 drawn |
+| gain with coupling | 22.36 dB | 22.22 dB (schematic), 22.15 dB (extracted) |
+| gain, worst of the extracted cell (ff, 125 C, 3.0 V) | 20.74 dB | 20.54 dB |
+| gain, greatest (ss, -40 C, 3.6 V) | 23.64 dB | 23.44 dB |
+| stage 2 gain with coupling, worst (ff, 125 C, 3.0 V) | 18.91 dB | 18.89 dB (extracted) |
+| loop time constant, plate through 2.17 kOhm | 20.5 ns | 19.7 ns |
+| kept of a plate step at 10, 20, 30, 40 ns | 0.605, 0.371, 0.228, 0.140 | 0.593, 0.357, 0.215, 0.130 |
+| loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 31.8 ns | 30.4 ns |
+| kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.722, 0.527, 0.385, 0.281 | 0.712, 0.513, 0.369, 0.266 |
+| sampled noise held on the gates, difference | 62.9 uV | 82.8 uV (-24%) |
+| sampled noise on one gate | 44.5 uV | 345 uV |
+| area, stage 1 | 6,641 um2 | 8,470 um2 drawn |
+| area, stage 2 | 2,738 um2 | 2,285 um2 drawn |
 
 The step decks at ss load the kit's high MIM corner as signoff does, because the `.lib ss` section
 carries the typical MIM and read C1 18% low against the model. The sampled noise of the difference
-is within the study's 25%. One gate alone carries the tail's and its mirror's noise, mostly
-flicker, which is common to both gates and which the model leaves out, so the trnoise size of each
-auto-zero capacitor (`sample_side_v`) is the differential half and is only right for sources that
-add differentially. That case is a strict xfail and is listed in `signoff/pending`. The area model,
-a one-point fit to the first cell, reads 23% low on this one.
+is within the study's 25%, by 1%, so the next change to stage 1 may carry it out. One gate
+alone carries the tail's and its mirror's noise, mostly flicker, which is common to both gates and
+which the model leaves out, so the trnoise size of each auto-zero capacitor (`sample_side_v`) is
+the differential half and is only right for sources that add differentially. That case is a strict xfail and is listed in `signoff/pending`. The area model,
+fitted to an earlier drawing of these stages, reads this stage 1 22% low and stage 2 20% high.
 
 ### Stage 1 as first drawn
 
@@ -188,8 +201,8 @@ because the model carries the gate wiring and the schematic does not.
 
 - The plan's rule that each loop's time constant be at most a fifth of its window cannot hold once
   the input gate is in the stage 1 loop. The rule is now the error the loop stores, as above. On
-  the sized design the model keeps 0.23 of a stage 1 start a period at `ss`, 125 C, 3.0 V, and
-  leaves 0.0055 mV five periods after a 10 mV start.
+  the sized design the model keeps 0.32 of a stage 1 start a period at `ss`, 125 C, 3.0 V, and
+  leaves 0.040 mV five periods after a 10 mV start.
 - The auto-zero switch of stage 1 as first drawn held 0.397 V of overdrive at `sf`, -40 C, 3.0 V in
   the model (0.366 V with a bleed error of -5%) and 0.411 V in ngspice. The 0.297 V that the
   earlier model gave came from the 10 um tables, which read the output 51 mV low there (1.474 V
@@ -202,9 +215,9 @@ because the model carries the gate wiring and the schematic does not.
 ## Three stages
 
 `cavaz size` wrote the three stages of `design/azcomp.toml` (`doc/size.md`). At their worst
-crossings the model gives 55.06 dB, 0.80 settled at 40 ns, 140 uVrms, 0.83 mV of offset at 3 sigma
-and 75.1 uA. The noise at `ff`, 125 C, 3.6 V is made of 15 uVrms from the input gates, 76 uVrms
-white and 65 uVrms flicker from stage 1, 95 uVrms from its auto-zero sample and 22 uVrms from the
+crossings the model gives 57.04 dB, 0.80 settled at 40 ns, 133 uVrms, 1.31 mV of offset at 3 sigma
+and 84.4 uA. The noise at `ff`, 125 C, 3.6 V is made of 23 uVrms from the input gates, 69 uVrms
+white and 68 uVrms flicker from stage 1, 85 uVrms from its auto-zero sample and 25 uVrms from the
 later stages, all referred to the input.
 
 ## What the model leaves out

@@ -72,11 +72,19 @@ there is written. A run in which none of the ten best does fails and writes noth
 ## Start
 
 The hand-set start in `design/size_start.toml` was found by evaluating a few gm/ID points by hand
-at the search crossings. It is evaluated as it stands, and its gm/ID image on the search grid is
-the sampler's first trial. Stage 1 is 24 uA with `k_b` 0.82 and the pair at gm/ID 18 and L 1 um,
-and stages 2 and 3 are 16 uA with the pair at gm/ID 15 and L 0.5 um and 0.3 pF. Short input
-devices in the later stages matter, because the next stage's gate, with its Miller part, is most
-of each output's load.
+at the search crossings on an earlier form of the model. It is evaluated as it stands, and its
+gm/ID image on the search grid is the sampler's first trial. It no longer holds the area target
+with the area model fitted to the drawn stages, so the run finds its designs elsewhere. Short
+input devices in the later stages matter, because the next stage's gate, with its Miller part, is
+most of each output's load.
+
+## Stage gain rows
+
+Each stage's gain with its coupling factor is held over its own project row in
+`signoff/azcomp.toml` (`stage1_gain` 19.1 dB, `stage2_gain` and `stage3_gain` 17.95 dB each, the
+rest of the 55 dB chain split evenly) by 0.5 dB, the part the extracted stage 1 read below the
+model at its worst crossing. Without these, the best design put 22 dB in stage 1 and left stages 2
+and 3 at 17.4 dB at ff, 125 C.
 
 ## Refinement
 
@@ -91,50 +99,56 @@ best feasible point replaces the trial only if it is cheaper. The run stops afte
 ## Result
 
 ```
-cavaz size --sizes design/size_start.toml --trials 400 --jobs 6
+cavaz size --sizes design/size_start.toml --trials 400 --jobs 4
 ```
 
-(`make size`) ran in 9 min 7 s on 8 cores. 90 of 400 trials were feasible at the search
-crossings. Trial 377, the best of them, went from 1.655 to 1.618 in the objective in the
-refinement (its best point at evaluation 78 of 80). The refined design holds every target at all
-45 crossings and is the committed `design/azcomp.toml`, whose header lists the worst figures:
+(`make size` with four processes) ran in 9 min 39 s on cores shared with other runs. An earlier run
+with six processes, before the header named `signoff/azcomp.toml` among its sources, wrote the same
+stages. 7 of 400 trials were feasible
+at the search crossings. Trial 329, the best of them, went from 1.913 to 1.854 in the objective in
+the refinement (its best point at evaluation 71 of 80), but the refined point missed the settling
+target by 0.3% at one crossing outside the search set, so the whole check passed over it and took
+trial 329 as the sampler drew it. That design holds every target at all 45 crossings and is the
+committed `design/azcomp.toml`. Its header lists the worst figures, and `doc/size_run.txt` holds
+the printout with the fraction each loop keeps a period at every crossing.
 
 | figure | worst | target | where |
 |---|---|---|---|
-| gain | 55.06 dB | at least 55 dB | ff, 125 C, 3.0 V, bleed -5% |
-| settled at 40 ns | 0.804 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
-| noise | 139.9 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
-| offset, 3 sigma | 0.83 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
-| supply current | 75.1 uA | at most 90 uA | ff, -40 C, 3.6 V, bleed +5% |
-| auto-zero switch overdrive | 0.407 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
+| gain | 57.04 dB | at least 55 dB | ff, 125 C, 3.0 V, bleed -5% |
+| stage 1, 2, 3 gain with coupling | 20.07, 18.48, 18.48 dB | at least 19.6, 18.45, 18.45 dB | ff, 125 C, 3.0 V, bleed -5% |
+| settled at 40 ns | 0.801 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
+| noise | 133.2 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
+| offset, 3 sigma | 1.31 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
+| supply current | 84.4 uA | at most 90 uA | ff, -40 C, 3.6 V, bleed +5% |
+| auto-zero switch, equaliser and well switch overdrive | 0.389, 0.344, 0.360 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
 | input gate overdrive | 0.331 V | at least 0.32 V | ss, -40 C, 3.0 V |
-| left five periods after a 10 mV start | 0.0055 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed -5% |
-| slowest loop time constant | 23.6 ns | | ss, 125 C, 3.3 V, bleed +5% |
-| kept of a stage 1 start in one period | 0.23 | | ss, 125 C, 3.0 V, bleed -5% |
-| area | 12,542 um2 | at most 16,000 um2 | |
+| left five periods after a 10 mV start | 0.040 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed +5% |
+| slowest loop time constant | 32.8 ns | | ss, 125 C, 3.0 V, bleed +5% |
+| kept of a stage 1 start in one period | 0.32 | | ss, 125 C, 3.0 V, bleed -5% |
+| area | 15,597 um2 | at most 16,000 um2 | |
 
 | | stage 1 | stages 2 and 3 |
 |---|---|---|
-| tail current | 21.1 uA | 13.5 uA |
-| `k_b` | 0.873 | 0.833 |
-| input pair, a side | 4 fingers of 4/1 um | 2 fingers of 2/0.5 um |
-| diode, bleeder | 2/2 um, 5/4 um | 1/2 um, 4/4 um |
-| tail | 4 fingers of 4/2 um | 1 finger of 2/0.5 um |
-| auto-zero switch | 2/0.5 um | 1/0.5 um |
-| coupling capacitor | 2 x 1 units of 23.2 um, 2.19 pF | one 13.0 um unit, 0.35 pF |
+| tail current | 27.5 uA | 15.5 uA |
+| `k_b` | 0.85 | 0.84 |
+| input pair, a side | 4 fingers of 4/1 um | 2 fingers of 3/0.6 um |
+| diode, bleeder | 1/1 um, 3/0.8 um | 1/2 um, 1/0.8 um |
+| tail | 2 fingers of 5/2 um | 1 finger of 4/1 um |
+| auto-zero switch | 5/0.5 um | 1/0.5 um |
+| coupling capacitor | 2 x 1 units of 26.0 um, 2.74 pF | one 13.8 um unit, 0.39 pF |
+| well switches, equaliser (not searched) | 2/0.5 um, 4/0.5 um | the same |
 
-The input gates have two NMOS and three PMOS fingers of 5/0.5 um. Before the refinement, trial 377
-drew 77.5 uA and 12,696 um2 with 55.45 dB, and a second run of the search alone with the same seed
-wrote the same bytes. Gain and settling sit at their margins, so they bind. A higher `k_b` buys
-gain, and the model pays for it with the bleed error taken at each crossing. The error stored
-after three full-scale phases is nil in the linear model, because in the model the equalisers hold
-for 7 ns (10 ns at ss, 125 C, 3.0 V) against a plate time constant of well under 1 ns, so the plate
-has settled on `inn` before the switches close, and that row is judged by the overload benches of
-the drawn stages.
+The input gates have one NMOS and one PMOS finger of 5/0.5 um. Gain, settling and the stage 2 and
+3 gain rows sit at their margins, so they bind, and the later stages' share costs current: 84.4 uA
+against 75.1 uA for the best design without the stage rows. The error stored after three
+full-scale phases is nil in the linear model, because in the model the equalisers hold for 7 ns
+(10 ns at ss, 125 C, 3.0 V) against a plate time constant of well under 1 ns, so the plate has
+settled on `inn` before the switches close, and that row is judged by the overload bench.
 
-`cavaz size` also prints the fraction each loop keeps a period at every crossing, the larger of
-the two bleed errors. Stage 1 keeps 0.23 at its worst, stages 2 and 3 0.039 and 0.014. The
-printout of the run is kept in `doc/size_run.txt`.
+Drawn by the generator from these sizes, stage 1 covers 8,470 um2 and stages 2 and 3 2,285 um2
+each, 13,040 um2 in all, against 6,641 and 2,738 um2 in the area model (12,117 um2 in all). The
+model was fitted to an earlier drawing of the same stages, before the diode and bleeder of the
+small stages moved beside the pair.
 
 ## Tests
 
