@@ -312,7 +312,9 @@ or the issue step that brings it.
        delays from an inverter chain run at every crossing (1.43 times tt at
        ss, 125 C, 3.0 V) and sizes the input gates in ``design/azcomp.toml``.
        The sized stage 1 loop reads 29.6 ns in the model and 28.2 ns in
-       ngspice at ss, 125 C, 3.0 V with a 3.3 kOhm gate. The ``phases``
+       ngspice at ss, 125 C, 3.0 V with a 3.3 kOhm gate. On the extracted
+       stage 1 the bench ``stage1_keep`` and its post script hold the
+       model's retention within 0.0032 at all 45 points. The ``phases``
        bench comes with issue 11.
    * - V4
      - The statistics rows are bound to the whole block, so signoff would run

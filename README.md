@@ -95,6 +95,8 @@ supply ends), run on the tree that brought in the switched-well stages:
 | `stage1_gate_dc`, `stage2_gate_dc`, `stage3_gate_dc` | at most 10 mV | 0 mV | | |
 | `stage1_overload` | within 0.1 mV | 0.056 mV | sf, 125 C, 3.0 V | 0.017 to 0.056 mV |
 | `stage1_forward_bias` | at most 0.3 V | 0.210 V | sf, -40 C, 3.0 V | 0.104 to 0.210 V |
+| `stage1_keep` | at most 0.5 | 0.238 | ss, 125 C, 3.0 V | 0.075 to 0.238 |
+| `stage1_keep_gap` | within 0.05 | +0.0032 | ff, 27 C, 3.6 V | -0.0020 to +0.0032 |
 
 `stage1_overload` and `stage1_forward_bias` are rows of our own for case 2 of
 the second review of the plan (`doc/design_review.rst`). The bench runs six
@@ -107,7 +109,11 @@ gate at sf, -40 C, 3.0 V, so the phase generator must not drive `azb` low
 faster. The ac benches hold each coupled gate on its drain with a noiseless
 1e9 H inductor, because the switch wells sit on `vdd` in compare, so the gate
 DC rows read nil by construction and the flatness row shows that the
-inductor leaves the band flat.
+inductor leaves the band flat. `stage1_keep` steps the C1 plates in auto-zero
+through the tt input gate's resistance and reads the fraction of the stored
+error left after 40 ns, and its post script `benches/keepcheck.py` evaluates
+cavaz's loop network at the same crossing, so `stage1_keep_gap` holds the
+model to the extracted cell at every point.
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
 times a coupling factor of 0.90. Stages 2 and 3 share the rest evenly. DRC (the
@@ -223,12 +229,12 @@ emptied:
 | model load as signoff writes it (the corner's model files included directly) | 0.30 s |
 | `.op` and `.ac` of the extracted stage 1 as first drawn | 0.05 s |
 | one 100 ns period of `.tran` on the extracted stage 1 as first drawn (25 MOS, 51 capacitors) | 0.27 s |
-| `stage1_overload`, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
+| `stage1_overload` as first drawn, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 11 s (33 s on 2 cores) |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit c080846 | 8 min 8 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit 091e56a | 7 min 44 s |
 | of which `make tables` alone, five corners, both devices, five widths, on the same 2 cores (commit 885b048) | 3 min 54 s |
-| of which the tests (420, with the ngspice decks and the sizing tests) | 3 min 1 s |
-| of which `signoff run signoff/azcomp.toml` | 37 s |
+| of which the tests (446, with the ngspice decks and the sizing tests) | 2 min 7 s |
+| of which `signoff run signoff/azcomp.toml` (three stage cells, the pair, 165 bench runs) | 1 min 50 s |
 
 A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
 so our own decks load the models once per corner.

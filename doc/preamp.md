@@ -122,6 +122,7 @@ netlist, which has no gate wiring.
 | kept of a plate step at 10, 20, 30, 40 ns | 0.605, 0.371, 0.228, 0.140 | 0.593, 0.357, 0.215, 0.130 |
 | loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 31.8 ns | 30.4 ns |
 | kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.722, 0.527, 0.385, 0.281 | 0.712, 0.513, 0.369, 0.266 |
+| kept at 40 ns through the tt gate's 2.17 kOhm, extracted, 45 points (`stage1_keep`) | | within -0.0020 and +0.0032 of the model |
 | sampled noise held on the gates, difference | 62.9 uV | 82.8 uV (-24%) |
 | sampled noise on one gate | 44.5 uV | 345 uV |
 | area, stage 1 | 6,641 um2 | 8,470 um2 drawn |
