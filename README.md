@@ -231,10 +231,11 @@ emptied:
 | one 100 ns period of `.tran` on the extracted stage 1 as first drawn (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload` as first drawn, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 11 s (33 s on 2 cores) |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit 091e56a | 7 min 44 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit a84aaa7 | 8 min 45 s |
 | of which `make tables` alone, five corners, both devices, five widths, on the same 2 cores (commit 885b048) | 3 min 54 s |
-| of which the tests (446, with the ngspice decks and the sizing tests) | 2 min 7 s |
-| of which `signoff run signoff/azcomp.toml` (three stage cells, the pair, 165 bench runs) | 1 min 50 s |
+| of which the tests (502, with the ngspice decks and the sizing tests) | 2 min 12 s |
+| of which `signoff run signoff/azcomp.toml` (three stage cells, the pair, 210 bench runs) | 2 min 33 s |
+| of which the 45 runs of `stage1_keep` with its post script (about 2.6 s a point, mostly loading the model) | about 1 min |
 
 A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
 so our own decks load the models once per corner.
