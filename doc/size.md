@@ -29,8 +29,9 @@ infeasible.
 Stages 2 and 3 share one set of variables and differ only in their load, which halves the search
 to 25 variables. The input gates take 1 to 8 NMOS and 1 to 8 PMOS fingers of 5/0.5 um.
 
-A search over the raw sizes (51 variables) found no feasible design in 400 trials from the same
-kind of start, with gain missed in 353 of them.
+The earlier search over the raw sizes (51 variables, on the model before the input gates and the
+loop network were in it) found no feasible design in 400 trials from a hand-set start, with gain
+missed in 301 of them.
 
 ## Objective and constraints
 
@@ -140,7 +141,8 @@ the printout with the fraction each loop keeps a period at every crossing.
 
 The input gates have one NMOS and one PMOS finger of 5/0.5 um. Gain, settling and the stage 2 and
 3 gain rows sit at their margins, so they bind, and the later stages' share costs current: 84.4 uA
-against 75.1 uA for the best design without the stage rows. The error stored after three
+against 75.1 uA for the design of commit c080846, whose model had neither the stage rows, the
+switched wells nor the area fitted to the drawn stages. The error stored after three
 full-scale phases is nil in the linear model, because in the model the equalisers hold for 7 ns
 (10 ns at ss, 125 C, 3.0 V) against a plate time constant of well under 1 ns, so the plate has
 settled on `inn` before the switches close, and that row is judged by the overload bench.
