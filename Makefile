@@ -42,7 +42,7 @@ delays: $(VENV)/.installed
 	$(PYTHON) -m cavaz delays --jobs 2
 
 size: $(VENV)/.installed design/gmid/.complete
-	$(PYTHON) -m cavaz size --jobs 6
+	$(PYTHON) -m cavaz size --sizes design/size_start.toml --jobs 6
 
 pelgrom: layout
 	$(SIGNOFF) extract $(CONFIG) azcomp_pair

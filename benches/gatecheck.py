@@ -1,56 +1,34 @@
 import math
 import os
-import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from runlog import NUMBER, RunLogError, log_path, printed, read_log  # noqa: E402
 
 LIMIT_MV = 10.0
 PAIRS = ("gp", "gn")
 NAMES = [f"{node}_{pair}_v" for pair in PAIRS for node in ("gate", "drain")]
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-class GateCheckError(Exception):
+class GateCheckError(RunLogError):
     pass
-
-
-# INPUT
-
-def log_path(arguments, environment):
-    if len(arguments) > 1:
-        raise GateCheckError("usage: gatecheck.py [RUN_LOG]")
-    if arguments:
-        return arguments[0]
-    folder = environment.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise GateCheckError("no run log given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "run.log")
-
-
-def read_log(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            return handle.read()
-    except OSError as error:
-        raise GateCheckError(f"cannot read {path}: {error.strerror}") from None
 
 
 # PARSING
 
 def parse_voltages(text):
-    found = {name: [] for name in NAMES}
-    pattern = re.compile(r"^\s*(" + "|".join(NAMES) + r")\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
-    for match in pattern.finditer(text):
-        found[match.group(1).lower()].append(match.group(2).strip())
-
+    found = printed(text, NAMES)
     voltages = {}
     for name in NAMES:
-        printed = found[name]
-        if not printed:
+        words = found[name]
+        if not words:
             raise GateCheckError(f"{name} is missing from the run log")
 
         # A complex value is refused, because after the ac analysis these names give phasors, not the operating point.
         values = set()
-        for word in printed:
+        for word in words:
             if not NUMBER.fullmatch(word):
                 raise GateCheckError(f"{name} = {word!r} is not a number")
             value = float(word)
@@ -59,8 +37,8 @@ def parse_voltages(text):
             values.add(value)
 
         if len(values) > 1:
-            listed = ", ".join(printed)
-            raise GateCheckError(f"{name} is printed {len(printed)} times with different values ({listed})")
+            listed = ", ".join(words)
+            raise GateCheckError(f"{name} is printed {len(words)} times with different values ({listed})")
         voltages[name] = values.pop()
     return voltages
 
@@ -73,8 +51,8 @@ def gate_errors_mv(voltages):
 
 def main(arguments, environment):
     try:
-        voltages = parse_voltages(read_log(log_path(arguments, environment)))
-    except GateCheckError as error:
+        voltages = parse_voltages(read_log(log_path(arguments, environment, "gatecheck.py")))
+    except RunLogError as error:
         print(f"gatecheck: {error}", file=sys.stderr)
         return 2
 

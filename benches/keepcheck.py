@@ -9,6 +9,9 @@ from pathlib import Path
 # script and not another installed copy.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from runlog import NUMBER, RunLogError, log_path, printed, read_log  # noqa: E402
 
 try:
     from cavaz import gmid, preamp, sizes
@@ -21,50 +24,25 @@ PELGROM = ROOT / "design" / "pelgrom.toml"
 WINDOW_S = 40e-9
 NAMES = ("keep_40ns", "gate_ohm", "plate_ff")
 POSITIVE = ("gate_ohm", "plate_ff")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 TITLE = re.compile(r"\* run at (\w+), (\S+) V, (\S+) C((?:, \w+ \w+)*)")
 MIM_SPELLING = {"typical": "typ", "high": "high", "low": "low"}
 
 
-class KeepCheckError(Exception):
+class KeepCheckError(RunLogError):
     pass
-
-
-# INPUT
-
-def log_path(arguments, environment):
-    if len(arguments) > 1:
-        raise KeepCheckError("usage: keepcheck.py [RUN_LOG]")
-    if arguments:
-        return Path(arguments[0])
-    folder = environment.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise KeepCheckError("no run log given and SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
-
-
-def read_text(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            return handle.read()
-    except OSError as error:
-        raise KeepCheckError(f"cannot read {path}: {error.strerror}") from None
 
 
 # PARSING
 
 def parse_figures(text):
-    found = {name: [] for name in NAMES}
-    pattern = re.compile(r"^\s*(" + "|".join(NAMES) + r")\s*=(.*)$", re.IGNORECASE | re.MULTILINE)
-    for match in pattern.finditer(text):
-        found[match.group(1).lower()].append(match.group(2).strip())
+    found = printed(text, NAMES)
 
     figures = {}
     for name in NAMES:
-        printed = found[name]
-        if len(printed) != 1:
-            raise KeepCheckError(f"{name} is printed {len(printed)} times in the run log, expected once")
-        word = printed[0]
+        words = found[name]
+        if len(words) != 1:
+            raise KeepCheckError(f"{name} is printed {len(words)} times in the run log, expected once")
+        word = words[0]
         if not NUMBER.fullmatch(word):
             raise KeepCheckError(f"{name} = {word!r} is not a number")
         value = float(word)
@@ -132,11 +110,11 @@ def model_keep(corner, temp, vdd, gate_ohm, plate_f):
 
 def main(arguments, environment):
     try:
-        log = log_path(arguments, environment)
-        figures = parse_figures(read_text(log))
-        corner, temp, vdd = parse_crossing(read_text(log.parent / "run.sp"))
+        log = Path(log_path(arguments, environment, "keepcheck.py"))
+        figures = parse_figures(read_log(log))
+        corner, temp, vdd = parse_crossing(read_log(log.parent / "run.sp"))
         model = model_keep(corner, temp, vdd, figures["gate_ohm"], figures["plate_ff"] * 1e-15)
-    except KeepCheckError as error:
+    except RunLogError as error:
         print(f"keepcheck: {error}", file=sys.stderr)
         return 2
 

@@ -74,10 +74,6 @@ def write_stage(sizes_path, name, out_path, cell=None):
     return out_path
 
 
-def stage1(sizes_path, cell="azcomp_stage1"):
-    return stage(sizes_path, "stage1", cell)
-
-
 # PAIR DEVICE KINDS
 PAIR_KINDS = {
     "nfet": ("sky130_fd_pr__nfet_g5v0d10v5", "vss",

@@ -66,8 +66,8 @@ WIRING_FF = 15.0                # drain junctions, MIM bottom plate and wiring a
 ALL_CROSSINGS = tuple((corner, temp, vdd) for corner in preamp.CORNERS for temp in preamp.TEMPS
                       for vdd in preamp.SUPPLIES)
 
-# Worst crossings of the model over the full 45 for the start of tests/cases/size/start.toml.
-# The feasible trials are checked at all 45 afterwards, best first.
+# Worst crossings of the model over the full 45 for an earlier hand-set start. The feasible
+# trials are checked at all 45 afterwards, best first.
 SEARCH_CROSSINGS = (("ff", 125.0, 3.0), ("ff", 125.0, 3.6), ("ss", 125.0, 3.0), ("ss", 125.0, 3.6),
                     ("ss", -40.0, 3.0), ("sf", -40.0, 3.0), ("ff", -40.0, 3.6))
 FINAL_TRIES = 10                # feasible trials checked at all crossings, best first

@@ -78,7 +78,7 @@ def test_odd_unit_count_fails(tmp_path):
 
 # NETLIST
 def test_netlist_devices_follow_sizes():
-    text = netlist.stage1(DESIGN)
+    text = netlist.stage(DESIGN, "stage1")
     assert len(re.findall(r"^XMA\d+ outn gp tail vss ", text, re.M)) == 8
     assert len(re.findall(r"^XMB\d+ outp gn tail vss ", text, re.M)) == 8
     assert len(re.findall(r"^XC1P\d+ gp inp sky130_fd_pr__cap_mim_m3_1", text, re.M)) == 4
