@@ -1,12 +1,8 @@
 stage 1 of azcomp: auto-zero retention after a differential step on the C1 plates
-* Bias mirrors copy the stage's own tail and bleeder devices (design/azcomp.toml, [stage1]).
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-Ibn vdd vbn 27.5u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
-XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
-Ibp vbp vss 11.6875u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=0.8
+Ibias vdd vbn 5u
+Xbias vbn vbp vdd vss azcomp_bias
 
 * AUTO-ZERO STATE, WELLS ON THE OUTPUTS
 Vaz azb 0 0
@@ -27,8 +23,8 @@ Cplatep inp vss 8.036f
 Cplaten inn vss 8.036f
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 91f
-Cldn outn vss 91f
+Cldp outp vss 82f
+Cldn outn vss 82f
 
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 

@@ -1,11 +1,8 @@
 stage 3 of azcomp: gain at 1 kHz and 100 kHz in the compare state
-* Bias mirrors copy the stage's own tail and bleeder devices (design/azcomp.toml, [stage3]).
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
-Ibn vdd vbn 15.5u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=1.0
-Ibp vbp vss 6.51u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.0 L=0.8
+Ibias vdd vbn 5u
+Xbias vbn vbp vdd vss azcomp_bias
 
 * COMPARE STATE, WELLS ON VDD
 Vaz azb 0 {vdd}
@@ -28,7 +25,9 @@ Vinn inn 0 dc 1.65 ac -0.5
 Cldp outp vss 30f
 Cldn outn vss 30f
 
-Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage3
+* STAGE SUPPLY, which carries exactly the tail current in compare
+Vdut vdd vdd_dut 0
+Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd_dut vss azcomp_stage3
 
 .control
 op
@@ -38,6 +37,10 @@ let gate_gn_v = v(xdut.gn)
 let drain_gn_v = v(outp)
 let tail_v = v(xdut.tail)
 print gate_gp_v drain_gp_v gate_gn_v drain_gn_v tail_v
+let tail_ua = i(vdut) * 1e6
+let tail_nominal_ua = 15
+let tail_error = tail_ua / tail_nominal_ua - 1
+print tail_ua tail_error
 
 ac lin 1 1k 1k
 let gain_db = db(v(outp) - v(outn))

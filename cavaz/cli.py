@@ -6,13 +6,16 @@ def build(args):
     from pathlib import Path
 
     from cavaz import netlist, schematic, sizes
-    from cavaz.layout import pair, stage
+    from cavaz.layout import bias, pair, stage
 
     for name in netlist.stage_names(args.sizes):
         path = netlist.write_stage(args.sizes, name, Path(args.out) / "spice" / f"{netlist.cell_name(name)}.spice")
         print(f"wrote {path}")
         for path in schematic.write_stage(args.sizes, name, Path(args.out) / "xschem"):
             print(f"wrote {path}")
+    if sizes.load_bias(args.sizes) is not None:
+        path = netlist.write_bias(args.sizes, Path(args.out) / "spice" / f"{netlist.BIAS_CELL}.spice")
+        print(f"wrote {path}")
     pairs, drawn = sizes.load_pairs(args.sizes)
     for index, table in enumerate(pairs):
         path = Path(args.out) / "spice" / f"{netlist.pair_name(index)}.spice"
@@ -22,7 +25,10 @@ def build(args):
     path.write_text(netlist.pair("azcomp_pair", pairs[drawn]))
     print(f"wrote {path}")
     if not args.no_layout:
-        for path in stage.build(args.sizes, args.out) + pair.build("azcomp_pair", pairs[drawn], args.out):
+        paths = stage.build(args.sizes, args.out) + pair.build("azcomp_pair", pairs[drawn], args.out)
+        if sizes.load_bias(args.sizes) is not None:
+            paths += bias.build(args.sizes, args.out)
+        for path in paths:
             print(f"wrote {path}")
     return 0
 

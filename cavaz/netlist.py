@@ -74,6 +74,25 @@ def write_stage(sizes_path, name, out_path, cell=None):
     return out_path
 
 
+# BIAS
+BIAS_CELL = "azcomp_bias"
+BIAS_PORTS = ("ibias", "vbp", "vdd", "vss")
+
+
+def bias(sizes_path):
+    table = sizes.load_bias(sizes_path)
+    if table is None:
+        raise sizes.SizesError(f"sizes file {sizes_path} has no [bias] table")
+    return environment().get_template("azcomp_bias.spice.j2").render(b=table, source=Path(sizes_path).as_posix())
+
+
+def write_bias(sizes_path, out_path):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(bias(sizes_path))
+    return out_path
+
+
 # PAIR DEVICE KINDS
 PAIR_KINDS = {
     "nfet": ("sky130_fd_pr__nfet_g5v0d10v5", "vss",

@@ -55,10 +55,14 @@ WIRE_PLATE_F_UM2 = 0.0956e-15           # own driven plate per um2 of MIM, paral
 IBIAS_UA = 5.0
 # Cell area less its MIM arrays, as a multiple of the gate area and a part each stage carries
 # whatever its size (rails, rings, the PMOS row). Fitted to the stage 1 and stage 2 cells with
-# switched wells and equaliser, 7,254 and 3,235 um2, drawn from the sizes of trial 377 as refined.
-DEVICE_AREA_FACTOR = 25.9
-STAGE_AREA_UM2 = 1593.0
+# tails and bleeders of bias units, 4,596.5 and 2,579.5 um2, drawn from the first sizing with the
+# bias cell (trial 371 as refined, before the mirrors were modelled).
+DEVICE_AREA_FACTOR = 14.70
+STAGE_AREA_UM2 = 1539.5
 GATE_AREA_FACTOR = 24.0         # input gates, not drawn yet, one-point fit to the first stage 1 cell
+
+# MIRRORS
+MIRROR_PASSES = 4               # fixed-point passes over the mirrored currents, about 1e-5 apart after 3
 
 # SWITCH BIAS IN TABLE TERMS
 SWITCH_VDS = 0.05               # lowest VDS of the tables, stands for a closed switch
@@ -81,7 +85,8 @@ class Stage:
     input_l_um: float
     diode_w_um: float
     diode_l_um: float
-    bleeder_w_um: float
+    bleeder_finger_w_um: float
+    bleeder_w_um: float         # all fingers
     bleeder_l_um: float
     tail_finger_w_um: float
     tail_w_um: float            # all fingers
@@ -127,7 +132,8 @@ def stage_from_table(table):
         input_finger_w_um=pair["finger_w_um"],
         input_w_um=pair["finger_w_um"] * pair["fingers_per_unit"] * pair["units_per_side"], input_l_um=pair["l_um"],
         diode_w_um=table["diode"]["w_um"], diode_l_um=table["diode"]["l_um"],
-        bleeder_w_um=table["bleeder"]["w_um"], bleeder_l_um=table["bleeder"]["l_um"],
+        bleeder_finger_w_um=table["bleeder"]["w_um"],
+        bleeder_w_um=table["bleeder"]["w_um"] * table["bleeder"]["fingers"], bleeder_l_um=table["bleeder"]["l_um"],
         tail_finger_w_um=tail["finger_w_um"], tail_w_um=tail["finger_w_um"] * tail["fingers"], tail_l_um=tail["l_um"],
         switch_w_um=table["switch"]["w_um"], switch_l_um=table["switch"]["l_um"],
         well_switch_w_um=table["well_switch"]["w_um"], well_switch_l_um=table["well_switch"]["l_um"],
@@ -228,6 +234,7 @@ class Bias:
     white: float                # drain current noise of one side, A^2/Hz
     flicker: float              # the same, integrated over the band, A^2
     noise_moved: bool
+    tail_a: float = 0.0         # as mirrored at the tail's own drain voltage
 
     @property
     def gate_f(self):           # gate capacitance behind the coupling cap with the switch open
@@ -306,25 +313,57 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     pair = at_width(nfet, stage.input_finger_w_um, "input pair", where)
     tail_device = at_width(nfet, stage.tail_finger_w_um, "tail", where)
     diode_device = at_width(pfet, stage.diode_w_um, "diode", where)
-    bleeder = at_width(pfet, stage.bleeder_w_um, "bleeder", where)
+    bleeder = at_width(pfet, stage.bleeder_finger_w_um, "bleeder", where)
     switch = at_width(pfet, stage.switch_w_um, "auto-zero switch", where)
-    half = stage.tail_current_ua * 1e-6 / 2
-    bleed = stage.bleed_fraction * (1 + bleed_error) * half
+    top = min(vdd, 3.3)
+
+    # mirror references
+    # Every tail and bleeder finger copies a diode of its own geometry carrying the unit current
+    # (the bias cell's ibias diode and bleeder diode), so each takes the diode's gate voltage at
+    # its own drain voltage. The turn into the bleeder diode sits at vdd less that diode's VSG.
+    tail_fingers = round(stage.tail_w_um / stage.tail_finger_w_um)
+    bleeder_fingers = round(stage.bleeder_w_um / stage.bleeder_finger_w_um)
+    nominal_half = stage.tail_current_ua * 1e-6 / 2
+    tail_l, bleeder_l = stage.tail_l_um, stage.bleeder_l_um
+
+    def unit_n(vgs, vds):
+        return tail_device.value("id_w", tail_l, vgs, vds, 0.0, temp) * stage.tail_finger_w_um
+
+    def unit_p(vsg, vsd):
+        return bleeder.value("id_w", bleeder_l, vsg, vsd, 0.0, temp) * stage.bleeder_finger_w_um
+
+    unit = 2 * nominal_half / tail_fingers
+    reference_vgs = solve(lambda v: unit_n(v, v) - unit, 0.05, top, f"tail reference VGS at {where}")
+    unit = stage.bleed_fraction * nominal_half / bleeder_fingers
+    reference_vsg = solve(lambda v: unit_p(v, v) - unit, 0.05, top, f"bleeder reference VSG at {where}")
+    turn = unit_n(reference_vgs, vdd - reference_vsg) / unit_n(reference_vgs, reference_vgs)
+
+    # loads, pair and mirrors, each pass from the voltages of the one before
+    half, bleed = nominal_half, stage.bleed_fraction * nominal_half
+    length, width = stage.input_l_um, stage.input_w_um
+    for _ in range(MIRROR_PASSES):
+        bleed *= 1 + bleed_error
+        diode = half - bleed
+        if diode <= 0:
+            raise PreampError(f"{where}: the bleeder takes the whole half-tail current, the diode is off")
+        vsg = solve(lambda v: diode_device.value("id_w", stage.diode_l_um, v, v, 0.0, temp) * stage.diode_w_um
+                    - diode, 0.05, top, f"diode VSG at {where}")
+        output = vdd - vsg
+        tail = solve(lambda t: pair.value("id_w", length, output - t, output - t, t, temp) * width - half,
+                     0.0, min(output - 0.05, 2.0), f"tail node at {where}")
+        half = tail_fingers * unit_n(reference_vgs, tail) / 2
+        bleed = bleeder_fingers * unit_p(reference_vsg, vsg) * turn
+    bleed *= 1 + bleed_error
     diode = half - bleed
     if diode <= 0:
         raise PreampError(f"{where}: the bleeder takes the whole half-tail current, the diode is off")
-    top = min(vdd, 3.3)
-
-    # loads
-    length, width = stage.diode_l_um, stage.diode_w_um
-    vsg = solve(lambda v: diode_device.value("id_w", length, v, v, 0.0, temp) * width - diode, 0.05, top,
-                f"diode VSG at {where}")
+    vsg = solve(lambda v: diode_device.value("id_w", stage.diode_l_um, v, v, 0.0, temp) * stage.diode_w_um
+                - diode, 0.05, top, f"diode VSG at {where}")
     output = vdd - vsg
     bleed_vsg = solve(lambda v: bleeder.value("id_w", stage.bleeder_l_um, v, vsg, 0.0, temp) * stage.bleeder_w_um
                       - bleed, 0.05, top, f"bleeder VSG at {where}")
 
     # input pair, gate on its drain through the auto-zero switch
-    length, width = stage.input_l_um, stage.input_w_um
     tail = solve(lambda t: pair.value("id_w", length, output - t, output - t, t, temp) * width - half,
                  0.0, min(output - 0.05, 2.0), f"tail node at {where}")
     vgs = output - tail
@@ -394,7 +433,7 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     return Bias(output, tail, vgs, vsg, bleed_vsg, headroom, gm_in, gds_in, gm_diode, gds_diode,
                 gm_bleeder, gds_bleeder, gain, cgg_in, cgd_in, coupling_f, coupling, output_f,
                 output_f / output_g, node_f, stage.load_ff * 1e-15, switch_g, switch_cgg, switch_overdrive,
-                phase_cgg, equaliser_overdrive, well_overdrive, white, flicker, moved)
+                phase_cgg, equaliser_overdrive, well_overdrive, white, flicker, moved, 2 * half)
 
 
 # INPUT GATES
@@ -717,7 +756,7 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
         captures.append(1 - math.exp(-options.release_gap_s * stretch / tau))
 
     # supply
-    static = IBIAS_UA + options.reference_ua + options.latch_ua + sum(s.tail_current_ua for s in stages)
+    static = IBIAS_UA + options.reference_ua + options.latch_ua + sum(b.tail_a for b in biases) * 1e6
     switched = (options.logic_ff * 1e-15 + 2 * sum(b.switch_cgg + b.phase_cgg for b in biases)
                 + INPUT_GATES * gate.switched_f)
     current_ua = static + switched * vdd * options.clock_hz * 1e6
@@ -747,6 +786,8 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
         "history_error_mv": loops["history_v"] * 1e3,
         "powerup_error_mv": loops["powerup_v"] * 1e3,
         "tail_headroom_v": min(b.tail_headroom_v for b in biases),
+        "tail_error": max((abs(b.tail_a / (s.tail_current_ua * 1e-6) - 1) for s, b in zip(stages, biases)),
+                          default=0.0),
         "noise_moved": any(b.noise_moved for b in biases),
         "stretch": stretch,
         "biases": biases,
@@ -757,7 +798,7 @@ def chain(stages, tables, pelgrom, corner, temp, vdd, bleed_error=0.0, options=O
 # Each figure with the direction in which it gets worse, all taken over every crossing.
 PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
          "offset_mismatch_sigma_mv": "greatest", "current_ua": "greatest", "tail_headroom_v": "least",
-         "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "equaliser_overdrive_v": "least",
+         "tail_error": "greatest", "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "equaliser_overdrive_v": "least",
          "well_switch_overdrive_v": "least", "autozero_tau_s": "greatest",
          "history_error_mv": "greatest", "powerup_error_mv": "greatest"}
 

@@ -50,6 +50,11 @@ STORED_FRACTION = 0.5
 
 HEADROOM_MIN_V = 0.05           # tail device in saturation
 
+# Each stage's tail as mirrored at its own drain voltage, against its units times the unit current.
+# The stage benches hold it within 10%. The model read a tail of 1/1 um units 6.3% short at ss,
+# -40 C, 3.0 V where the extracted stage read 5.7%, so 2% is kept.
+TAIL_ERROR_MAX = 0.08
+
 # Each stage's gain with its coupling factor is held over its project row (signoff/azcomp.toml)
 # by the 0.43 dB that the extracted stage 1 read below the model at its worst crossing.
 STAGE_GAIN_MARGIN_DB = 0.5
@@ -84,15 +89,26 @@ STAGES = ("stage1", "stage2", "stage3")
 # Stages 2 and 3 are drawn alike and differ only in their load, which halves the search.
 SEARCHED = {"stage1": "stage1", "stage2": "later", "stage3": "later"}
 REFERENCE = ("tt", 27.0)
-GM_ID = {"input": (8.0, 24.0), "diode": (3.0, 14.0), "bleeder": (3.0, 12.0), "tail": (3.0, 14.0)}
-DENSITY_BIAS = {"input": ("nfet", 5.0, 1.0, 0.75), "diode": ("pfet", 2.0, 1.0, 0.0),      # device, W, VDS, VSB
-                "bleeder": ("pfet", 2.0, 1.0, 0.0), "tail": ("nfet", 5.0, 0.6, 0.0)}
-TAIL_RANGE_UA = {"stage1": (10.0, 60.0), "later": (4.0, 30.0)}
+GM_ID = {"input": (8.0, 24.0), "diode": (3.0, 14.0)}
+DENSITY_BIAS = {"input": ("nfet", 5.0, 1.0, 0.75), "diode": ("pfet", 2.0, 1.0, 0.0)}      # device, W, VDS, VSB
 CAP_RANGE_FF = {"stage1": (300.0, 3000.0), "later": (100.0, 1500.0)}
 BLEED_RANGE = (0.5, 0.9)
 PAIR_LAYOUTS = tuple((per_unit, units) for units in (2, 4) for per_unit in (1, 2, 3, 4))
-TAIL_FINGERS = (1, 2, 3, 4)
 CAP_ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (4, 3), (4, 4))
+
+# BIAS UNITS
+# Every tail is a number of NMOS units of the ibias diode and every bleeder a number of PMOS
+# units of the bleeder diode, so the mirror ratios are whole numbers of equal devices. The ibias
+# diode and the turn are two NMOS units each, so a unit carries 2.5 uA and the turn 5 uA.
+IBIAS_UA = preamp.IBIAS_UA
+NMOS_DIODE_FINGERS = 2
+NMOS_TURN_FINGERS = 2
+BIAS_WIDTHS = (1.0, 2.0)
+# A 4 um NMOS unit was dropped: its 11-finger tail came out of the stage generator unwired (LVS)
+# and 19% short of its units at every corner.
+BIAS_LENGTHS = {"nmos": (1.0, 2.0), "pmos": (0.8, 1.0, 2.0, 4.0)}
+PMOS_DIODE_FINGERS = (2, 3, 4, 5, 6)
+TAIL_FINGERS = {"stage1": (4, 24), "later": (2, 12)}
 SWITCH_L_UM = 0.5               # a longer switch only adds resistance and channel charge
 # Not searched. A 1 um well switch let the azb edge pull its well 0.43 V below the gate for
 # 0.3 ns at sf, -40 C, 3.0 V, and a 1 um equaliser left 17 mV between the outputs at ss, 125 C,
@@ -127,6 +143,7 @@ class Targets:
     overdrive_v: float = preamp.MIN_OVERDRIVE_V + OVERDRIVE_MARGIN_V
     stored_mv: float = preamp.STORED_ERROR_V * 1e3 * STORED_FRACTION
     headroom_v: float = HEADROOM_MIN_V
+    tail_error: float = TAIL_ERROR_MAX
     stage_gain_db: tuple = ()
 
 
@@ -205,11 +222,6 @@ def round_pair(target_um):
                                        -c[2]))
 
 
-def round_tail(target_um):
-    choices = [(width, fingers) for width in WIDTHS for fingers in TAIL_FINGERS]
-    return min(choices, key=lambda c: (round(log_distance(c[0] * c[1], target_um), 9), c[1], -c[0]))
-
-
 def round_single(target_um):
     return min(WIDTHS, key=lambda width: (round(log_distance(width, target_um), 9), width))
 
@@ -226,21 +238,34 @@ def cap_array(capacitance_ff):
     raise Unreachable(f"coupling capacitor {capacitance_ff:g} fF needs more than {CAP_ARRAYS[-1]} units")
 
 
-def drawn_stage(tables, choice):
-    half = choice["tail_current_ua"] * 1e-6 / 2
-    bleed = choice["bleed_fraction"] * half
-    currents = {"input": half, "diode": half - bleed, "bleeder": bleed, "tail": 2 * half}
+def bias_table(choice):
+    return {"ibias_ua": IBIAS_UA,
+            "nmos": {"finger_w_um": choice["bias.nmos.finger_w_um"], "l_um": choice["bias.nmos.l_um"],
+                     "diode_fingers": NMOS_DIODE_FINGERS, "turn_fingers": NMOS_TURN_FINGERS},
+            "pmos": {"finger_w_um": choice["bias.pmos.finger_w_um"], "l_um": choice["bias.pmos.l_um"],
+                     "diode_fingers": choice["bias.pmos.diode_fingers"]}}
+
+
+def drawn_stage(tables, choice, bias):
+    nmos_ua, pmos_ua, _ = sizes.unit_currents_ua(bias)
+    tail_ua = choice["tail.fingers"] * nmos_ua
+    bleeders = max(round(choice["bleed_fraction"] * tail_ua / 2 / pmos_ua), 1)
+    fraction = bleeders * pmos_ua / (tail_ua / 2)
+    if not BLEED_RANGE[0] <= fraction <= BLEED_RANGE[1]:
+        raise Unreachable(f"{bleeders} bleeder units of {pmos_ua:.4g} uA over {tail_ua:g} uA bleed {fraction:.3f}")
+    half = tail_ua * 1e-6 / 2
+    currents = {"input": half, "diode": half * (1 - fraction)}
     target = {kind: currents[kind] / density(tables, kind, choice[f"{kind}.gm_id"], choice[f"{kind}.l_um"])
               for kind in GM_ID}
     width, per_unit, units = round_pair(target["input"])
-    tail_width, tail_fingers = round_tail(target["tail"])
+    nmos, pmos = bias["nmos"], bias["pmos"]
     return {
-        "tail_current_ua": choice["tail_current_ua"], "bleed_fraction": choice["bleed_fraction"],
+        "tail_current_ua": round(tail_ua, 6), "bleed_fraction": round(fraction, 6),
         "input": {"finger_w_um": width, "l_um": choice["input.l_um"], "fingers_per_unit": per_unit,
                   "units_per_side": units},
         "diode": {"w_um": round_single(target["diode"]), "l_um": choice["diode.l_um"]},
-        "bleeder": {"w_um": round_single(target["bleeder"]), "l_um": choice["bleeder.l_um"]},
-        "tail": {"finger_w_um": tail_width, "l_um": choice["tail.l_um"], "fingers": tail_fingers},
+        "bleeder": {"w_um": pmos["finger_w_um"], "l_um": pmos["l_um"], "fingers": bleeders},
+        "tail": {"finger_w_um": nmos["finger_w_um"], "l_um": nmos["l_um"], "fingers": choice["tail.fingers"]},
         "switch": {"w_um": choice["switch.w_um"], "l_um": SWITCH_L_UM},
         "well_switch": dict(WELL_SWITCH),
         "equaliser": dict(EQUALISER),
@@ -248,42 +273,57 @@ def drawn_stage(tables, choice):
     }
 
 
-STEPS = {"tail_current_ua": 0.5, "bleed_fraction": 0.01, "coupling.c_ff": 10.0, "gm_id": 0.5}
+STEPS = {"bleed_fraction": 0.01, "coupling.c_ff": 10.0, "gm_id": 0.5}
+BIAS_LISTS = {"bias.nmos.finger_w_um": BIAS_WIDTHS, "bias.nmos.l_um": BIAS_LENGTHS["nmos"],
+              "bias.pmos.finger_w_um": BIAS_WIDTHS, "bias.pmos.l_um": BIAS_LENGTHS["pmos"],
+              "bias.pmos.diode_fingers": PMOS_DIODE_FINGERS}
 
 
 def space(name):
-    # (low, high, step) of each number and the list of each choice
-    numbers = {"tail_current_ua": (*TAIL_RANGE_UA[name], STEPS["tail_current_ua"]),
-               "bleed_fraction": (*BLEED_RANGE, STEPS["bleed_fraction"]),
+    # (low, high, step) of each number, (low, high) of each count and the list of each choice
+    # The bleed fraction is searched and rounded to whole bleeder units, which keeps the space
+    # smooth where a count would leave most values outside the bleed range.
+    numbers = {"bleed_fraction": (*BLEED_RANGE, STEPS["bleed_fraction"]),
                "coupling.c_ff": (*CAP_RANGE_FF[name], STEPS["coupling.c_ff"])}
+    counts = {"tail.fingers": TAIL_FINGERS[name]}
     lists = {"switch.w_um": WIDTHS}
     for kind, (low, high) in GM_ID.items():
         numbers[f"{kind}.gm_id"] = (low, high, STEPS["gm_id"])
         lists[f"{kind}.l_um"] = INPUT_LENGTHS if kind == "input" else LOAD_LENGTHS
-    return numbers, lists
+    return numbers, counts, lists
 
 
 def choices_of(params):
-    # the stages' choices and the input gates from one flat set of parameters
+    # the stages' choices, the input gates and the bias units from one flat set of parameters
     searched = {}
     for name in dict.fromkeys(SEARCHED.values()):
-        numbers, lists = space(name)
-        searched[name] = {key: params[f"{name}.{key}"] for key in list(numbers) + list(lists)}
+        numbers, counts, lists = space(name)
+        searched[name] = {key: params[f"{name}.{key}"] for key in [*numbers, *counts, *lists]}
     inputs = {**INPUT_GATE, "n_fingers": params["inputs.n_fingers"], "p_fingers": params["inputs.p_fingers"]}
-    return [searched[SEARCHED[name]] for name in STAGES], inputs
+    bias = bias_table(params)
+    return [searched[SEARCHED[name]] for name in STAGES], inputs, bias
 
 
 def suggest(trial):
     params = {}
     for name in dict.fromkeys(SEARCHED.values()):
-        numbers, lists = space(name)
+        numbers, counts, lists = space(name)
         params |= {f"{name}.{key}": round(trial.suggest_float(f"{name}.{key}", low, high, step=step), 3)
                    for key, (low, high, step) in numbers.items()}
+        params |= {f"{name}.{key}": trial.suggest_int(f"{name}.{key}", low, high)
+                   for key, (low, high) in counts.items()}
         params |= {f"{name}.{key}": trial.suggest_categorical(f"{name}.{key}", values)
                    for key, values in lists.items()}
+    params |= {key: trial.suggest_categorical(key, values) for key, values in BIAS_LISTS.items()}
     params |= {f"inputs.{key}": trial.suggest_int(f"inputs.{key}", *INPUT_GATE_FINGERS)
                for key in ("n_fingers", "p_fingers")}
     return params
+
+
+def drawn_design(tables, params):
+    """Stage tables, input gates and bias units of one set of parameters."""
+    choices, inputs, bias = choices_of(params)
+    return [drawn_stage(tables, choice, bias) for choice in choices], inputs, bias
 
 
 # FROM DRAWN SIZES BACK TO GM/ID
@@ -303,21 +343,19 @@ def on_grid(value, low, high, step):
     return round(min(max(round((value - low) / step) * step + low, low), high), 3)
 
 
-def start_trial(tables, stage_tables, inputs):
+def start_trial(tables, stage_tables, inputs, bias):
     params = {}
     for name, table in zip(STAGES, stage_tables):
         group = SEARCHED[name]
         if any(key.startswith(f"{group}.") for key in params):
             continue
-        numbers, lists = space(group)
+        numbers, counts, lists = space(group)
         half = table["tail_current_ua"] * 1e-6 / 2
-        bleed = table["bleed_fraction"] * half
-        pair, tail = table["input"], table["tail"]
+        pair = table["input"]
         widths = {"input": pair["finger_w_um"] * pair["fingers_per_unit"] * pair["units_per_side"],
-                  "diode": table["diode"]["w_um"], "bleeder": table["bleeder"]["w_um"],
-                  "tail": tail["finger_w_um"] * tail["fingers"]}
-        currents = {"input": half, "diode": half - bleed, "bleeder": bleed, "tail": 2 * half}
-        values = {"tail_current_ua": table["tail_current_ua"], "bleed_fraction": table["bleed_fraction"],
+                  "diode": table["diode"]["w_um"]}
+        currents = {"input": half, "diode": half * (1 - table["bleed_fraction"])}
+        values = {"bleed_fraction": table["bleed_fraction"],
                   "coupling.c_ff": preamp.stage_from_table({**table, "load_ff": 1.0}).mim_f("tt") * 1e15}
         for kind in GM_ID:
             try:
@@ -326,10 +364,19 @@ def start_trial(tables, stage_tables, inputs):
                 continue
         for key, value in values.items():
             params[f"{group}.{key}"] = on_grid(value, *numbers[key])
+        for key, (low, high) in counts.items():
+            group_name, field = key.split(".")
+            params[f"{group}.{key}"] = min(max(table[group_name][field], low), high)
         chosen = {"switch.w_um": table["switch"]["w_um"]} | {f"{kind}.l_um": table[kind]["l_um"] for kind in GM_ID}
         for key, value in chosen.items():
             if value in lists[key]:
                 params[f"{group}.{key}"] = value
+    units = {"bias.nmos.finger_w_um": bias["nmos"]["finger_w_um"], "bias.nmos.l_um": bias["nmos"]["l_um"],
+             "bias.pmos.finger_w_um": bias["pmos"]["finger_w_um"], "bias.pmos.l_um": bias["pmos"]["l_um"],
+             "bias.pmos.diode_fingers": bias["pmos"]["diode_fingers"]}
+    for key, value in units.items():
+        if value in BIAS_LISTS[key]:
+            params[key] = value
     for key in ("n_fingers", "p_fingers"):
         params[f"inputs.{key}"] = min(max(inputs[key], INPUT_GATE_FINGERS[0]), INPUT_GATE_FINGERS[1])
     return params
@@ -365,7 +412,7 @@ def crossing_loads(task):
     return key, loads
 
 
-FIGURE_NAMES = ("gain_db", "settled", "vn_uvrms", "offset_sigma_mv", "current_ua", "tail_headroom_v",
+FIGURE_NAMES = ("gain_db", "settled", "vn_uvrms", "offset_sigma_mv", "current_ua", "tail_headroom_v", "tail_error",
                 "autozero_tau_s", "switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v",
                 "well_switch_overdrive_v", "history_error_mv", "powerup_error_mv", "keep", "stage_db")
 
@@ -414,7 +461,8 @@ class Evaluator:
 
 # WORST OVER THE CROSSINGS
 PICKS = {"gain_db": "least", "settled": "least", "vn_uvrms": "greatest", "offset_sigma_mv": "greatest",
-         "current_ua": "greatest", "tail_headroom_v": "least", "autozero_tau_s": "greatest",
+         "current_ua": "greatest", "tail_headroom_v": "least", "tail_error": "greatest",
+         "autozero_tau_s": "greatest",
          "switch_overdrive_v": "least", "input_switch_overdrive_v": "least", "equaliser_overdrive_v": "least",
          "well_switch_overdrive_v": "least", "history_error_mv": "greatest", "powerup_error_mv": "greatest"}
 
@@ -454,6 +502,7 @@ def violations(worst, area_um2, targets):
         "history_error_mv": above(worst["history_error_mv"].value, targets.stored_mv),
         "powerup_error_mv": above(worst["powerup_error_mv"].value, targets.stored_mv),
         "tail_headroom_v": above(targets.headroom_v, worst["tail_headroom_v"].value),
+        "tail_error": above(worst["tail_error"].value, targets.tail_error),
         "stage_gain_db": max([above(target, found.value) for target, found in zip(targets.stage_gain_db,
                                                                                     worst["stage_db"])] or [-1.0]),
     }
@@ -461,7 +510,7 @@ def violations(worst, area_um2, targets):
 
 CONSTRAINTS = ("operating_point", "gain_db", "settled", "vn_uvrms", "offset_3sigma_mv", "current_ua", "area_um2",
                "switch_overdrive_v", "input_switch_overdrive_v", "equaliser_overdrive_v", "well_switch_overdrive_v",
-               "history_error_mv", "powerup_error_mv", "tail_headroom_v", "stage_gain_db")
+               "history_error_mv", "powerup_error_mv", "tail_headroom_v", "tail_error", "stage_gain_db")
 
 
 def objective(current_ua, area_um2, targets):
@@ -486,6 +535,7 @@ class Found:
     number: int                 # -1 for the start design
     tables: list
     inputs: dict
+    bias: dict
     value: float
     params: dict = None         # the search's parameters, none for the start design as it stands
     refined: int = 0            # evaluations of the refinement that produced it
@@ -517,18 +567,23 @@ def judge(evaluator, targets, stage_tables, inputs, crossings):
     return loaded, constraints, objective(current, area, targets)
 
 
+def missed_by(constraints):
+    return sum(max(number, 0.0) for number in constraints.values())
+
+
 def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
+    """Feasible trials best first, and the trial that missed least, for a refinement when none is."""
     kept = {}
+    closest = {}
     if start:
-        loaded, constraints, value = judge(evaluator, targets, *start, crossings)
+        loaded, constraints, value = judge(evaluator, targets, *start[:2], crossings)
         if all(number <= 0 for number in constraints.values()):
-            kept[-1] = (loaded, start[1], value, None)
+            kept[-1] = (loaded, start[1], start[2], value, None)
 
     def run_trial(trial):
         params = suggest(trial)
-        choices, inputs = choices_of(params)
         try:
-            drawn = [drawn_stage(evaluator.tables, choice) for choice in choices]
+            drawn, inputs, bias = drawn_design(evaluator.tables, params)
         except Unreachable:
             drawn = None
         if drawn is None:
@@ -539,7 +594,11 @@ def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
         for name, number in constraints.items():
             trial.set_constraint(name, number)
         if all(number <= 0 for number in constraints.values()):
-            kept[trial.number] = (loaded, inputs, value, params)
+            kept[trial.number] = (loaded, inputs, bias, value, params)
+        elif not constraints["operating_point"]:
+            missed = (missed_by(constraints), value, trial.number)
+            if not closest or missed < closest["missed"]:
+                closest.update(missed=missed, found=Found(trial.number, loaded, inputs, bias, value, params))
         return value
 
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
@@ -555,35 +614,38 @@ def search(evaluator, targets, seed, trials, start, crossings=SEARCH_CROSSINGS):
                 counts[name] = counts.get(name, 0) + (trial.system_attrs.get(f"constraints:{name}", 0.0) > 0)
         text = ", ".join(f"{name} in {count}" for name, count in sorted(counts.items(), key=lambda item: -item[1])
                          if count)
-        raise SizeError(f"no design met every constraint in {trials} trials (seed {seed}), missed: {text}; "
-                        "nothing written")
-    order = sorted(kept, key=lambda number: (kept[number][2], number))
-    return [Found(number, *kept[number]) for number in order]
+        message = f"no design met every constraint in {trials} trials (seed {seed}), missed: {text}"
+        if not closest:
+            raise SizeError(f"{message}; nothing written")
+        return [], closest["found"], message
+    order = sorted(kept, key=lambda number: (kept[number][3], number))
+    return [Found(number, *kept[number]) for number in order], None, ""
 
 
 # REFINEMENT
-# Nelder-Mead from the best trial over its currents, bleed fractions, capacitors and gm/IDs, with
-# the lengths, switch and input gates held. Each point is rounded and drawn as a trial is, and a
-# missed constraint costs ten times its violation. The best feasible point replaces the trial only
-# when it is cheaper.
+# Nelder-Mead from the best trial over its bleed fractions, capacitors and gm/IDs, with the unit
+# counts, lengths, switch and input gates held. Each point is rounded and drawn as a trial is, and
+# a missed constraint costs ten times its violation. The best feasible point replaces the trial
+# only when it is cheaper. When no trial is feasible, it starts from the one that missed least and
+# any feasible point replaces it.
 
-REFINED_KEYS = ("tail_current_ua", "bleed_fraction", "coupling.c_ff", "input.gm_id", "diode.gm_id", "bleeder.gm_id",
-                "tail.gm_id")
-REFINE_ROUNDING = {"tail_current_ua": 0.1, "bleed_fraction": 0.001, "coupling.c_ff": 1.0, "gm_id": 0.01}
+REFINED_KEYS = ("bleed_fraction", "coupling.c_ff", "input.gm_id", "diode.gm_id")
+REFINE_ROUNDING = {"bleed_fraction": 0.001, "coupling.c_ff": 1.0, "gm_id": 0.01}
 REFINE_WEIGHT = 10.0
 REFINE_EVALUATIONS = 80
 
 
-def refine(evaluator, targets, found, crossings=SEARCH_CROSSINGS, evaluations=REFINE_EVALUATIONS):
+def refine(evaluator, targets, found, crossings=SEARCH_CROSSINGS, evaluations=REFINE_EVALUATIONS,
+           feasible=True):
     if not found.params or evaluations < 1:
         return found
     ranges = {}
     for name in dict.fromkeys(SEARCHED.values()):
-        numbers, _ = space(name)
+        numbers = space(name)[0]
         ranges |= {f"{name}.{key}": numbers[key][:2] for key in REFINED_KEYS}
     keys = list(ranges)
     start = [(found.params[key] - ranges[key][0]) / (ranges[key][1] - ranges[key][0]) for key in keys]
-    best = {"found": found}
+    best = {"found": found, "feasible": feasible}
     count = [0]
 
     def point(x):
@@ -597,15 +659,15 @@ def refine(evaluator, targets, found, crossings=SEARCH_CROSSINGS, evaluations=RE
     def cost(x):
         count[0] += 1
         params = point(x)
-        choices, inputs = choices_of(params)
         try:
-            drawn = [drawn_stage(evaluator.tables, choice) for choice in choices]
+            drawn, inputs, bias = drawn_design(evaluator.tables, params)
         except Unreachable:
             return 2 * PENALTY
         loaded, constraints, value = judge(evaluator, targets, drawn, inputs, crossings)
-        missed = sum(max(number, 0.0) for number in constraints.values())
-        if not missed and value < best["found"].value:
-            best["found"] = Found(found.number, loaded, inputs, value, params, count[0])
+        missed = missed_by(constraints)
+        if not missed and (value < best["found"].value or not best["feasible"]):
+            best["feasible"] = True
+            best["found"] = Found(found.number, loaded, inputs, bias, value, params, count[0])
         return value + REFINE_WEIGHT * missed
 
     minimize(cost, start, method="Nelder-Mead", options={"maxfev": evaluations, "xatol": 1e-3, "fatol": 1e-4})
@@ -630,13 +692,16 @@ def mismatch_block(text):
     return "\n".join(lines[first:last]) + "\n"
 
 
-def number_text(value):
-    return str(int(value)) if isinstance(value, int) else repr(round(float(value), 4))
+def number_text(value, digits=4):
+    return str(int(value)) if isinstance(value, int) else repr(round(float(value), digits))
 
 
 def stage_text(name, table):
+    # the bleed fraction is a ratio of unit counts, written in full so that it reads back exactly
     out = [f"[{name}]"]
-    out += [f"{key} = {number_text(table[key])}" for key in ("tail_current_ua", "bleed_fraction", "load_ff")]
+    out += [f"tail_current_ua = {number_text(table['tail_current_ua'], 6)}",
+            f"bleed_fraction = {number_text(table['bleed_fraction'], 6)}",
+            f"load_ff = {number_text(table['load_ff'])}"]
     for group in ("input", "diode", "bleeder", "tail", "switch", "well_switch", "equaliser", "coupling"):
         out += ["", f"[{name}.{group}]"]
         out += [f"{key} = {number_text(value)}" for key, value in table[group].items()]
@@ -646,6 +711,16 @@ def stage_text(name, table):
 def inputs_text(inputs):
     return "[inputs]                        # transmission gate of each C1 plate\n" + "".join(
         f"{key} = {number_text(inputs[key])}\n" for key in sizes.INPUT_KEYS)
+
+
+def bias_text(bias):
+    out = ["[bias]                          # azcomp_bias: ibias diode, turn and bleeder diode",
+           f"ibias_ua = {number_text(bias['ibias_ua'])}", "",
+           "[bias.nmos]                     # unit of the ibias diode, the turn and every tail"]
+    out += [f"{key} = {number_text(bias['nmos'][key])}" for key in sizes.BIAS_KEYS["nmos"]]
+    out += ["", "[bias.pmos]                     # unit of the bleeder diode and every bleeder"]
+    out += [f"{key} = {number_text(bias['pmos'][key])}" for key in sizes.BIAS_KEYS["pmos"]]
+    return "\n".join(out) + "\n"
 
 
 FIGURES = (("gain_db", "gain", "dB", ">=", "gain_db"), ("settled", "settled at 40 ns", "", ">=", "settled"),
@@ -658,7 +733,8 @@ FIGURES = (("gain_db", "gain", "dB", ">=", "gain_db"), ("settled", "settled at 4
            ("well_switch_overdrive_v", "well switch overdrive", "V", ">=", "overdrive_v"),
            ("history_error_mv", "stored after 3 full-scale phases", "mV", "<=", "stored_mv"),
            ("powerup_error_mv", "left 5 periods after a 10 mV start", "mV", "<=", "stored_mv"),
-           ("tail_headroom_v", "tail headroom", "V", ">=", "headroom_v"))
+           ("tail_headroom_v", "tail headroom", "V", ">=", "headroom_v"),
+           ("tail_error", "tail against its units", "", "<=", "tail_error"))
 
 
 def where_text(found):
@@ -712,7 +788,7 @@ def render(found, worst, area, targets, arguments, mismatch):
         head.append(f"#   {text}   {row[4]}".rstrip())
     parts = ["\n".join(head) + "\n",
              f'generator = "cavaz size"\nseed = {arguments["seed"]}\ntrials = {arguments["trials"]}\n'
-             f"bleed_error = {BLEED_ERROR}\n", inputs_text(found.inputs)]
+             f"bleed_error = {BLEED_ERROR}\n", inputs_text(found.inputs), bias_text(found.bias)]
     parts += [stage_text(name, table) for name, table in zip(STAGES, found.tables)]
     parts.append(mismatch)
     return "\n".join(parts)
@@ -729,11 +805,12 @@ def read_start(sizes_path):
             return None
         stages = [sizes.load(sizes_path, name).values for name in STAGES]
         inputs = sizes.load_inputs(sizes_path)
+        bias = sizes.load_bias(sizes_path)
     except sizes.SizesError as error:
         raise SizeError(f"cannot read sizes: {error}") from None
-    if inputs is None:
+    if inputs is None or bias is None:
         return None
-    return [{key: value for key, value in table.items() if key != "load_ff"} for table in stages], inputs
+    return [{key: value for key, value in table.items() if key != "load_ff"} for table in stages], inputs, bias
 
 
 def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="design/delays.toml", seed=SEED,
@@ -747,7 +824,8 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
     start = read_start(sizes_path)
     mismatch = mismatch_block(sizes_path.read_text())
 
-    least = preamp.IBIAS_UA + preamp.Options().reference_ua + LATCH_UA + sum(TAIL_RANGE_UA[SEARCHED[name]][0]
+    unit_ua = IBIAS_UA / NMOS_DIODE_FINGERS
+    least = preamp.IBIAS_UA + preamp.Options().reference_ua + LATCH_UA + sum(TAIL_FINGERS[SEARCHED[name]][0] * unit_ua
                                                                              for name in STAGES)
     if least > targets.current_ua:
         raise SizeError(f"current target {targets.current_ua:g} uA is below the {least:g} uA that the fixed "
@@ -765,9 +843,17 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
-            candidates = search(evaluator, targets, seed, trials, start, search_crossings)
+            candidates, closest, message = search(evaluator, targets, seed, trials, start, search_crossings)
         report(f"{len(candidates)} feasible of {trials} trials at the search crossings, "
                f"{time.monotonic() - started:.1f} s")
+        if not candidates:
+            refined = refine(evaluator, targets, closest, search_crossings, refine_evaluations, feasible=False)
+            if refined is closest:
+                raise SizeError(f"{message}; the refinement from {closest.label}, which missed least, found no "
+                                f"feasible point in {refine_evaluations} evaluations; nothing written")
+            report(f"refined {closest.label}, which missed least, to a feasible {refined.value:.4f} "
+                   f"(at evaluation {refined.refined} of {refine_evaluations}), {time.monotonic() - started:.1f} s")
+            candidates = [refined]
         refined = refine(evaluator, targets, candidates[0], search_crossings, refine_evaluations)
         if refined is not candidates[0]:
             candidates.insert(0, refined)
@@ -817,6 +903,8 @@ def size(sizes_path, out, tables_path, pelgrom_path, limits_path, delays_path="d
                 raise SizeError(f"[{name}] does not read back as the chosen stage")
         if sizes.load_inputs(scratch) != found.inputs:
             raise SizeError("[inputs] does not read back as the chosen input gates")
+        if sizes.load_bias(scratch) != found.bias:
+            raise SizeError("[bias] does not read back as the chosen bias units")
         if sizes.load_pairs(scratch) != sizes.load_pairs(sizes_path):
             raise SizeError("[mismatch] does not read back as the input's")
     except (preamp.PreampError, sizes.SizesError, SizeError) as error:

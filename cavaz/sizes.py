@@ -14,7 +14,7 @@ REQUIRED = {
     "": ("tail_current_ua", "bleed_fraction", "load_ff"),
     "input": ("finger_w_um", "l_um", "fingers_per_unit", "units_per_side"),
     "diode": ("w_um", "l_um"),
-    "bleeder": ("w_um", "l_um"),
+    "bleeder": ("w_um", "l_um", "fingers"),           # w_um of one finger
     "tail": ("finger_w_um", "l_um", "fingers"),
     "switch": ("w_um", "l_um"),
     "well_switch": ("w_um", "l_um"),
@@ -70,6 +70,10 @@ def load(path, stage="stage1"):
         if not any(abs(table[group][key] - width) < 1e-6 for width in WIDTHS):
             raise SizesError(f"[{stage}.{group}] {key} {table[group][key]:g} is not one of the device tables' "
                              f"widths ({', '.join(f'{width:g}' for width in WIDTHS)} um)")
+    for group in ("tail", "bleeder"):
+        fingers = table[group]["fingers"]
+        if not isinstance(fingers, int) or isinstance(fingers, bool):
+            raise SizesError(f"[{stage}.{group}] fingers must be a whole number, not {fingers!r}")
     for key in ("unit_w_um", "unit_l_um"):
         if not MIM_MIN <= table["coupling"][key] <= MIM_MAX:
             raise SizesError(f"[{stage}.coupling] {key} must lie within {MIM_MIN} to {MIM_MAX} um")
@@ -139,3 +143,73 @@ def load_pairs(path):
     if not isinstance(drawn, int) or isinstance(drawn, bool) or not 0 <= drawn < len(pairs):
         raise SizesError(f"[mismatch] drawn must index one of the {len(pairs)} sizes")
     return pairs, drawn
+
+
+# BIAS MIRRORS
+# Every tail is drawn from the NMOS unit of the ibias diode and every bleeder from the PMOS unit
+# of the bleeder diode, so a stage's currents are whole numbers of unit currents.
+BIAS_KEYS = {"nmos": ("finger_w_um", "l_um", "diode_fingers", "turn_fingers"),
+             "pmos": ("finger_w_um", "l_um", "diode_fingers")}
+RATIO_TOLERANCE = 1e-6
+
+
+def unit_currents_ua(bias):
+    nmos, pmos = bias["nmos"], bias["pmos"]
+    turn = bias["ibias_ua"] * nmos["turn_fingers"] / nmos["diode_fingers"]
+    return bias["ibias_ua"] / nmos["diode_fingers"], turn / pmos["diode_fingers"], turn
+
+
+def load_bias(path):
+    """The [bias] table of the mirror cell, checked against every stage, or None when absent."""
+    path = Path(path)
+    data = read(path)
+    if "bias" not in data:
+        return None
+    table = data["bias"]
+    if not isinstance(table, dict):
+        raise SizesError(f"sizes file {path}: bias must be a table")
+    current = table.get("ibias_ua")
+    if not isinstance(current, (int, float)) or isinstance(current, bool) or current <= 0:
+        raise SizesError(f"[bias] ibias_ua must be a positive number, not {current!r}")
+    extra = set(table) - {"ibias_ua", *BIAS_KEYS}
+    if extra:
+        raise SizesError(f"[bias] has unknown keys {', '.join(sorted(extra))}")
+    for device, keys in BIAS_KEYS.items():
+        part = table.get(device)
+        if not isinstance(part, dict):
+            raise SizesError(f"sizes file {path} has no [bias.{device}] table")
+        for key in keys:
+            value = part.get(key)
+            integer = key.endswith("fingers")
+            if not isinstance(value, int if integer else (int, float)) or isinstance(value, bool) or value <= 0:
+                kind = "a positive integer" if integer else "a positive number"
+                raise SizesError(f"[bias.{device}] {key} must be {kind}, not {value!r}")
+        extra = set(part) - set(keys)
+        if extra:
+            raise SizesError(f"[bias.{device}] has unknown keys {', '.join(sorted(extra))}")
+        if part["l_um"] < MIN_L["tail"]:
+            raise SizesError(f"[bias.{device}] l_um {part['l_um']} is below the kit's {MIN_L['tail']} um")
+        if not any(abs(part["finger_w_um"] - width) < 1e-6 for width in WIDTHS):
+            raise SizesError(f"[bias.{device}] finger_w_um {part['finger_w_um']:g} is not one of the device "
+                             f"tables' widths")
+    bias = {"ibias_ua": current, "nmos": dict(table["nmos"]), "pmos": dict(table["pmos"])}
+    nmos_ua, pmos_ua, _ = unit_currents_ua(bias)
+
+    for name in [key for key in data if key.startswith("stage")]:
+        stage = load(path, name)
+        for group, device in (("tail", "nmos"), ("bleeder", "pmos")):
+            part, unit = stage[group], bias[device]
+            width = part["finger_w_um" if group == "tail" else "w_um"]
+            if abs(width - unit["finger_w_um"]) > 1e-6 or abs(part["l_um"] - unit["l_um"]) > 1e-6:
+                raise SizesError(f"[{name}.{group}] {width:g}/{part['l_um']:g} um is not the [bias.{device}] unit "
+                                 f"{unit['finger_w_um']:g}/{unit['l_um']:g} um")
+        tail = stage["tail"]["fingers"] * nmos_ua
+        if abs(stage["tail_current_ua"] - tail) > RATIO_TOLERANCE * tail:
+            raise SizesError(f"[{name}] tail_current_ua {stage['tail_current_ua']:g} is not its "
+                             f"{stage['tail']['fingers']} tail fingers of {nmos_ua:g} uA")
+        fraction = stage["bleeder"]["fingers"] * pmos_ua / (tail / 2)
+        if abs(stage["bleed_fraction"] - fraction) > RATIO_TOLERANCE:
+            raise SizesError(f"[{name}] bleed_fraction {stage['bleed_fraction']:g} is not its "
+                             f"{stage['bleeder']['fingers']} bleeder fingers of {pmos_ua:g} uA over half the tail "
+                             f"({fraction:.6g})")
+    return bias

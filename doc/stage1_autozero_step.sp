@@ -1,6 +1,7 @@
 stage 1 of azcomp: auto-zero loop settling after a differential step on the C1 plates
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/azcomp_stage1.spice
+.include ../spice/azcomp_bias.spice
 .temp 27
 .param gate_ohm=2.2k plate_f=8f
 .param step_v=5m
@@ -13,11 +14,8 @@ Veq eqb vdd 0
 Vwo wob 0 0
 Vwv wvb vdd 0
 
-Ibn vdd vbn 27.5u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
-XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
-Ibp vbp vss 11.6875u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=0.8
+Ibias vdd vbn 5u
+Xbias vbn vbp vdd vss azcomp_bias
 
 * INPUT GATES AS RESISTOR AND PLATE CAPACITANCE
 Vsrcp srcp 0 pwl(0 1.65 1n 1.65 1.01n {1.65 + step_v})
@@ -27,8 +25,8 @@ Rgaten srcn inn {gate_ohm}
 Cplatep inp vss {plate_f}
 Cplaten inn vss {plate_f}
 
-Cldp outp vss 91f
-Cldn outn vss 91f
+Cldp outp vss 82f
+Cldn outn vss 82f
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * The step comes 1 ns after the operating point, well clear of the small first steps of the

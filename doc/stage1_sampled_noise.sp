@@ -1,6 +1,7 @@
 stage 1 of azcomp: noise on the coupled gates in the auto-zero state
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/azcomp_stage1.spice
+.include ../spice/azcomp_bias.spice
 .temp 27
 Vsup vdd 0 3.3
 Vgnd vss 0 0
@@ -11,11 +12,8 @@ Veq eqb vdd 0
 Vwo wob 0 0
 Vwv wvb vdd 0
 
-Ibn vdd vbn 27.5u
-XNB0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
-XNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=5.0 L=2.0
-Ibp vbp vss 11.6875u
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=3.0 L=0.8
+Ibias vdd vbn 5u
+Xbias vbn vbp vdd vss azcomp_bias
 
 * BOTH INPUT PLATES ON ONE SOURCE
 * The ties are noiseless 1 mOhm resistors, so that the second pass can alter them into the
@@ -25,8 +23,8 @@ Rinp src inp 1m noisy=0
 Rinn src inn 1m noisy=0
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 91f
-Cldn outn vss 91f
+Cldp outp vss 82f
+Cldn outn vss 82f
 
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 

@@ -6,18 +6,21 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "spice" / "azcomp_stage1.spice"
+BIAS = ROOT / "build" / "spice" / "azcomp_bias.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def write_deck(source, folder, name, changes=(), netlist=NETLIST):
-    """A doc/ deck with the kit and the built stage 1 netlist filled in, in its own run folder."""
+def write_deck(source, folder, name, changes=(), netlist=NETLIST, bias=BIAS):
+    """A doc/ deck with the kit and the built stage 1 and bias netlists filled in, in its own run folder."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    if not Path(netlist).is_file():
-        pytest.fail(f"{netlist} not found, run `make build`")
+    for path in (netlist, bias):
+        if not Path(path).is_file():
+            pytest.fail(f"{path} not found, run `make build`")
     deck = Path(source).read_text()
-    for old, new in (("@PDK_ROOT@", PDK_ROOT), ("../spice/azcomp_stage1.spice", str(netlist)), *changes):
+    for old, new in (("@PDK_ROOT@", PDK_ROOT), ("../spice/azcomp_stage1.spice", str(netlist)),
+                     ("../spice/azcomp_bias.spice", str(bias)), *changes):
         if deck.count(old) != 1:
             pytest.fail(f"{Path(source).name} holds {old.strip()!r} {deck.count(old)} times, expected once")
         deck = deck.replace(old, new)

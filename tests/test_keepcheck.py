@@ -6,14 +6,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from decks import NETLIST, PDK_ROOT, SPICEINIT
+from decks import BIAS, NETLIST, PDK_ROOT, SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "keepcheck.py"
 DECK = ROOT / "benches" / "stage1_keep.sp"
+CHAIN_DECKS = {2: ROOT / "benches" / "stage2_keep.sp", 3: ROOT / "benches" / "stage3_keep.sp"}
 KEEP_TOLERANCE = 0.05           # absolute, on e(40 ns) / e(0+)
+WINDOWS_S = {2: 42e-9, 3: 44e-9}
 
 _spec = importlib.util.spec_from_file_location("keepcheck", SCRIPT)
 keepcheck = importlib.util.module_from_spec(_spec)
@@ -25,6 +28,19 @@ LOG = ("Circuit: * run at tt, 3.3 v, 27 c\n"
        "keep_40ns = 1.4201980000e-01\n"
        "tau_ns = 2.0673336355e+01\n")
 TITLE = "* run at tt, 3.3 V, 27 C"
+LOAD_FF = keepcheck.preamp.stage_from_sizes(keepcheck.DESIGN, "stage3").load_ff
+
+
+def chain_log(stage=2, keep="4.7321580000e-04", load=f"{LOAD_FF:.10e}", early="3.6000000000e-01"):
+    return ("Circuit: * run at tt, 3.3 v, 27 c\n"
+            f"stage = {stage}.0000000000e+00\n"
+            "gate_ohm = 2.1744000000e+03\n"
+            "plate_ff = 8.0360000000e+00\n"
+            f"load_ff = {load}\n"
+            "held_before         =  -9.392487e-13\n"
+            "step_mv = 8.8344500000e-01\n"
+            f"keep_window = {keep}\n"
+            f"keep_5ns = {early}\n")
 
 
 def write_run(folder, log=LOG, title=TITLE):
@@ -75,6 +91,69 @@ def test_plate_network_must_be_positive(name, word, passes):
     else:
         with pytest.raises(keepcheck.KeepCheckError, match=f"{name} = {word} must be positive"):
             keepcheck.parse_figures(text)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_log_figures_are_read(stage):
+    text = chain_log(stage)
+    assert keepcheck.parse_stage(text) == stage
+    assert keepcheck.parse_figures(text) == {"keep_window": 4.732158e-04, "keep_5ns": 0.36, "gate_ohm": 2174.4,
+                                             "plate_ff": 8.036, "load_ff": pytest.approx(LOAD_FF, rel=1e-12)}
+
+
+def test_stage1_log_has_no_stage():
+    assert keepcheck.parse_stage(LOG) == 1
+
+
+@pytest.mark.parametrize("word", ["1", "4", "0", "-2", "2.5", "1.9999999", "3.0000001"])
+def test_stage_other_than_2_or_3_fails(word):
+    text = re.sub(r"(?m)^stage = .*$", f"stage = {word}", chain_log())
+    with pytest.raises(keepcheck.KeepCheckError, match=f"stage = {re.escape(word)} is not a stage stepped"):
+        keepcheck.parse_figures(text)
+
+
+@pytest.mark.parametrize("word", ["two", "", "nan", "2,3", "2 3"])
+def test_garbled_stage_fails(word):
+    text = re.sub(r"(?m)^stage = .*$", f"stage = {word}", chain_log())
+    with pytest.raises(keepcheck.KeepCheckError, match="stage = .* is not a number"):
+        keepcheck.parse_stage(text)
+
+
+def test_repeated_stage_fails():
+    with pytest.raises(keepcheck.KeepCheckError, match="stage is printed 2 times"):
+        keepcheck.parse_stage(chain_log() + "stage = 2.0000000000e+00\n")
+
+
+@pytest.mark.parametrize("name", keepcheck.CHAIN_NAMES)
+def test_missing_chain_figure_fails(name):
+    text = re.sub(rf"(?m)^{name} = .*\n", "", chain_log())
+    with pytest.raises(keepcheck.KeepCheckError, match=f"{name} is printed 0 times"):
+        keepcheck.parse_figures(text)
+
+
+@pytest.mark.parametrize("name", keepcheck.CHAIN_NAMES)
+@pytest.mark.parametrize("word", ["4.73e-O4", "nan", "inf", "", "4.7e-04 1.0"])
+def test_garbled_chain_figure_fails(name, word):
+    text = re.sub(rf"(?m)^{name} = .*$", f"{name} = {word}", chain_log())
+    with pytest.raises(keepcheck.KeepCheckError, match=f"{name} = .* is not (a number|finite)"):
+        keepcheck.parse_figures(text)
+
+
+@pytest.mark.parametrize("word", ["0", "-30"])
+def test_chain_load_must_be_positive(word):
+    with pytest.raises(keepcheck.KeepCheckError, match=f"load_ff = {word} must be positive"):
+        keepcheck.parse_figures(chain_log(load=word))
+
+
+def test_chain_log_without_stage_is_read_as_stage1():
+    text = re.sub(r"(?m)^stage = .*\n", "", chain_log())
+    with pytest.raises(keepcheck.KeepCheckError, match="keep_40ns is printed 0 times"):
+        keepcheck.parse_figures(text)
+
+
+def test_stage1_log_with_a_stage_wants_the_chain_figures():
+    with pytest.raises(keepcheck.KeepCheckError, match="keep_window is printed 0 times"):
+        keepcheck.parse_figures(LOG + "stage = 2\n")
 
 
 # CROSSING
@@ -237,16 +316,182 @@ def test_design_without_input_gates_fails(tmp_path, capsys, monkeypatch):
     assert "no [inputs] table" in err
 
 
+# CHAIN MODEL
+
+@pytest.fixture(scope="module")
+def chain_tt():
+    tables, inputs, pelgrom = keepcheck.model_parts("tt")
+    stages = [keepcheck.preamp.stage_from_sizes(keepcheck.DESIGN, f"stage{index}") for index in (1, 2, 3)]
+    options = keepcheck.preamp.Options(inputs=inputs)
+    figures = keepcheck.preamp.chain(stages, tables, pelgrom, "tt", 27.0, 3.3, 0.0, options, 1.0)
+    gate = keepcheck.bench_gate(tables, inputs, "tt", 27.0, 3.3, 2174.4, 8.036e-15)
+    return figures["biases"], gate
+
+
+def hand_keep(biases, gate, stage, times):
+    """The half circuit written out node by node, run by its eigenvectors instead of expm."""
+    count = 1 + 2 * len(biases)
+    capacitance, conductance = np.zeros((count, count)), np.zeros((count, count))
+
+    def branch(matrix, a, b, value):
+        matrix[a, a] += value
+        if b is not None:
+            matrix[b, b] += value
+            matrix[a, b] -= value
+            matrix[b, a] -= value
+
+    branch(capacitance, 0, None, gate.plate_f)
+    branch(conductance, 0, None, gate.conductance)
+    for index, b in enumerate(biases):
+        plate, node, output = (0 if index == 0 else 2 * index), 2 * index + 1, 2 * index + 2
+        branch(capacitance, plate, node, b.coupling_f)
+        branch(capacitance, node, None, b.cgg_in - b.cgd_in)
+        branch(capacitance, node, output, b.cgd_in)
+        branch(capacitance, output, None, b.node_f + (b.load_f if index == len(biases) - 1 else 0.0))
+        branch(conductance, node, output, b.switch_g)
+        branch(conductance, output, None, b.output_g)
+        conductance[output, node] += b.gm_in
+
+    charge = np.zeros(count)
+    node, plate = 2 * stage - 1, (0 if stage == 1 else 2 * stage - 2)
+    charge[node] = 1.0
+    start = np.linalg.solve(capacitance, charge)
+    rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
+    weights = np.linalg.solve(vectors, start)
+    kept = []
+    for time in times:
+        state = (vectors @ (weights * np.exp(rates * time))).real
+        kept.append((state[node] - state[plate]) / (start[node] - start[plate]))
+    return kept
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_model_against_hand_network(chain_tt, stage):
+    biases, gate = chain_tt
+    times = [5e-9, 10e-9, WINDOWS_S[stage]]
+    hand = hand_keep(biases, gate, stage, times)
+    model = [keepcheck.chain_keep(biases, gate, stage, time) for time in times]
+    assert model[:2] == pytest.approx(hand[:2], rel=1e-6)
+    assert abs(hand[0]) > 0.05 and abs(hand[1]) > 0.01
+    assert model[2] == pytest.approx(hand[2], rel=1e-4, abs=1e-9)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_model_takes_its_own_window(chain_tt, stage):
+    biases, gate = chain_tt
+    hand = hand_keep(biases, gate, stage, [WINDOWS_S[stage]])[0]
+    model, early = keepcheck.model_chain_keep(stage, "tt", 27.0, 3.3, 2174.4, 8.036e-15, LOAD_FF * 1e-15)
+    assert model == pytest.approx(hand, rel=1e-4, abs=1e-9)
+    assert early == pytest.approx(hand_keep(biases, gate, stage, [keepcheck.EARLY_S])[0], rel=1e-4, abs=1e-9)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_charge_starts_on_the_stepped_gate(chain_tt, stage):
+    biases, gate = chain_tt
+    capacitance, _ = keepcheck.preamp.autozero_network(biases, gate, 0.0)
+    start = keepcheck.charge_start(capacitance, stage)
+    node = keepcheck.preamp.node_index(stage - 1)[0]
+    assert np.argmax(start) == node
+    assert keepcheck.stored(start, stage) > 0
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.9e-6, True), (1 - 0.9e-6, True), (1 + 1.1e-6, False),
+                                           (1 - 1.1e-6, False)])
+def test_load_just_inside_and_past_the_design(scale, passes):
+    arguments = (2, "tt", 27.0, 3.3, 2174.4, 8.036e-15, LOAD_FF * scale * 1e-15)
+    if passes:
+        keepcheck.model_chain_keep(*arguments)
+    else:
+        with pytest.raises(keepcheck.KeepCheckError, match=r"loads stage 3 with .* \[stage3\] load_ff"):
+            keepcheck.model_chain_keep(*arguments)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_chain_gap_is_ngspice_less_model(tmp_path, capsys, stage, offset):
+    model, early = keepcheck.model_chain_keep(stage, "tt", 27.0, 3.3, 2174.4, 8.036e-15, LOAD_FF * 1e-15)
+    log = write_run(tmp_path, chain_log(stage, keep=f"{model + offset:.10e}", early=f"{early - 2 * offset:.10e}"))
+    code, figures, err = run_main(capsys, [log])
+    assert code == 0, err
+    assert set(figures) == {"keep_model_window", "keep_gap", "keep_model_5ns", "keep_gap_5ns"}
+    assert figures["keep_model_window"] == pytest.approx(model, abs=2e-6)
+    assert figures["keep_gap"] == pytest.approx(offset, abs=2e-6)
+    assert figures["keep_model_5ns"] == pytest.approx(early, abs=2e-6)
+    assert figures["keep_gap_5ns"] == pytest.approx(-2 * offset, abs=2e-6)
+
+
+def test_chain_log_with_a_bad_stage_fails_the_script(tmp_path, capsys):
+    code, figures, err = run_main(capsys, [write_run(tmp_path, chain_log(4))])
+    assert code != 0 and not figures
+    assert "stage = 4.0000000000e+00 is not a stage stepped" in err
+
+
+def test_chain_log_with_another_load_fails_the_script(tmp_path, capsys):
+    code, figures, err = run_main(capsys, [write_run(tmp_path, chain_log(load=f"{LOAD_FF + 1:.10e}"))])
+    assert code != 0 and not figures
+    assert "loads stage 3" in err
+
+
+# CHAIN DECKS
+
+def deck_value(text, pattern):
+    found = re.findall(pattern, text, re.MULTILINE)
+    assert len(found) == 1, pattern
+    return found[0]
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "": 1.0}
+
+
+def spice_number(word):
+    number, unit = re.fullmatch(r"([-+.\de]+?)([fpnuk]?)", word).groups()
+    return float(number) * SPICE_SCALE[unit]
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_deck_holds_the_stage1_plate_network_and_the_design_load(stage):
+    text, first = CHAIN_DECKS[stage].read_text(), DECK.read_text()
+    for name in ("Rgatep", "Rgaten", "Cplatep", "Cplaten"):
+        pattern = rf"^{name} \S+ \S+ (\S+)$"
+        assert spice_number(deck_value(text, pattern)) == spice_number(deck_value(first, pattern))
+    for name in ("Cldp", "Cldn"):
+        assert spice_number(deck_value(text, rf"^{name} \S+ \S+ (\S+)$")) == pytest.approx(LOAD_FF * 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_deck_plate_network_is_the_model_input_gate_at_tt(stage):
+    text = CHAIN_DECKS[stage].read_text()
+    tables, inputs, _ = keepcheck.model_parts("tt")
+    gate = keepcheck.preamp.input_gate(tables, inputs, "tt", 27.0, 3.3)
+    assert spice_number(deck_value(text, r"^Rgatep \S+ \S+ (\S+)$")) == pytest.approx(1 / gate.conductance, rel=1e-4)
+    assert spice_number(deck_value(text, r"^Cplatep \S+ \S+ (\S+)$")) == pytest.approx(gate.plate_f, rel=1e-4)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_deck_measures_the_model_window(stage):
+    text = CHAIN_DECKS[stage].read_text()
+    options = keepcheck.preamp.Options()
+    window = keepcheck.preamp.release_times(3, 1.0, options)[stage - 1]
+    after = spice_number(deck_value(text, r"^meas tran held_after find held at=(\S+)$"))
+    end = spice_number(deck_value(text, r"^meas tran held_end find held at=(\S+)$"))
+    stop = spice_number(deck_value(text, r"^tran 20p (\S+) 0 20p$"))
+    assert end - after == pytest.approx(window, abs=1e-15)
+    assert after > 1e-9 and stop > end
+    assert deck_value(text, r"^let stage = (\d+)$") == str(stage)
+    assert f"v(xs{stage}.gp)" in text and f"xs{stage}.gn vss" in text
+
+
 # DECK AND SCRIPT ON THE SCHEMATIC NETLIST
 
-def run_deck(folder):
+def run_deck(folder, deck=DECK, netlists=(NETLIST, BIAS)):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} not found, run `make build`")
-    body = DECK.read_text().split("\n", 1)[1]
-    head = (f"{TITLE}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            f".temp 27\n.param vdd=3.3\n.include {NETLIST}\n")
+    for path in netlists:
+        if not Path(path).is_file():
+            pytest.fail(f"{path} not found, run `make build`")
+    body = deck.read_text().split("\n", 1)[1]
+    head = (f"{TITLE}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=3.3\n"
+            + "".join(f".include {path}\n" for path in netlists))
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(head + body)
     with open(folder / "run.log", "w") as log:
@@ -269,3 +514,31 @@ def test_deck_and_script_at_tt(tmp_path):
     figures = figures_of(done.stdout)
     assert set(figures) == {"keep_model_40ns", "keep_gap"}
     assert abs(figures["keep_gap"]) <= KEEP_TOLERANCE
+
+
+# CHAIN DECKS AND SCRIPT ON THE SCHEMATIC NETLISTS
+CHAIN_NETLISTS = tuple(NETLIST.parent / f"azcomp_stage{index}.spice" for index in (1, 2, 3)) + (BIAS,)
+
+
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_deck_and_script_at_tt(tmp_path, stage):
+    run_deck(tmp_path, CHAIN_DECKS[stage], CHAIN_NETLISTS)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run.log")], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done.stdout)
+    assert set(figures) == {"keep_model_window", "keep_gap", "keep_model_5ns", "keep_gap_5ns"}
+    assert abs(figures["keep_gap"]) <= KEEP_TOLERANCE
+
+
+# The model's output nodes carry no junction capacitance, so its stored error starts about half the
+# bench's and rises fast, and 5 ns into the window it keeps about twice what the cells keep. Listed
+# in signoff/pending as cavaz:case:chain_keep_5ns.
+@pytest.mark.xfail(strict=True, reason="the loop model keeps about twice the schematic's error 5 ns in")
+@pytest.mark.parametrize("stage", [2, 3])
+def test_chain_model_at_5ns_against_the_schematic(tmp_path, stage):
+    run_deck(tmp_path, CHAIN_DECKS[stage], CHAIN_NETLISTS)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run.log")], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert abs(figures_of(done.stdout)["keep_gap_5ns"]) <= KEEP_TOLERANCE

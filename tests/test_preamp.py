@@ -28,9 +28,9 @@ HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.1
 EXTRACTED_DB = 22.79
 
 # The same for stage 1 as sized by `cavaz size` (design/azcomp.toml), from `make handcalc`
-SIZED_HAND = {"gm_in": 196.08e-6, "gm_diode": 12.48e-6, "gds": (0.6345e-6, 0.1788e-6, 1.1804e-6),
-              "c1": 2.7435e-12, "cgs_cgb_cgso": 25.00e-15 + 5.023e-15 + 5.125e-15, "cgd": 5.044e-15,
-              "db": 22.30, "spice_db": 22.22}
+SIZED_HAND = {"gm_in": 231.20e-6, "gm_diode": 14.44e-6, "gds": (0.4695e-6, 0.2673e-6, 1.5156e-6),
+              "c1": 1.8228e-12, "cgs_cgb_cgso": 46.35e-15 + 9.527e-15 + 9.610e-15, "cgd": 9.442e-15,
+              "db": 21.90, "spice_db": 21.78}
 
 
 @pytest.fixture(scope="module")
@@ -76,8 +76,8 @@ def worst(stage1, tables, pelgrom, stretches):
 
 def later_stage(load_ff):
     return preamp.Stage(tail_current_ua=10, bleed_fraction=0.8, load_ff=load_ff, input_finger_w_um=3, input_w_um=6,
-                        input_l_um=1, diode_w_um=1, diode_l_um=2, bleeder_w_um=2, bleeder_l_um=4, tail_finger_w_um=2,
-                        tail_w_um=4, tail_l_um=2,
+                        input_l_um=1, diode_w_um=1, diode_l_um=2, bleeder_finger_w_um=2, bleeder_w_um=2, bleeder_l_um=4,
+                        tail_finger_w_um=2, tail_w_um=4, tail_l_um=2,
                         switch_w_um=1, switch_l_um=0.5, well_switch_w_um=1, well_switch_l_um=0.5, equaliser_w_um=1,
                         equaliser_l_um=0.5, cap_unit_w_um=15.6, cap_unit_l_um=15.6, cap_units=1)
 
@@ -158,14 +158,11 @@ def test_sized_stage1_gain_against_extracted(sized, tables, pelgrom, point):
 
 
 def test_area_of_sized_stage1(sized):
-    # The area model was fitted to an earlier drawing of the switched-well stages. It reads this
-    # stage 1 22% low and the drawn stage 2, whose loads now sit beside the pair, 20% high.
+    # The area model was fitted to the drawing of the sizing before, with the same bias units.
     drawn = tomllib.loads(SIZED_EXTRACTED.read_text())
     assert preamp.area_um2([sized]) == pytest.approx(drawn["area_um2"], rel=0.25)
-    assert preamp.area_um2([sized]) < drawn["area_um2"]
     later = preamp.stage_from_sizes(DESIGN, "stage2")
     assert preamp.area_um2([later]) == pytest.approx(drawn["stage2_area_um2"], rel=0.25)
-    assert preamp.area_um2([later]) > drawn["stage2_area_um2"]
 
 
 def test_bias_comes_from_the_tables(nominal):
@@ -212,6 +209,19 @@ def test_stage1_gain_against_ngspice(sized_nominal, operating_point):
 def test_stage1_operating_point_against_ngspice(sized_nominal, operating_point, model, printed):
     assert printed in operating_point
     assert getattr(sized_nominal["biases"][0], model) == pytest.approx(operating_point[printed], rel=0.05)
+
+
+def test_mirrored_tail_against_ngspice(sized_nominal, operating_point):
+    # the bias cell's ibias diode copied to the tail at the tail node's voltage
+    assert sized_nominal["biases"][0].tail_a / 2 == pytest.approx(operating_point["id_in"], rel=0.01)
+
+
+def test_mirror_follows_the_drain_voltage(stage1, tables):
+    # a higher supply lifts the tail node, and the tail takes more than at a lower one
+    low, high = (preamp.bias(stage1, tables, "tt", 27.0, vdd) for vdd in (3.0, 3.6))
+    assert high.tail_v > low.tail_v
+    assert high.tail_a > low.tail_a
+    assert high.tail_a / low.tail_a < 1.05
 
 
 def test_bleed_error_moves_gain_both_ways(stage1, tables, pelgrom):
@@ -311,7 +321,9 @@ def test_current_is_sum_of_bias_currents(stage1, tables, pelgrom):
     options = preamp.Options(latch_ua=3.0, clock_hz=0.0)
     stages = [stage1, later_stage(70), later_stage(30)]
     figures = preamp.chain(stages, tables, pelgrom, "tt", 27.0, 3.3, options=options)
-    assert figures["current_ua"] == pytest.approx(5.0 + 5.0 + 3.0 + 24.0 + 10.0 + 10.0)
+    tails = [b.tail_a * 1e6 for b in figures["biases"]]
+    assert figures["current_ua"] == pytest.approx(5.0 + 5.0 + 3.0 + sum(tails))
+    assert tails == pytest.approx([24.0, 10.0, 10.0], rel=0.05)
 
 
 def test_switched_current_is_cvf(stage1, tables, pelgrom):
@@ -327,7 +339,7 @@ def test_switched_current_is_cvf(stage1, tables, pelgrom):
 
 
 @pytest.mark.xfail(strict=True, reason="the area model is fitted to stages with switched wells and equaliser and "
-                                       "reads 7,699 um2 for stage 1 as first drawn, which had neither and covered "
+                                       "reads 6,133 um2 for stage 1 as first drawn, which had neither and covered "
                                        "5,747 um2")
 def test_area_of_stage1(stage1):
     assert preamp.area_um2([stage1]) == pytest.approx(5747, rel=0.05)

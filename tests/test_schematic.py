@@ -54,9 +54,12 @@ def expected_devices(table):
                                            table["input"]["l_um"])
     for index in range(table["tail"]["fingers"]):
         devices[f"XMT{index}"] = (NFET, ("tail", "vbn", "vss", "vss"), table["tail"]["finger_w_um"], table["tail"]["l_um"])
-    for name, nets, group in (("XMDN", ("outn", "outn"), "diode"), ("XMDP", ("outp", "outp"), "diode"),
-                              ("XMBN", ("outn", "vbp"), "bleeder"), ("XMBP", ("outp", "vbp"), "bleeder")):
-        devices[name] = (PFET, nets + ("vdd", "vdd"), table[group]["w_um"], table[group]["l_um"])
+    for name, nets in (("XMDN", ("outn", "outn")), ("XMDP", ("outp", "outp"))):
+        devices[name] = (PFET, nets + ("vdd", "vdd"), table["diode"]["w_um"], table["diode"]["l_um"])
+    for index in range(table["bleeder"]["fingers"]):
+        for name, drain in (("XMBN", "outn"), ("XMBP", "outp")):
+            devices[f"{name}{index}"] = (PFET, (drain, "vbp", "vdd", "vdd"), table["bleeder"]["w_um"],
+                                         table["bleeder"]["l_um"])
     devices["XSA"] = (PFET, ("gp", "azb", "outn", "wa"), table["switch"]["w_um"], table["switch"]["l_um"])
     devices["XSB"] = (PFET, ("gn", "azb", "outp", "wb"), table["switch"]["w_um"], table["switch"]["l_um"])
     for name, nets in (("XWOA", ("wa", "wob", "outn", "wa")), ("XWOB", ("wb", "wob", "outp", "wb")),

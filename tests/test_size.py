@@ -69,7 +69,8 @@ def test_mismatch_block_keeps_comments_and_stops_at_next_table():
 def worst_at(targets, stage_db=(), **changes):
     values = {"gain_db": targets.gain_db, "settled": targets.settled, "vn_uvrms": targets.vn_uvrms,
               "offset_sigma_mv": targets.offset_3sigma_mv / 3, "current_ua": targets.current_ua,
-              "tail_headroom_v": targets.headroom_v, "history_error_mv": targets.stored_mv,
+              "tail_headroom_v": targets.headroom_v, "tail_error": targets.tail_error,
+              "history_error_mv": targets.stored_mv,
               "powerup_error_mv": targets.stored_mv, "switch_overdrive_v": targets.overdrive_v,
               "input_switch_overdrive_v": targets.overdrive_v, "equaliser_overdrive_v": targets.overdrive_v,
               "well_switch_overdrive_v": targets.overdrive_v, **changes}
@@ -94,7 +95,7 @@ def test_design_at_every_target_is_accepted(targets):
 
 
 STEPS = {"gain_db": -1e-3, "settled": -1e-4, "vn_uvrms": 1e-3, "offset_sigma_mv": 1e-5, "current_ua": 1e-3,
-         "tail_headroom_v": -1e-4, "history_error_mv": 1e-6, "powerup_error_mv": 1e-6, "switch_overdrive_v": -1e-4,
+         "tail_headroom_v": -1e-4, "tail_error": 1e-5, "history_error_mv": 1e-6, "powerup_error_mv": 1e-6, "switch_overdrive_v": -1e-4,
          "input_switch_overdrive_v": -1e-4, "equaliser_overdrive_v": -1e-4, "well_switch_overdrive_v": -1e-4}
 NAMES = {"offset_sigma_mv": "offset_3sigma_mv"}
 
@@ -118,7 +119,7 @@ def test_area_just_past_fails(targets):
 
 def figures(**changes):
     return {"gain_db": 60.0, "settled": 0.9, "vn_uvrms": 100.0, "offset_sigma_mv": 0.2, "current_ua": 60.0,
-            "tail_headroom_v": 0.2, "autozero_tau_s": 15e-9, "switch_overdrive_v": 0.4,
+            "tail_headroom_v": 0.2, "tail_error": 0.01, "autozero_tau_s": 15e-9, "switch_overdrive_v": 0.4,
             "input_switch_overdrive_v": 0.4, "equaliser_overdrive_v": 0.4, "well_switch_overdrive_v": 0.4,
             "history_error_mv": 1e-4, "powerup_error_mv": 1e-3,
             "keep": [0.1, 0.05, 0.05], "stage_db": [22.0, 19.0, 19.0], **changes}
@@ -130,6 +131,7 @@ def figures(**changes):
                                                    ("equaliser_overdrive_v", 0.33, 0.36, "least"),
                                                    ("well_switch_overdrive_v", 0.33, 0.36, "least"),
                                                    ("history_error_mv", 1e-4, 2e-4, "greatest"),
+                                                   ("tail_error", 0.01, 0.02, "greatest"),
                                                    ("powerup_error_mv", 1e-3, 2e-3, "greatest")])
 def test_worst_pick_both_orders(name, low, high, pick):
     first, second = ("sf", -40.0, 3.0, -0.05), ("ss", -40.0, 3.0, 0.05)
@@ -236,7 +238,8 @@ def test_command_line_reports_the_error(tmp_path, capsys):
 
 def test_current_below_the_fixed_parts_fails(tmp_path):
     limits = limits_with(tmp_path, "max = 100\n", "max = 20\n")
-    with pytest.raises(size.SizeError, match="current target 18 uA is below the 31 uA"):
+    # 5 uA ibias, 5 uA turn, 3 uA latch, and four tail units in stage 1 and two in each later stage
+    with pytest.raises(size.SizeError, match="current target 18 uA is below the 33 uA"):
         run(tmp_path, limits=limits)
     assert not (tmp_path / "out.toml").exists()
 
@@ -284,11 +287,6 @@ def test_single_device_takes_the_nearest_width_either_side(target, expected):
     assert size.round_single(target) == expected
 
 
-@pytest.mark.parametrize("target, expected", [(8.0, (4.0, 2)), (20.0, (5.0, 4)), (0.5, (1.0, 1))])
-def test_tail_rounds_to_finger_width_and_count(target, expected):
-    assert size.round_tail(target) == expected
-
-
 @pytest.mark.parametrize("capacitance, units, side", [(2000.0, (2, 1), 22.2), (300.0, (1, 1), 12.0),
                                                       (4000.0, (2, 2), 22.2), (9000.0, (3, 2), 27.2)])
 def test_cap_array_against_hand_calculation(capacitance, units, side):
@@ -310,16 +308,25 @@ def test_unreachable_gm_id_fails(tables):
         size.density(tables, "input", 40.0, 1.0)
 
 
-CHOICE = {"tail_current_ua": 24.0, "bleed_fraction": 0.8, "switch.w_um": 1.0, "coupling.c_ff": 2000.0,
-          "input.gm_id": 18.0, "input.l_um": 1.0, "diode.gm_id": 8.0, "diode.l_um": 2.0,
-          "bleeder.gm_id": 6.0, "bleeder.l_um": 4.0, "tail.gm_id": 8.0, "tail.l_um": 2.0}
+CHOICE = {"tail.fingers": 10, "bleed_fraction": 0.8, "switch.w_um": 1.0, "coupling.c_ff": 2000.0,
+          "input.gm_id": 18.0, "input.l_um": 1.0, "diode.gm_id": 8.0, "diode.l_um": 2.0}
+UNITS = {"bias.nmos.finger_w_um": 1.0, "bias.nmos.l_um": 2.0, "bias.pmos.finger_w_um": 2.0, "bias.pmos.l_um": 4.0,
+         "bias.pmos.diode_fingers": 3}
 
 
 def test_drawn_stage_holds_its_gm_id(tables, tmp_path):
-    table = size.drawn_stage(tables, CHOICE)
+    bias = size.bias_table(UNITS)
+    table = size.drawn_stage(tables, CHOICE, bias)
     path = tmp_path / "stage.toml"
-    path.write_text(size.stage_text("stage1", {**table, "load_ff": 70.0}))
+    path.write_text(size.bias_text(bias) + "\n" + size.stage_text("stage1", {**table, "load_ff": 70.0}))
     assert sizes.load(path, "stage1").values["input"] == table["input"]
+    assert sizes.load_bias(path) == bias
+
+    # 10 units of 2.5 uA; 0.8 of 12.5 uA is 6 units of 5/3 uA, rounded from 6.0
+    assert table["tail_current_ua"] == 25.0
+    assert table["tail"] == {"finger_w_um": 1.0, "l_um": 2.0, "fingers": 10}
+    assert table["bleeder"] == {"w_um": 2.0, "l_um": 4.0, "fingers": 6}
+    assert table["bleed_fraction"] == pytest.approx(0.8, abs=1e-6)
 
     # read back at the drawn width: the pair's current density gives gm/ID near the choice
     width = table["input"]["finger_w_um"]
@@ -339,10 +346,23 @@ def committed(tables):
     start = size.read_start(DESIGN)
     evaluator = size.Evaluator(tables, pelgrom, stretches, jobs=2)
     try:
-        loaded, results = evaluator.run(*start, size.ALL_CROSSINGS)
+        loaded, results = evaluator.run(*start[:2], size.ALL_CROSSINGS)
     finally:
         evaluator.close()
     return start, loaded, results
+
+
+def test_bleed_fraction_rounds_to_whole_units_either_side(tables):
+    # a 12.5 uA half tail over 5/3 uA units: 0.72 rounds to 5.4 units, 0.74 to 5.55
+    bias = size.bias_table(UNITS)
+    assert size.drawn_stage(tables, {**CHOICE, "bleed_fraction": 0.72}, bias)["bleeder"]["fingers"] == 5
+    assert size.drawn_stage(tables, {**CHOICE, "bleed_fraction": 0.74}, bias)["bleeder"]["fingers"] == 6
+
+
+def test_bleed_outside_the_range_after_rounding_is_unreachable(tables):
+    # 0.9 of 12.5 uA is 6.75 units, which rounds to 7 and bleeds 0.933
+    with pytest.raises(size.Unreachable, match="bleed 0.933"):
+        size.drawn_stage(tables, {**CHOICE, "bleed_fraction": 0.9}, size.bias_table(UNITS))
 
 
 def test_committed_design_comes_from_the_optimiser():
@@ -373,11 +393,11 @@ def best_trial(tables, targets):
     evaluator = size.Evaluator(tables, pelgrom, size.delays.load(DELAYS), jobs=1)
     start = size.read_start(FEASIBLE)
     params = size.start_trial(tables, *start)
-    choices, inputs = size.choices_of(params)
-    drawn = [size.drawn_stage(tables, choice) for choice in choices]
+    drawn, inputs, bias = size.drawn_design(tables, params)
+    assert bias == start[2]
     loaded, constraints, value = size.judge(evaluator, targets, drawn, inputs, SLOW)
     assert all(number <= 0 for number in constraints.values())
-    yield evaluator, size.Found(0, loaded, inputs, value, params)
+    yield evaluator, size.Found(0, loaded, inputs, bias, value, params)
     evaluator.close()
 
 
@@ -392,10 +412,19 @@ def test_refinement_never_worsens_and_repeats(best_trial, targets):
         assert first.inputs == found.inputs
 
 
+def test_refinement_from_an_infeasible_trial_takes_any_feasible_point(best_trial, targets):
+    # a trial made to look cheaper than any point keeps itself, unless it is taken as infeasible
+    evaluator, found = best_trial
+    cheap = size.replace(found, value=-1.0)
+    assert size.refine(evaluator, targets, cheap, SLOW, evaluations=3) is cheap
+    taken = size.refine(evaluator, targets, cheap, SLOW, evaluations=3, feasible=False)
+    assert taken is not cheap and taken.refined == 1
+
+
 def test_refinement_without_evaluations_or_parameters_keeps_the_trial(best_trial, targets):
     evaluator, found = best_trial
     assert size.refine(evaluator, targets, found, SLOW, evaluations=0) is found
-    start = size.Found(-1, found.tables, found.inputs, found.value)
+    start = size.Found(-1, found.tables, found.inputs, found.bias, found.value)
     assert size.refine(evaluator, targets, start, SLOW) is start
 
 

@@ -91,27 +91,30 @@ def test_sized_design_loads():
 
 
 @pytest.mark.parametrize("deck, name", [
-    ("benches/stage1_ac.sp", "stage1"), ("benches/stage1_overload.sp", "stage1"), ("doc/stage1_handcalc.sp", "stage1"),
-    ("doc/stage1_sampled_noise.sp", "stage1"), ("doc/stage1_autozero_step.sp", "stage1"),
-    ("benches/stage2_ac.sp", "stage2"), ("benches/stage3_ac.sp", "stage3"),
+    ("benches/stage1_ac.sp", "stage1"), ("benches/stage1_overload.sp", "stage1"), ("benches/stage1_keep.sp", "stage1"),
+    ("doc/stage1_handcalc.sp", "stage1"), ("doc/stage1_sampled_noise.sp", "stage1"),
+    ("doc/stage1_autozero_step.sp", "stage1"), ("benches/stage2_ac.sp", "stage2"), ("benches/stage3_ac.sp", "stage3"),
 ])
-def test_bench_bias_copies_stage_devices(deck, name):
-    stage = tomllib.loads(SIZED.read_text())[name]
+def test_bench_is_biased_by_the_bias_cell(deck, name):
+    data = tomllib.loads(SIZED.read_text())
+    stage = data[name]
     bench = Path(deck).read_text()
     assert re.findall(r"^Xdut .* (\S+)$", bench, re.M) == [f"azcomp_{name}"]
-    tail = re.findall(r"^XNB\d+ vbn vbn vss vss \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
-    assert len(tail) == stage["tail"]["fingers"]
-    assert all(float(w) == stage["tail"]["finger_w_um"] and float(l) == stage["tail"]["l_um"] for w, l in tail)
-    bleeder = re.search(r"^XPB vbp vbp vdd vdd \S+ W=([\d.]+) L=([\d.]+)", bench, re.M)
-    assert (float(bleeder[1]), float(bleeder[2])) == (stage["bleeder"]["w_um"], stage["bleeder"]["l_um"])
-    current = re.search(r"^Ibp vbp vss ([\d.]+)u", bench, re.M)
-    half_tail = stage["tail_current_ua"] / 2
-    assert float(current[1]) == pytest.approx(stage["bleed_fraction"] * half_tail)
-    assert float(re.search(r"^Ibn vdd vbn ([\d.]+)u", bench, re.M)[1]) == stage["tail_current_ua"]
+    assert re.findall(r"^Xdut \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ (vbn vbp) ", bench, re.M) == ["vbn vbp"]
+    assert re.findall(r"^Xbias (.*)$", bench, re.M) == ["vbn vbp vdd vss azcomp_bias"]
+    assert [float(value) for value in re.findall(r"^Ibias vdd vbn ([\d.]+)u$", bench, re.M)] == [data["bias"]["ibias_ua"]]
+    assert not re.findall(r"^X\S* .*sky130_fd_pr__[np]fet", bench, re.M), "a kit device outside the cells"
     loads = re.findall(r"^Cld[pn] out[pn] vss ([\d.]+)f", bench, re.M)
     assert [float(load) for load in loads] == [stage["load_ff"]] * 2
     fingers = stage["input"]["fingers_per_unit"] * stage["input"]["units_per_side"]
     assert all(int(count) == fingers for count in re.findall(r"^let \w+ = (\d+) \* @m\.xdut\.xma0", bench, re.M))
+    bleeders = re.findall(r"^let \w+ = (\d+) \* @m\.xdut\.xmbn0", bench, re.M)
+    assert all(int(count) == stage["bleeder"]["fingers"] for count in bleeders)
+    assert "@m.xdut.xmbn." not in bench
+    nominal = re.findall(r"^let tail_nominal_ua = ([\d.]+)$", bench, re.M)
+    assert all(float(value) == stage["tail_current_ua"] for value in nominal)
+    if deck.endswith("_ac.sp"):
+        assert len(nominal) == 1
 
 
 # MISMATCH PAIRS
@@ -187,3 +190,76 @@ def test_phase_switch_off_the_tables_or_too_short_fails(tmp_path, group):
         sizes.load(write(tmp_path, text.replace(head, head.replace(f"w_um = {width}", "w_um = 1.5"))))
     with pytest.raises(sizes.SizesError, match=rf"\[stage1.{group}\] l_um 0.45 is below"):
         sizes.load(write(tmp_path, text.replace(head, head.replace("l_um = 0.5", "l_um = 0.45"))))
+
+
+# BIAS UNITS
+UNITS = Path("tests/cases/preamp/bias_units.toml")
+
+
+def units_with(tmp_path, old, new):
+    text = UNITS.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "units.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_bias_units_load():
+    bias = sizes.load_bias(UNITS)
+    assert bias["nmos"]["diode_fingers"] == 2 and bias["pmos"]["diode_fingers"] == 4
+    assert sizes.unit_currents_ua(bias) == (2.5, 1.25, 5.0)
+    assert sizes.load_bias(DESIGN) is None
+
+
+def test_bias_netlist_repeats_the_units():
+    text = netlist.bias(UNITS)
+    assert text.splitlines()[1] == ".subckt azcomp_bias ibias vbp vdd vss"
+    assert len(re.findall(r"^XDN\d+ ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=1.0 ", text, re.M)) == 2
+    assert len(re.findall(r"^XTN\d+ vbp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=1.0 ", text, re.M)) == 2
+    assert len(re.findall(r"^XDP\d+ vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1.0 L=0.8 ", text, re.M)) == 4
+    assert "m=" not in text.lower()
+
+
+def test_file_without_bias_has_no_bias_netlist():
+    with pytest.raises(sizes.SizesError, match=r"no \[bias\] table"):
+        netlist.bias(DESIGN)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("diode_fingers = 4\n", "", r"\[bias.pmos\] diode_fingers must be a positive integer"),
+    ("diode_fingers = 4\n", "diode_fingers = 4.0\n", r"\[bias.pmos\] diode_fingers must be a positive integer"),
+    ("turn_fingers = 2\n", "turn_fingers = 2\nratio = 1\n", r"\[bias.nmos\] has unknown keys ratio"),
+    ("ibias_ua = 5.0\n", "ibias_ua = \"5u\"\n", r"\[bias\] ibias_ua must be a positive number"),
+    ("[bias.nmos]                     # unit of the ibias diode, the turn and every tail\nfinger_w_um = 1.0\n",
+     "[bias.nmos]\nfinger_w_um = 1.5\n", r"not one of the device tables' widths"),
+])
+def test_garbled_bias_table_fails(tmp_path, old, new, message):
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.load_bias(units_with(tmp_path, old, new))
+
+
+def test_tail_of_another_length_fails(tmp_path):
+    path = units_with(tmp_path, "[stage2.tail]\nfinger_w_um = 1.0\nl_um = 1.0", "[stage2.tail]\nfinger_w_um = 1.0\nl_um = 2.0")
+    with pytest.raises(sizes.SizesError, match=r"\[stage2.tail\] 1/2 um is not the \[bias.nmos\] unit 1/1 um"):
+        sizes.load_bias(path)
+
+
+def test_tail_current_just_off_its_units_fails(tmp_path):
+    # 11 units of 2.5 uA are 27.5 uA; the check holds to a millionth
+    assert sizes.load_bias(units_with(tmp_path, "tail_current_ua = 27.5", "tail_current_ua = 27.50002"))
+    with pytest.raises(sizes.SizesError, match=r"\[stage1\] tail_current_ua 27.5001 is not its 11 tail fingers"):
+        sizes.load_bias(units_with(tmp_path, "tail_current_ua = 27.5", "tail_current_ua = 27.5001"))
+
+
+def test_bleed_fraction_just_off_its_units_fails(tmp_path):
+    # 9 bleeder units of 1.25 uA over 13.75 uA bleed 0.8181818
+    assert sizes.load_bias(units_with(tmp_path, "bleed_fraction = 0.818182\n", "bleed_fraction = 0.8181825\n"))
+    with pytest.raises(sizes.SizesError, match=r"\[stage1\] bleed_fraction 0.818183 is not its 9 bleeder fingers"):
+        sizes.load_bias(units_with(tmp_path, "bleed_fraction = 0.818182\n", "bleed_fraction = 0.818183\n"))
+
+
+def test_bleeder_fingers_must_be_whole(tmp_path):
+    path = units_with(tmp_path, "[stage1.bleeder]\nw_um = 1.0\nl_um = 0.8\nfingers = 9",
+                      "[stage1.bleeder]\nw_um = 1.0\nl_um = 0.8\nfingers = 9.0")
+    with pytest.raises(sizes.SizesError, match=r"\[stage1.bleeder\] fingers must be a whole number"):
+        sizes.load(path, "stage1")

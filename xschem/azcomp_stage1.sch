@@ -29,11 +29,11 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA0
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -44,11 +44,11 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMA0g lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMA0s lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMA0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MA1
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=lMA1g lab=gp}
 C {devices/lab_pin.sym} 180 30 0 1 {name=lMA1s lab=tail}
 C {devices/lab_pin.sym} 180 0 0 1 {name=lMA1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=MA2
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -74,11 +74,11 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=lMA2g lab=gp}
 C {devices/lab_pin.sym} 340 30 0 1 {name=lMA2s lab=tail}
 C {devices/lab_pin.sym} 340 0 0 1 {name=lMA2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MA3
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -88,12 +88,42 @@ C {devices/lab_pin.sym} 500 -30 0 1 {name=lMA3d lab=outn}
 C {devices/lab_pin.sym} 460 0 0 0 {name=lMA3g lab=gp}
 C {devices/lab_pin.sym} 500 30 0 1 {name=lMA3s lab=tail}
 C {devices/lab_pin.sym} 500 0 0 1 {name=lMA3b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MB0
-W=4.0
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=MA4
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -30 0 1 {name=lMA4d lab=outn}
+C {devices/lab_pin.sym} 620 0 0 0 {name=lMA4g lab=gp}
+C {devices/lab_pin.sym} 660 30 0 1 {name=lMA4s lab=tail}
+C {devices/lab_pin.sym} 660 0 0 1 {name=lMA4b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MA5
+W=5.0
+L=1.0
+nf=1
+mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=lMA5d lab=outn}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lMA5g lab=gp}
+C {devices/lab_pin.sym} 820 30 0 1 {name=lMA5s lab=tail}
+C {devices/lab_pin.sym} 820 0 0 1 {name=lMA5b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MB0
+W=5.0
+L=1.0
+nf=1
+mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -104,11 +134,11 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=lMB0g lab=gn}
 C {devices/lab_pin.sym} 20 190 0 1 {name=lMB0s lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=lMB0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 160 0 0 {name=MB1
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -119,11 +149,11 @@ C {devices/lab_pin.sym} 140 160 0 0 {name=lMB1g lab=gn}
 C {devices/lab_pin.sym} 180 190 0 1 {name=lMB1s lab=tail}
 C {devices/lab_pin.sym} 180 160 0 1 {name=lMB1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 160 0 0 {name=MB2
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -134,11 +164,11 @@ C {devices/lab_pin.sym} 300 160 0 0 {name=lMB2g lab=gn}
 C {devices/lab_pin.sym} 340 190 0 1 {name=lMB2s lab=tail}
 C {devices/lab_pin.sym} 340 160 0 1 {name=lMB2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 160 0 0 {name=MB3
-W=4.0
+W=5.0
 L=1.0
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -148,13 +178,43 @@ C {devices/lab_pin.sym} 500 130 0 1 {name=lMB3d lab=outp}
 C {devices/lab_pin.sym} 460 160 0 0 {name=lMB3g lab=gn}
 C {devices/lab_pin.sym} 500 190 0 1 {name=lMB3s lab=tail}
 C {devices/lab_pin.sym} 500 160 0 1 {name=lMB3b lab=vss}
-
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 160 0 0 {name=MB4
 W=5.0
-L=2.0
+L=1.0
 nf=1
 mult=1
 ad=1.45 as=1.45 pd=10.58 ps=10.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 130 0 1 {name=lMB4d lab=outp}
+C {devices/lab_pin.sym} 620 160 0 0 {name=lMB4g lab=gn}
+C {devices/lab_pin.sym} 660 190 0 1 {name=lMB4s lab=tail}
+C {devices/lab_pin.sym} 660 160 0 1 {name=lMB4b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 160 0 0 {name=MB5
+W=5.0
+L=1.0
+nf=1
+mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 130 0 1 {name=lMB5d lab=outp}
+C {devices/lab_pin.sym} 780 160 0 0 {name=lMB5g lab=gn}
+C {devices/lab_pin.sym} 820 190 0 1 {name=lMB5s lab=tail}
+C {devices/lab_pin.sym} 820 160 0 1 {name=lMB5b lab=vss}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -165,11 +225,11 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=lMT0g lab=vbn}
 C {devices/lab_pin.sym} 20 430 0 1 {name=lMT0s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lMT0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 400 0 0 {name=MT1
-W=5.0
-L=2.0
+W=1.0
+L=4.0
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -179,10 +239,145 @@ C {devices/lab_pin.sym} 180 370 0 1 {name=lMT1d lab=tail}
 C {devices/lab_pin.sym} 140 400 0 0 {name=lMT1g lab=vbn}
 C {devices/lab_pin.sym} 180 430 0 1 {name=lMT1s lab=vss}
 C {devices/lab_pin.sym} 180 400 0 1 {name=lMT1b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 400 0 0 {name=MT2
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 370 0 1 {name=lMT2d lab=tail}
+C {devices/lab_pin.sym} 300 400 0 0 {name=lMT2g lab=vbn}
+C {devices/lab_pin.sym} 340 430 0 1 {name=lMT2s lab=vss}
+C {devices/lab_pin.sym} 340 400 0 1 {name=lMT2b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 400 0 0 {name=MT3
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 370 0 1 {name=lMT3d lab=tail}
+C {devices/lab_pin.sym} 460 400 0 0 {name=lMT3g lab=vbn}
+C {devices/lab_pin.sym} 500 430 0 1 {name=lMT3s lab=vss}
+C {devices/lab_pin.sym} 500 400 0 1 {name=lMT3b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 400 0 0 {name=MT4
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 370 0 1 {name=lMT4d lab=tail}
+C {devices/lab_pin.sym} 620 400 0 0 {name=lMT4g lab=vbn}
+C {devices/lab_pin.sym} 660 430 0 1 {name=lMT4s lab=vss}
+C {devices/lab_pin.sym} 660 400 0 1 {name=lMT4b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MT5
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 370 0 1 {name=lMT5d lab=tail}
+C {devices/lab_pin.sym} 780 400 0 0 {name=lMT5g lab=vbn}
+C {devices/lab_pin.sym} 820 430 0 1 {name=lMT5s lab=vss}
+C {devices/lab_pin.sym} 820 400 0 1 {name=lMT5b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 400 0 0 {name=MT6
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 370 0 1 {name=lMT6d lab=tail}
+C {devices/lab_pin.sym} 940 400 0 0 {name=lMT6g lab=vbn}
+C {devices/lab_pin.sym} 980 430 0 1 {name=lMT6s lab=vss}
+C {devices/lab_pin.sym} 980 400 0 1 {name=lMT6b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 400 0 0 {name=MT7
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 370 0 1 {name=lMT7d lab=tail}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=lMT7g lab=vbn}
+C {devices/lab_pin.sym} 1140 430 0 1 {name=lMT7s lab=vss}
+C {devices/lab_pin.sym} 1140 400 0 1 {name=lMT7b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 400 0 0 {name=MT8
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 370 0 1 {name=lMT8d lab=tail}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=lMT8g lab=vbn}
+C {devices/lab_pin.sym} 1300 430 0 1 {name=lMT8s lab=vss}
+C {devices/lab_pin.sym} 1300 400 0 1 {name=lMT8b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 400 0 0 {name=MT9
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 370 0 1 {name=lMT9d lab=tail}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=lMT9g lab=vbn}
+C {devices/lab_pin.sym} 1460 430 0 1 {name=lMT9s lab=vss}
+C {devices/lab_pin.sym} 1460 400 0 1 {name=lMT9b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=MT10
+W=1.0
+L=4.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=lMT10d lab=tail}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=lMT10g lab=vbn}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=lMT10s lab=vss}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=lMT10b lab=vss}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 640 0 0 {name=MDN
 W=1.0
-L=1.0
+L=0.8
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -197,7 +392,7 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=lMDNs lab=vdd}
 C {devices/lab_pin.sym} 20 640 0 1 {name=lMDNb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 640 0 0 {name=MDP
 W=1.0
-L=1.0
+L=0.8
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -210,36 +405,276 @@ C {devices/lab_pin.sym} 180 670 0 1 {name=lMDPd lab=outp}
 C {devices/lab_pin.sym} 140 640 0 0 {name=lMDPg lab=outp}
 C {devices/lab_pin.sym} 180 610 0 1 {name=lMDPs lab=vdd}
 C {devices/lab_pin.sym} 180 640 0 1 {name=lMDPb lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 640 0 0 {name=MBN
-W=3.0
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 640 0 0 {name=MBN0
+W=1.0
 L=0.8
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 670 0 1 {name=lMBNd lab=outn}
-C {devices/lab_pin.sym} 300 640 0 0 {name=lMBNg lab=vbp}
-C {devices/lab_pin.sym} 340 610 0 1 {name=lMBNs lab=vdd}
-C {devices/lab_pin.sym} 340 640 0 1 {name=lMBNb lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 640 0 0 {name=MBP
-W=3.0
+C {devices/lab_pin.sym} 340 670 0 1 {name=lMBN0d lab=outn}
+C {devices/lab_pin.sym} 300 640 0 0 {name=lMBN0g lab=vbp}
+C {devices/lab_pin.sym} 340 610 0 1 {name=lMBN0s lab=vdd}
+C {devices/lab_pin.sym} 340 640 0 1 {name=lMBN0b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 640 0 0 {name=MBN1
+W=1.0
 L=0.8
 nf=1
 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 670 0 1 {name=lMBPd lab=outp}
-C {devices/lab_pin.sym} 460 640 0 0 {name=lMBPg lab=vbp}
-C {devices/lab_pin.sym} 500 610 0 1 {name=lMBPs lab=vdd}
-C {devices/lab_pin.sym} 500 640 0 1 {name=lMBPb lab=vdd}
+C {devices/lab_pin.sym} 500 670 0 1 {name=lMBN1d lab=outn}
+C {devices/lab_pin.sym} 460 640 0 0 {name=lMBN1g lab=vbp}
+C {devices/lab_pin.sym} 500 610 0 1 {name=lMBN1s lab=vdd}
+C {devices/lab_pin.sym} 500 640 0 1 {name=lMBN1b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 640 0 0 {name=MBN2
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 670 0 1 {name=lMBN2d lab=outn}
+C {devices/lab_pin.sym} 620 640 0 0 {name=lMBN2g lab=vbp}
+C {devices/lab_pin.sym} 660 610 0 1 {name=lMBN2s lab=vdd}
+C {devices/lab_pin.sym} 660 640 0 1 {name=lMBN2b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 640 0 0 {name=MBN3
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 670 0 1 {name=lMBN3d lab=outn}
+C {devices/lab_pin.sym} 780 640 0 0 {name=lMBN3g lab=vbp}
+C {devices/lab_pin.sym} 820 610 0 1 {name=lMBN3s lab=vdd}
+C {devices/lab_pin.sym} 820 640 0 1 {name=lMBN3b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 640 0 0 {name=MBN4
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 670 0 1 {name=lMBN4d lab=outn}
+C {devices/lab_pin.sym} 940 640 0 0 {name=lMBN4g lab=vbp}
+C {devices/lab_pin.sym} 980 610 0 1 {name=lMBN4s lab=vdd}
+C {devices/lab_pin.sym} 980 640 0 1 {name=lMBN4b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 640 0 0 {name=MBN5
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 670 0 1 {name=lMBN5d lab=outn}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=lMBN5g lab=vbp}
+C {devices/lab_pin.sym} 1140 610 0 1 {name=lMBN5s lab=vdd}
+C {devices/lab_pin.sym} 1140 640 0 1 {name=lMBN5b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 640 0 0 {name=MBN6
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 670 0 1 {name=lMBN6d lab=outn}
+C {devices/lab_pin.sym} 1260 640 0 0 {name=lMBN6g lab=vbp}
+C {devices/lab_pin.sym} 1300 610 0 1 {name=lMBN6s lab=vdd}
+C {devices/lab_pin.sym} 1300 640 0 1 {name=lMBN6b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 640 0 0 {name=MBN7
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 670 0 1 {name=lMBN7d lab=outn}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=lMBN7g lab=vbp}
+C {devices/lab_pin.sym} 1460 610 0 1 {name=lMBN7s lab=vdd}
+C {devices/lab_pin.sym} 1460 640 0 1 {name=lMBN7b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 640 0 0 {name=MBN8
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 670 0 1 {name=lMBN8d lab=outn}
+C {devices/lab_pin.sym} 1580 640 0 0 {name=lMBN8g lab=vbp}
+C {devices/lab_pin.sym} 1620 610 0 1 {name=lMBN8s lab=vdd}
+C {devices/lab_pin.sym} 1620 640 0 1 {name=lMBN8b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 640 0 0 {name=MBP0
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 670 0 1 {name=lMBP0d lab=outp}
+C {devices/lab_pin.sym} 1740 640 0 0 {name=lMBP0g lab=vbp}
+C {devices/lab_pin.sym} 1780 610 0 1 {name=lMBP0s lab=vdd}
+C {devices/lab_pin.sym} 1780 640 0 1 {name=lMBP0b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 640 0 0 {name=MBP1
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 670 0 1 {name=lMBP1d lab=outp}
+C {devices/lab_pin.sym} 1900 640 0 0 {name=lMBP1g lab=vbp}
+C {devices/lab_pin.sym} 1940 610 0 1 {name=lMBP1s lab=vdd}
+C {devices/lab_pin.sym} 1940 640 0 1 {name=lMBP1b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 640 0 0 {name=MBP2
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 670 0 1 {name=lMBP2d lab=outp}
+C {devices/lab_pin.sym} 2060 640 0 0 {name=lMBP2g lab=vbp}
+C {devices/lab_pin.sym} 2100 610 0 1 {name=lMBP2s lab=vdd}
+C {devices/lab_pin.sym} 2100 640 0 1 {name=lMBP2b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 640 0 0 {name=MBP3
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 670 0 1 {name=lMBP3d lab=outp}
+C {devices/lab_pin.sym} 2220 640 0 0 {name=lMBP3g lab=vbp}
+C {devices/lab_pin.sym} 2260 610 0 1 {name=lMBP3s lab=vdd}
+C {devices/lab_pin.sym} 2260 640 0 1 {name=lMBP3b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 640 0 0 {name=MBP4
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 670 0 1 {name=lMBP4d lab=outp}
+C {devices/lab_pin.sym} 2380 640 0 0 {name=lMBP4g lab=vbp}
+C {devices/lab_pin.sym} 2420 610 0 1 {name=lMBP4s lab=vdd}
+C {devices/lab_pin.sym} 2420 640 0 1 {name=lMBP4b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 640 0 0 {name=MBP5
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 670 0 1 {name=lMBP5d lab=outp}
+C {devices/lab_pin.sym} 2540 640 0 0 {name=lMBP5g lab=vbp}
+C {devices/lab_pin.sym} 2580 610 0 1 {name=lMBP5s lab=vdd}
+C {devices/lab_pin.sym} 2580 640 0 1 {name=lMBP5b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2720 640 0 0 {name=MBP6
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2740 670 0 1 {name=lMBP6d lab=outp}
+C {devices/lab_pin.sym} 2700 640 0 0 {name=lMBP6g lab=vbp}
+C {devices/lab_pin.sym} 2740 610 0 1 {name=lMBP6s lab=vdd}
+C {devices/lab_pin.sym} 2740 640 0 1 {name=lMBP6b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2880 640 0 0 {name=MBP7
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2900 670 0 1 {name=lMBP7d lab=outp}
+C {devices/lab_pin.sym} 2860 640 0 0 {name=lMBP7g lab=vbp}
+C {devices/lab_pin.sym} 2900 610 0 1 {name=lMBP7s lab=vdd}
+C {devices/lab_pin.sym} 2900 640 0 1 {name=lMBP7b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3040 640 0 0 {name=MBP8
+W=1.0
+L=0.8
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 670 0 1 {name=lMBP8d lab=outp}
+C {devices/lab_pin.sym} 3020 640 0 0 {name=lMBP8g lab=vbp}
+C {devices/lab_pin.sym} 3060 610 0 1 {name=lMBP8s lab=vdd}
+C {devices/lab_pin.sym} 3060 640 0 1 {name=lMBP8b lab=vdd}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=SA
 W=5.0
@@ -350,38 +785,20 @@ C {devices/lab_pin.sym} 20 1330 0 1 {name=lEQs lab=outn}
 C {devices/lab_pin.sym} 20 1360 0 1 {name=lEQb lab=wa}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C1P0
-W=26.0
-L=26.0
+W=30.0
+L=30.0
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1570 0 1 {name=lC1P0t lab=gp}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=lC1P0b lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1600 0 0 {name=C1P1
-W=26.0
-L=26.0
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 160 1570 0 1 {name=lC1P1t lab=gp}
-C {devices/lab_pin.sym} 160 1630 0 1 {name=lC1P1b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=C1N0
-W=26.0
-L=26.0
+W=30.0
+L=30.0
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1730 0 1 {name=lC1N0t lab=gn}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=lC1N0b lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1760 0 0 {name=C1N1
-W=26.0
-L=26.0
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 160 1730 0 1 {name=lC1N1t lab=gn}
-C {devices/lab_pin.sym} 160 1790 0 1 {name=lC1N1b lab=inn}

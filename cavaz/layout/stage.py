@@ -37,7 +37,8 @@ def device_set(stage):
                                   "guard": 1, **common, "topc": 1, "botc": 0}),
         "diode": Device("pfet", {"w": stage["diode"]["w_um"], "l": stage["diode"]["l_um"], "nf": 1,
                                  "guard": 1, **common, "topc": 0, "botc": 1}),
-        "bleeder": Device("pfet", {"w": stage["bleeder"]["w_um"], "l": stage["bleeder"]["l_um"], "nf": 1,
+        "bleeder": Device("pfet", {"w": stage["bleeder"]["w_um"], "l": stage["bleeder"]["l_um"],
+                                   "nf": stage["bleeder"]["fingers"],
                                    "guard": 1, **common, "topc": 0, "botc": 1}),
         "well_switch": Device("pfet", {"w": stage["well_switch"]["w_um"], "l": stage["well_switch"]["l_um"],
                                        "nf": 1, "guard": 1, **common, "topc": 1, "botc": 0}),
@@ -383,20 +384,25 @@ class Stage1Layout:
             y0 = well_top - well.y2
             cursor = x0 + well.x1 if sense < 0 else x0 + well.x2
             self.place(kind, x0, y0)
-            source, drain = [col.moved(x0, y0) for col in device.columns]
-            pad = device.gate_pads[0].moved(x0, y0)
-            self._tie(source, device.ring_strips[0].moved(x0, y0))
-            self._lift(source.cx, source.y2 - 0.3, self.rail_y["vdd"])
-            self.rail_xs["vdd"].append(source.cx)
+            columns = [col.moved(x0, y0) for col in device.columns]
+            pads = [pad.moved(x0, y0) for pad in device.gate_pads]
+            self._tie(columns[0], device.ring_strips[0].moved(x0, y0))
+            for source in columns[0::2]:
+                self._lift(source.cx, source.y2 - 0.3, self.rail_y["vdd"])
+                self.rail_xs["vdd"].append(source.cx)
             # The drain's via stack sits above its column, so that the two stacks of a short
             # device stay a metal 3 space apart.
-            tcl.rect("metal1", drain.x1, drain.y2 - 0.1, drain.x2, drain.y2 + 0.5)
-            self._lift(drain.cx, drain.y2 + 0.4, self.y_out_rail)
-            nets["out"].append(drain.cx)
+            for drain in columns[1::2]:
+                tcl.rect("metal1", drain.x1, drain.y2 - 0.1, drain.x2, drain.y2 + 0.5)
+                self._lift(drain.cx, drain.y2 + 0.4, self.y_out_rail)
+                nets["out"].append(drain.cx)
             if kind == "diode":
+                pad, drain = pads[0], columns[1]
                 tcl.rect("metal1", pad.x2 - 0.3, pad.y1, drain.x2, drain.y1 + 0.2)
             else:
-                # gate out under the ring to the outer side
+                # gates joined, then out under the ring to the outer side
+                tcl.rect("metal1", pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2)
+                pad = pads[0] if sense < 0 else pads[-1]
                 y = pad.y1 - 0.4
                 x = cursor + sense * 0.6
                 tcl.wire("metal1", pad.cx, pad.cy, pad.cx, y, 0.3)

@@ -61,8 +61,12 @@ C {devices/{{ direction }}.sym} -400 {{ loop.index0 * 40 }} 0 0 {name=p{{ loop.i
 {% endfor %}
 {{ mos("pfet", "MDN", "outn", "outn", "vdd", "vdd", s.diode.w_um, s.diode.l_um, 0, 640) -}}
 {{ mos("pfet", "MDP", "outp", "outp", "vdd", "vdd", s.diode.w_um, s.diode.l_um, 160, 640) -}}
-{{ mos("pfet", "MBN", "outn", "vbp", "vdd", "vdd", s.bleeder.w_um, s.bleeder.l_um, 320, 640) -}}
-{{ mos("pfet", "MBP", "outp", "vbp", "vdd", "vdd", s.bleeder.w_um, s.bleeder.l_um, 480, 640) }}
+{% for index in range(s.bleeder.fingers) -%}
+{{ mos("pfet", "MBN" ~ index, "outn", "vbp", "vdd", "vdd", s.bleeder.w_um, s.bleeder.l_um, 320 + index * 160, 640) -}}
+{% endfor -%}
+{% for index in range(s.bleeder.fingers) -%}
+{{ mos("pfet", "MBP" ~ index, "outp", "vbp", "vdd", "vdd", s.bleeder.w_um, s.bleeder.l_um, 320 + (s.bleeder.fingers + index) * 160, 640) -}}
+{% endfor %}
 {{ mos("pfet", "SA", "gp", "azb", "outn", "wa", s.switch.w_um, s.switch.l_um, 0, 880) -}}
 {{ mos("pfet", "SB", "gn", "azb", "outp", "wb", s.switch.w_um, s.switch.l_um, 160, 880) }}
 {{ mos("pfet", "WOA", "wa", "wob", "outn", "wa", s.well_switch.w_um, s.well_switch.l_um, 0, 1120) -}}

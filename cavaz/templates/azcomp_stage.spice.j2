@@ -16,8 +16,12 @@ XMT{{ index }} tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 W={{ s.tail.finger_
 * LOADS
 XMDN outn outn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }} {{ junctions(s.diode.w_um) }}
 XMDP outp outp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.diode.w_um }} L={{ s.diode.l_um }} {{ junctions(s.diode.w_um) }}
-XMBN outn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
-XMBP outp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
+{% for index in range(s.bleeder.fingers) -%}
+XMBN{{ index }} outn vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
+{% endfor -%}
+{% for index in range(s.bleeder.fingers) -%}
+XMBP{{ index }} outp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={{ s.bleeder.w_um }} L={{ s.bleeder.l_um }} {{ junctions(s.bleeder.w_um) }}
+{% endfor -%}
 
 * AUTO-ZERO SWITCHES, each in a switched n-well (wa, wb)
 XSA gp azb outn wa sky130_fd_pr__pfet_g5v0d10v5 W={{ s.switch.w_um }} L={{ s.switch.l_um }} {{ junctions(s.switch.w_um) }}

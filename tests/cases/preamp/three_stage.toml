@@ -19,6 +19,7 @@ l_um = 2.0
 [stage1.bleeder]
 w_um = 4.0
 l_um = 4.0
+fingers = 1
 
 [stage1.tail]
 finger_w_um = 4.0
@@ -61,6 +62,7 @@ l_um = 2.0
 [stage2.bleeder]
 w_um = 2.0
 l_um = 1.0
+fingers = 1
 
 [stage2.tail]
 finger_w_um = 2.0
@@ -103,6 +105,7 @@ l_um = 2.0
 [stage3.bleeder]
 w_um = 4.0
 l_um = 4.0
+fingers = 1
 
 [stage3.tail]
 finger_w_um = 2.0

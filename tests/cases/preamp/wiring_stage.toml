@@ -20,6 +20,7 @@ l_um = 2.0
 [stage1.bleeder]
 w_um = 1.0
 l_um = 4.0
+fingers = 1
 
 [stage1.tail]
 finger_w_um = 2.0

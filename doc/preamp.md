@@ -19,8 +19,15 @@ crossing:
 - The input device's gate sits on its drain in auto-zero, so its VGS equals its VDS. The tail node
   is solved for the half-tail current with VSB equal to the tail node, and the tail device's
   headroom comes from its own VGS and vdsat there.
-- The bleeder current is `k_b (1 + e)` of the half tail, with the bleed error `e` an argument.
-  `worst_figures` takes it at both signs.
+- Tail and bleeder are mirrors. Each finger copies a diode of its own geometry that carries the
+  unit current (the ibias diode and the bleeder diode of `azcomp_bias`), so it takes that diode's
+  gate voltage at its own drain voltage: the tail node for the tail, the diode load's VSG for the
+  bleeder. The turn into the bleeder diode is an NMOS unit with its drain at `vdd` less that diode's
+  VSG. Four fixed-point passes find the mirrored currents, and the supply current sums the tails
+  as mirrored. At tt, 27 C, 3.3 V the sized stage 1 takes 27.37 uA against its 27.5 uA of units,
+  within 1% of the schematic's operating point.
+- The bleeder current is then multiplied by `1 + e`, with the bleed error `e` an argument that
+  stands for random mismatch between the two mirrors. `worst_figures` takes it at both signs.
 
 From that point we compute the stage gain `gm_in / (gm_diode + gds_in + gds_diode + gds_bleeder)`,
 the coupling factor `C / (C + Cgg - Cgd + Cgd (1 + A))` with the tables' overlap-inclusive
@@ -226,8 +233,8 @@ later stages, all referred to the input.
 - Junction capacitance at the output and the coupled gate, and wiring at the output. The gate
   wiring is carried as described above.
 - Widths between the tables' widths, which the model refuses rather than interpolates.
-- Mirror errors other than the common bleed error, including the tail's VDS against its
-  reference.
+- Mismatch of the mirrors other than the common bleed error, and the resistance of the bias
+  lines between the cells.
 - Slewing and the latch. Settling is the linear step response of the input gate pole and the
   three output poles.
 - The noise grid of the tables is coarse (VDS 0.6, 1.5 and 3.3 V, VSB up to 1 V). Where a cell
@@ -241,10 +248,12 @@ later stages, all referred to the input.
 - Capture of each release by the next stage (about 5% and 2% at 2 ns) is reported and not
   credited.
 - The latch and phase generator are arguments (`latch_ua`, `logic_ff`). Area is the MIM arrays at
-  the kit's pitch, 25.9 times the gate area and 1,593 um2 a stage, fitted to the stage 1 and
-  stage 2 cells with switched wells and equaliser. The earlier one-point fit (24 times the gate
-  area, from stage 1 as first drawn) read the sized stage 1 23% low and stage 2 52% low, because a
-  stage carries rails, rings and a row of PMOS whatever its size.
+  the kit's pitch, 14.7 times the gate area and 1,540 um2 a stage, fitted to the stage 1 and
+  stage 2 cells drawn with bias-unit tails and bleeders (4,596.5 and 2,579.5 um2). The fit before
+  it (25.9 times the gate area and 1,593 um2, on cells with one tail and one bleeder device) read
+  those cells 20% and 17% high, because a unit finger adds far less than its own ring. The first
+  one-point fit (24 times the gate area, from stage 1 as first drawn) read the sized stage 1 23% low
+  and stage 2 52% low, because a stage carries rails, rings and a row of PMOS whatever its size.
 - The auto-zero loops are linear. Switch injection, the well steps, slewing and the charge lost
   through a forward-biased junction are left to the overload benches.
 - The common-mode noise on each coupled gate, and the input gate's noise sampled in auto-zero,

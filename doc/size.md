@@ -6,28 +6,36 @@ model of `cavaz/preamp.py`, and writes `design/azcomp.toml`. The build never rer
 
 ## Search variables
 
-Each device is drawn in gm/ID terms. A trial picks, for each stage, the tail current, `k_b`, the
-coupling capacitance, the auto-zero switch width, and a gm/ID and an L for the input pair, the diode,
-the bleeder and the tail. The width of each device follows from the table's current density at
-that gm/ID and L, read at tt, 27 C, at a fixed bias:
+Each device is drawn in gm/ID terms or from the bias units. A trial picks, for each stage, the
+number of tail units, `k_b`, the coupling capacitance, the auto-zero switch width, and a gm/ID and
+an L for the input pair and the diode. The width of each of these two follows from the table's
+current density at that gm/ID and L, read at tt, 27 C, at a fixed bias:
 
 | device | table width | VDS | VSB | gm/ID range | lengths |
 |---|---|---|---|---|---|
 | input pair | 5 um | 1.0 V | 0.75 V | 8 to 24 | 0.5, 0.6, 0.8, 1, 2 um |
 | diode | 2 um | 1.0 V | 0 | 3 to 14 | 0.5, 0.8, 1, 2, 4, 8 um |
-| bleeder | 2 um | 1.0 V | 0 | 3 to 12 | the same |
-| tail | 5 um | 0.6 V | 0 | 3 to 14 | the same |
 
 The width is then rounded onto what the generator draws and the tables hold. The pair takes finger
 widths of 1 to 5 um, 1 to 4 fingers a unit and 2 or 4 units a side (the fewest fingers on a tie),
-the tail 1 to 4 fingers, and the diode and bleeder one device of 1 to 5 um. A target beyond 5 um is
-drawn at 5 um, so such a device runs at a lower gm/ID than chosen. The capacitance becomes the
-fewest MIM units of at most 30 um a side (1 x 1 up to 4 x 4) on a 0.2 um grid. The rounded design
-is what the model evaluates. A gm/ID that the table cannot reach at that L makes the trial
-infeasible.
+and the diode one device of 1 to 5 um. A target beyond 5 um is drawn at 5 um, so such a device runs
+at a lower gm/ID than chosen. The capacitance becomes the fewest MIM units of at most 30 um a side
+(1 x 1 up to 4 x 4) on a 0.2 um grid. The rounded design is what the model evaluates. A gm/ID that
+the table cannot reach at that L makes the trial infeasible.
+
+Tails and bleeders are mirrors of `azcomp_bias`, so they are drawn from its units. The ibias diode
+and the turn into the bleeder diode are two NMOS units each, so an NMOS unit carries 2.5 uA and
+the bleeder diode takes 5 uA. A trial picks the NMOS unit (1 or 2 um wide, L of 1, 2 or 4 um), the
+PMOS unit (1 or 2 um, L of 0.8, 1, 2 or 4 um) and the number of PMOS units in the bleeder diode (2,
+3 or 4, so a PMOS unit carries 2.5, 1.67 or 1.25 uA). A stage's tail is 4 to 24 NMOS units (stage
+1) or 2 to 12 (stages 2 and 3), and its bleeder the whole number of PMOS units nearest to `k_b` of
+the half tail. The `k_b` written is the one those units give, and it must lie within 0.5 to 0.9.
+Searching `k_b` and rounding it keeps the space smooth, where a count of bleeder units would leave
+most values outside that range. `cavaz.sizes.load_bias` refuses a sizes file whose tail or bleeder
+is not the unit, or whose tail current or `k_b` is not its unit count.
 
 Stages 2 and 3 share one set of variables and differ only in their load, which halves the search
-to 25 variables. The input gates take 1 to 8 NMOS and 1 to 8 PMOS fingers of 5/0.5 um.
+to 23 variables. The input gates take 1 to 8 NMOS and 1 to 8 PMOS fingers of 5/0.5 um.
 
 The earlier search over the raw sizes (51 variables, on the model before the input gates and the
 loop network were in it) found no feasible design in 400 trials from a hand-set start, with gain
