@@ -218,7 +218,8 @@ class Stage1Layout:
                 tcl.rect("metal1", col.x1, col.y2 - 0.1, col.x2, y_rail)
                 tcl.via1(col.cx, y_rail)
         drains = [col.cx for number, col in enumerate(columns) if number % 2]
-        tcl.wire("metal2", self.x_t, y_rail, max(drains), y_rail, M2)
+        # A long unit puts drains on both sides of the tail net's column, so the rail spans both.
+        tcl.wire("metal2", min(drains + [self.x_t]), y_rail, max(drains + [self.x_t]), y_rail, M2)
         tcl.via2(self.x_t, y_rail)
         tcl.wire("metal3", self.x_t, y_rail, self.x_t, self.t_line, M3)
 
@@ -236,11 +237,15 @@ class Stage1Layout:
                     tcl.wire("metal2", col.cx, y, strip.cx, y, M2)
                     tcl.via1(strip.cx, y)
                 tcl.mcon(strip.cx, y)
-        # ring up to the pair's ring
-        tcl.mcon(ring_left.cx, ring_top.cy)
-        tcl.wire("metal1", ring_left.cx, ring_top.cy, ring_left.cx, bottom - RING / 2, 0.4)
-        tcl.mcon(ring_right.cx, ring_top.cy)
-        tcl.wire("metal1", ring_right.cx, ring_top.cy, ring_right.cx, bottom - RING / 2, 0.4)
+        # ring up to the pair's ring. A tail of long units is wider than the pair's ring, and then
+        # the rise leaves from the outermost source column under that ring (sources end below
+        # the tail's top strip, drains rise past it).
+        inside = [col.cx for number, col in enumerate(columns)
+                  if number % 2 == 0 and left + 0.2 <= col.cx <= right - 0.2]
+        for strip, pick in ((ring_left, min), (ring_right, max)):
+            x = strip.cx if left + 0.2 <= strip.cx <= right - 0.2 else pick(inside)
+            tcl.mcon(x, ring_top.cy)
+            tcl.wire("metal1", x, ring_top.cy, x, bottom - RING / 2, 0.4)
 
         # gates down to vbn
         tcl.rect("metal1", pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2)
