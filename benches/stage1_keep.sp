@@ -13,18 +13,18 @@ Vwv wvb vdd 0
 * INPUT GATES AS RESISTOR AND PLATE CAPACITANCE
 * One resistor and one plate capacitance hold at every corner, so the run shows what the
 * stage itself does to the retention. Both are the model's input gate of design/azcomp.toml
-* [inputs] at tt, 27 C, 3.3 V (cavaz preamp.input_gate), 2174.4 ohm and 8.036 fF.
+* [inputs] at tt, 27 C, 3.3 V (cavaz preamp.input_gate), 1120.3 ohm and 11.88 fF.
 .param step_v=5m
 Vsrcp srcp 0 pwl(0 1.65 1n 1.65 1.01n {1.65 + step_v})
 Vsrcn srcn 0 pwl(0 1.65 1n 1.65 1.01n {1.65 - step_v})
-Rgatep srcp inp 2.1744k
-Rgaten srcn inn 2.1744k
-Cplatep inp vss 8.036f
-Cplaten inn vss 8.036f
+Rgatep srcp inp 1.12028k
+Rgaten srcn inn 1.12028k
+Cplatep inp vss 11.8796f
+Cplaten inn vss 11.8796f
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 82f
-Cldn outn vss 82f
+Cldp outp vss 83f
+Cldn outn vss 83f
 
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 

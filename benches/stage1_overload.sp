@@ -4,8 +4,8 @@ Vsup vdd 0 {vdd}
 Vgnd vss 0 0
 Ibias vdd vbn 5u
 Xbias vbn vbp vdd vss azcomp_bias
-Cldp outp vss 82f
-Cldn outn vss 82f
+Cldp outp vss 83f
+Cldn outn vss 83f
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * PHASES
@@ -49,8 +49,10 @@ let forward = 0.5 * (forward_a + forward_b + abs(forward_a - forward_b))
 meas tran dgate_rest find dgate at=555.9n
 meas tran dgate_after find dgate at=955.9n
 meas tran forward_peak max forward
+meas tran forward_late max forward from=555.9n to=1000n
 let overload_pos_mv = 1e3 * (dgate_after - dgate_rest) / ac1.coupling_pos
 let forward_pos_v = forward_peak
+let forward_late_pos_v = forward_late
 print overload_pos_mv forward_pos_v
 
 * INP BELOW INN
@@ -68,8 +70,10 @@ let forward = 0.5 * (forward_a + forward_b + abs(forward_a - forward_b))
 meas tran dgate_rest find dgate at=555.9n
 meas tran dgate_after find dgate at=955.9n
 meas tran forward_peak max forward
+meas tran forward_late max forward from=555.9n to=1000n
 let overload_neg_mv = 1e3 * (dgate_after - dgate_rest) / ac2.coupling_neg
 let forward_neg_v = forward_peak
+let forward_late_neg_v = forward_late
 print overload_neg_mv forward_neg_v
 
 * WORST OF BOTH
@@ -81,6 +85,12 @@ let forward_bias_v = tran1.forward_pos_v
 if forward_neg_v > tran1.forward_pos_v
   let forward_bias_v = forward_neg_v
 end
-print overload_error_mv forward_bias_v
+* The run's largest forward bias comes at the first equaliser edge, from the operating point.
+* The full-scale periods and the one after them are printed apart for the overload note.
+let forward_overload_v = tran1.forward_late_pos_v
+if forward_late_neg_v > tran1.forward_late_pos_v
+  let forward_overload_v = forward_late_neg_v
+end
+print overload_error_mv forward_bias_v forward_overload_v
 .endc
 .end

@@ -22,8 +22,8 @@ Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 82f
-Cldn outn vss 82f
+Cldp outp vss 83f
+Cldn outn vss 83f
 
 * STAGE SUPPLY, which carries exactly the tail current in compare
 Vdut vdd vdd_dut 0
@@ -38,7 +38,7 @@ let drain_gn_v = v(outp)
 let tail_v = v(xdut.tail)
 print gate_gp_v drain_gp_v gate_gn_v drain_gn_v tail_v
 let tail_ua = i(vdut) * 1e6
-let tail_nominal_ua = 15
+let tail_nominal_ua = 12.5
 let tail_error = tail_ua / tail_nominal_ua - 1
 print tail_ua tail_error
 

@@ -16,10 +16,10 @@ Vwv wvb vdd 0
 * Both are the stage 1 retention bench's values, the model's input gate at tt, 27 C, 3.3 V,
 * and hold at every corner.
 Vsrc src 0 1.65
-Rgatep src inp 2.1744k
-Rgaten src inn 2.1744k
-Cplatep inp vss 8.036f
-Cplaten inn vss 8.036f
+Rgatep src inp 1.12028k
+Rgaten src inn 1.12028k
+Cplatep inp vss 11.8796f
+Cplaten inn vss 11.8796f
 
 * CHAIN
 * The latch loads stage 3 with [stage3] load_ff of design/azcomp.toml.

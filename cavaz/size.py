@@ -104,9 +104,7 @@ IBIAS_UA = preamp.IBIAS_UA
 NMOS_DIODE_FINGERS = 2
 NMOS_TURN_FINGERS = 2
 BIAS_WIDTHS = (1.0, 2.0)
-# A 4 um NMOS unit was dropped: its 11-finger tail came out of the stage generator unwired (LVS)
-# and 19% short of its units at every corner.
-BIAS_LENGTHS = {"nmos": (1.0, 2.0), "pmos": (0.8, 1.0, 2.0, 4.0)}
+BIAS_LENGTHS = {"nmos": (1.0, 2.0, 4.0), "pmos": (0.8, 1.0, 2.0, 4.0)}
 PMOS_DIODE_FINGERS = (2, 3, 4, 5, 6)
 TAIL_FINGERS = {"stage1": (4, 24), "later": (2, 12)}
 SWITCH_L_UM = 0.5               # a longer switch only adds resistance and channel charge

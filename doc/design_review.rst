@@ -311,11 +311,13 @@ or the issue step that brings it.
      - Built in the model and the sizing (issue 4). cavaz reads the gate
        delays from an inverter chain run at every crossing (1.43 times tt at
        ss, 125 C, 3.0 V) and sizes the input gates in ``design/azcomp.toml``.
-       The sized stage 1 loop reads 29.6 ns in the model and 28.2 ns in
-       ngspice at ss, 125 C, 3.0 V with a 3.3 kOhm gate. On the extracted
+       The stage 1 loop of trial 343 reads 22.2 ns in the model and 21.1 ns
+       in ngspice at ss, 125 C, 3.0 V with a 3.3 kOhm gate. On the extracted
        stage 1 the bench ``stage1_keep`` and its post script hold the
-       model's retention within 0.0032 at all 45 points. The ``phases``
-       bench comes with issue 11.
+       model's retention within 0.0026 at all 45 points, and
+       ``stage2_keep`` and ``stage3_keep`` run the extracted chain (stage 3
+       misses the model by up to 0.0996 at hot crossings, listed in
+       ``signoff/pending``). The ``phases`` bench comes with issue 11.
    * - V4
      - The statistics rows are bound to the whole block, so signoff would run
        the 20,000-bit bench on the extracted transistor netlist, which takes
@@ -336,8 +338,9 @@ or the issue step that brings it.
        auto-zero phase, and judge the rule. ``decide`` does not.
      - The project rows of the two benches.
      - Partly built. ``stage1_overload`` is the stage 1 form, noiseless, and
-       reads the error after every sign's overload against rest. The chain
-       bench comes with issue 10 and ``memory`` with issue 11.
+       reads the error after every sign's overload against rest (0.003 to
+       0.025 mV on the extracted stage 1 of trial 343). The chain bench
+       comes with issue 10 and ``memory`` with issue 11.
    * - W2
      - A loop that keeps a fraction r of its error each period piles up a
        repeated disturbance. At ``ss``, 125 C, 3.0 V with r near 0.3, three
@@ -349,8 +352,10 @@ or the issue step that brings it.
      - The benches' phase sequences, and cavaz's r with its worst-pick test.
      - Built in cavaz (issue 4). ``cavaz size`` prints r of each loop at all
        45 crossings (``doc/size_run.txt``) and sizes against the error after
-       three phases. The sized stage 1 keeps 0.32 at ss, 125 C, 3.0 V in the
-       model. ``stage1_overload`` runs three same-sign phases of each sign.
+       three phases. The stage 1 of trial 343 keeps 0.14 at ss, 125 C,
+       3.0 V in the model, and 0.085 of a plate step after 40 ns on the
+       extracted cell (``stage1_keep``). ``stage1_overload`` runs three
+       same-sign phases of each sign.
    * - W3
      - From a 10 mV start the loop leaves about 3 mV after one period and
        0.02 to 0.06 mV after five, so the first decisions after power-up are
@@ -361,5 +366,5 @@ or the issue step that brings it.
        the crossing run prints the error after each period.
      - The crossing run.
      - Partly built. cavaz holds the error five periods after a 10 mV start
-       within 0.05 mV (0.040 mV on the sized design at worst). The crossing
+       within 0.05 mV (0.0007 mV on trial 343 at worst). The crossing
        run is listed in ``signoff/pending``.

@@ -25,8 +25,8 @@ Rgaten srcn inn {gate_ohm}
 Cplatep inp vss {plate_f}
 Cplaten inn vss {plate_f}
 
-Cldp outp vss 82f
-Cldn outn vss 82f
+Cldp outp vss 83f
+Cldn outn vss 83f
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 * The step comes 1 ns after the operating point, well clear of the small first steps of the

@@ -19,8 +19,8 @@ Ibias vdd vbn 5u
 Xbias vbn vbp vdd vss azcomp_bias
 Vinp inp 0 dc 1.65 ac 0.5
 Vinn inn 0 dc 1.65 ac -0.5
-Cldp outp vss 82f
-Cldn outn vss 82f
+Cldp outp vss 83f
+Cldn outn vss 83f
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 
 .control

@@ -23,8 +23,8 @@ Rinp src inp 1m noisy=0
 Rinn src inn 1m noisy=0
 
 * NEXT STAGE THROUGH ITS COUPLING CAPACITOR
-Cldp outp vss 82f
-Cldn outn vss 82f
+Cldp outp vss 83f
+Cldn outn vss 83f
 
 Xdut inp inn outp outn azb eqb wob wvb vbn vbp vdd vss azcomp_stage1
 

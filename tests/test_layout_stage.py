@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from cavaz import netlist
-from cavaz.layout import stage
+from cavaz.layout import magic, stage
 
 DESIGN = Path("design/azcomp.toml")
 FIRST = Path("tests/cases/preamp/stage1_first.toml")      # one stage
@@ -74,3 +74,21 @@ def test_ports_follow_the_netlist(tmp_path):
         spice = netlist.write_stage(DESIGN, name, tmp_path / f"{name}.spice")
         line = next(line for line in spice.read_text().splitlines() if line.startswith(".subckt"))
         assert line.split()[2:] == stage.PORTS
+
+
+# LONG TAIL UNITS
+LONG_TAIL = Path("tests/cases/layout/long_tail.toml")
+
+
+def test_long_tail_units_reach_their_nets(tmp_path):
+    # Magic names a net without a label after its position, so an unwired column shows up as one.
+    stage.build(LONG_TAIL, tmp_path)
+    workdir = tmp_path / "mag" / "azcomp_stage1"
+    magic.run("load azcomp_stage1\nextract all\next2spice lvs\next2spice hierarchy off\n"
+              "ext2spice -o flat.spice", workdir, "extract.log")
+    tails = [line.split() for line in (workdir / "flat.spice").read_text().splitlines()
+             if "nfet_g5v0d10v5" in line and " l=4 " in line + " "]
+    assert len(tails) == 11
+    for _, drain, gate, source, body, *_ in tails:
+        assert (gate, body) == ("vbn", "vss")
+        assert {drain, source} == {"tail", "vss"}

@@ -27,10 +27,12 @@ HAND = {"gm_in": 217.8e-6, "gm_diode": 12.49e-6, "gds": (0.449e-6, 0.098e-6, 0.1
         "c1": 1.994e-12, "cgs_cgb_cgso": 74e-15 + 12.8e-15, "cgd": 12.6e-15, "db": 23.09}
 EXTRACTED_DB = 22.79
 
-# The same for stage 1 as sized by `cavaz size` (design/azcomp.toml), from `make handcalc`
-SIZED_HAND = {"gm_in": 231.20e-6, "gm_diode": 14.44e-6, "gds": (0.4695e-6, 0.2673e-6, 1.5156e-6),
-              "c1": 1.8228e-12, "cgs_cgb_cgso": 46.35e-15 + 9.527e-15 + 9.610e-15, "cgd": 9.442e-15,
-              "db": 21.90, "spice_db": 21.78}
+# The same for stage 1 as sized by `cavaz size` (design/azcomp.toml), from `make handcalc`. The
+# input pair runs at a gm/ID of 18, where ngspice reports Cgs and Cgb as the negative
+# transcapacitances, so the gate's own capacitance is taken as Cgg, plus the source overlap.
+SIZED_HAND = {"gm_in": 270.42e-6, "gm_diode": 14.087e-6, "gds": (5.5954e-6, 0.2316e-6, 0.9732e-6),
+              "c1": 2.2637e-12, "cgg_cgso": 24.169e-15 + 7.688e-15, "cgd": 7.554e-15,
+              "db": 21.73, "spice_db": 21.68}
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +115,7 @@ def test_stage1_gain_against_hand_calculation(stage1, nominal):
 def test_sized_stage1_against_hand_calculation(sized, sized_nominal):
     hand = SIZED_HAND
     gain = hand["gm_in"] / (hand["gm_diode"] + sum(hand["gds"]))
-    coupling = hand["c1"] / (hand["c1"] + hand["cgs_cgb_cgso"] + hand["cgd"] * (1 + gain))
+    coupling = hand["c1"] / (hand["c1"] + hand["cgg_cgso"] + hand["cgd"] * (1 + gain))
     assert 20 * math.log10(gain * coupling) == pytest.approx(hand["db"], abs=0.01)
     bias = sized_nominal["biases"][0]
     assert bias.gm_in == pytest.approx(hand["gm_in"], rel=0.05)
@@ -617,3 +619,16 @@ def test_equaliser_and_well_switch_overdrive_against_threshold(stage1, tables):
 def test_phase_gates_near_cox_w_l(nominal):
     # half the 4 by 0.5 um equaliser and two 2 by 0.5 um well switches a side, 2.98 fF/um2
     assert nominal["biases"][0].phase_cgg == pytest.approx((2.0 + 2 * 1.0) * 2.98e-15, rel=0.5)
+
+
+# STORED ERROR AGAINST THE OVERLOAD BENCH
+# stage1_overload of `signoff run signoff/azcomp.toml` on the extracted stage 1 of trial 343,
+# ss, 125 C, 3.0 V, the worse sign
+OVERLOAD_EXTRACTED_MV = 0.0252
+
+
+@pytest.mark.xfail(strict=True, reason="the model counts only the plate that the input gate leaves off inn and "
+                                       "no charge left on the coupled gates, so it reads nil against 0.025 mV")
+def test_stored_error_against_the_overload_bench(sized, tables, pelgrom, stretches):
+    figures = preamp.chain([sized], tables, pelgrom, "ss", 125.0, 3.0, stretch=stretches[("ss", 125.0, 3.0)])
+    assert figures["history_error_mv"] == pytest.approx(OVERLOAD_EXTRACTED_MV, rel=0.5)

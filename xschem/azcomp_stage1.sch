@@ -29,11 +29,11 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA0
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -44,11 +44,11 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMA0g lab=gp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lMA0s lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lMA0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 0 0 0 {name=MA1
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=lMA1g lab=gp}
 C {devices/lab_pin.sym} 180 30 0 1 {name=lMA1s lab=tail}
 C {devices/lab_pin.sym} 180 0 0 1 {name=lMA1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=MA2
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -74,11 +74,11 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=lMA2g lab=gp}
 C {devices/lab_pin.sym} 340 30 0 1 {name=lMA2s lab=tail}
 C {devices/lab_pin.sym} 340 0 0 1 {name=lMA2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 0 0 0 {name=MA3
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -89,11 +89,11 @@ C {devices/lab_pin.sym} 460 0 0 0 {name=lMA3g lab=gp}
 C {devices/lab_pin.sym} 500 30 0 1 {name=lMA3s lab=tail}
 C {devices/lab_pin.sym} 500 0 0 1 {name=lMA3b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=MA4
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -104,11 +104,11 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=lMA4g lab=gp}
 C {devices/lab_pin.sym} 660 30 0 1 {name=lMA4s lab=tail}
 C {devices/lab_pin.sym} 660 0 0 1 {name=lMA4b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MA5
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -119,11 +119,11 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=lMA5g lab=gp}
 C {devices/lab_pin.sym} 820 30 0 1 {name=lMA5s lab=tail}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lMA5b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MB0
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -134,11 +134,11 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=lMB0g lab=gn}
 C {devices/lab_pin.sym} 20 190 0 1 {name=lMB0s lab=tail}
 C {devices/lab_pin.sym} 20 160 0 1 {name=lMB0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 160 0 0 {name=MB1
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -149,11 +149,11 @@ C {devices/lab_pin.sym} 140 160 0 0 {name=lMB1g lab=gn}
 C {devices/lab_pin.sym} 180 190 0 1 {name=lMB1s lab=tail}
 C {devices/lab_pin.sym} 180 160 0 1 {name=lMB1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 160 0 0 {name=MB2
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -164,11 +164,11 @@ C {devices/lab_pin.sym} 300 160 0 0 {name=lMB2g lab=gn}
 C {devices/lab_pin.sym} 340 190 0 1 {name=lMB2s lab=tail}
 C {devices/lab_pin.sym} 340 160 0 1 {name=lMB2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 160 0 0 {name=MB3
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -179,11 +179,11 @@ C {devices/lab_pin.sym} 460 160 0 0 {name=lMB3g lab=gn}
 C {devices/lab_pin.sym} 500 190 0 1 {name=lMB3s lab=tail}
 C {devices/lab_pin.sym} 500 160 0 1 {name=lMB3b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 160 0 0 {name=MB4
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -194,11 +194,11 @@ C {devices/lab_pin.sym} 620 160 0 0 {name=lMB4g lab=gn}
 C {devices/lab_pin.sym} 660 190 0 1 {name=lMB4s lab=tail}
 C {devices/lab_pin.sym} 660 160 0 1 {name=lMB4b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 160 0 0 {name=MB5
-W=5.0
-L=1.0
+W=4.0
+L=0.6
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 820 160 0 1 {name=lMB5b lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=lMT0s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lMT0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 400 0 0 {name=MT1
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 180 430 0 1 {name=lMT1s lab=vss}
 C {devices/lab_pin.sym} 180 400 0 1 {name=lMT1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 400 0 0 {name=MT2
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 340 430 0 1 {name=lMT2s lab=vss}
 C {devices/lab_pin.sym} 340 400 0 1 {name=lMT2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 400 0 0 {name=MT3
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 500 430 0 1 {name=lMT3s lab=vss}
 C {devices/lab_pin.sym} 500 400 0 1 {name=lMT3b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 400 0 0 {name=MT4
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 660 430 0 1 {name=lMT4s lab=vss}
 C {devices/lab_pin.sym} 660 400 0 1 {name=lMT4b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MT5
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 820 430 0 1 {name=lMT5s lab=vss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=lMT5b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 400 0 0 {name=MT6
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 980 430 0 1 {name=lMT6s lab=vss}
 C {devices/lab_pin.sym} 980 400 0 1 {name=lMT6b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 400 0 0 {name=MT7
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 1140 430 0 1 {name=lMT7s lab=vss}
 C {devices/lab_pin.sym} 1140 400 0 1 {name=lMT7b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 400 0 0 {name=MT8
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1300 430 0 1 {name=lMT8s lab=vss}
 C {devices/lab_pin.sym} 1300 400 0 1 {name=lMT8b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 400 0 0 {name=MT9
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 1460 430 0 1 {name=lMT9s lab=vss}
 C {devices/lab_pin.sym} 1460 400 0 1 {name=lMT9b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=MT10
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -374,10 +374,25 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=lMT10d lab=tail}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=lMT10g lab=vbn}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=lMT10s lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=lMT10b lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 400 0 0 {name=MT11
+W=1.0
+L=1.0
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 370 0 1 {name=lMT11d lab=tail}
+C {devices/lab_pin.sym} 1740 400 0 0 {name=lMT11g lab=vbn}
+C {devices/lab_pin.sym} 1780 430 0 1 {name=lMT11s lab=vss}
+C {devices/lab_pin.sym} 1780 400 0 1 {name=lMT11b lab=vss}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 640 0 0 {name=MDN
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -392,7 +407,7 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=lMDNs lab=vdd}
 C {devices/lab_pin.sym} 20 640 0 1 {name=lMDNb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 640 0 0 {name=MDP
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -407,7 +422,7 @@ C {devices/lab_pin.sym} 180 610 0 1 {name=lMDPs lab=vdd}
 C {devices/lab_pin.sym} 180 640 0 1 {name=lMDPb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 640 0 0 {name=MBN0
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -422,7 +437,7 @@ C {devices/lab_pin.sym} 340 610 0 1 {name=lMBN0s lab=vdd}
 C {devices/lab_pin.sym} 340 640 0 1 {name=lMBN0b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 640 0 0 {name=MBN1
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -437,7 +452,7 @@ C {devices/lab_pin.sym} 500 610 0 1 {name=lMBN1s lab=vdd}
 C {devices/lab_pin.sym} 500 640 0 1 {name=lMBN1b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 640 0 0 {name=MBN2
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -452,7 +467,7 @@ C {devices/lab_pin.sym} 660 610 0 1 {name=lMBN2s lab=vdd}
 C {devices/lab_pin.sym} 660 640 0 1 {name=lMBN2b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 640 0 0 {name=MBN3
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -467,7 +482,7 @@ C {devices/lab_pin.sym} 820 610 0 1 {name=lMBN3s lab=vdd}
 C {devices/lab_pin.sym} 820 640 0 1 {name=lMBN3b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 640 0 0 {name=MBN4
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -482,7 +497,7 @@ C {devices/lab_pin.sym} 980 610 0 1 {name=lMBN4s lab=vdd}
 C {devices/lab_pin.sym} 980 640 0 1 {name=lMBN4b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 640 0 0 {name=MBN5
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -497,7 +512,7 @@ C {devices/lab_pin.sym} 1140 610 0 1 {name=lMBN5s lab=vdd}
 C {devices/lab_pin.sym} 1140 640 0 1 {name=lMBN5b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 640 0 0 {name=MBN6
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -512,7 +527,7 @@ C {devices/lab_pin.sym} 1300 610 0 1 {name=lMBN6s lab=vdd}
 C {devices/lab_pin.sym} 1300 640 0 1 {name=lMBN6b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 640 0 0 {name=MBN7
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -527,7 +542,7 @@ C {devices/lab_pin.sym} 1460 610 0 1 {name=lMBN7s lab=vdd}
 C {devices/lab_pin.sym} 1460 640 0 1 {name=lMBN7b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 640 0 0 {name=MBN8
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -542,7 +557,7 @@ C {devices/lab_pin.sym} 1620 610 0 1 {name=lMBN8s lab=vdd}
 C {devices/lab_pin.sym} 1620 640 0 1 {name=lMBN8b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 640 0 0 {name=MBP0
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -557,7 +572,7 @@ C {devices/lab_pin.sym} 1780 610 0 1 {name=lMBP0s lab=vdd}
 C {devices/lab_pin.sym} 1780 640 0 1 {name=lMBP0b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 640 0 0 {name=MBP1
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -572,7 +587,7 @@ C {devices/lab_pin.sym} 1940 610 0 1 {name=lMBP1s lab=vdd}
 C {devices/lab_pin.sym} 1940 640 0 1 {name=lMBP1b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 640 0 0 {name=MBP2
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -587,7 +602,7 @@ C {devices/lab_pin.sym} 2100 610 0 1 {name=lMBP2s lab=vdd}
 C {devices/lab_pin.sym} 2100 640 0 1 {name=lMBP2b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 640 0 0 {name=MBP3
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -602,7 +617,7 @@ C {devices/lab_pin.sym} 2260 610 0 1 {name=lMBP3s lab=vdd}
 C {devices/lab_pin.sym} 2260 640 0 1 {name=lMBP3b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 640 0 0 {name=MBP4
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -617,7 +632,7 @@ C {devices/lab_pin.sym} 2420 610 0 1 {name=lMBP4s lab=vdd}
 C {devices/lab_pin.sym} 2420 640 0 1 {name=lMBP4b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2560 640 0 0 {name=MBP5
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -632,7 +647,7 @@ C {devices/lab_pin.sym} 2580 610 0 1 {name=lMBP5s lab=vdd}
 C {devices/lab_pin.sym} 2580 640 0 1 {name=lMBP5b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2720 640 0 0 {name=MBP6
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -647,7 +662,7 @@ C {devices/lab_pin.sym} 2740 610 0 1 {name=lMBP6s lab=vdd}
 C {devices/lab_pin.sym} 2740 640 0 1 {name=lMBP6b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2880 640 0 0 {name=MBP7
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -662,7 +677,7 @@ C {devices/lab_pin.sym} 2900 610 0 1 {name=lMBP7s lab=vdd}
 C {devices/lab_pin.sym} 2900 640 0 1 {name=lMBP7b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3040 640 0 0 {name=MBP8
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -677,11 +692,11 @@ C {devices/lab_pin.sym} 3060 610 0 1 {name=lMBP8s lab=vdd}
 C {devices/lab_pin.sym} 3060 640 0 1 {name=lMBP8b lab=vdd}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=SA
-W=5.0
+W=3.0
 L=0.5
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -692,11 +707,11 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=lSAg lab=azb}
 C {devices/lab_pin.sym} 20 850 0 1 {name=lSAs lab=outn}
 C {devices/lab_pin.sym} 20 880 0 1 {name=lSAb lab=wa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 880 0 0 {name=SB
-W=5.0
+W=3.0
 L=0.5
 nf=1
 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -785,20 +800,38 @@ C {devices/lab_pin.sym} 20 1330 0 1 {name=lEQs lab=outn}
 C {devices/lab_pin.sym} 20 1360 0 1 {name=lEQb lab=wa}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C1P0
-W=30.0
-L=30.0
+W=23.6
+L=23.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1570 0 1 {name=lC1P0t lab=gp}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=lC1P0b lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1600 0 0 {name=C1P1
+W=23.6
+L=23.6
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 1570 0 1 {name=lC1P1t lab=gp}
+C {devices/lab_pin.sym} 160 1630 0 1 {name=lC1P1b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=C1N0
-W=30.0
-L=30.0
+W=23.6
+L=23.6
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1730 0 1 {name=lC1N0t lab=gn}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=lC1N0b lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1760 0 0 {name=C1N1
+W=23.6
+L=23.6
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 1730 0 1 {name=lC1N1t lab=gn}
+C {devices/lab_pin.sym} 160 1790 0 1 {name=lC1N1b lab=inn}

@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 180 160 0 1 {name=lMB1b lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MT0
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=lMT0s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lMT0b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 400 0 0 {name=MT1
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 180 430 0 1 {name=lMT1s lab=vss}
 C {devices/lab_pin.sym} 180 400 0 1 {name=lMT1b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 400 0 0 {name=MT2
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 340 430 0 1 {name=lMT2s lab=vss}
 C {devices/lab_pin.sym} 340 400 0 1 {name=lMT2b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 400 0 0 {name=MT3
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 500 430 0 1 {name=lMT3s lab=vss}
 C {devices/lab_pin.sym} 500 400 0 1 {name=lMT3b lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 400 0 0 {name=MT4
 W=1.0
-L=4.0
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -164,21 +164,6 @@ C {devices/lab_pin.sym} 660 370 0 1 {name=lMT4d lab=tail}
 C {devices/lab_pin.sym} 620 400 0 0 {name=lMT4g lab=vbn}
 C {devices/lab_pin.sym} 660 430 0 1 {name=lMT4s lab=vss}
 C {devices/lab_pin.sym} 660 400 0 1 {name=lMT4b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MT5
-W=1.0
-L=4.0
-nf=1
-mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 370 0 1 {name=lMT5d lab=tail}
-C {devices/lab_pin.sym} 780 400 0 0 {name=lMT5g lab=vbn}
-C {devices/lab_pin.sym} 820 430 0 1 {name=lMT5s lab=vss}
-C {devices/lab_pin.sym} 820 400 0 1 {name=lMT5b lab=vss}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 640 0 0 {name=MDN
 W=1.0
@@ -212,7 +197,7 @@ C {devices/lab_pin.sym} 180 610 0 1 {name=lMDPs lab=vdd}
 C {devices/lab_pin.sym} 180 640 0 1 {name=lMDPb lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 640 0 0 {name=MBN0
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -227,7 +212,7 @@ C {devices/lab_pin.sym} 340 610 0 1 {name=lMBN0s lab=vdd}
 C {devices/lab_pin.sym} 340 640 0 1 {name=lMBN0b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 640 0 0 {name=MBN1
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -242,7 +227,7 @@ C {devices/lab_pin.sym} 500 610 0 1 {name=lMBN1s lab=vdd}
 C {devices/lab_pin.sym} 500 640 0 1 {name=lMBN1b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 640 0 0 {name=MBN2
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -257,7 +242,7 @@ C {devices/lab_pin.sym} 660 610 0 1 {name=lMBN2s lab=vdd}
 C {devices/lab_pin.sym} 660 640 0 1 {name=lMBN2b lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 640 0 0 {name=MBN3
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -270,9 +255,9 @@ C {devices/lab_pin.sym} 820 670 0 1 {name=lMBN3d lab=outn}
 C {devices/lab_pin.sym} 780 640 0 0 {name=lMBN3g lab=vbp}
 C {devices/lab_pin.sym} 820 610 0 1 {name=lMBN3s lab=vdd}
 C {devices/lab_pin.sym} 820 640 0 1 {name=lMBN3b lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 640 0 0 {name=MBN4
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 640 0 0 {name=MBP0
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -281,13 +266,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 670 0 1 {name=lMBN4d lab=outn}
-C {devices/lab_pin.sym} 940 640 0 0 {name=lMBN4g lab=vbp}
-C {devices/lab_pin.sym} 980 610 0 1 {name=lMBN4s lab=vdd}
-C {devices/lab_pin.sym} 980 640 0 1 {name=lMBN4b lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 640 0 0 {name=MBP0
+C {devices/lab_pin.sym} 980 670 0 1 {name=lMBP0d lab=outp}
+C {devices/lab_pin.sym} 940 640 0 0 {name=lMBP0g lab=vbp}
+C {devices/lab_pin.sym} 980 610 0 1 {name=lMBP0s lab=vdd}
+C {devices/lab_pin.sym} 980 640 0 1 {name=lMBP0b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 640 0 0 {name=MBP1
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -296,13 +281,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 670 0 1 {name=lMBP0d lab=outp}
-C {devices/lab_pin.sym} 1100 640 0 0 {name=lMBP0g lab=vbp}
-C {devices/lab_pin.sym} 1140 610 0 1 {name=lMBP0s lab=vdd}
-C {devices/lab_pin.sym} 1140 640 0 1 {name=lMBP0b lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 640 0 0 {name=MBP1
+C {devices/lab_pin.sym} 1140 670 0 1 {name=lMBP1d lab=outp}
+C {devices/lab_pin.sym} 1100 640 0 0 {name=lMBP1g lab=vbp}
+C {devices/lab_pin.sym} 1140 610 0 1 {name=lMBP1s lab=vdd}
+C {devices/lab_pin.sym} 1140 640 0 1 {name=lMBP1b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 640 0 0 {name=MBP2
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -311,13 +296,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 670 0 1 {name=lMBP1d lab=outp}
-C {devices/lab_pin.sym} 1260 640 0 0 {name=lMBP1g lab=vbp}
-C {devices/lab_pin.sym} 1300 610 0 1 {name=lMBP1s lab=vdd}
-C {devices/lab_pin.sym} 1300 640 0 1 {name=lMBP1b lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 640 0 0 {name=MBP2
+C {devices/lab_pin.sym} 1300 670 0 1 {name=lMBP2d lab=outp}
+C {devices/lab_pin.sym} 1260 640 0 0 {name=lMBP2g lab=vbp}
+C {devices/lab_pin.sym} 1300 610 0 1 {name=lMBP2s lab=vdd}
+C {devices/lab_pin.sym} 1300 640 0 1 {name=lMBP2b lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 640 0 0 {name=MBP3
 W=1.0
-L=0.8
+L=1.0
 nf=1
 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -326,40 +311,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1460 670 0 1 {name=lMBP2d lab=outp}
-C {devices/lab_pin.sym} 1420 640 0 0 {name=lMBP2g lab=vbp}
-C {devices/lab_pin.sym} 1460 610 0 1 {name=lMBP2s lab=vdd}
-C {devices/lab_pin.sym} 1460 640 0 1 {name=lMBP2b lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 640 0 0 {name=MBP3
-W=1.0
-L=0.8
-nf=1
-mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 670 0 1 {name=lMBP3d lab=outp}
-C {devices/lab_pin.sym} 1580 640 0 0 {name=lMBP3g lab=vbp}
-C {devices/lab_pin.sym} 1620 610 0 1 {name=lMBP3s lab=vdd}
-C {devices/lab_pin.sym} 1620 640 0 1 {name=lMBP3b lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 640 0 0 {name=MBP4
-W=1.0
-L=0.8
-nf=1
-mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 670 0 1 {name=lMBP4d lab=outp}
-C {devices/lab_pin.sym} 1740 640 0 0 {name=lMBP4g lab=vbp}
-C {devices/lab_pin.sym} 1780 610 0 1 {name=lMBP4s lab=vdd}
-C {devices/lab_pin.sym} 1780 640 0 1 {name=lMBP4b lab=vdd}
+C {devices/lab_pin.sym} 1460 670 0 1 {name=lMBP3d lab=outp}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=lMBP3g lab=vbp}
+C {devices/lab_pin.sym} 1460 610 0 1 {name=lMBP3s lab=vdd}
+C {devices/lab_pin.sym} 1460 640 0 1 {name=lMBP3b lab=vdd}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=SA
 W=1.0
@@ -470,8 +425,8 @@ C {devices/lab_pin.sym} 20 1330 0 1 {name=lEQs lab=outn}
 C {devices/lab_pin.sym} 20 1360 0 1 {name=lEQb lab=wa}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C1P0
-W=17.0
-L=17.0
+W=17.2
+L=17.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -479,8 +434,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 1570 0 1 {name=lC1P0t lab=gp}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=lC1P0b lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=C1N0
-W=17.0
-L=17.0
+W=17.2
+L=17.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

@@ -17,6 +17,7 @@ CORNER = ["diode", "bleeder"]                      # beside the pair in one well
 LINE_PITCH = 0.8                # met2 lines in the pair's channels
 M2 = 0.3                        # met2 line width
 M3 = 0.4                        # met3 line width
+RAIL = 0.5                      # met2 rail width, a via2 pad
 M4 = 0.5
 RING = 0.6                      # P+ tap width of the pair's guard ring
 WELL_GAP = 2.6                  # n-well to n-well, any potential
@@ -219,7 +220,7 @@ class Stage1Layout:
                 tcl.via1(col.cx, y_rail)
         drains = [col.cx for number, col in enumerate(columns) if number % 2]
         # A long unit puts drains on both sides of the tail net's column, so the rail spans both.
-        tcl.wire("metal2", min(drains + [self.x_t]), y_rail, max(drains + [self.x_t]), y_rail, M2)
+        tcl.wire("metal2", min(drains + [self.x_t]), y_rail, max(drains + [self.x_t]), y_rail, RAIL)
         tcl.via2(self.x_t, y_rail)
         tcl.wire("metal3", self.x_t, y_rail, self.x_t, self.t_line, M3)
 
@@ -303,16 +304,17 @@ class Stage1Layout:
             self.corner(base - WELL_GAP, sense, nets[side])
 
             # output, gate and well rails of the side
+            # Rails are as tall as a via2 pad, so that a via1 beside the via2 leaves no notch.
             x_out, x_gate = info["x_out"], info["x_gate"]
             xs = nets[side]["out"] + [x_out]
-            tcl.wire("metal2", min(xs), self.y_out_rail, max(xs), self.y_out_rail, M2)
+            tcl.wire("metal2", min(xs), self.y_out_rail, max(xs), self.y_out_rail, RAIL)
             tcl.via2(x_out, self.y_out_rail)
             tcl.wire("metal3", x_out, self.y_out_rail, x_out, self.on_bottom if sense < 0 else self.op_bottom, M3)
             xs = nets[side]["gate"] + [x_gate]
-            tcl.wire("metal2", min(xs), self.y_gate_rail, max(xs), self.y_gate_rail, M2)
+            tcl.wire("metal2", min(xs), self.y_gate_rail, max(xs), self.y_gate_rail, RAIL)
             tcl.via2(x_gate, self.y_gate_rail)
             xs = nets[side]["well"]
-            tcl.wire("metal2", min(xs), self.y_well_rail, max(xs), self.y_well_rail, M2)
+            tcl.wire("metal2", min(xs), self.y_well_rail, max(xs), self.y_well_rail, RAIL)
             tcl.label(info["out"], "metal2", x_out, self.y_out_rail, port=self.ports.index(info["out"]) + 1)
             tcl.label(info["well"], "metal2", (min(xs) + max(xs)) / 2, self.y_well_rail)
 
@@ -437,7 +439,7 @@ class Stage1Layout:
         x_left = min([self.pmos_left, self.x_left_edge] + [min(xs) for xs in self.rail_xs.values()])
         for name in RAILS:
             y, xs = self.rail_y[name], self.rail_xs[name]
-            tcl.wire("metal2", x_left, y, max(xs), y, M2)
+            tcl.wire("metal2", x_left, y, max(xs), y, RAIL)
             tcl.label(name, "metal2", x_left, y, port=self.ports.index(name) + 1)
 
     # COUPLING CAPACITORS

@@ -27,7 +27,7 @@ The design-time runs are apart and their results are committed or rebuilt on
 demand: `make tables` (device tables, about 4 minutes with two runs at a time) and
 `make pelgrom` (mismatch Monte Carlo, 120 s with four), `make delays` (gate
 delay at every crossing, 2 minutes with two runs) and `make size` (the
-optimiser, 9 minutes with six processes). `make handcalc` prints the
+optimiser, 11 minutes with six processes). `make handcalc` prints the
 operating point behind the stage 1 hand calculation.
 `.ci/run` installs the distribution packages it needs (make, patch), calls
 `make build` and `make test`, runs `signoff run signoff/azcomp.toml` whole,
@@ -50,22 +50,24 @@ Python packages: numpy, scipy, optuna, spicelib, jinja2 and pytest, the
 `klayout` module from PyPI for the ring check, and matplotlib for the table
 plots (the `plot` extra). All are served by PyPI here.
 
-## Stage 1
+## Stages
 
 `azcomp_stage1` is the first of the three gain stages, and `azcomp_stage2` and
 `azcomp_stage3` are drawn by the same generator with their own sizes. The NMOS
-input pair is drawn as an ABBA over BAAB array of one-finger units (4/1 um
-fingers, four a side in stage 1) with a dummy at each row end, inside a P+
+input pair is drawn as an ABBA over BAAB array of one-finger units (4/0.6 um
+fingers, six a side in stage 1) with a dummy at each row end, inside a P+
 guard ring tied to `vss`. Each side has a PMOS diode load and a PMOS bleeder
-that takes 87% of the half-tail current in stage 1. Each PMOS auto-zero switch
-sits in its own n-well, which is switched: two small PMOS tie it to the output
-the switch closes onto during auto-zero and to `vdd` in compare, so that no
-gate-side junction forward-biases when a full-scale input lifts the coupled
-gate. The switch to the output has the switched well as its body and the switch
-to `vdd` sits in a well on `vdd`. An equaliser of two PMOS in series, each in a
-well on its own output, joins the outputs for the first few nanoseconds of
-auto-zero. The 2.19 pF coupling capacitors of stage 1 are 2 by 1 arrays of
-23.2 um MIM units, bottom plate on the driven side.
+that takes 75% of the half-tail current in stage 1. The tail and the bleeders
+are repeated units of the bias cell's devices, so every mirror ratio is a whole
+number of equal devices. Each PMOS auto-zero switch sits in its own n-well,
+which is switched: two small PMOS tie it to the output the switch closes onto
+during auto-zero and to `vdd` in compare, so that no gate-side junction
+forward-biases when a full-scale input lifts the coupled gate. The switch to
+the output has the switched well as its body and the switch to `vdd` sits in a
+well on `vdd`. One 4/0.5 um PMOS equaliser, with its body on the switched well
+of the left side, joins the outputs for the first few nanoseconds of
+auto-zero. The 2.26 pF coupling capacitors of stage 1 are 2 by 1 arrays of
+23.6 um MIM units, bottom plate on the driven side.
 
 | port | function |
 |---|---|
@@ -75,8 +77,18 @@ auto-zero. The 2.19 pF coupling capacitors of stage 1 are 2 by 1 arrays of
 | `eqb` | output equaliser, closed when low |
 | `wob` | switch wells to the outputs, closed when low (auto-zero) |
 | `wvb` | switch wells to `vdd`, closed when low (compare); never low together with `wob` |
-| `vbn`, `vbp` | tail and bleeder bias gates |
+| `vbn`, `vbp` | tail and bleeder bias gates, from `azcomp_bias` |
 | `vdd`, `vss` | supplies; `vss` is the guard ring and substrate tap |
+
+| | stage 1 | stages 2 and 3 |
+|---|---|---|
+| tail | 12 NMOS units, 30 uA | 5 NMOS units, 12.5 uA |
+| bleeder, a side | 9 PMOS units, `k_b` 0.75 | 4 PMOS units, `k_b` 0.80 |
+| input pair, a side | 6 fingers of 4/0.6 um | 2 fingers of 2/0.6 um |
+| diode | 1/1 um | 1/2 um |
+| auto-zero switch | 3/0.5 um | 1/0.5 um |
+| coupling capacitor | 2 x 1 units of 23.6 um, 2.26 pF | one 17.2 um unit, 0.60 pF |
+| well switches, equaliser | 2/0.5 um, 4/0.5 um | the same |
 
 The sizes of all three stages and of the input gates are in
 `design/azcomp.toml`, written by `cavaz size` (below).
@@ -85,64 +97,109 @@ The sizes of all three stages and of the input gates are in
 
 From `signoff run signoff/azcomp.toml` on the extracted cells, 45 points (five
 process corners, -40/27/125 C, 3.0/3.3/3.6 V), 30 for the overload rows (both
-supply ends), run on the tree that brought in the switched-well stages:
+supply ends), run on the tree that brought in the bias cell and the sizes of
+trial 343:
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
-| `stage1_gain` | at least 19.1 dB | 20.54 dB | ff, 125 C, 3.0 V | 20.54 to 23.44 dB |
-| `stage2_gain`, `stage3_gain` | at least 17.95 dB | 18.89 dB | ff, 125 C, 3.0 V | 18.89 to 22.24 dB |
-| `stage1_flatness` | at most 0.1 dB | 0.0014 dB | ff, -40 C, 3.6 V | |
+| `stage1_gain` | at least 19.1 dB | 19.95 dB | ff, 125 C, 3.0 V | 19.95 to 22.91 dB |
+| `stage2_gain`, `stage3_gain` | at least 17.95 dB | 19.03 dB | ff, 125 C, 3.0 V | 19.03 to 22.20 dB |
+| `stage1_flatness` | at most 0.1 dB | 0.0015 dB | ff, -40 C, 3.6 V | |
 | `stage1_gate_dc`, `stage2_gate_dc`, `stage3_gate_dc` | at most 10 mV | 0 mV | | |
-| `stage1_overload` | within 0.1 mV | 0.056 mV | sf, 125 C, 3.0 V | 0.017 to 0.056 mV |
-| `stage1_forward_bias` | at most 0.3 V | 0.210 V | sf, -40 C, 3.0 V | 0.104 to 0.210 V |
-| `stage1_keep` | at most 0.5 | 0.238 | ss, 125 C, 3.0 V | 0.075 to 0.238 |
-| `stage1_keep_gap` | within 0.05 | +0.0032 | ff, 27 C, 3.6 V | -0.0020 to +0.0032 |
+| `stage1_tail_error` | within 10% | -6.1% | ss, -40 C, 3.0 V | -6.1% to +4.1% |
+| `stage2_tail_error`, `stage3_tail_error` | within 10% | -6.2% | ss, -40 C, 3.0 V | -6.2% to +4.0% |
+| `stage1_overload` | within 0.1 mV | 0.025 mV | ss, 125 C, 3.0 V | 0.0030 to 0.025 mV |
+| `stage1_forward_bias` | at most 0.3 V | 0.243 V | sf, -40 C, 3.0 V | 0.119 to 0.243 V |
+| `stage1_keep` | at most 0.5 | 0.085 | ss, 125 C, 3.0 V | 0.0086 to 0.085 |
+| `stage2_keep` | at most 0.5 | 0.042 | ss, 125 C, 3.0 V | -0.038 to 0.042 |
+| `stage3_keep` | at most 0.5 | 0.092 | ss, 125 C, 3.0 V | 0.0065 to 0.092 |
+| `stage1_keep_gap` | within 0.05 | -0.0026 | sf, -40 C, 3.0 V | -0.0026 to +0.0005 |
+| `stage2_keep_gap` | within 0.05 | +0.032 | sf, -40 C, 3.0 V | -0.030 to +0.032 |
+| `stage3_keep_gap` | within 0.05 | -0.0996, 13 points outside | ss, 125 C, 3.0 V | -0.0996 to -0.0053 |
+| `stage2_keep_gap_5ns`, `stage3_keep_gap_5ns` | within 0.05 | -0.49, -0.63, all outside | ss, 125 C | |
+
+The last two lines are misses of the model, not of the cells, and are listed
+in `signoff/pending`: the loop model keeps more of a stage 2 or 3 error than
+the extracted chain does, so its settling figures err on the safe side.
 
 `stage1_overload` and `stage1_forward_bias` are rows of our own for case 2 of
 the second review of the plan (`doc/design_review.rst`). The bench runs six
 zero-input periods, three full-scale periods of one sign and one zero-input
 period, for each sign, and reads the stored error against the sixth period.
 Stage 1 as first drawn, with its switch wells on the outputs and no
-equaliser, stored -1.5 to -39 mV. The auto-zero switches close over 1 ns in the
-bench, because a 0.2 ns edge pulled each switched well 0.38 V below its coupled
-gate at sf, -40 C, 3.0 V, so the phase generator must not drive `azb` low
-faster. The ac benches hold each coupled gate on its drain with a noiseless
-1e9 H inductor, because the switch wells sit on `vdd` in compare, so the gate
-DC rows read nil by construction and the flatness row shows that the
-inductor leaves the band flat. `stage1_keep` steps the C1 plates in auto-zero
-through the tt input gate's resistance and reads the fraction of the stored
-error left after 40 ns, and its post script `benches/keepcheck.py` evaluates
-cavaz's loop network at the same crossing, so `stage1_keep_gap` holds the
-model to the extracted cell at every point.
+equaliser, stored -1.5 to -39 mV. The forward-bias row reads the whole run,
+and its largest value comes at the first equaliser edge after the operating
+point. In the full-scale periods and the one after them the largest forward
+bias is 0.009 to 0.012 V (`forward_overload_v`, printed by the same run). The
+auto-zero switches close over 1 ns in the bench, because a 0.2 ns edge pulled
+each switched well 0.38 V below its coupled gate at sf, -40 C, 3.0 V, so the
+phase generator must not drive `azb` low faster. `doc/overload.md` has the
+levers of the plan tried one at a time.
+
+The ac benches hold each coupled gate on its drain with a noiseless 1e9 H
+inductor, because the switch wells sit on `vdd` in compare, so the gate DC
+rows read nil by construction and the flatness row shows that the inductor
+leaves the band flat. The tail-error rows compare the stage's supply current
+in compare with its whole number of NMOS units of 2.5 uA. `stage1_keep` steps
+the C1 plates in auto-zero through the tt input gate's resistance and reads
+the fraction of the stored error left after 40 ns, and its post script
+`benches/keepcheck.py` evaluates cavaz's loop network at the same crossing, so
+`stage1_keep_gap` holds the model to the extracted cell at every point.
+`stage2_keep` and `stage3_keep` put the three extracted stages in a chain,
+place a 0.25 fC differential charge on the coupled gates of the stage under
+test, and read the retention at the end of its window and 5 ns in.
 
 The 19.1 dB limit is stage 1's share of the 55 dB chain budget: a gain of 10
 times a coupling factor of 0.90. Stages 2 and 3 share the rest evenly. DRC (the
-kit's KLayout deck and Magic's full rules), LVS and extraction pass for all
-three cells. Stage 1 covers 8,470 um2 and stages 2 and 3 2,285 um2 each.
-Stage 1 as first drawn (24 uA, eight 5/1 um fingers a side, 2 pF) held
-21.34 to 23.88 dB and covered 5,747 um2. Its sizes are kept in
-`tests/cases/preamp/stage1_first.toml`, because the gate wiring fit and the
-model's first comparisons were made on it.
+kit's KLayout deck and Magic's full rules), LVS and extraction pass for the
+three stages, the bias cell and the pair. Stage 1 covers 6,982 um2, stages 2
+and 3 2,494 um2 each and the bias cell 80 um2. Stage 1 as first drawn (24 uA,
+eight 5/1 um fingers a side, 2 pF) held 21.34 to 23.88 dB and covered
+5,747 um2. Its sizes are kept in `tests/cases/preamp/stage1_first.toml`,
+because the gate wiring fit and the model's first comparisons were made on it.
 
 The gain at tt, 27 C, 3.3 V was compared with a hand calculation from the
-operating point printed by `make handcalc` (schematic netlist, switch wells on
-the outputs):
+operating point printed by `make handcalc` (schematic netlist with the bias
+cell, switch wells on the outputs):
 
 | quantity | value |
 |---|---|
-| gm of the input side (4 fingers) | 196.1 uS |
-| gm of the diode | 12.48 uS |
-| gds of input side, diode and bleeder | 0.635, 0.179, 1.180 uS |
-| stage gain gm / (gm_diode + gds) | 13.55 (22.64 dB) |
-| coupling C1 / (C1 + Cgs + Cgb + Cgso + (Cgd + Cgdo) (1 + A)) | 0.962 (-0.34 dB) |
-| hand result | 22.30 dB |
-| `.ac`, schematic netlist | 22.22 dB |
-| `.ac`, extracted netlist (`stage1_ac`) | 22.15 dB |
+| gm of the input side (6 fingers) | 270.4 uS |
+| gm of the diode | 14.09 uS |
+| gds of input side, diode and bleeder | 5.595, 0.232, 0.973 uS |
+| stage gain gm / (gm_diode + gds) | 12.95 (22.24 dB) |
+| coupling C1 / (C1 + Cgg + Cgso + Cgdo (1 + A)) | 0.943 (-0.51 dB) |
+| hand result | 21.73 dB |
+| `.ac`, schematic netlist | 21.68 dB |
+| `.ac`, extracted netlist (`stage1_ac`) | 21.56 dB |
 
-C1 is 2.744 pF from the kit's MIM area and perimeter figures. The operating
-point gives Cgs + Cgb = 30.0 fF and the overlap capacitances separately
-(Cgso = 5.1 fF, Cgdo = 5.0 fF for the four fingers), so the gate carries
-35.1 fF plus 5.0 fF times 14.5. The extracted cell reads 0.07 dB lower.
+C1 is 2.264 pF from the kit's MIM area and perimeter figures. The input pair
+runs at a gm/ID of 18, where ngspice reports Cgs and Cgb as negative
+transcapacitances, so the gate's own capacitance is taken as Cgg (24.2 fF)
+plus the source overlap (7.7 fF), and the drain overlap of 7.6 fF is
+multiplied by 1 + A. The hand coupling is 0.9% above the schematic's 0.934,
+and the extracted cell reads 0.12 dB below the schematic.
+
+## Bias cell
+
+`azcomp_bias` holds the NMOS diode on `ibias`, the NMOS turn that feeds the
+bleeder diode, and that PMOS diode. Its NMOS unit (1/1 um) is the unit of every
+tail and its PMOS unit (1/1 um) the unit of every bleeder. The ibias diode and
+the turn are two units each, so 5 uA into `ibias` sets 2.5 uA an NMOS unit and
+5 uA in the bleeder diode, whose four units carry 1.25 uA each. Each device is
+a multi-finger row in its own guard ring. `cavaz.sizes.load_bias` refuses a
+sizes file whose tails or bleeders are not these units or whose tail current
+and `k_b` are not whole unit counts.
+
+| port | function |
+|---|---|
+| `ibias` | 5 uA in from the reference; the NMOS gate line `vbn` of the stages |
+| `vbp` | PMOS gate line of the bleeders |
+| `vdd`, `vss` | supplies; the NMOS rings tap the substrate, so `vss` must be the only substrate net where it is placed |
+
+Every stage bench and doc deck drives 5 uA into the cell instead of ideal
+currents. The cell covers 80 um2 and is clean in DRC, LVS and extraction in
+the sign-off run below.
 
 ## Device tables and mismatch
 
@@ -198,20 +255,20 @@ linear network of the whole chain. The auto-zero rule is judged as the error
 stored after three same-sign full-scale phases and after a 10 mV start in five
 periods, with the release times stretched by the crossing's gate delay
 (`cavaz delays`, an inverter chain in ngspice at every crossing, 1.43 times tt
-at ss, 125 C, 3.0 V). On the sized stage 1 the model gives 22.36 dB at tt
-against 22.15 dB from the extracted cell, and 20.74 dB at its worst crossing
-(ff, 125 C, 3.0 V) against 20.54 dB. `doc/preamp.md` gives the figures, the
+at ss, 125 C, 3.0 V). Tails and bleeders are mirrors at their own drain
+voltage. On the sized stage 1 the model gives 21.55 dB at tt against 21.56 dB
+from the extracted cell, and 19.94 dB at its worst crossing (ff, 125 C, 3.0 V)
+against 19.95 dB. `doc/preamp.md` gives the figures, the
 checks against ngspice and what the model leaves out.
 
 `cavaz size` (`make size`) searches the stages in gm/ID terms with optuna
 (TPE, seed 1, 400 trials), from the hand-set start in `design/size_start.toml`,
 against the locked rows with named margins (`doc/size.md`), and refines the
 best trial with 80 Nelder-Mead evaluations. Stages 2 and 3 are searched as
-one, and each stage is held over its own gain row. The committed
-`design/azcomp.toml` is trial 329 of that run (its refined point missed the
-settling target at one crossing outside the search set): 57.04 dB, 0.80
-settled at 40 ns, 133 uVrms and 84.4 uA at their worst crossings, and
-15,597 um2, before extraction. `cavaz build` writes the SPICE
+one, each stage is held over its own gain row, and the bias units are searched
+with the stages. The committed `design/azcomp.toml` is trial 343 of that run as
+refined: 56.53 dB, 0.804 settled at 40 ns, 135 uVrms and 84.1 uA at their
+worst crossings, and 14,474 um2 in the area model, before extraction. `cavaz build` writes the SPICE
 netlist and the xschem schematic and symbol of every stage to `build/`. The
 committed views in `xschem/` are held equal by signoff's `rebuilt` check
 (`make views` refreshes them), and a test netlists each schematic back with

@@ -18,7 +18,7 @@ stored error read against the sixth period.
 | the same with a 4/0.5 um equaliser, on a copy of the netlist | bench on the schematic, ss, 125 C, 3.0 V | -0.00008 mV | |
 | one 4/0.5 um equaliser on the switched well, 2/0.5 um well switches, the sized stage 1 | `signoff run`, extracted, 30 points, one rest period | 0.019 to 0.124 mV, 3 outside | 0.13 to 0.38 V, 4 outside |
 | the same, rest read in the sixth period | ngspice on signoff's decks, ss, 125 C, 3.0 V and sf, -40 C, 3.0 V | 0.022 to 0.048 mV | 0.22 and 0.38 V |
-| the same, switches closing over 1 ns instead of 0.2 ns | `signoff run`, extracted, 30 points | 0.017 to 0.056 mV | 0.10 to 0.21 V |
+| the same, switches closing over 1 ns instead of 0.2 ns | `signoff run`, extracted, 30 points | 0.017 to 0.056 mV | 0.10 to 0.21 V (first period) |
 
 The two-device equaliser trapped its channel charge on the midpoint when it opened, which lifted
 the midpoint 0.7 to 0.9 V over both outputs, a p+ junction forward-biased in an output's well. One
@@ -29,5 +29,62 @@ decisions are valid. The closing edge of `azb` couples through the switch's gate
 its well, which only the well switch holds, and the dip reached 0.38 V below the gate at sf, -40 C,
 3.0 V with a 0.2 ns edge.
 
-The other levers of the plan (C1, the stage 1 current and the split of the period) were not tried,
-because the stored error is within its limit without them.
+## The levers, one at a time
+
+We took trial 388, the sized design while the study ran, and changed one lever of the plan at a
+time, then ran
+`stage1_overload` once on the extracted stage 1 at ss, 125 C, 3.0 V and at sf, -40 C, 3.0 V
+(`signoff sim`, which extracts the changed cell, checks it in LVS and runs signoff's deck). Changed
+cells were rebuilt by our generator and were not run through DRC. The timing levers were run on a
+copy of the bench with its edges moved. The retention is the stage 1 loop's in cavaz's model, at the
+same two crossings. The stored error is the larger of the two signs, which were both positive.
+
+| lever | change | stored error, ss / sf (mV) | stage 1 keeps a period, model, ss / sf | forward bias in the full-scale periods, ss / sf (V) |
+|---|---|---|---|---|
+| none | trial 388 as sized | 0.034 / 0.010 | 0.158 / 0.035 | 0.009 / 0.042 |
+| none | no full-scale phase (control) | 0.0000015 / 0.000026 | | 0.009 / 0.043 |
+| equaliser time | 2.6 ns instead of 6.6 ns, switches close at 6.1 ns | 0.025 / 0.007 | 0.119 / 0.025 | 0.005 / 0.004 |
+| equaliser time | 13.6 ns, switches close at 17.1 ns | 0.044 / 0.019 | 0.259 / 0.063 | 0.031 / 0.102 |
+| switch width | 2 um instead of 5 um | 0.040 / 0.011 | 0.173 / 0.028 | 0.010 / 0.011 |
+| switch width | 10 um (past the tables, model read from 5 um) | 0.034 / 0.009 | 0.154 / 0.038 | 0.031 / 0.092 |
+| C1 | 0.70 times (one 25 um unit) | 0.020 / 0.008 | 0.075 / 0.007 | 0.009 / 0.044 |
+| C1 | 1.39 times (two 25 um units) | 0.056 / 0.021 | 0.261 / 0.092 | 0.009 / 0.041 |
+| stage 1 current | 22.5 uA (9 tail units, 7 bleeder units) | 0.059 / 0.019 | 0.185 / 0.048 | 0.011 / 0.050 |
+| stage 1 current | 32.5 uA (13 tail units, 11 bleeder units) | 0.021 / 0.006 | 0.137 / 0.026 | 0.009 / 0.034 |
+| split of the period | auto-zero released at 60 ns instead of 50 ns | 0.017 / 0.006 | 0.097 / 0.014 | 0.009 / 0.042 |
+| split of the period | released at 40 ns | 0.074 / 0.028 | 0.260 / 0.083 | 0.009 / 0.041 |
+
+Every lever acted through the stage 1 loop. At ss, 125 C the stored error is 0.15 to 0.32 mV
+times the model's retention in all eleven rows, so a full-scale phase leaves roughly 0.2 mV,
+referred to the input, on the coupled gates when the switches close, and the loop keeps its share
+of it into compare. The equaliser rows moved the closing of the switches with the equaliser, so the
+short equaliser helped only through the 4 ns it gave the loop, and the long one cost 7 ns of
+auto-zero. The split of the period is the strongest timing lever, but a 30 ns compare window leaves
+0.64 settled in the model against the 0.8 that sizing asks. A smaller C1 or more tail current
+shortens the loop, whose time constant goes as the coupled gate's capacitance over gm. The smaller
+C1 costs stage 1 gain (19.16 dB in the model, under the 19.6 dB sizing target), and 22.5 uA gives
+18.55 dB in the model, under the 19.1 dB row. The switch width hardly moves the loop, and a 10 um
+switch couples the `azb` edge into its switched well through twice the gate capacitance, which
+reached 0.31 V of forward bias at sf in the first period.
+
+The design keeps the sizes that `cavaz size` chose. The committed trial 343 stores 0.003 to
+0.025 mV in the sign-off run (30 points, worst at ss, 125 C, 3.0 V), within 0.1 mV, and each lever
+that would lower it costs gain, settling or current that the sizing has no margin for.
+
+## What the forward-bias row reads
+
+The row `stage1_forward_bias` reads the largest forward bias over the whole run. It is set in the
+first period, at the first equaliser edge after the operating point, and it is the same for both
+signs and with no full-scale phase at all. In the full-scale periods and the one after them the
+largest forward bias is 0.009 V at ss, 125 C and 0.042 V at sf, -40 C in the runs above. The bench
+now prints that figure apart as `forward_overload_v`, and the row keeps the whole run. On trial 343
+the sign-off run reads 0.119 to 0.243 V in the row and 0.009 to 0.012 V in `forward_overload_v`
+over its 30 points.
+
+## What the model does not hold
+
+The model's stored error counts only the charge that the input gate leaves on the C1 plate when
+the equalisers open, which decays in tens of picoseconds, so it reads about 1e-10 mV (6e-11 mV
+for trial 388) against 0.034 mV on the extracted cell. It has no term for the error that a
+full-scale phase leaves on the coupled gates, and only its loop retention follows the bench. The
+model's compare window is a fixed 40 ns and does not follow the split of the period.

@@ -24,8 +24,8 @@ crossing:
   gate voltage at its own drain voltage: the tail node for the tail, the diode load's VSG for the
   bleeder. The turn into the bleeder diode is an NMOS unit with its drain at `vdd` less that diode's
   VSG. Four fixed-point passes find the mirrored currents, and the supply current sums the tails
-  as mirrored. At tt, 27 C, 3.3 V the sized stage 1 takes 27.37 uA against its 27.5 uA of units,
-  within 1% of the schematic's operating point.
+  as mirrored. On the stage 1 of trial 388 at tt, 27 C, 3.3 V this read 27.37 uA against its
+  27.5 uA of units, within 1% of the schematic's operating point.
 - The bleeder current is then multiplied by `1 + e`, with the bleed error `e` an argument that
   stands for random mismatch between the two mirrors. `worst_figures` takes it at both signs.
 
@@ -121,27 +121,32 @@ netlist, which has no gate wiring.
 
 | figure | model | ngspice |
 |---|---|---|
-| gain with coupling | 22.36 dB | 22.22 dB (schematic), 22.15 dB (extracted) |
-| gain, worst of the extracted cell (ff, 125 C, 3.0 V) | 20.74 dB | 20.54 dB |
-| gain, greatest (ss, -40 C, 3.6 V) | 23.64 dB | 23.44 dB |
-| stage 2 gain with coupling, worst (ff, 125 C, 3.0 V) | 18.91 dB | 18.89 dB (extracted) |
-| loop time constant, plate through 2.17 kOhm | 20.5 ns | 19.7 ns |
-| kept of a plate step at 10, 20, 30, 40 ns | 0.605, 0.371, 0.228, 0.140 | 0.593, 0.357, 0.215, 0.130 |
-| loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 31.8 ns | 30.4 ns |
-| kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.722, 0.527, 0.385, 0.281 | 0.712, 0.513, 0.369, 0.266 |
-| kept at 40 ns through the tt gate's 2.17 kOhm, extracted, 45 points (`stage1_keep`) | | within -0.0020 and +0.0032 of the model |
-| sampled noise held on the gates, difference | 62.9 uV | 82.8 uV (-24%) |
-| sampled noise on one gate | 44.5 uV | 345 uV |
-| area, stage 1 | 6,641 um2 | 8,470 um2 drawn |
-| area, stage 2 | 2,738 um2 | 2,285 um2 drawn |
+| gain with coupling | 21.55 dB | 21.68 dB (schematic), 21.56 dB (extracted) |
+| gain, worst of the extracted cell (ff, 125 C, 3.0 V) | 19.94 dB | 19.95 dB |
+| gain, greatest (ss, -40 C, 3.0 V) | 22.86 dB | 22.91 dB |
+| stage 2 gain with coupling, worst (ff, 125 C, 3.0 V) | 19.00 dB | 19.03 dB (extracted) |
+| loop time constant, plate through 2.17 kOhm | 14.07 ns | 13.37 ns |
+| kept of a plate step at 10, 20, 30, 40 ns | 0.489, 0.240, 0.118, 0.058 | 0.473, 0.224, 0.106, 0.050 |
+| loop time constant, ss, 125 C, 3.0 V, 3.30 kOhm | 22.24 ns | 21.15 ns |
+| kept at 10, 20, 30, 40 ns, ss, 125 C, 3.0 V | 0.636, 0.406, 0.259, 0.165 | 0.623, 0.388, 0.242, 0.151 |
+| kept at 40 ns through the tt gate of `[inputs]` (1.12 kOhm), extracted, 45 points (`stage1_keep`) | | within -0.0026 and +0.0005 of the model |
+| sampled noise held on the gates, difference | 62.9 uV | 86.2 uV (-27%) |
+| sampled noise on one gate | 44.5 uV | 864 uV |
+| area, stage 1 | 5,282 um2 | 6,982 um2 drawn |
+| area, stage 2 | 2,736 um2 | 2,494 um2 drawn |
 
-The step decks at ss load the kit's high MIM corner as signoff does, because the `.lib ss` section
-carries the typical MIM and read C1 18% low against the model. The sampled noise of the difference
-is within the study's 25%, by 1%, so the next change to stage 1 may carry it out. One gate
-alone carries the tail's and its mirror's noise, mostly flicker, which is common to both gates and
-which the model leaves out, so the trnoise size of each auto-zero capacitor (`sample_side_v`) is
-the differential half and is only right for sources that add differentially. That case is a strict xfail and is listed in `signoff/pending`. The area model,
-fitted to an earlier drawing of these stages, reads this stage 1 22% low and stage 2 20% high.
+These are the stage 1 of trial 343 (`design/azcomp.toml`). The step rows use the input gate of
+the model's default options (one NMOS and one PMOS finger, 2.17 kOhm at tt), as
+`tests/test_autozero_step.py` does, and were printed by a script that calls that test's model and
+deck functions. The step decks at ss load the kit's high MIM corner as signoff does, because the
+`.lib ss` section carries the typical MIM and read C1 18% low against the model. The sampled noise
+of the difference is 27% below ngspice, past the study's 25% (it was 24% below on the stage 1 of
+trial 329). We have not analysed the cause yet. It is a strict xfail and is listed in
+`signoff/pending`. One gate alone carries the tail's and its mirrors' noise, mostly
+flicker, which is common to both gates and which the model leaves out, so the trnoise size of each
+auto-zero capacitor (`sample_side_v`) is the differential half and is only right for sources that
+add differentially. That case is a strict xfail and is listed too. The area model reads this
+stage 1 24% low and stage 2 10% high.
 
 ### Stage 1 as first drawn
 
@@ -209,8 +214,8 @@ because the model carries the gate wiring and the schematic does not.
 
 - The plan's rule that each loop's time constant be at most a fifth of its window cannot hold once
   the input gate is in the stage 1 loop. The rule is now the error the loop stores, as above. On
-  the sized design the model keeps 0.32 of a stage 1 start a period at `ss`, 125 C, 3.0 V, and
-  leaves 0.040 mV five periods after a 10 mV start.
+  the sized design (trial 343) the model keeps 0.141 of a stage 1 start a period at `ss`, 125 C,
+  3.0 V, and leaves 0.0007 mV five periods after a 10 mV start.
 - The auto-zero switch of stage 1 as first drawn held 0.397 V of overdrive at `sf`, -40 C, 3.0 V in
   the model (0.366 V with a bleed error of -5%) and 0.411 V in ngspice. The 0.297 V that the
   earlier model gave came from the 10 um tables, which read the output 51 mV low there (1.474 V

@@ -26,8 +26,8 @@ the table cannot reach at that L makes the trial infeasible.
 Tails and bleeders are mirrors of `azcomp_bias`, so they are drawn from its units. The ibias diode
 and the turn into the bleeder diode are two NMOS units each, so an NMOS unit carries 2.5 uA and
 the bleeder diode takes 5 uA. A trial picks the NMOS unit (1 or 2 um wide, L of 1, 2 or 4 um), the
-PMOS unit (1 or 2 um, L of 0.8, 1, 2 or 4 um) and the number of PMOS units in the bleeder diode (2,
-3 or 4, so a PMOS unit carries 2.5, 1.67 or 1.25 uA). A stage's tail is 4 to 24 NMOS units (stage
+PMOS unit (1 or 2 um, L of 0.8, 1, 2 or 4 um) and the number of PMOS units in the bleeder diode (2
+to 6, so a PMOS unit carries 2.5 down to 0.83 uA). A stage's tail is 4 to 24 NMOS units (stage
 1) or 2 to 12 (stages 2 and 3), and its bleeder the whole number of PMOS units nearest to `k_b` of
 the half tail. The `k_b` written is the one those units give, and it must lie within 0.5 to 0.9.
 Searching `k_b` and rounding it keeps the space smooth, where a count of bleeder units would leave
@@ -66,6 +66,7 @@ The targets are the locked rows of `signoff/azcomp.limits.toml` with the margins
 | auto-zero switch and input gate overdrive | 0.3 V | 0.32 V | a 10% tail mirror error moves each output by about 12 mV |
 | error stored after three full-scale phases, and five periods after a 10 mV start | 0.1 mV | 0.05 mV | the loop model is linear and leaves out injection, the well steps and slewing |
 | tail headroom | | 0.05 V | tail device in saturation |
+| tail current against its whole units | 10% | 8% | each mirror at its own drain voltage in the model, the row on the extracted stage |
 
 The current includes budgets for parts that are not drawn yet: 3 uA for the latch and 212 fF of
 switched capacitance for the phase generator (about 7 uA), and the input gates' own CV f. The area
@@ -108,57 +109,50 @@ best feasible point replaces the trial only if it is cheaper. The run stops afte
 ## Result
 
 ```
-cavaz size --sizes design/size_start.toml --trials 400 --jobs 4
+cavaz size --sizes design/size_start.toml --trials 400 --jobs 6
 ```
 
-(`make size` with four processes) ran in 9 min 39 s on cores shared with other runs. An earlier run
-with six processes, before the header named `signoff/azcomp.toml` among its sources, wrote the same
-stages. 7 of 400 trials were feasible
-at the search crossings. Trial 329, the best of them, went from 1.913 to 1.854 in the objective in
-the refinement (its best point at evaluation 71 of 80), but the refined point missed the settling
-target by 0.3% at one crossing outside the search set, so the whole check passed over it and took
-trial 329 as the sampler drew it. That design holds every target at all 45 crossings and is the
-committed `design/azcomp.toml`. Its header lists the worst figures, and `doc/size_run.txt` holds
-the printout with the fraction each loop keeps a period at every crossing.
+(`make size`) ran in 10 min 53 s after `make tables` had rebuilt the device tables. 5 of 400
+trials were feasible at the search crossings. Trial 343, the best of them, went from 1.856 to
+1.840 in the objective in the refinement (its best point at evaluation 29 of 80) and held every
+target at all 45 crossings. It is the committed `design/azcomp.toml`. Its header lists the worst
+figures, and `doc/size_run.txt` holds the printout with the fraction each loop keeps a period at
+every crossing.
 
 | figure | worst | target | where |
 |---|---|---|---|
-| gain | 57.04 dB | at least 55 dB | ff, 125 C, 3.0 V, bleed -5% |
-| stage 1, 2, 3 gain with coupling | 20.07, 18.48, 18.48 dB | at least 19.6, 18.45, 18.45 dB | ff, 125 C, 3.0 V, bleed -5% |
-| settled at 40 ns | 0.801 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
-| noise | 133.2 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
-| offset, 3 sigma | 1.31 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
-| supply current | 84.4 uA | at most 90 uA | ff, -40 C, 3.6 V, bleed +5% |
-| auto-zero switch, equaliser and well switch overdrive | 0.389, 0.344, 0.360 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
+| gain | 56.53 dB | at least 55 dB | ff, 125 C, 3.3 V, bleed -5% |
+| stage 1, 2, 3 gain with coupling | 19.60, 18.45, 18.45 dB | at least 19.6, 18.45, 18.45 dB | ff, 125 C, bleed -5% |
+| settled at 40 ns | 0.804 | at least 0.8 | ss, 125 C, 3.0 V, bleed +5% |
+| noise | 135.4 uVrms | at most 160 uVrms | ff, 125 C, 3.6 V, bleed +5% |
+| offset, 3 sigma | 1.17 mV | at most 1.5 mV | ff, 125 C, 3.0 V, bleed -5% |
+| supply current | 84.1 uA | at most 90 uA | ff, 125 C, 3.6 V, bleed +5% |
+| auto-zero switch, equaliser and well switch overdrive | 0.370, 0.365, 0.381 V | at least 0.32 V | sf, -40 C, 3.0 V, bleed -5% |
 | input gate overdrive | 0.331 V | at least 0.32 V | ss, -40 C, 3.0 V |
-| left five periods after a 10 mV start | 0.040 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed +5% |
-| slowest loop time constant | 32.8 ns | | ss, 125 C, 3.0 V, bleed +5% |
-| kept of a stage 1 start in one period | 0.32 | | ss, 125 C, 3.0 V, bleed -5% |
-| area | 15,597 um2 | at most 16,000 um2 | |
+| tail against its units | 6.6% | at most 8% | ss, -40 C, 3.0 V, bleed -5% |
+| left five periods after a 10 mV start | 0.0007 mV | at most 0.05 mV | ss, 125 C, 3.0 V, bleed -5% |
+| slowest loop time constant | 19.9 ns | | ss, 125 C, 3.6 V, bleed +5% |
+| kept of a stage 1, 2, 3 start in one period | 0.141, 0.057, 0.126 | | ss, 125 C, 3.0 V, bleed -5% |
+| area | 14,474 um2 | at most 16,000 um2 | |
 
-| | stage 1 | stages 2 and 3 |
-|---|---|---|
-| tail current | 27.5 uA | 15.5 uA |
-| `k_b` | 0.85 | 0.84 |
-| input pair, a side | 4 fingers of 4/1 um | 2 fingers of 3/0.6 um |
-| diode, bleeder | 1/1 um, 3/0.8 um | 1/2 um, 1/0.8 um |
-| tail | 2 fingers of 5/2 um | 1 finger of 4/1 um |
-| auto-zero switch | 5/0.5 um | 1/0.5 um |
-| coupling capacitor | 2 x 1 units of 26.0 um, 2.74 pF | one 13.8 um unit, 0.39 pF |
-| well switches, equaliser (not searched) | 2/0.5 um, 4/0.5 um | the same |
+The bias units are 1/1 um for both devices, with four PMOS units in the bleeder diode, and the
+stages are the ones tabled in the README: 12 tail units and `k_b` 0.75 in stage 1, 5 tail units
+and `k_b` 0.80 in stages 2 and 3. The input gates have one NMOS and two PMOS fingers of 5/0.5 um.
+Gain, settling and the stage gain rows sit at their margins, so they bind. The error stored after
+three full-scale phases is nil in the model, which counts only the plate that the input gate
+leaves off `inn` and none of the charge that a full-scale phase leaves on the coupled gates, so
+that row is judged by the overload bench (`doc/overload.md`), and the miss of the model is listed.
 
-The input gates have one NMOS and one PMOS finger of 5/0.5 um. Gain, settling and the stage 2 and
-3 gain rows sit at their margins, so they bind, and the later stages' share costs current: 84.4 uA
-against 75.1 uA for the design of commit c080846, whose model had neither the stage rows, the
-switched wells nor the area fitted to the drawn stages. The error stored after three
-full-scale phases is nil in the linear model, because in the model the equalisers hold for 7 ns
-(10 ns at ss, 125 C, 3.0 V) against a plate time constant of well under 1 ns, so the plate has
-settled on `inn` before the switches close, and that row is judged by the overload bench.
+Drawn by the generator from these sizes, stage 1 covers 6,982 um2 and stages 2 and 3 2,494 um2
+each, against 5,282 and 2,736 um2 in the area model, which was fitted to the stage 1 and stage 2
+cells of an earlier drawing from bias units (4,596.5 and 2,579.5 um2) and reads this stage 1 24%
+small.
 
-Drawn by the generator from these sizes, stage 1 covers 8,470 um2 and stages 2 and 3 2,285 um2
-each, 13,040 um2 in all, against 6,641 and 2,738 um2 in the area model (12,117 um2 in all). The
-model was fitted to an earlier drawing of the same stages, before the diode and bleeder of the
-small stages moved beside the pair.
+Two runs before this one held the NMOS unit to 1 or 2 um long, after a 4 um unit had come out of
+the stage generator with an unwired tail. Neither found a feasible design in 400 trials, and the
+refinement from the least-missing trial found none in 80 evaluations. With the generator fixed
+(a tail wider than the pair's guard ring) the 4 um unit is back in the search, and this run chose
+the 1 um unit.
 
 ## Tests
 
