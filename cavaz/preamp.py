@@ -339,26 +339,25 @@ def bias(stage, tables, corner, temp, vdd, bleed_error=0.0):
     turn = unit_n(reference_vgs, vdd - reference_vsg) / unit_n(reference_vgs, reference_vgs)
 
     # loads, pair and mirrors, each pass from the voltages of the one before
-    half, bleed = nominal_half, stage.bleed_fraction * nominal_half
-    length, width = stage.input_l_um, stage.input_w_um
-    for _ in range(MIRROR_PASSES):
+    def load(half, bleed):
         bleed *= 1 + bleed_error
         diode = half - bleed
         if diode <= 0:
             raise PreampError(f"{where}: the bleeder takes the whole half-tail current, the diode is off")
         vsg = solve(lambda v: diode_device.value("id_w", stage.diode_l_um, v, v, 0.0, temp) * stage.diode_w_um
                     - diode, 0.05, top, f"diode VSG at {where}")
+        return bleed, diode, vsg
+
+    half, bleed = nominal_half, stage.bleed_fraction * nominal_half
+    length, width = stage.input_l_um, stage.input_w_um
+    for _ in range(MIRROR_PASSES):
+        _, _, vsg = load(half, bleed)
         output = vdd - vsg
         tail = solve(lambda t: pair.value("id_w", length, output - t, output - t, t, temp) * width - half,
                      0.0, min(output - 0.05, 2.0), f"tail node at {where}")
         half = tail_fingers * unit_n(reference_vgs, tail) / 2
         bleed = bleeder_fingers * unit_p(reference_vsg, vsg) * turn
-    bleed *= 1 + bleed_error
-    diode = half - bleed
-    if diode <= 0:
-        raise PreampError(f"{where}: the bleeder takes the whole half-tail current, the diode is off")
-    vsg = solve(lambda v: diode_device.value("id_w", stage.diode_l_um, v, v, 0.0, temp) * stage.diode_w_um
-                - diode, 0.05, top, f"diode VSG at {where}")
+    bleed, diode, vsg = load(half, bleed)
     output = vdd - vsg
     bleed_vsg = solve(lambda v: bleeder.value("id_w", stage.bleeder_l_um, v, vsg, 0.0, temp) * stage.bleeder_w_um
                       - bleed, 0.05, top, f"bleeder VSG at {where}")

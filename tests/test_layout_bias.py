@@ -5,6 +5,7 @@ import pytest
 
 from cavaz import netlist, sizes
 from cavaz.layout import bias
+from test_layout_stage import labels
 
 START = Path("design/size_start.toml")
 OTHER = """\
@@ -22,21 +23,6 @@ finger_w_um = 1.0
 l_um = 4.0
 diode_fingers = 4
 """
-
-
-def labels(tcl):
-    """Each label of a generator script with its layer and port number (None for an inner net)."""
-    found = {}
-    lines = tcl.read_text().splitlines()
-    for index, line in enumerate(lines):
-        match = re.fullmatch(r"label (\S+) c (\S+)", line)
-        if not match:
-            continue
-        after = lines[index + 1] if index + 1 < len(lines) else ""
-        port = re.fullmatch(r"port make (\d+)", after)
-        assert match.group(1) not in found, f"{match.group(1)} labelled twice in {tcl}"
-        found[match.group(1)] = (match.group(2), int(port.group(1)) if port else None)
-    return found
 
 
 def drawn(tcl):
