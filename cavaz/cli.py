@@ -16,6 +16,12 @@ def build(args):
     if sizes.load_bias(args.sizes) is not None:
         path = netlist.write_bias(args.sizes, Path(args.out) / "spice" / f"{netlist.BIAS_CELL}.spice")
         print(f"wrote {path}")
+    if sizes.load_inputs(args.sizes) is not None:
+        path = netlist.write_inputs(args.sizes, Path(args.out) / "spice" / f"{netlist.INPUTS_CELL}.spice")
+        print(f"wrote {path}")
+        if sizes.load_bias(args.sizes) is not None and netlist.stage_names(args.sizes) == list(netlist.STAGES):
+            path = netlist.write_preamp(args.sizes, Path(args.out) / "spice" / f"{netlist.PREAMP_CELL}.spice")
+            print(f"wrote {path}")
     pairs, drawn = sizes.load_pairs(args.sizes)
     for index, table in enumerate(pairs):
         path = Path(args.out) / "spice" / f"{netlist.pair_name(index)}.spice"

@@ -93,6 +93,46 @@ def write_bias(sizes_path, out_path):
     return out_path
 
 
+# INPUT GATES AND PREAMPLIFIER
+INPUTS_CELL = "azcomp_inputs"
+INPUTS_PORTS = ("inp", "inn", "platep", "platen", "pa", "pab", "pc", "pcb", "wab", "wcb", "vdd", "vss")
+INPUT_WELL_SWITCH = {"w_um": 2.0, "l_um": 0.5}      # as the stages' well switches
+PREAMP_CELL = "azcomp_preamp"
+PREAMP_PORTS = ("inp", "inn", "outp", "outn", "pa", "pab", "pc", "pcb", "wab", "wcb", "az1b", "az2b", "az3b",
+                "eqb", "wob", "wvb", "ibias", "vdd", "vss")
+
+
+def inputs(sizes_path):
+    table = sizes.load_inputs(sizes_path)
+    if table is None:
+        raise sizes.SizesError(f"sizes file {sizes_path} has no [inputs] table")
+    return environment().get_template("azcomp_inputs.spice.j2").render(
+        g=table, w=INPUT_WELL_SWITCH, source=Path(sizes_path).as_posix())
+
+
+def write_inputs(sizes_path, out_path):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(inputs(sizes_path))
+    return out_path
+
+
+def preamp(sizes_path):
+    if stage_names(sizes_path) != list(STAGES):
+        raise sizes.SizesError(f"sizes file {sizes_path}: the preamplifier needs all {len(STAGES)} stages")
+    for loader, name in ((sizes.load_inputs, "inputs"), (sizes.load_bias, "bias")):
+        if loader(sizes_path) is None:
+            raise sizes.SizesError(f"sizes file {sizes_path} has no [{name}] table")
+    return environment().get_template("azcomp_preamp.spice.j2").render(source=Path(sizes_path).as_posix())
+
+
+def write_preamp(sizes_path, out_path):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(preamp(sizes_path))
+    return out_path
+
+
 # PAIR DEVICE KINDS
 PAIR_KINDS = {
     "nfet": ("sky130_fd_pr__nfet_g5v0d10v5", "vss",
