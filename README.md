@@ -119,8 +119,12 @@ trial 343:
 | `stage2_keep_gap_5ns`, `stage3_keep_gap_5ns` | within 0.05 | -0.49, -0.63, all outside | ss, 125 C | |
 
 The last two lines are misses of the model, not of the cells, and are listed
-in `signoff/pending`: the loop model keeps more of a stage 2 or 3 error than
-the extracted chain does, so its settling figures err on the safe side.
+in `signoff/pending`. The stored error after the charge step decays alike in
+the model and the extracted chain (43.8 against 42.7 uV at 44 ns for stage 3 at
+ss, 125 C, 3.0 V), but the model carries no junction, well, wiring or
+bottom-plate capacitance on the inner outputs, so its stored step just after
+the charge is about half the chain's, and the kept fraction, which divides by
+that step, reads about twice as large.
 
 `stage1_overload` and `stage1_forward_bias` are rows of our own for case 2 of
 the second review of the plan (`doc/design_review.rst`). The bench runs six
