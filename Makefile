@@ -31,6 +31,10 @@ test: build design/gmid/.complete
 handcalc: netlist
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' doc/stage1_handcalc.sp > build/spice/stage1_handcalc.sp
 	cd build/spice && ngspice -b stage1_handcalc.sp | grep -E '^[a-z_]+ += '
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' doc/preamp_handcalc.sp > build/spice/preamp_handcalc.sp
+	cd build/spice && ngspice -b preamp_handcalc.sp | grep -E '^[a-z_0-9]+ += '
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' doc/preamp_autozero_step.sp > build/spice/preamp_autozero_step.sp
+	cd build/spice && ngspice -b preamp_autozero_step.sp | grep -E '^[a-z_0-9]+ += '
 
 clean:
 	rm -rf build
