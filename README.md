@@ -205,6 +205,71 @@ Every stage bench and doc deck drives 5 uA into the cell instead of ideal
 currents. The cell covers 80 um2 and is clean in DRC, LVS and extraction in
 the sign-off run below.
 
+## Input gates and preamplifier
+
+`azcomp_inputs` holds four transmission gates, each of one NMOS and two PMOS
+fingers of 5/0.5 um (`[inputs]` of `design/azcomp.toml`). In auto-zero both C1
+plates sit on `inn`. In compare the plate of C1p moves to `inp` and the plate
+of C1n stays on `inn` through a gate of its own, so both plates see the same
+switching. Each gate's PMOS sit in their own n-well, which a 2/0.5 um PMOS
+ties to the gate's input side while the gate is on and another ties to `vdd`
+while it is off. `wab` and `wcb` move the wells and are never low together.
+`azcomp_preamp` joins the input gates, the three stages and the bias cell.
+
+| port | function |
+|---|---|
+| `inp`, `inn` | inputs |
+| `outp`, `outn` | stage 3 outputs |
+| `pa`, `pab` | auto-zero gates on (both plates to `inn`) when `pa` is high |
+| `pc`, `pcb` | compare gates on (`platep` to `inp`, `platen` to `inn`) when `pc` is high |
+| `wab`, `wcb` | input gate wells to their input side, closed when low: auto-zero gates and compare gates |
+| `az1b`, `az2b`, `az3b` | auto-zero switches of each stage, closed when low |
+| `eqb`, `wob`, `wvb` | equalisers and stage wells, shared by the three stages |
+| `ibias` | 5 uA in, the NMOS gate line of the tails |
+| `vdd`, `vss` | supplies |
+
+### Hand calculations
+
+The chain gain at tt, 27 C, 3.3 V from the operating point printed by
+`make handcalc` (`doc/preamp_handcalc.sp`, schematic netlists, compare state,
+stage wells on the outputs so that each coupled gate takes its drain's
+voltage through its switch junction), each stage as
+`N gm / (gm_diode + N gds_in + gds_diode + B gds_bleeder)` with N input
+fingers and B bleeder units a side, and each coupling as
+`C / (C + N (Cgg + Cgso) + N Cgdo (1 + A))`:
+
+| stage | gain, hand | coupling, hand | gain, `.ac` | coupling, `.ac` |
+|---|---|---|---|---|
+| 1 | 12.94 (22.24 dB) | 0.943 | 22.27 dB | 0.934 |
+| 2 | 11.66 (21.34 dB) | 0.966 | 21.34 dB | 0.955 |
+| 3 | 11.66 (21.34 dB) | 0.966 | 21.34 dB | 0.955 |
+| chain | 63.80 dB | | 63.56 dB | |
+
+The hand couplings leave out the junctions of the auto-zero switch on each
+gate, which the `.ac` run carries, and read about 1% higher. The `preamp_ac` bench, with the wells on
+`vdd` and the gates held by inductors, reads 63.81 dB at the same point on the
+schematic.
+
+The stage 1 auto-zero time constant runs through the input gate, C1 and the
+auto-zero switch into the diode-connected input device. The switch's
+resistance is divided by the loop gain of that device, so the hand figure is
+`C1 (R_gate + (1 + R_switch g_out) / (N gm + g_out))`, with g_out the drain
+node's conductance without the input device's gm. From the operating point of
+`doc/preamp_autozero_step.sp` at tt, 27 C, 3.3 V:
+
+| quantity | value |
+|---|---|
+| input gate, 1 NMOS and 2 PMOS fingers | 776.1 + 2 x 304.3 uS, 722 Ohm |
+| auto-zero switch | 253.7 uS, 3,942 Ohm |
+| N gm of the input side | 270.4 uS |
+| g_out: N gds_in, gm and gds of the diode, B gds_bleeder | 20.9 uS |
+| C1 | 2.264 pF |
+| hand | 2.264 pF x (722 + 3,716) Ohm = 10.05 ns |
+| `.tran`, a 20 fC charge on the plates, tail fitted from 15 to 40 ns | 9.94 ns |
+
+The plan's rougher form `C1 (R_gate + R_switch + 1/gm)` reads 18.9 ns, 1.9
+times the simulation, because it counts the switch's whole resistance.
+
 ## Device tables and mismatch
 
 `cavaz tables` (`make tables`) sweeps both 5 V devices at the five process
