@@ -151,11 +151,12 @@ def stored(state, stage):
 
 
 def chain_keep(biases, gate, stage, window, *more):
-    """e(t) / e(0+) of stage's coupling capacitor after a charge on its gate, no wiring, at the
-    window's end and at each further time; one number for the window alone."""
-    capacitance, _ = preamp.autozero_network(biases, gate, 0.0)
+    """e(t) / e(0+) of stage's coupling capacitor after a charge on its gate, at the window's end
+    and at each further time; one number for the window alone."""
+    wiring_f = preamp.OUTPUT_WIRING_FF * 1e-15
+    capacitance, _ = preamp.autozero_network(biases, gate, wiring_f)
     start = charge_start(capacitance, stage)
-    states = preamp.loop_states(biases, gate, 0.0, start, [window, *more])
+    states = preamp.loop_states(biases, gate, wiring_f, start, [window, *more])
     kept = [stored(state, stage) / stored(start, stage) for state in states]
     return kept if more else kept[0]
 
@@ -169,8 +170,9 @@ def model_chain_keep(stage, corner, temp, vdd, gate_ohm, plate_f, load_f):
             raise KeepCheckError(f"the deck loads stage 3 with {load_f * 1e15:g} fF, {DESIGN} [stage3] load_ff is "
                                  f"{design_f * 1e15:g} fF")
 
-        # The bench has no wire between the cells.
-        options = preamp.Options(inputs=inputs, wiring_ff=0.0)
+        # The sizing's term at each inner output stands for the junctions, bottom plates and wiring
+        # inside the cells, which the chain of extracted cells carries.
+        options = preamp.Options(inputs=inputs, wiring_ff=preamp.OUTPUT_WIRING_FF)
         figures = preamp.chain(stages, tables, pelgrom, corner, temp, vdd, 0.0, options, 1.0)
         gate = bench_gate(tables, inputs, corner, temp, vdd, gate_ohm, plate_f)
         window = preamp.release_times(len(stages), 1.0, options)[stage - 1]

@@ -50,6 +50,7 @@ MIM_PITCH_EXTRA_UM = 2.46       # the kit's 2 x 2 array of 15.6 um units spans 3
 WIRE_FIXED_F = (3.45e-15, 1.94e-15)     # base and per finger: vss, tail, supplies, bias, the other gate twice
 WIRE_DRAIN_F = (1.90e-15, 0.303e-15)    # base and per finger: own drain, so seen times (1 + A)
 WIRE_PLATE_F_UM2 = 0.0956e-15           # own driven plate per um2 of MIM, parallel to the coupling cap
+OUTPUT_WIRING_FF = 15.0                 # drain junctions, MIM bottom plate and wiring at each inner output
 
 # SUPPLY AND AREA
 IBIAS_UA = 5.0

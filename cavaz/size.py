@@ -65,7 +65,7 @@ LATCH_UA = 3.0
 LOGIC_FF = 212.0                # about 7 uA of CV f at 3.3 V and 10 MHz
 OTHER_AREA_UM2 = 3000.0
 LATCH_LOAD_FF = 30.0            # load of stage 3
-WIRING_FF = 15.0                # drain junctions, MIM bottom plate and wiring at each output
+WIRING_FF = preamp.OUTPUT_WIRING_FF
 
 # CROSSINGS
 ALL_CROSSINGS = tuple((corner, temp, vdd) for corner in preamp.CORNERS for temp in preamp.TEMPS

@@ -328,6 +328,9 @@ def chain_tt():
     return figures["biases"], gate
 
 
+WIRING_F = keepcheck.preamp.OUTPUT_WIRING_FF * 1e-15      # at each inner output, as the sizing takes it
+
+
 def hand_keep(biases, gate, stage, times):
     """The half circuit written out node by node, run by its eigenvectors instead of expm."""
     count = 1 + 2 * len(biases)
@@ -347,7 +350,7 @@ def hand_keep(biases, gate, stage, times):
         branch(capacitance, plate, node, b.coupling_f)
         branch(capacitance, node, None, b.cgg_in - b.cgd_in)
         branch(capacitance, node, output, b.cgd_in)
-        branch(capacitance, output, None, b.node_f + (b.load_f if index == len(biases) - 1 else 0.0))
+        branch(capacitance, output, None, b.node_f + (b.load_f if index == len(biases) - 1 else WIRING_F))
         branch(conductance, node, output, b.switch_g)
         branch(conductance, output, None, b.output_g)
         conductance[output, node] += b.gm_in
@@ -388,7 +391,7 @@ def test_chain_model_takes_its_own_window(chain_tt, stage):
 @pytest.mark.parametrize("stage", [2, 3])
 def test_charge_starts_on_the_stepped_gate(chain_tt, stage):
     biases, gate = chain_tt
-    capacitance, _ = keepcheck.preamp.autozero_network(biases, gate, 0.0)
+    capacitance, _ = keepcheck.preamp.autozero_network(biases, gate, WIRING_F)
     start = keepcheck.charge_start(capacitance, stage)
     node = keepcheck.preamp.node_index(stage - 1)[0]
     assert np.argmax(start) == node
