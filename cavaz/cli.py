@@ -6,7 +6,7 @@ def build(args):
     from pathlib import Path
 
     from cavaz import netlist, schematic, sizes
-    from cavaz.layout import bias, pair, stage
+    from cavaz.layout import bias, inputs, pair, preamp, stage
 
     for name in netlist.stage_names(args.sizes):
         path = netlist.write_stage(args.sizes, name, Path(args.out) / "spice" / f"{netlist.cell_name(name)}.spice")
@@ -34,6 +34,10 @@ def build(args):
         paths = stage.build(args.sizes, args.out) + pair.build("azcomp_pair", pairs[drawn], args.out)
         if sizes.load_bias(args.sizes) is not None:
             paths += bias.build(args.sizes, args.out)
+        if sizes.load_inputs(args.sizes) is not None:
+            paths += inputs.build(args.sizes, args.out)
+            if sizes.load_bias(args.sizes) is not None and netlist.stage_names(args.sizes) == list(netlist.STAGES):
+                paths += preamp.build(args.sizes, args.out)
         for path in paths:
             print(f"wrote {path}")
     return 0
