@@ -197,10 +197,12 @@ and R5 brought in.
        ``vdd`` while it is off. Check the input currents at both full-scale
        extremes.
      - R5
-     - Not built yet, listed in the open items. The input gates are not
-       drawn. Their cell must switch each PMOS well to its input while the
-       gate is on and to ``vdd`` while it is off, and its bench must check
-       the input currents at both full-scale extremes in both phases.
+     - Built. ``azcomp_inputs`` switches each PMOS well as suggested, and
+       ``inputs_leak`` reads at most 0.2 nA at all 45 points on the extracted
+       cell. With the wells tied to their input side in both phases (a test
+       patch on a copy) the cell passes 2.3 uA at tt, 27 C, 3.3 V, less than
+       the review's estimate of about 70 uA, because the well is held by a
+       2/0.5 um switch.
    * - 2
      - "azcomp and cavaz: architecture", The block, Signal path (auto-zero
        switch wells), and Figures and how the benches measure them
@@ -282,8 +284,10 @@ or the issue step that brings it.
        drain, a short at ``.op``. A run fails when the 1 kHz and 100 kHz gains
        differ by more than 0.1 dB.
      - The flatness check at every point, with a pytest just past 0.1 dB.
-     - Not built yet. It comes with the ``preamp_ac`` bench of issue 10.
-       ``stage1_ac`` still relies on the switch well on its output.
+     - Built. ``preamp_ac`` and the stage ac benches hold each coupled gate
+       with a 1e9 H inductor of the bench, and the flatness rows read at most
+       0.012 dB on the extracted chain. The pytest just past 0.1 dB is in
+       ``tests/test_preamp_noise.py``.
    * - V2
      - signoff renumbers the devices of the extracted netlist, so a bench
        cannot name the input gate's NMOS to read its channel conductance or
@@ -295,7 +299,10 @@ or the issue step that brings it.
        replaces its contribution by 4kT times its channel conductance.
      - A pytest of the device finder on a small known netlist, the replaced
        part printed at every point, one point against a schematic ``.noise``.
-     - Not built yet. It comes with the ``preamp_ac`` bench of issue 10.
+     - Built. ``benches/preamp_noise.py`` finds the two compare-gate NMOS by
+       their nets at every point and prints the replaced part (5.5 to
+       15.3 uVrms). ``doc/preamp_noise_check.sp`` names them in a schematic
+       copy and agrees within 0.6% at tt.
    * - V3
      - Gate delays and the auto-zero loops are slowest hot, not cold, and the
        loop formula left out the input gate's resistance in series with C1.
@@ -339,8 +346,9 @@ or the issue step that brings it.
      - The project rows of the two benches.
      - Partly built. ``stage1_overload`` is the stage 1 form, noiseless, and
        reads the error after every sign's overload against rest (0.003 to
-       0.025 mV on the extracted stage 1 of trial 343). The chain bench
-       comes with issue 10 and ``memory`` with issue 11.
+       0.025 mV on the extracted stage 1 of trial 343). ``preamp_overload``
+       is the chain form and reads 0.011 to 0.11 mV, two points past
+       0.1 mV, listed. ``memory`` comes with issue 11.
    * - W2
      - A loop that keeps a fraction r of its error each period piles up a
        repeated disturbance. At ``ss``, 125 C, 3.0 V with r near 0.3, three

@@ -12,8 +12,8 @@ REPLACED = {"xncp0": "rncp0", "xncn0": "rncn0"}
 
 # preamp_noise at tt, 27 C, 3.3 V on the schematic of trial 343, from
 # `signoff sim -j 1 signoff/azcomp.toml preamp_noise --schematic --corner tt --at temp=27 --at vdd=3.3`
-BENCH_COMPARE_UVRMS = 71.752
-BENCH_REPLACED_UVRMS = 11.856
+BENCH_COMPARE_UVRMS = 71.74
+BENCH_REPLACED_UVRMS = 11.85
 
 
 def subcircuit(text, name):

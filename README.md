@@ -228,6 +228,48 @@ while it is off. `wab` and `wcb` move the wells and are never low together.
 | `ibias` | 5 uA in, the NMOS gate line of the tails |
 | `vdd`, `vss` | supplies |
 
+### Results
+
+From `signoff run signoff/azcomp.toml` on the extracted cells, at the points
+of each row, on the tree that brought in the two cells. Both cells are clean
+in DRC, LVS and extraction. `azcomp_inputs` covers 1,461.5 um2 and
+`azcomp_preamp` 16,904 um2.
+
+| row | limit | worst | where | range |
+|---|---|---|---|---|
+| `preamp_gain` | at least 55 dB | 58.03 dB | ff, 125 C, 3.0 V | 58.03 to 67.32 dB |
+| `preamp_flatness` | at most 0.1 dB | 0.012 dB | ff, -40 C, 3.0 V | |
+| `preamp_gate_dc` | at most 10 mV | 0 mV | | |
+| `preamp_noise` | at most 200 uVrms | 134.8 uVrms | ff, 125 C, 3.6 V | 95.3 to 134.8 uVrms |
+| `preamp_overload` | within 0.1 mV | 0.1095 mV, 2 points outside | ss, 125 C, 3.0 V | 0.011 to 0.1095 mV |
+| `preamp_forward_bias` | at most 0.3 V | 0.428 V, all 30 outside | ss, -40 C, 3.6 V | 0.341 to 0.428 V |
+| `inputs_leak` | at most 10 nA | 0.199 nA | sf, 125 C, 3.0 V | 0.010 to 0.199 nA |
+
+The noise figures are from `signoff sim` of `preamp_noise` at all 45 points
+after its spectra went to 50 points a decade (at 20, its own check of its
+integral against ngspice's missed 2% at two points of the sign-off run). Of
+the noise at tt, 27 C, 3.3 V (112.0 uVrms), 72.3 uVrms is the compare state
+and 85.5 uVrms the sampled part of the three stages. The two fully-on NMOS of
+the compare gates are found by their nets and carry 11.8 uVrms as 4kT gds,
+where the kit's own term read 10.0 uVrms. `doc/preamp_noise_check.sp` names
+those two devices in a schematic copy of the chain and replaces them with
+resistors of the device's whole resistance: 71.89 against 71.74 uVrms, and
+11.79 against 11.85 uVrms for their part (`tests/test_preamp_noise_check.py`).
+The bench puts 4kT gds across the device and so leaves out its 25.8 Ohm of
+diffusion resistance, which reads the replaced part 1% high.
+
+The two misses are listed in `signoff/pending`. On the schematic, stage 3's
+gate `gn` rises 0.37 to 0.41 V over its well when the equaliser opens in every
+period: the equaliser's body is the left well `wa`, and stage 2's outputs jump
+0.3 to 0.4 V at that edge, which the gates of stage 3 follow through C3. After
+a negative full-scale phase, stage 2's gates reach 0.45 to 0.49 V over their
+wells early in the next period, when stage 1's output common mode rises with
+the equaliser closed. The stored error of the chain reaches 0.11 mV at
+ss, 125 C, 3.0 V, where stage 1 alone stores 0.025 mV. `inputs_leak` holds the
+input gates below 0.2 nA, and the patch `tests/faults/inputs_wells_tied.patch`,
+applied to a copy of the template in `tests/test_inputs_leak.py`, ties the
+wells to their input side in both phases and reads 2.3 uA at tt, 27 C, 3.3 V.
+
 ### Hand calculations
 
 The chain gain at tt, 27 C, 3.3 V from the operating point printed by
