@@ -200,9 +200,9 @@ and R5 brought in.
      - Built. ``azcomp_inputs`` switches each PMOS well as suggested, and
        ``inputs_leak`` reads at most 0.2 nA at all 45 points on the extracted
        cell. With the wells tied to their input side in both phases (a test
-       patch on a copy) the cell passes 2.3 uA at tt, 27 C, 3.3 V, less than
-       the review's estimate of about 70 uA, because the well is held by a
-       2/0.5 um switch.
+       patch on a copy) the cell passes 2.3 uA at tt, 27 C, 3.3 V and 11 to
+       13 uA at 125 C, less than the review's estimate of about 70 uA. We
+       have not traced the difference.
    * - 2
      - "azcomp and cavaz: architecture", The block, Signal path (auto-zero
        switch wells), and Figures and how the benches measure them
