@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -29,3 +30,28 @@ def write_deck(source, folder, name, changes=(), netlist=NETLIST, bias=BIAS):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / name).write_text(deck)
     return folder / name
+
+
+def run_bench(deck, folder, netlists, title):
+    """A bench deck at tt, 27 C, 3.3 V with the given netlists, as signoff would feed it; returns its log."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    for path in netlists:
+        if not Path(path).is_file():
+            pytest.fail(f"{path} not found, run `make build`")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = Path(deck).read_text().split("\n", 1)[1]
+    head = (f"{title}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=3.3\n"
+            + "".join(f".include {path}\n" for path in netlists))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(head + body)
+    with open(folder / "run.log", "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  timeout=120)
+        except subprocess.TimeoutExpired:
+            pytest.fail("ngspice ran past 120 s")
+    if done.returncode != 0:
+        pytest.fail(f"ngspice stopped with code {done.returncode}: {(folder / 'run.log').read_text()[-2000:]}")
+    return (folder / "run.log").read_text()

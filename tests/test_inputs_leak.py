@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cavaz import netlist
-from decks import PDK_ROOT, SPICEINIT
+from decks import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
@@ -89,25 +89,11 @@ def test_missing_or_garbled_figure_fails(line, replacement, message):
 # BENCH ON THE SCHEMATIC NETLIST
 
 def run_leak(folder, cell):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "azcomp_inputs.spice").write_text(cell)
-    body = DECK.read_text().split("\n", 1)[1]
-    head = (f"* inputs_leak at tt, 27 C, 3.3 V\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            ".temp 27\n.param vdd=3.3\n.include azcomp_inputs.spice\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(head + body)
-    with open(folder / "run.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=120)
-        except subprocess.TimeoutExpired:
-            pytest.fail("ngspice ran past 120 s")
-    if done.returncode != 0:
-        pytest.fail(f"ngspice stopped with code {done.returncode}: {(folder / 'run.log').read_text()[-2000:]}")
+    text = run_bench(DECK, folder, [folder / "azcomp_inputs.spice"], "* inputs_leak at tt, 27 C, 3.3 V")
     try:
-        return read_leak((folder / "run.log").read_text())[0]
+        return read_leak(text)[0]
     except ValueError as error:
         pytest.fail(f"{DECK.name}: {error}")
 

@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import BIAS, NETLIST, PDK_ROOT, SPICEINIT
+from decks import BIAS, NETLIST, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "keepcheck.py"
@@ -487,24 +486,7 @@ def test_chain_deck_measures_the_model_window(stage):
 # DECK AND SCRIPT ON THE SCHEMATIC NETLIST
 
 def run_deck(folder, deck=DECK, netlists=(NETLIST, BIAS)):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    for path in netlists:
-        if not Path(path).is_file():
-            pytest.fail(f"{path} not found, run `make build`")
-    body = deck.read_text().split("\n", 1)[1]
-    head = (f"{TITLE}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=3.3\n"
-            + "".join(f".include {path}\n" for path in netlists))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(head + body)
-    with open(folder / "run.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=120)
-        except subprocess.TimeoutExpired:
-            pytest.fail("ngspice ran past 120 s")
-    if done.returncode != 0:
-        pytest.fail(f"ngspice stopped with code {done.returncode}: {(folder / 'run.log').read_text()[-2000:]}")
+    run_bench(deck, folder, netlists, TITLE)
 
 
 def test_deck_and_script_at_tt(tmp_path):

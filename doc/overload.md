@@ -88,3 +88,26 @@ the equalisers open, which decays in tens of picoseconds, so it reads about 1e-1
 for trial 388) against 0.034 mV on the extracted cell. It has no term for the error that a
 full-scale phase leaves on the coupled gates, and only its loop retention follows the bench. The
 model's compare window is a fixed 40 ns and does not follow the split of the period.
+
+## The chain
+
+`preamp_overload` runs the same sequence on the extracted `azcomp_preamp`, with the input gates,
+the three stages and the bias cell, and every phase driven by the bench after the plan's timing
+table. It reads each stage's coupled-gate difference at 55.45 ns, when all three stages are
+released and both plates still sit on `inn`, refers each to the input by the gain in front of its
+gates (from a `.ac` in compare), and sums the three. The sign-off run reads 0.011 to 0.11 mV over
+30 points, with ss, 125 C, 3.0 V (0.1095 mV) and sf, 125 C, 3.0 V (0.1027 mV) past 0.1 mV, and the
+forward bias of a coupled gate over its well reaches 0.34 to 0.43 V at every point.
+
+On the schematic the forward bias has two sources. When the equaliser opens at 10 ns, stage 2's
+outputs jump 0.3 to 0.4 V and stage 3's gates follow through C3, while stage 3's outputs, which
+carry its switch wells, rise only about 0.1 V. The gate on the `wb` side then sits 0.37 to 0.41 V
+over its well in every period, and the `wa` side stays below 0.1 V, because the equaliser's body is
+`wa`. After a negative full-scale phase, opening the compare gate kicks `platen` up, stage 1's pair
+current collapses for a moment while the plates return, and with the equaliser closed the bleeders
+lift stage 1's output common mode by about 0.5 V, which stage 2's gates follow to 0.45 to 0.49 V
+over their wells. A 1 ns `eqb` edge or a 0.3 ns `azb` edge left the first case at 0.37 and
+0.35 V. Both rows are listed in `signoff/pending`. The input gate sequence must also fit between
+3 and 4 ns, because the plates must be on `inn` before the stage wells move to their outputs:
+closing the auto-zero gates over 1 ns from 4.4 ns left stage 1's gate 1.0 V over its well and the
+chain stored -0.105 mV at tt.
