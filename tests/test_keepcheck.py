@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import BIAS, NETLIST, PDK_ROOT, SPICEINIT
+from decks import BIAS, NETLIST, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "keepcheck.py"
@@ -328,6 +327,9 @@ def chain_tt():
     return figures["biases"], gate
 
 
+WIRING_F = keepcheck.preamp.OUTPUT_WIRING_FF * 1e-15      # at each inner output, as the sizing takes it
+
+
 def hand_keep(biases, gate, stage, times):
     """The half circuit written out node by node, run by its eigenvectors instead of expm."""
     count = 1 + 2 * len(biases)
@@ -347,7 +349,7 @@ def hand_keep(biases, gate, stage, times):
         branch(capacitance, plate, node, b.coupling_f)
         branch(capacitance, node, None, b.cgg_in - b.cgd_in)
         branch(capacitance, node, output, b.cgd_in)
-        branch(capacitance, output, None, b.node_f + (b.load_f if index == len(biases) - 1 else 0.0))
+        branch(capacitance, output, None, b.node_f + (b.load_f if index == len(biases) - 1 else WIRING_F))
         branch(conductance, node, output, b.switch_g)
         branch(conductance, output, None, b.output_g)
         conductance[output, node] += b.gm_in
@@ -388,7 +390,7 @@ def test_chain_model_takes_its_own_window(chain_tt, stage):
 @pytest.mark.parametrize("stage", [2, 3])
 def test_charge_starts_on_the_stepped_gate(chain_tt, stage):
     biases, gate = chain_tt
-    capacitance, _ = keepcheck.preamp.autozero_network(biases, gate, 0.0)
+    capacitance, _ = keepcheck.preamp.autozero_network(biases, gate, WIRING_F)
     start = keepcheck.charge_start(capacitance, stage)
     node = keepcheck.preamp.node_index(stage - 1)[0]
     assert np.argmax(start) == node
@@ -484,24 +486,7 @@ def test_chain_deck_measures_the_model_window(stage):
 # DECK AND SCRIPT ON THE SCHEMATIC NETLIST
 
 def run_deck(folder, deck=DECK, netlists=(NETLIST, BIAS)):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    for path in netlists:
-        if not Path(path).is_file():
-            pytest.fail(f"{path} not found, run `make build`")
-    body = deck.read_text().split("\n", 1)[1]
-    head = (f"{TITLE}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=3.3\n"
-            + "".join(f".include {path}\n" for path in netlists))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(head + body)
-    with open(folder / "run.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=120)
-        except subprocess.TimeoutExpired:
-            pytest.fail("ngspice ran past 120 s")
-    if done.returncode != 0:
-        pytest.fail(f"ngspice stopped with code {done.returncode}: {(folder / 'run.log').read_text()[-2000:]}")
+    run_bench(deck, folder, netlists, TITLE)
 
 
 def test_deck_and_script_at_tt(tmp_path):

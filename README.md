@@ -205,6 +205,113 @@ Every stage bench and doc deck drives 5 uA into the cell instead of ideal
 currents. The cell covers 80 um2 and is clean in DRC, LVS and extraction in
 the sign-off run below.
 
+## Input gates and preamplifier
+
+`azcomp_inputs` holds four transmission gates, each of one NMOS and two PMOS
+fingers of 5/0.5 um (`[inputs]` of `design/azcomp.toml`). In auto-zero both C1
+plates sit on `inn`. In compare the plate of C1p moves to `inp` and the plate
+of C1n stays on `inn` through a gate of its own, so both plates see the same
+switching. Each gate's PMOS sit in their own n-well, which a 2/0.5 um PMOS
+ties to the gate's input side while the gate is on and another ties to `vdd`
+while it is off. `wab` and `wcb` move the wells and are never low together.
+`azcomp_preamp` joins the input gates, the three stages and the bias cell.
+
+| port | function |
+|---|---|
+| `inp`, `inn` | inputs |
+| `outp`, `outn` | stage 3 outputs |
+| `pa`, `pab` | auto-zero gates on (both plates to `inn`) when `pa` is high |
+| `pc`, `pcb` | compare gates on (`platep` to `inp`, `platen` to `inn`) when `pc` is high |
+| `wab`, `wcb` | input gate wells to their input side, closed when low: auto-zero gates and compare gates |
+| `az1b`, `az2b`, `az3b` | auto-zero switches of each stage, closed when low |
+| `eqb`, `wob`, `wvb` | equalisers and stage wells, shared by the three stages |
+| `ibias` | 5 uA in, the NMOS gate line of the tails |
+| `vdd`, `vss` | supplies |
+
+### Results
+
+From `signoff run signoff/azcomp.toml` on the extracted cells, at the points
+of each row, on the tree that brought in the two cells. Both cells are clean
+in DRC, LVS and extraction. `azcomp_inputs` covers 1,461.5 um2 and
+`azcomp_preamp` 16,904 um2.
+
+| row | limit | worst | where | range |
+|---|---|---|---|---|
+| `preamp_gain` | at least 55 dB | 58.03 dB | ff, 125 C, 3.0 V | 58.03 to 67.32 dB |
+| `preamp_flatness` | at most 0.1 dB | 0.012 dB | ff, -40 C, 3.0 V | |
+| `preamp_gate_dc` | at most 10 mV | 0 mV | | |
+| `preamp_noise` | at most 200 uVrms | 134.8 uVrms | ff, 125 C, 3.6 V | 95.3 to 134.8 uVrms |
+| `preamp_overload` | within 0.1 mV | 0.1095 mV, 2 points outside | ss, 125 C, 3.0 V | 0.011 to 0.1095 mV |
+| `preamp_forward_bias` | at most 0.3 V | 0.428 V, all 30 outside | ss, -40 C, 3.6 V | 0.341 to 0.428 V |
+| `inputs_leak` | at most 10 nA | 0.199 nA | sf, 125 C, 3.0 V | 0.010 to 0.199 nA |
+
+The noise figures are from `signoff sim` of `preamp_noise` at all 45 points
+after its spectra went to 50 points a decade (at 20, its own check of its
+integral against ngspice's missed 2% at two points of the sign-off run). Of
+the noise at tt, 27 C, 3.3 V (112.0 uVrms), 72.3 uVrms is the compare state
+and 85.5 uVrms the sampled part of the three stages. The two fully-on NMOS of
+the compare gates are found by their nets and carry 11.8 uVrms as 4kT gds,
+where the kit's own term read 10.0 uVrms. `doc/preamp_noise_check.sp` names
+those two devices in a schematic copy of the chain and replaces them with
+resistors of the device's whole resistance: 71.89 against 71.74 uVrms, and
+11.79 against 11.85 uVrms for their part (`tests/test_preamp_noise_check.py`).
+The bench puts 4kT gds across the device and so leaves out its 25.8 Ohm of
+diffusion resistance, which reads the replaced part 1% high.
+
+The two misses are listed in `signoff/pending`. On the schematic, stage 3's
+gate `gn` rises 0.37 to 0.41 V over its well when the equaliser opens in every
+period: the equaliser's body is the left well `wa`, and stage 2's outputs jump
+0.3 to 0.4 V at that edge, which the gates of stage 3 follow through C3. After
+a negative full-scale phase, stage 2's gates reach 0.45 to 0.49 V over their
+wells early in the next period, when stage 1's output common mode rises with
+the equaliser closed. The stored error of the chain reaches 0.11 mV at
+ss, 125 C, 3.0 V, where stage 1 alone stores 0.025 mV. `inputs_leak` holds the
+input gates below 0.2 nA, and the patch `tests/faults/inputs_wells_tied.patch`,
+applied to a copy of the template in `tests/test_inputs_leak.py`, ties the
+wells to their input side in both phases and reads 2.3 uA at tt, 27 C, 3.3 V.
+
+### Hand calculations
+
+The chain gain at tt, 27 C, 3.3 V from the operating point printed by
+`make handcalc` (`doc/preamp_handcalc.sp`, schematic netlists, compare state,
+stage wells on the outputs so that each coupled gate takes its drain's
+voltage through its switch junction), each stage as
+`N gm / (gm_diode + N gds_in + gds_diode + B gds_bleeder)` with N input
+fingers and B bleeder units a side, and each coupling as
+`C / (C + N (Cgg + Cgso) + N Cgdo (1 + A))`:
+
+| stage | gain, hand | coupling, hand | gain, `.ac` | coupling, `.ac` |
+|---|---|---|---|---|
+| 1 | 12.94 (22.24 dB) | 0.943 | 22.27 dB | 0.934 |
+| 2 | 11.66 (21.34 dB) | 0.966 | 21.34 dB | 0.955 |
+| 3 | 11.66 (21.34 dB) | 0.966 | 21.34 dB | 0.955 |
+| chain | 63.80 dB | | 63.56 dB | |
+
+The hand couplings leave out the junctions of the auto-zero switch on each
+gate, which the `.ac` run carries, and read about 1% higher. The `preamp_ac` bench, with the wells on
+`vdd` and the gates held by inductors, reads 63.81 dB at the same point on the
+schematic.
+
+The stage 1 auto-zero time constant runs through the input gate, C1 and the
+auto-zero switch into the diode-connected input device. The switch's
+resistance is divided by the loop gain of that device, so the hand figure is
+`C1 (R_gate + (1 + R_switch g_out) / (N gm + g_out))`, with g_out the drain
+node's conductance without the input device's gm. From the operating point of
+`doc/preamp_autozero_step.sp` at tt, 27 C, 3.3 V:
+
+| quantity | value |
+|---|---|
+| input gate, 1 NMOS and 2 PMOS fingers | 776.1 + 2 x 304.3 uS, 722 Ohm |
+| auto-zero switch | 253.7 uS, 3,942 Ohm |
+| N gm of the input side | 270.4 uS |
+| g_out: N gds_in, gm and gds of the diode, B gds_bleeder | 20.9 uS |
+| C1 | 2.264 pF |
+| hand | 2.264 pF x (722 + 3,716) Ohm = 10.05 ns |
+| `.tran`, a 20 fC charge on the plates, tail fitted from 15 to 40 ns | 9.94 ns |
+
+The plan's rougher form `C1 (R_gate + R_switch + 1/gm)` reads 18.9 ns, 1.9
+times the simulation, because it counts the switch's whole resistance.
+
 ## Device tables and mismatch
 
 `cavaz tables` (`make tables`) sweeps both 5 V devices at the five process
