@@ -399,10 +399,10 @@ emptied:
 | one 100 ns period of `.tran` on the extracted stage 1 as first drawn (25 MOS, 51 capacitors) | 0.27 s |
 | `stage1_overload` as first drawn, `.ac` and four periods of `.tran`, extracted stage 1 (6 points at tt, 6.3 s of CPU in `signoff sim`) | 1 s |
 | whole `signoff run signoff/azcomp.toml` (75 bench runs, DRC, LVS, extraction, one fault) | 11 s (33 s on 2 cores) |
-| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit a84aaa7 | 8 min 45 s |
+| whole `.ci/run` on a clean clone (`git clone`, then `bash .ci/run` with an empty HOME and a bare PATH), held to 2 cores with `taskset -c 0,1`, venv, pip install and device tables included, commit b56a24f | 26 min 26 s |
 | of which `make tables` alone, five corners, both devices, five widths, on the same 2 cores (commit 885b048) | 3 min 54 s |
-| of which the tests (502, with the ngspice decks and the sizing tests) | 2 min 12 s |
-| of which `signoff run signoff/azcomp.toml` (three stage cells, the pair, 210 bench runs) | 2 min 33 s |
+| of which the tests (676, with the ngspice decks, the layout extraction case and the sizing tests), commit b56a24f | 4 min 54 s |
+| of which `signoff run signoff/azcomp.toml` (seven cells, the stage, chain, preamplifier and leak benches), commit b56a24f | 17 min 30 s |
 | of which the 45 runs of `stage1_keep` with its post script (about 2.6 s a point, mostly loading the model) | about 1 min |
 
 A `.lib` load of `sky130.lib.spice` takes about 4 s instead (`doc/tables.md`),
@@ -429,7 +429,11 @@ five widths. On 2 cores that is about 82 minutes, so the plan does not close wit
 bench finds the trip point in at most 4 decisions, with a two-point linear
 interpolation near the trip (the plan allows a linear method that holds below
 50 uV). The offset bench of step 4 must be built that way, and the budget is to
-be measured again on the first extracted whole block.
+be measured again on the first extracted whole block. That estimate left out
+the chain benches of the stages and the preamplifier, which already take
+17 min 30 s of the sign-off run on 2 cores (commit b56a24f), so the whole
+block's benches must come in below about 20 minutes on 2 cores, or the stage
+benches that the preamplifier's rows cover must be thinned.
 
 ## Open items
 
