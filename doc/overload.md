@@ -111,3 +111,28 @@ over their wells. A 1 ns `eqb` edge or a 0.3 ns `azb` edge left the first case a
 3 and 4 ns, because the plates must be on `inn` before the stage wells move to their outputs:
 closing the auto-zero gates over 1 ns from 4.4 ns left stage 1's gate 1.0 V over its well and the
 chain stored -0.105 mV at tt.
+
+### Attempts on the forward bias of the chain
+
+Each attempt was run by `signoff sim --schematic` of `preamp_overload` on a copy of the project
+(schematic only, no layout or extraction), at ss, -40 C, 3.6 V; ss, 125 C, 3.0 V and sf, -40 C,
+3.0 V. The figures are the largest forward bias over the run at those three points.
+
+| attempt | change | forward bias (V) | stored error (mV) |
+|---|---|---|---|
+| as drawn | one equaliser, body `wa` | 0.543, 0.453, 0.540 | -0.006, +0.019, +0.022 |
+| A1 | two equaliser halves of W/2 in parallel, one in `wa` and one in `wb` | 0.503, 0.442, 0.487 | within 0.0004 |
+| A2 | two halves in series, bodies `wb` and `wa` | 0.489, 0.439, 0.454 | within 0.0005 |
+| B1 | A1, stage wells to the outputs at 9 ns instead of 4 ns | 0.251, 0.190, 0.265 | within 0.0004 |
+| B2 | A1, stage wells to the outputs at 10.0 to 10.2 ns, after the equalisers open, auto-zero switches closing from 10.3 ns | 0.160, 0.113, 0.165 | within 0.0006 |
+| B2 alone | B2's timing with one equaliser | 0.664, 0.484, 0.732 | -0.013, -0.041, -0.018 |
+| C1, C3 | A1 with stage 1's bleeders at 6 or 11 units | 0.552 to 0.566, 0.331 to 0.419 | |
+
+The parallel split makes both sides of each stage alike and takes the stored error on the
+schematic to nil, and the later well edge removes the rise of stage 2's gates after a negative
+full-scale phase. Only both together hold 0.3 V. B1 keeps the plan's order of events but passed
+only with its well edge 6 ns after the equaliser closes; with that gap scaled to 0.7 of tt it read
+0.37 V. B2 changes the order of the timing table: the wells would move after the equalisers open
+and before the auto-zero switches close, derived from the equaliser's edge by the phase
+generator. The split is not drawn yet (the stage generator, its schematic template and its tests
+hold one equaliser), so the rows stay listed with their extracted figures.
