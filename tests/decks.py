@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -55,3 +57,20 @@ def run_bench(deck, folder, netlists, title):
     if done.returncode != 0:
         pytest.fail(f"ngspice stopped with code {done.returncode}: {(folder / 'run.log').read_text()[-2000:]}")
     return (folder / "run.log").read_text()
+
+
+def read_printed(text, names):
+    """Each name printed exactly once as a finite number, in a dict."""
+    found = {}
+    for name in names:
+        printed = re.findall(rf"(?m)^{name} = (.*)$", text)
+        if len(printed) != 1:
+            raise ValueError(f"ngspice printed {name} {len(printed)} times, expected once")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise ValueError(f"cannot read {name} = {printed[0]!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {printed[0]} is not a finite number")
+        found[name] = value
+    return found

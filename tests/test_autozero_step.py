@@ -1,13 +1,12 @@
 import math
 import shutil
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from cavaz import preamp
-from decks import NETLIST, PDK_ROOT, write_deck
+from decks import NETLIST, PDK_ROOT, read_printed, write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
@@ -48,19 +47,7 @@ def kit_lines(corner):
 # OUTPUT AND COMPARISON
 
 def read_figures(text):
-    found = {}
-    for name in NAMES:
-        printed = re.findall(rf"(?m)^{name} = (.*)$", text)
-        if len(printed) != 1:
-            raise ValueError(f"ngspice printed {name} {len(printed)} times, expected once")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            raise ValueError(f"cannot read {name} = {printed[0]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {printed[0]} is not a finite number")
-        found[name] = value
-    return found
+    return read_printed(text, NAMES)
 
 
 def misses(model, spice):

@@ -1,5 +1,4 @@
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from cavaz import netlist
-from decks import run_bench
+from decks import read_printed, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "azcomp.toml"
@@ -22,18 +21,7 @@ CURRENTS = tuple(f"{point}_{side}_na" for point in POINTS for side in ("inp", "i
 # FIGURES
 
 def read_leak(text):
-    found = {}
-    for name in CURRENTS + ("leak_na",):
-        printed = re.findall(rf"(?m)^{name} = (.*)$", text)
-        if len(printed) != 1:
-            raise ValueError(f"ngspice printed {name} {len(printed)} times, expected once")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            raise ValueError(f"cannot read {name} = {printed[0]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {printed[0]} is not a finite number")
-        found[name] = value
+    found = read_printed(text, CURRENTS + ("leak_na",))
 
     # ngspice prints six or seven digits, so the deck's own maximum is compared loosely.
     worst = max(CURRENTS, key=lambda name: abs(found[name]))

@@ -1,5 +1,4 @@
 import re
-import shutil
 from pathlib import Path
 
 from cavaz import netlist, sizes
@@ -7,7 +6,7 @@ from cavaz.layout import magic
 from cavaz.layout.bias import BiasLayout
 from cavaz.layout.inputs import InputsLayout
 from cavaz.layout.magic import LayoutError, Rect
-from cavaz.layout.stage import M2, M3, RAIL, RING, Stage1Layout, device_set
+from cavaz.layout.stage import M2, M3, RAIL, RING, Stage1Layout, device_set, run
 from cavaz.layout.tcl import Script, snap
 
 PORTS = list(netlist.PREAMP_PORTS)
@@ -347,20 +346,6 @@ class PreampLayout:
         return "\n".join(head) + "\n" + self.tcl.text() + "\n".join(tail) + "\n"
 
 
-def run(layout, out):
-    out = Path(out)
-    workdir = (out / "mag" / layout.cell).resolve()
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    gds = (out / "gds" / f"{layout.cell}.gds").resolve()
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    script = layout.script(gds)
-    workdir.mkdir(parents=True)
-    (workdir / f"{layout.cell}.tcl").write_text(script)
-    magic.run(script, workdir, f"{layout.cell}.log")
-    return [workdir / f"{layout.cell}.tcl", gds]
-
-
 def build(sizes_path, out):
     if netlist.stage_names(sizes_path) != list(netlist.STAGES):
         raise sizes.SizesError(f"sizes file {sizes_path}: {netlist.PREAMP_CELL} needs all "
@@ -379,4 +364,4 @@ def build(sizes_path, out):
         cell = netlist.cell_name(name)
         stages.append(Built(Stage1Layout(values, device_set(values), cell), out, f"X{name}"))
     bias = Built(BiasLayout(table), out, "Xbias")
-    return run(PreampLayout(stages, bias, Built(InputsLayout(gates), out, "Xinputs")), out)
+    return run(PreampLayout(stages, bias, Built(InputsLayout(gates), out, "Xinputs")), out, devices=False)

@@ -513,15 +513,19 @@ class Stage1Layout:
         return "\n".join(head) + "\n" + self.tcl.text() + "\n".join(tail) + "\n"
 
 
-def run(layout, out):
-    """Probe the devices, write the cell's Tcl and run it; returns the Tcl and GDS paths."""
+def run(layout, out, devices=True):
+    """Probe the devices, write the cell's Tcl and run it; returns the Tcl and GDS paths.
+
+    A cell of placed subcells has no devices of its own to probe (devices=False)."""
     out = Path(out)
     workdir = (out / "mag" / layout.cell).resolve()
     # Magic's load reads a cell already on disk, and the device procedures draw over it,
     # so every build starts from an empty folder.
     if workdir.exists():
         shutil.rmtree(workdir)
-    probe(layout.devices, workdir / "probe")
+    if devices:
+        probe(layout.devices, workdir / "probe")
+    workdir.mkdir(parents=True, exist_ok=True)
     gds = (out / "gds" / f"{layout.cell}.gds").resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
     script = layout.script(gds)
