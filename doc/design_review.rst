@@ -376,3 +376,17 @@ or the issue step that brings it.
      - Partly built. cavaz holds the error five periods after a 10 mV start
        within 0.05 mV (0.0007 mV on trial 343 at worst). The crossing
        run is listed in ``signoff/pending``.
+
+Conditions of the preamplifier figures
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - failing case
+     - fix
+   * - A rerun outside the project failed forward-bias, decision and offset
+       checks with an input at a rail, or with the auto-zero switches closed
+       while the equaliser is closed.
+     - The README states the input range and the bench's phase order.

@@ -66,8 +66,10 @@ forward-biases when a full-scale input lifts the coupled gate. The switch to
 the output has the switched well as its body and the switch to `vdd` sits in a
 well on `vdd`. One 4/0.5 um PMOS equaliser, with its body on the switched well
 of the left side, joins the outputs for the first few nanoseconds of
-auto-zero. The 2.26 pF coupling capacitors of stage 1 are 2 by 1 arrays of
-23.6 um MIM units, bottom plate on the driven side.
+auto-zero. The auto-zero switches close only after it has opened, so that each
+loop starts from the offset it stored in the last period. The 2.26 pF coupling
+capacitors of stage 1 are 2 by 1 arrays of 23.6 um MIM units, bottom plate on
+the driven side.
 
 | port | function |
 |---|---|
@@ -218,7 +220,7 @@ while it is off. `wab` and `wcb` move the wells and are never low together.
 
 | port | function |
 |---|---|
-| `inp`, `inn` | inputs |
+| `inp`, `inn` | inputs, 1.2 V to 2.1 V |
 | `outp`, `outn` | stage 3 outputs |
 | `pa`, `pab` | auto-zero gates on (both plates to `inn`) when `pa` is high |
 | `pc`, `pcb` | compare gates on (`platep` to `inp`, `platen` to `inn`) when `pc` is high |
@@ -227,6 +229,41 @@ while it is off. `wab` and `wcb` move the wells and are never low together.
 | `eqb`, `wob`, `wvb` | equalisers and stage wells, shared by the three stages |
 | `ibias` | 5 uA in, the NMOS gate line of the tails |
 | `vdd`, `vss` | supplies |
+
+Full scale is one input at 2.1 V and the other at 1.2 V, and every overload
+and leak figure below is taken there. Inputs outside 1.2 V to 2.1 V are not
+supported, and no bench of ours drives them. A larger step would lift stage 1's
+coupled gate past its switch's well on `vdd`, that junction would conduct, and
+the next auto-zero phase would not restore all of the charge lost, so the error
+stored in the next periods would depend on the last inputs.
+
+`preamp_overload` drives the phase lines of a 100 ns period as below, and the
+stored-error and forward-bias figures below were taken with this order. It is
+the order of revision 2 of the plan. "azcomp and cavaz: architecture" (section
+"Revision 3") moves the stage wells to after the equaliser opens and each input
+gate's well to after its gate, which the benches do not follow yet.
+
+| time | lines | event |
+|---|---|---|
+| 3.0 to 3.2 ns | `pc` low, `eqb` low | compare gates off, equaliser closed |
+| 3.2 to 3.3 ns | `wcb` high | compare gate wells off their inputs |
+| 3.3 to 3.5 ns | `wab` low | auto-zero gate wells to `inn`, compare gate wells to `vdd` |
+| 3.5 to 4.0 ns | `pa` high | auto-zero gates on, both plates to `inn` |
+| 3.7 to 4.2 ns | `wvb` high, then `wob` low | stage wells from `vdd` to the outputs |
+| 9.8 to 10.0 ns | `eqb` high | equaliser open |
+| 10.1 to 11.1 ns | `az1b`, `az2b`, `az3b` low | auto-zero switches closed |
+| 49.8 to 50.0, 51.8 to 52.0, 53.8 to 54.0 ns | `az1b`, `az2b`, `az3b` high | auto-zero switches of stages 1, 2 and 3 open |
+| 54.8 to 55.3 ns | `wob` high, then `wvb` low | stage wells from the outputs to `vdd` |
+| 55.45 ns | | stored differences read |
+| 55.5 to 55.7 ns | `pa` low | auto-zero gates off |
+| 55.7 to 56.0 ns | `wab` high, then `wcb` low | auto-zero gate wells to `vdd`, compare gate wells to their inputs |
+| 56.0 to 56.2 ns | `pc` high | compare gates on, `platep` to `inp` |
+
+A full-scale `inp` steps with the compare gate at 56 ns and returns at 6 ns of
+the next period. No figure of ours was taken with the auto-zero switches closed
+while the equaliser is closed. That order pulls each stage's coupled gates
+toward one level, so every loop would start the period from near zero instead
+of from the offset it stored.
 
 ### Results
 
@@ -265,10 +302,11 @@ period: the equaliser's body is the left well `wa`, and stage 2's outputs jump
 a negative full-scale phase, stage 2's gates reach 0.45 to 0.49 V over their
 wells early in the next period, when stage 1's output common mode rises with
 the equaliser closed. The stored error of the chain reaches 0.11 mV at
-ss, 125 C, 3.0 V, where stage 1 alone stores 0.025 mV. `inputs_leak` holds the
-input gates below 0.2 nA, and the patch `tests/faults/inputs_wells_tied.patch`,
-applied to a copy of the template in `tests/test_inputs_leak.py`, ties the
-wells to their input side in both phases and reads 2.3 uA at tt, 27 C, 3.3 V.
+ss, 125 C, 3.0 V, where stage 1 alone stores 0.025 mV. `inputs_leak` (inputs at
+1.2 V and 2.1 V, both phases) holds the input gates below 0.2 nA, and the patch
+`tests/faults/inputs_wells_tied.patch`, applied to a copy of the template in
+`tests/test_inputs_leak.py`, ties the wells to their input side in both phases
+and reads 2.3 uA at tt, 27 C, 3.3 V.
 
 ### Hand calculations
 
