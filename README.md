@@ -66,10 +66,9 @@ forward-biases when a full-scale input lifts the coupled gate. The switch to
 the output has the switched well as its body and the switch to `vdd` sits in a
 well on `vdd`. One 4/0.5 um PMOS equaliser, with its body on the switched well
 of the left side, joins the outputs for the first few nanoseconds of
-auto-zero. The auto-zero switches close only after it has opened, so that each
-loop starts from the offset it stored in the last period. The 2.26 pF coupling
-capacitors of stage 1 are 2 by 1 arrays of 23.6 um MIM units, bottom plate on
-the driven side.
+auto-zero. The auto-zero switches close only after it has opened. The 2.26 pF
+coupling capacitors of stage 1 are 2 by 1 arrays of 23.6 um MIM units, bottom
+plate on the driven side.
 
 | port | function |
 |---|---|
